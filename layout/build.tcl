@@ -1,0 +1,42 @@
+# build.tcl: run by Magic (make layout): draws CELL from its generator, writes build/mag and build/gds.
+# Usage: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/build.tcl CELL
+set here [file dirname [file normalize [info script]]]
+set cell [lindex $argv end]
+if {![file exists [file join $here $cell.tcl]]} {
+    puts stderr "build.tcl: no generator layout/$cell.tcl; type make layout"
+    exit 1
+}
+foreach f {rules.tcl draw.tcl strip.tcl} { source [file join $here $f] }
+source [file join $here $cell.tcl]
+set top [file dirname $here]
+# work inside build/mag: cells are saved there under their own names (not paths), as the GDS keeps them
+file mkdir [file join $top build mag] [file join $top build gds]
+cd [file join $top build mag]
+drc off
+units internal
+snap internal
+load $cell -silent
+puts "drawing $cell"
+if {[catch {set info [${cell}::draw]} err]} {
+    puts stderr "build.tcl: $cell: $err\n$::errorInfo"
+    exit 1
+}
+select top cell
+puts "$cell: [dict get $info width] x [dict get $info height] um"
+drc style drc(full)
+drc on
+drc check
+drc catchup
+set n [drc list count total]
+puts "magic drc: $n errors"
+foreach {why boxes} [drc listall why] {
+    puts "  $why: [llength $boxes]"
+    foreach b [lrange $boxes 0 3] {
+        set um {}
+        foreach v $b { lappend um [format %.3f [expr {$v * $::rules::grid}]] }
+        puts "    at $um"
+    }
+}
+save $cell
+gds write [file join $top build gds $cell.gds]
+quit -noprompt

@@ -1,0 +1,118 @@
+# draw.tcl: drawing primitives for the Magic Tcl generators (sky130A tech in Magic).
+# Coordinates are um; each proc paints through Magic's box. Sizes come from rules.tcl.
+namespace eval draw {
+    namespace import ::tcl::mathfunc::*
+    # labels drawn since the last draw::reset: name -> {layer x1 y1 x2 y2 isport}
+    variable labels {}
+}
+
+proc draw::reset {} {
+    variable labels
+    set labels {}
+}
+
+# snap a value to Magic's 5 nm grid
+proc draw::snap {v} {
+    set g $::rules::grid
+    return [expr {round($v / $g) * $g}]
+}
+
+# um to Magic's internal units (the grid), as an integer
+proc draw::iu {v} {
+    return [expr {int(round($v / $::rules::grid))}]
+}
+
+# Magic's box (its commands are called unqualified: Magic reads the name as typed)
+proc draw::setbox {x1 y1 x2 y2} {
+    box values [iu $x1] [iu $y1] [iu $x2] [iu $y2]
+}
+
+# paint one rectangle of LAYER (Magic layer name)
+proc draw::rect {layer x1 y1 x2 y2} {
+    if {$x2 <= $x1 || $y2 <= $y1} {
+        error "draw::rect: empty $layer rectangle ($x1 $y1 $x2 $y2)"
+    }
+    setbox $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# a square contact cut of SIZE centred on (cx, cy)
+proc draw::cut {layer cx cy size} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$cx - $h}] [expr {$cy - $h}] [expr {$cx + $h}] [expr {$cy + $h}]
+}
+
+# li1 over a licon at (cx, cy), the end enclosure along y
+proc draw::li_pad {cx cy} {
+    set hx [expr {$::rules::licon / 2.0}]
+    set hy [expr {$::rules::licon / 2.0 + $::rules::li_enc_licon_end}]
+    rect li [expr {$cx - $hx}] [expr {$cy - $hy}] [expr {$cx + $hx}] [expr {$cy + $hy}]
+}
+
+# poly contact: poly pad, licon, li1 pad, centred on (cx, cy)
+proc draw::poly_contact {cx cy} {
+    set hx [expr {$::rules::licon / 2.0 + $::rules::poly_enc_licon}]
+    set hy [expr {$::rules::licon / 2.0 + $::rules::poly_enc_licon_end}]
+    rect poly [expr {$cx - $hx}] [expr {$cy - $hy}] [expr {$cx + $hx}] [expr {$cy + $hy}]
+    cut pc $cx $cy $::rules::licon
+    li_pad $cx $cy
+}
+
+# mcon and its met1 pad at (cx, cy); the end enclosure along AXIS (x or y)
+proc draw::mcon {cx cy {axis y}} {
+    cut mcon $cx $cy $::rules::mcon
+    set h [expr {$::rules::mcon / 2.0}]
+    set a [expr {$h + $::rules::m1_enc_mcon}]
+    set b [expr {$h + $::rules::m1_enc_mcon_end}]
+    if {$axis eq "y"} { set hx $a; set hy $b } else { set hx $b; set hy $a }
+    rect m1 [expr {$cx - $hx}] [expr {$cy - $hy}] [expr {$cx + $hx}] [expr {$cy + $hy}]
+}
+
+# via1 at (cx, cy): Magic's drawn via1 (cut plus least enclosure) and the end enclosure on met1 and met2
+# along AXIS
+proc draw::via1 {cx cy {axis x}} {
+    set h [expr {$::rules::via1 / 2.0 + $::rules::via1_enc}]
+    cut via1 $cx $cy [expr {2 * $h}]
+    set e [expr {$::rules::via1 / 2.0 + $::rules::via1_enc_end}]
+    foreach layer {m1 m2} {
+        if {$axis eq "x"} {
+            rect $layer [expr {$cx - $e}] [expr {$cy - $h}] [expr {$cx + $e}] [expr {$cy + $h}]
+        } else {
+            rect $layer [expr {$cx - $h}] [expr {$cy - $e}] [expr {$cx + $h}] [expr {$cy + $e}]
+        }
+    }
+}
+
+# a column of diffusion contacts (licons) on a diffusion of width W starting at y0, centred on x;
+# as many cuts as fit; li1 strip over them. Returns the list of cut centres' y.
+proc draw::diff_contacts {ctype cx y0 w} {
+    set c   $::rules::licon
+    set s   $::rules::licon_s
+    set enc $::rules::diff_enc_licon
+    set room [expr {$w - 2 * $enc}]
+    set n [expr {max(1, int(floor(($room + $s) / ($c + $s) + 1e-9)))}]
+    set span [expr {$n * $c + ($n - 1) * $s}]
+    set ys {}
+    set first [expr {$y0 + ($w - $span) / 2.0 + $c / 2.0}]
+    for {set i 0} {$i < $n} {incr i} {
+        set cy [expr {$first + $i * ($c + $s)}]
+        cut $ctype $cx $cy $c
+        lappend ys $cy
+    }
+    set hx [expr {$c / 2.0}]
+    set lo [expr {[lindex $ys 0] - $c / 2.0 - $::rules::li_enc_licon_end}]
+    set hi [expr {[lindex $ys end] + $c / 2.0 + $::rules::li_enc_licon_end}]
+    rect li [expr {$cx - $hx}] $lo [expr {$cx + $hx}] $hi
+    return $ys
+}
+
+# a label on LAYER over the box, made a port when PORT is 1
+proc draw::text {name layer x1 y1 x2 y2 {isport 0}} {
+    variable labels
+    dict set labels $name [list $layer $x1 $y1 $x2 $y2 $isport]
+    setbox $x1 $y1 $x2 $y2
+    label $name c $layer
+    if {$isport} {
+        port make
+    }
+}
