@@ -21,7 +21,9 @@ taken under load are not used here.
 | bench `preset` | ss_1v62_85c | extracted, rc | 293.1 s | M1 |
 | bench `preset` | tt / ss_1v62_85c | schematic | 50.6 / 50.3 s | M1 |
 | **whole `signoff run signoff/adc6.toml`** (lock, drc, lvs, pex of two cells, 6 bench runs) | all | extracted, rc | **23.9 CPU-min, 12.1 min wall on 2 cores** | S1 |
+| **whole `.ci/run`**, clean clone beside the lock, empty HOME | all | extracted, rc | **21.9 CPU-min, 11.2 min wall on 2 cores; `83 passed, 0 failed`** | C1 |
 
+C1: `git clone` of commit ec9075c into a folder beside the lock, then `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`.
 M1: `taskset -c 2 signoff sim signoff/adc6.toml BENCH --corner C [--schematic]`, one after another (each
 includes signoff's own work for the run, such as extraction). S1: `taskset -c 0,1 signoff run signoff/adc6.toml`
 (commit 8497f17). Sum of the M1 extracted runs: 19.8 CPU-min; S1 adds lock, drc, lvs and pex and runs two
