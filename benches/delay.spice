@@ -1,4 +1,6 @@
-* delay: domino_cell delay against the held input, three Vin points, one conversion after a warm-up
+* delay: domino_cell delay against the held input, three Vin points, one conversion after a warm-up.
+* Run by benches/delay.tcl (the sign-off command's command bench), which puts the corner's header and the
+* netlist under test in front of this text and compares the delays with boxrip's prediction.
 * Three 8-cell chains run side by side in one transient, one chain per Vin point, each on its own 2 pF MIM
 * sampling capacitor. The figure is cell 5's delay: OUT of cell 4 rising through VDD/2 to OUT of cell 5
 * rising through VDD/2, in the second conversion. Vin points span the provisional single-ended range

@@ -7,8 +7,15 @@ if {![file exists [file join $here $cell.tcl]]} {
     exit 1
 }
 foreach f {rules.tcl draw.tcl strip.tcl} { source [file join $here $f] }
-source [file join $here $cell.tcl]
+set draw::paint 1
+# the sizes: design/params/domino.tcl, the one place for them (boxrip size domino writes it)
 set top [file dirname $here]
+foreach f {errors params} { source [file join $top tool boxrip $f.tcl] }
+if {[catch {set sizes [::boxrip::params::read $top domino]} err]} {
+    puts stderr "build.tcl: $err"
+    exit 1
+}
+source [file join $here $cell.tcl]
 # work inside build/mag: cells are saved there under their own names (not paths), as the GDS keeps them
 file mkdir [file join $top build mag] [file join $top build gds]
 cd [file join $top build mag]
@@ -17,7 +24,7 @@ units internal
 snap internal
 load $cell -silent
 puts "drawing $cell"
-if {[catch {set info [${cell}::draw]} err]} {
+if {[catch {set info [${cell}::draw {*}$sizes]} err]} {
     puts stderr "build.tcl: $cell: $err\n$::errorInfo"
     exit 1
 }

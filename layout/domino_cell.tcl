@@ -12,8 +12,8 @@
 # edge and OUT leaves on met1 at the right edge at the same height. TB is a met1 strap (the tap).
 # Every dimension comes from rules.tcl or from the device sizes passed in.
 namespace eval domino_cell {
-    # device sizes (um); the sizer (boxrip size domino) will supply these from design/params later
-    variable defaults {wn 0.83 wp 0.83 wmin 0.42 l 0.15 lp 0.15}
+    # the device sizes it takes (um), from design/params/domino.tcl (boxrip size domino): the one place for them
+    variable sizes {wn wp wmin l lp}
 }
 
 proc domino_cell::r {name} { return [set ::rules::$name] }
@@ -58,12 +58,15 @@ proc domino_cell::poly_down {gate ybot ytop} {
 }
 
 proc domino_cell::draw {args} {
-    variable defaults
-    set p [dict merge $defaults $args]
-    foreach k {wn wp wmin l lp} { set $k [dict get $p $k] }
-    foreach {k v} $p {
-        if {$k ni {wn wp wmin l lp}} { error "domino_cell::draw: unknown size '$k'; sizes are wn wp wmin l lp" }
+    variable sizes
+    if {[llength $args] % 2} { error "domino_cell::draw: sizes come as name value pairs ($sizes)" }
+    foreach {k v} $args {
+        if {$k ni $sizes} { error "domino_cell::draw: unknown size '$k'; sizes are $sizes" }
         if {![string is double -strict $v] || $v <= 0} { error "domino_cell::draw: size $k = '$v' is not a positive number (um)" }
+    }
+    foreach k $sizes {
+        if {![dict exists $args $k]} { error "domino_cell::draw: no size $k; sizes are $sizes (design/params/domino.tcl)" }
+        set $k [dict get $args $k]
     }
     set snap draw::snap
     draw::reset
@@ -120,6 +123,15 @@ proc domino_cell::draw {args} {
     set NA [strip::draw ndiff ndc $xNA $y_nb $wn $l $na_items]
     set NB [strip::draw ndiff ndc $xNB $y_nb $wmin $l $nb_items]
     set NC [strip::draw ndiff ndc $xNC $y_nb $wmin $l $nc_items]
+    # source/drain regions for the sizer's junction capacitances and contact resistances:
+    # {net n|p length width licons strip}
+    set regions {}
+    foreach {name strip type w} [list PA $PA p $wmin PB $PB p $wp PC $PC p $wmin NA $NA n $wn NB $NB n $wmin NC $NC n $wmin] {
+        foreach r $strip {
+            lassign $r kind net xc x1 x2 ys
+            if {$kind ne "g"} { lappend regions [list $net $type [expr {$x2 - $x1}] $w [llength $ys] $name] }
+        }
+    }
 
     # cell width: the OUT descent sits one li1 strap clearance right of the TB column
     set tb_x  [lindex [strip::find $NC c TB] 2]
@@ -132,16 +144,21 @@ proc domino_cell::draw {args} {
     set gPHI  [strip::find $NB g PHI]
     set gPHIB [strip::find $PA g PHIB]
     set gFRZ  [strip::find $PA g FREEZE]
-    poly_down $gIN  $y_io  $y_nb
+    draw::net PRE
     poly_down $gPRE $y_pre $y_nb
-    poly_down $gPHI $y_phi $y_nb
-    poly_down $gPHIB [expr {$p_top}] $y_phib
-    poly_down $gFRZ  [expr {$p_top}] $y_frz
     gate_to_track [lindex $gPRE 2] $y_pre
+    draw::net PHI
+    poly_down $gPHI $y_phi $y_nb
     gate_to_track [lindex $gPHI 2] $y_phi
+    draw::net PHIB
+    poly_down $gPHIB [expr {$p_top}] $y_phib
     gate_to_track [lindex $gPHIB 2] $y_phib
+    draw::net FREEZE
+    poly_down $gFRZ  [expr {$p_top}] $y_frz
     gate_to_track [lindex $gFRZ 2] $y_frz
     # IN: gate contact and mcon; met1 from the left edge
+    draw::net IN
+    poly_down $gIN $y_io $y_nb
     set xin [lindex $gIN 2]
     draw::poly_contact $xin $y_io
     draw::mcon $xin $y_io x
@@ -155,6 +172,7 @@ proc domino_cell::draw {args} {
     set cNAG [strip::find $NA c G]
     set cNBG [strip::find $NB c G]
     set xdio [lindex $gDIO 2]
+    draw::net G
     poly_down $gDIO $y_bus [expr {$p_top - $wmin}]
     draw::poly_contact $xdio $y_bus
     # Mp's gate contact pad abuts its gate on the FS side, clear of its OUT column
@@ -180,6 +198,7 @@ proc domino_cell::draw {args} {
     set cPBO [strip::find $PB c OUT]
     set gINVn [strip::find $NC g OUT]
     set xo [lindex $cNBO 2]
+    draw::net OUT
     draw::rect li [expr {$xo - $lih}] [lindex $cNBO 5 end] [expr {$xo + $lih}] [lindex $cPBO 5 0]
     # inverter: one poly from the n device to the p device, its contact jogged under the VSS/VDD column
     set xinv [expr {[lindex $gINVn 3] - $pad_hx}]
@@ -198,6 +217,7 @@ proc domino_cell::draw {args} {
     set cPCT [strip::find $PC c TB]
     set ytb0 [lindex $cNCT 5 end]
     set ytb1 [lindex $cPCT 5 0]
+    draw::net TB
     draw::mcon $tb_x $ytb0 y
     draw::mcon $tb_x $ytb1 y
     set m1w [expr {[r mcon] / 2.0 + [r m1_enc_mcon]}]
@@ -207,21 +227,25 @@ proc domino_cell::draw {args} {
     set cPAF [strip::find $PA c FS]
     set cPBF [strip::find $PB c FS]
     set yfs [lindex $cPAF 5 0]
+    draw::net FS
     draw::rect li [lindex $cPAF 2] [expr {$yfs - $lih}] [lindex $cPBF 2] [expr {$yfs + $lih}]
 
     # ---- VIN: mcon and via1 on Mn's source, met2 track -------------------------------------------
     set cVIN [strip::find $NA c VIN]
     set y_vin [lindex $cVIN 5 end]
+    draw::net VIN
     draw::mcon [lindex $cVIN 2] $y_vin y
     draw::via1 [lindex $cVIN 2] $y_vin x
 
     # ---- rails, taps, straps ---------------------------------------------------------------------
+    draw::net VSS
     rail_and_tap vss psd psc 0 $rail_c $width $tap_h $li_rail_h
-    rail_and_tap vdd nsd nsc $vdd_lo $vdd_c $width $tap_h $li_rail_h
     foreach c [list [strip::find $NB c VSS] [strip::find $NC c VSS]] {
         set xc [lindex $c 2]
         draw::rect li [expr {$xc - $lih}] $rail_c [expr {$xc + $lih}] [lindex $c 5 0]
     }
+    draw::net VDD
+    rail_and_tap vdd nsd nsc $vdd_lo $vdd_c $width $tap_h $li_rail_h
     foreach c [list [strip::find $PA c VDD] [strip::find $PC c VDD]] {
         set xc [lindex $c 2]
         draw::rect li [expr {$xc - $lih}] [lindex $c 5 end] [expr {$xc + $lih}] $vdd_c
@@ -229,11 +253,13 @@ proc domino_cell::draw {args} {
     # n-well: from the p devices' least enclosure to past the n-tap
     set nw_lo [expr {$p_top - max($wp, $wmin) - [r nwell_enc_pdiff]}]
     set nw_hi [expr {$vdd_c + $tap_h / 2.0 + [r nwell_enc_ntap]}]
+    draw::net ""
     draw::rect nwell 0 $nw_lo $width $nw_hi
 
     # ---- met2 tracks -------------------------------------------------------------------------------
     set th [expr {[track_h] / 2.0}]
     foreach {net y} [list VIN $y_vin PRE $y_pre PHI $y_phi PHIB $y_phib FREEZE $y_frz] {
+        draw::net $net
         draw::rect m2 0 [expr {$y - $th}] $width [expr {$y + $th}]
     }
 
@@ -248,7 +274,7 @@ proc domino_cell::draw {args} {
     draw::text VSS m1 0 0 $lw [r rail_w] 1
     draw::text VDD m1 0 $vdd_lo $lw $vdd_hi 1
     draw::text G li [expr {$xg0}] [expr {$y_bus - $lih}] [expr {$xg0 + [r li_w]}] [expr {$y_bus + $lih}] 0
-    return [dict create width $width height $nw_hi labels $draw::labels]
+    return [dict create width $width height $nw_hi labels $draw::labels shapes $draw::shapes regions $regions]
 }
 
 # a supply rail: met1 over an li1 strip over a tap strip, tap contacts and mcons along it

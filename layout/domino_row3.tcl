@@ -7,11 +7,11 @@ namespace eval domino_row3 {
     variable count 3
 }
 
-proc domino_row3::draw {} {
+proc domino_row3::draw {args} {
     variable count
-    # the leaf first, in this session, so that its size and port boxes are known
+    # the leaf first, in this session, so that its size and port boxes are known; ARGS are its sizes
     load domino_cell -silent
-    set leaf [domino_cell::draw]
+    set leaf [domino_cell::draw {*}$args]
     save domino_cell
     set pitch [dict get $leaf width]
     set ports [dict get $leaf labels]

@@ -4,11 +4,27 @@ namespace eval draw {
     namespace import ::tcl::mathfunc::*
     # labels drawn since the last draw::reset: name -> {layer x1 y1 x2 y2 isport}
     variable labels {}
+    # every rectangle drawn since the last draw::reset: {net layer x1 y1 x2 y2}; the net is the one named by
+    # the last draw::net ("" for device bodies), so that the sizer can read a net's wiring from the generator
+    variable shapes {}
+    variable net ""
+    # 1 inside Magic (build.tcl sets it): rectangles are painted; 0 in plain tclsh: only recorded
+    variable paint 0
 }
 
 proc draw::reset {} {
     variable labels
+    variable shapes
+    variable net
     set labels {}
+    set shapes {}
+    set net ""
+}
+
+# the net that the following rectangles belong to
+proc draw::net {name} {
+    variable net
+    set net $name
 }
 
 # snap a value to Magic's 5 nm grid
@@ -29,11 +45,17 @@ proc draw::setbox {x1 y1 x2 y2} {
 
 # paint one rectangle of LAYER (Magic layer name)
 proc draw::rect {layer x1 y1 x2 y2} {
+    variable shapes
+    variable net
+    variable paint
     if {$x2 <= $x1 || $y2 <= $y1} {
         error "draw::rect: empty $layer rectangle ($x1 $y1 $x2 $y2)"
     }
-    setbox $x1 $y1 $x2 $y2
-    paint $layer
+    lappend shapes [list $net $layer [snap $x1] [snap $y1] [snap $x2] [snap $y2]]
+    if {$paint} {
+        setbox $x1 $y1 $x2 $y2
+        paint $layer
+    }
 }
 
 # a square contact cut of SIZE centred on (cx, cy)
@@ -109,7 +131,9 @@ proc draw::diff_contacts {ctype cx y0 w} {
 # a label on LAYER over the box, made a port when PORT is 1
 proc draw::text {name layer x1 y1 x2 y2 {isport 0}} {
     variable labels
+    variable paint
     dict set labels $name [list $layer $x1 $y1 $x2 $y2 $isport]
+    if {!$paint} { return }
     setbox $x1 $y1 $x2 $y2
     label $name c $layer
     if {$isport} {

@@ -64,6 +64,8 @@ proc strip::plan {x0 l items} {
 # DTYPE ndiff|pdiff, CTYPE ndc|pdc; X0 left end, Y0 bottom, W width, L gate length
 proc strip::draw {dtype ctype x0 y0 w l items} {
     set plan [plan $x0 $l $items]
+    # device bodies belong to no net's wiring; a contact's li1 strip belongs to its net
+    draw::net ""
     draw::rect $dtype $x0 $y0 [lindex $plan end 4] [expr {$y0 + $w}]
     set out {}
     foreach r $plan {
@@ -74,7 +76,11 @@ proc strip::draw {dtype ctype x0 y0 w l items} {
                 draw::rect poly $x1 [expr {$y0 - $::rules::poly_endcap}] $x2 \
                     [expr {$y0 + $w + $::rules::poly_endcap}]
             }
-            c { set ys [draw::diff_contacts $ctype $xc $y0 $w] }
+            c {
+                draw::net $net
+                set ys [draw::diff_contacts $ctype $xc $y0 $w]
+                draw::net ""
+            }
         }
         lappend out [list $kind $net $xc $x1 $x2 $ys]
     }

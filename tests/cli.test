@@ -7,6 +7,8 @@ namespace eval ::clitest {
     variable root     [file dirname [file dirname [file normalize [info script]]]]
     variable launcher [file join $root bin boxrip]
     variable verbs    {size char bench mc signoff}
+    # the verbs not built yet (size and char are built: tests/size.test, tests/char.test)
+    variable unbuilt  {bench mc signoff}
     # arguments as the usage shows them, so each verb is refused with real arguments too
     variable typical  {
         size    {domino}
@@ -107,10 +109,10 @@ test usage-4 {boxrip --help prints the same as boxrip -h} -body {
 } -result 1
 
 test usage-5 {the usage says which verbs are not built yet} -body {
-    regexp -line {^not built yet: size, char, bench, mc, signoff } [::clitest::usagetext]
+    regexp -line {^not built yet: bench, mc, signoff } [::clitest::usagetext]
 } -result 1
 
-foreach verb $::clitest::verbs {
+foreach verb $::clitest::unbuilt {
     test unbuilt-$verb-1 "boxrip $verb alone: one line on stderr, exit 2" -body {
         ::clitest::boxrip $verb
     } -result [list 2 "boxrip: $verb is not built yet\n" {}]
@@ -157,11 +159,11 @@ test launcher-2 {bin/boxrip finds tool/boxrip from another folder, and writes no
     set away [::clitest::scratch]
     cd $away
 } -body {
-    list [::clitest::boxrip size domino] [::clitest::entries $away]
+    list [::clitest::boxrip size domino -kit nokit] [::clitest::entries $away]
 } -cleanup {
     cd $here
     file delete -force $away
-} -result [list [list 2 "boxrip: size is not built yet\n" {}] {}]
+} -result [list [list 2 "boxrip: no kit 'nokit' on this machine; kits: sky130\n" {}] {}]
 
 test launcher-3 {bin/boxrip run through a symbolic link finds tool/boxrip beside the real script} -constraints unix -setup {
     set away [::clitest::scratch]

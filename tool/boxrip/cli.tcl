@@ -1,20 +1,27 @@
 # tool/boxrip/cli.tcl: boxrip's command line: the verbs, the usage text, and dispatch.
 # bin/boxrip sources this file and calls ::boxrip::cli::dispatch, whose result is the exit code:
 #   0  usage printed (boxrip -h, boxrip help, no arguments)
-#   2  a verb that is not built yet, an unknown verb or option: one line on stderr, nothing written
-#   1  an error inside boxrip itself (its trace goes to stderr)
+#   2  a verb that is not built yet, an unknown verb or option, a bad value: one line on stderr, nothing written
+#   1  a run that could not finish (one line on stderr), or an error inside boxrip itself (its trace too)
 
 namespace eval ::boxrip::cli {
     # verb, its arguments as typed, what it does: one row a verb, in the order the usage lists them
     variable verbs {
         size    {domino|boot}                  {picks device sizes from a specification by hand equations; writes design/params/NAME.tcl}
-        char    {}                             {writes per-corner device tables models/sky130/CORNER.tcl from ngspice runs}
+        char    {[-kit sky130] [-corner tt,...]}   {writes per-corner device tables models/sky130/CORNER.tcl from ngspice runs}
         bench   {NAME -corner tt,ss,ff}        {renders and runs a bench}
         mc      {-bench NAME -n 30 -seed 11}   {runs a bench over fixed-seed mismatch samples}
         signoff {[-extracted]}                 {execs signoff run signoff/adc6.toml (without -extracted: --only drc,lvs,pex)}
     }
     # verbs whose code is not written yet; each answers with one line on stderr and exit 2
-    variable unbuilt {size char bench mc signoff}
+    variable unbuilt {bench mc signoff}
+    # the verbs that are built: the files they need, from tool/boxrip
+    variable built {
+        size {errors kit corners params devices geometry char domino size}
+        char {errors kit corners params char}
+    }
+    # the repository: two folders above this file's
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 }
 
 # usage: the text boxrip -h prints
@@ -55,7 +62,10 @@ proc ::boxrip::cli::route {verb arguments} {
     if {$verb in $unbuilt} {
         unbuilt $verb $arguments
     }
-    refuse "$verb has no code; type boxrip -h"
+    variable built
+    variable root
+    foreach f [dict get $built $verb] { source [file join $root tool boxrip $f.tcl] }
+    return [::boxrip::${verb}::main $root $arguments]
 }
 
 # dispatch: the whole command line; returns the exit code
@@ -66,14 +76,17 @@ proc ::boxrip::cli::dispatch {argv} {
         return 0
     }
     try {
-        route $verb $arguments
+        set code [route $verb $arguments]
     } trap {BOXRIP USAGE} {message} {
         puts stderr "boxrip: $message"
         return 2
+    } trap {BOXRIP FAIL} {message} {
+        puts stderr "boxrip: $message"
+        return 1
     } on error {message options} {
         puts stderr [dict get $options -errorinfo]
         puts stderr "boxrip: internal error: $message"
         return 1
     }
-    return 0
+    return $code
 }

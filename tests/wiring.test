@@ -1,0 +1,66 @@
+# tests/wiring.test: the sizer's wiring capacitance of Mp's gate net G (layout generator geometry x the kit's
+# area and fringe capacitance) against Magic's extraction of the drawn cell (signoff extract), at the committed
+# sizes and the tt table. Needs build/gds/domino_cell.gds (make layout runs first in make test) and signoff.
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+namespace eval ::wiringtest {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    # how far the estimate may lie from the extraction: a factor of 2 is far outside
+    variable tolerance 0.25
+}
+foreach f {errors kit corners params devices geometry char domino size} {
+    source [file join $::wiringtest::root tool boxrip $f.tcl]
+}
+
+# the capacitance (F) on every piece of NET in an extracted netlist (pieces are NET__...)
+proc ::wiringtest::extracted {path net} {
+    set fh [open $path]
+    set total 0.0
+    set n 0
+    foreach line [split [read $fh] \n] {
+        if {![regexp {^C\S*\s+(\S+)\s+(\S+)\s+(\S+)} $line -> a b v]} { continue }
+        if {![string is double -strict $v]} { close $fh; error "$path: capacitor value '$v' is not a number" }
+        set ba [string tolower [regsub {__.*$} $a {}]]
+        set bb [string tolower [regsub {__.*$} $b {}]]
+        if {$ba eq $net || $bb eq $net} { set total [expr {$total + $v}]; incr n }
+    }
+    close $fh
+    if {$n == 0} { error "$path holds no capacitor on net $net" }
+    return $total
+}
+
+proc ::wiringtest::extract {} {
+    variable root
+    set gds [file join $root build gds domino_cell.gds]
+    if {![file exists $gds]} { error "no $gds: type make layout" }
+    set here [pwd]
+    cd $root
+    set failed [catch {exec signoff extract signoff/adc6.toml domino_cell 2>@1} out]
+    cd $here
+    if {$failed} { error "signoff extract failed: $out" }
+    return [file join $root build extracted domino_cell.spice]
+}
+
+test wiring-1 {net G: the estimate lies within 25 % of the extracted wiring capacitance} -body {
+    set sizes [::boxrip::params::read $::wiringtest::root domino]
+    set tab [::boxrip::devices::load $::wiringtest::root sky130 tt]
+    set geo [::boxrip::size::geometry $::wiringtest::root $sizes]
+    set est [::boxrip::domino::wiring $tab [dict get $geo shapes] G]
+    set ext [::wiringtest::extracted [::wiringtest::extract] g]
+    set dev [expr {abs($est - $ext) / $ext}]
+    list [expr {$dev <= $::wiringtest::tolerance}] [format "estimate %.3f fF, extracted %.3f fF" [expr {$est * 1e15}] [expr {$ext * 1e15}]]
+} -match glob -result {1 *}
+
+test wiring-2 {an extracted netlist without the net is an error, not a zero} -setup {
+    set fh [file tempfile f nonet.spice]
+    puts $fh "* none\nC1 a b 1e-15\n"
+    close $fh
+} -body {
+    ::wiringtest::extracted $f g
+} -cleanup {
+    file delete $f
+} -returnCodes error -match glob -result {*holds no capacitor on net g}
+
+cleanupTests
+namespace delete ::wiringtest

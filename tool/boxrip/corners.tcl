@@ -1,0 +1,69 @@
+# tool/boxrip/corners.tcl: the corners of the locked specification (signoff/adc6.limits.toml, [[corner]] tables).
+# Reads only the [[corner]] tables; a line inside one that is not `key = value` (a quoted string or a number) is
+# an error, as is a corner without name, process, vdd or temp.
+namespace eval ::boxrip::corners {
+    variable file signoff/adc6.limits.toml
+}
+
+# every corner as a dict name -> {process P vdd V temp T res R cap C}, in file order
+proc ::boxrip::corners::read {root} {
+    variable file
+    set path [file join $root $file]
+    if {![file readable $path]} {
+        ::boxrip::fail "cannot read the corners: $file is missing (the locked specification)"
+    }
+    set fh [open $path]
+    set lines [split [::read $fh] \n]
+    close $fh
+    set corners [dict create]
+    set cur {}
+    set incorner 0
+    set n 0
+    foreach line $lines {
+        incr n
+        set t [string trim [regsub {#.*$} $line {}]]
+        if {$t eq ""} { continue }
+        if {[regexp {^\[\[(\w+)\]\]$} $t -> table] || [regexp {^\[(\w+)\]$} $t -> table]} {
+            set corners [close_corner $corners $cur $incorner]
+            set incorner [expr {$t eq {[[corner]]}}]
+            set cur {}
+            continue
+        }
+        if {!$incorner} { continue }
+        if {[regexp {^(\w+)\s*=\s*"([^"]*)"$} $t -> key value]} {
+            dict set cur $key $value
+        } elseif {[regexp {^(\w+)\s*=\s*(-?[0-9.eE+-]+)$} $t -> key value] && [string is double -strict $value]} {
+            dict set cur $key $value
+        } else {
+            ::boxrip::fail "$file line $n: cannot read '$t' in a \[\[corner\]\] table"
+        }
+    }
+    set corners [close_corner $corners $cur $incorner]
+    if {[dict size $corners] == 0} { ::boxrip::fail "$file holds no \[\[corner\]\] table" }
+    return $corners
+}
+
+proc ::boxrip::corners::close_corner {corners cur incorner} {
+    variable file
+    if {!$incorner} { return $corners }
+    foreach key {name process vdd temp} {
+        if {![dict exists $cur $key]} {
+            ::boxrip::fail "$file: a \[\[corner\]\] has no $key"
+        }
+    }
+    set name [dict get $cur name]
+    dict unset cur name
+    foreach key {res cap} {
+        if {![dict exists $cur $key]} { dict set cur $key nom }
+    }
+    dict set corners $name $cur
+    return $corners
+}
+
+# one corner's dict; an unknown name is the user's error
+proc ::boxrip::corners::get {corners name} {
+    if {![dict exists $corners $name]} {
+        ::boxrip::refuse "no corner '$name'; corners: [join [dict keys $corners] {, }]"
+    }
+    return [dict get $corners $name]
+}

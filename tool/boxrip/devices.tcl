@@ -1,0 +1,114 @@
+# tool/boxrip/devices.tcl: the per-corner device tables (models/<kit>/<corner>.tcl, written by `boxrip char`)
+# and the look-ups the equations use. Currents are interpolated linearly in Vg, Vd and (Mn) Vsb; outside the
+# grid a voltage is held at the grid's edge. A missing or garbled table is a failure, never a default.
+namespace eval ::boxrip::devices {}
+
+# reads the table of CORNER; checks that every part the equations use is there and has the grid's shape
+proc ::boxrip::devices::load {root kitname corner} {
+    set kit [::boxrip::kit::get $kitname]
+    set path [file join $root [dict get $kit tables] $corner.tcl]
+    if {![file readable $path]} {
+        ::boxrip::fail "no device table for corner $corner ([dict get $kit tables]/$corner.tcl); type boxrip char"
+    }
+    set table [read_table $path]
+    check $table $path
+    return $table
+}
+
+proc ::boxrip::devices::read_table {path} {
+    set interp [interp create -safe]
+    set fh [open $path]
+    set text [read $fh]
+    close $fh
+    if {[catch {$interp eval $text} err] || [catch {$interp eval {set table}} table]} {
+        interp delete $interp
+        ::boxrip::fail "$path cannot be read as a device table ($err); type boxrip char"
+    }
+    interp delete $interp
+    return $table
+}
+
+proc ::boxrip::devices::check {table path} {
+    foreach key {corner vdd temp grid mim wiring dev} {
+        if {![dict exists $table $key]} { ::boxrip::fail "$path has no $key; type boxrip char" }
+    }
+    set nvg [llength [dict get $table grid vg]]
+    set nvd [llength [dict get $table grid vd]]
+    foreach {name d} [dict get $table dev] {
+        foreach key {type w l vsb vth cgg_on cgg_off cgdo cj_area cj_perim id} {
+            if {![dict exists $d $key]} { ::boxrip::fail "$path: device $name has no $key; type boxrip char" }
+        }
+        if {[llength [dict get $d id]] != [llength [dict get $d vsb]] ||
+            [llength [dict get $d vth]] != [llength [dict get $d vsb]]} {
+            ::boxrip::fail "$path: device $name's tables do not match its Vsb list; type boxrip char"
+        }
+        foreach slice [dict get $d id] {
+            if {[llength $slice] != $nvd} { ::boxrip::fail "$path: device $name has [llength $slice] Vd rows, not $nvd" }
+            foreach row $slice {
+                if {[llength $row] != $nvg} { ::boxrip::fail "$path: device $name has a row of [llength $row] Vg values, not $nvg" }
+                foreach v $row {
+                    if {![string is double -strict $v]} { ::boxrip::fail "$path: device $name holds '$v', not a number" }
+                }
+            }
+        }
+    }
+}
+
+# linear position of V on a uniform GRID: {index fraction}, held inside the grid
+proc ::boxrip::devices::locate {grid v} {
+    set n [llength $grid]
+    set g0 [lindex $grid 0]
+    set step [expr {[lindex $grid 1] - $g0}]
+    set x [expr {($v - $g0) / $step}]
+    if {$x <= 0} { return [list 0 0.0] }
+    if {$x >= $n - 1} { return [list [expr {$n - 2}] 1.0] }
+    set i [expr {int($x)}]
+    return [list $i [expr {$x - $i}]]
+}
+
+# bilinear current in one Vsb slice
+proc ::boxrip::devices::slice_id {slice grid vg vd} {
+    lassign [locate [dict get $grid vg] $vg] i fx
+    lassign [locate [dict get $grid vd] $vd] j fy
+    set r0 [lindex $slice $j]
+    set r1 [lindex $slice [expr {$j + 1}]]
+    set a [expr {[lindex $r0 $i] * (1 - $fx) + [lindex $r0 [expr {$i + 1}]] * $fx}]
+    set b [expr {[lindex $r1 $i] * (1 - $fx) + [lindex $r1 [expr {$i + 1}]] * $fx}]
+    return [expr {$a * (1 - $fy) + $b * $fy}]
+}
+
+# drain current (A, >= 0) of device DEV at gate-source VG, drain-source VD (both of the device's own sign:
+# Vgs, Vds for an nfet, Vsg, Vsd for a pfet), source-body VSB. A reversed device (VD < 0) conducts from the
+# other side: the caller swaps source and drain.
+proc ::boxrip::devices::id {table dev vg vd {vsb 0}} {
+    set d [dict get $table dev $dev]
+    set vsbs [dict get $d vsb]
+    set slices [dict get $d id]
+    set grid [dict get $table grid]
+    if {[llength $vsbs] == 1} { return [slice_id [lindex $slices 0] $grid $vg $vd] }
+    lassign [locate $vsbs $vsb] k f
+    set a [slice_id [lindex $slices $k] $grid $vg $vd]
+    set b [slice_id [lindex $slices [expr {$k + 1}]] $grid $vg $vd]
+    return [expr {$a * (1 - $f) + $b * $f}]
+}
+
+# the model's Vth of DEV at source-body VSB (linear in Vsb between the tabulated points)
+proc ::boxrip::devices::vth {table dev {vsb 0}} {
+    set d [dict get $table dev $dev]
+    set vsbs [dict get $d vsb]
+    set vths [dict get $d vth]
+    if {[llength $vsbs] == 1} { return [lindex $vths 0] }
+    lassign [locate $vsbs $vsb] k f
+    return [expr {[lindex $vths $k] * (1 - $f) + [lindex $vths [expr {$k + 1}]] * $f}]
+}
+
+# a scalar of DEV: cgg_on cgg_off cgdo cj_area cj_perim w l
+proc ::boxrip::devices::get {table dev key} {
+    return [dict get $table dev $dev $key]
+}
+
+# junction capacitance (F) of a drain or source of DEV's type with area A (um2) and perimeter P (um)
+proc ::boxrip::devices::junction {table dev a p} {
+    set d [dict get $table dev $dev]
+    return [expr {$a * [dict get $d cj_area] + $p * [dict get $d cj_perim]}]
+}

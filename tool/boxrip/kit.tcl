@@ -1,0 +1,40 @@
+# tool/boxrip/kit.tcl: the kit table. sky130 now (the next release adds sg13g2). Device names, the least sizes
+# the kit's models hold, the grid, the model library, and where the per-corner device tables live.
+namespace eval ::boxrip::kit {
+    variable kits {
+        sky130 {
+            pdk        sky130A
+            nfet       sky130_fd_pr__nfet_01v8
+            pfet       sky130_fd_pr__pfet_01v8
+            mim        sky130_fd_pr__cap_mim_m3_1
+            wmin       0.42
+            lmin       0.15
+            grid       0.005
+            library    libs.tech/combined
+            magic_tech libs.tech/magic/sky130A.tech
+            tables     models/sky130
+        }
+    }
+}
+
+# the kit's entry; an unknown kit is the caller's error
+proc ::boxrip::kit::get {name} {
+    variable kits
+    if {![dict exists $kits $name]} {
+        ::boxrip::refuse "no kit '$name' on this machine; kits: [join [dict keys $kits] {, }]"
+    }
+    return [dict get $kits $name]
+}
+
+# the kit's folder under PDK_ROOT; refused where PDK_ROOT is unset or lacks it
+proc ::boxrip::kit::root {name} {
+    set kit [get $name]
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        ::boxrip::refuse "PDK_ROOT is not set; export PDK_ROOT to the folder that holds [dict get $kit pdk]"
+    }
+    set dir [file join $::env(PDK_ROOT) [dict get $kit pdk]]
+    if {![file isdirectory $dir]} {
+        ::boxrip::refuse "PDK_ROOT holds no [dict get $kit pdk] ($dir); export PDK_ROOT to the folder that holds it"
+    }
+    return $dir
+}

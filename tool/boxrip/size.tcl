@@ -1,0 +1,233 @@
+# tool/boxrip/size.tcl: `boxrip size domino`: the domino cell's sizes, its predicted delay, the counts at every
+# corner, and the input range's upper bound, as a datasheet; writes design/params/domino.tcl.
+#   boxrip size domino -bits 6 -fs 20e6 -vdd 1.8 -corner ss [-temp 27] [-kit sky130] [-vref 0.2]
+package require cmdline
+
+namespace eval ::boxrip::size {
+    # option, default, what it is (the usage text)
+    variable options {
+        bits   6       {resolution: the chain has 2^bits - 1 cells}
+        fs     20e6    {sample rate (Hz); the evaluation window is 1 / (2 fs)}
+        vdd    1.8     {supply (V); must be the sizing corner's}
+        corner ss      {the corner the delays are quoted at}
+        temp   {}      {temperature (C); default and only value: the corner's}
+        kit    sky130  {process kit}
+        vref   0.2     {the replica's held input (V): the fast end of the range}
+    }
+    # the Vin points of the delay proof: low, middle and high end of the provisional range (V)
+    variable vin_points {0.2 0.5 0.8}
+    # the chain the benches and the counts assume: cells on one 2 pF MIM (the benches' sampling capacitor)
+    variable bench_cells 8
+    # reset time after the pre-discharge pulse, as the benches drive it (s)
+    variable t_reset 21e-9
+    # Mp's gate lengths the sizer may pick: those the device tables hold
+    variable lp_choices {0.15 0.25 0.35}
+    # the replica must finish its 2^bits - 1 cells within this share of the window at every corner
+    variable window_share 0.9
+}
+
+proc ::boxrip::size::usage {} {
+    variable options
+    set lines [list "usage: boxrip size domino \[-option value ...\]"]
+    foreach {name def what} $options {
+        lappend lines [format "  -%-8s %-8s %s" $name [expr {$def eq "" ? "-" : $def}] $what]
+    }
+    lappend lines "  -h                print this"
+    return [join $lines \n]
+}
+
+# the command line as a dict; refuses unknown options, missing values, numbers that do not parse
+proc ::boxrip::size::parse {argv} {
+    variable options
+    set opts [dict create]
+    foreach {name def what} $options { dict set opts $name $def }
+    set spec {h}
+    foreach {name def what} $options { lappend spec $name.arg }
+    while {[set r [::cmdline::getopt argv $spec opt val]] != 0} {
+        if {$r < 0} {
+            if {[string match "*requires an argument*" $val] || [string match "*missing*" $val]} {
+                ::boxrip::refuse "size: -$opt needs a value; type boxrip size domino -h"
+            }
+            if {![regexp {"([^"]*)"} $val -> bad]} { set bad [lindex [split $val] end] }
+            ::boxrip::refuse "size: no option '$bad'; type boxrip size domino -h"
+        }
+        if {$opt eq "h"} { return [dict create help 1] }
+        dict set opts $opt $val
+    }
+    if {[llength $argv]} { ::boxrip::refuse "size: unexpected '[lindex $argv 0]'; type boxrip size domino -h" }
+    foreach name {fs vdd vref} {
+        set v [dict get $opts $name]
+        if {![string is double -strict $v] || $v <= 0} {
+            ::boxrip::refuse "size: -$name '$v' is not a positive number; type boxrip size domino -h"
+        }
+    }
+    set b [dict get $opts bits]
+    if {![string is integer -strict $b] || $b < 1 || $b > 10} {
+        ::boxrip::refuse "size: -bits '$b' is not a whole number from 1 to 10; type boxrip size domino -h"
+    }
+    set t [dict get $opts temp]
+    if {$t ne "" && ![string is double -strict $t]} {
+        ::boxrip::refuse "size: -temp '$t' is not a number; type boxrip size domino -h"
+    }
+    return $opts
+}
+
+# the least width the kit's models hold, and "just under twice" it on the grid (one 10 nm step under)
+proc ::boxrip::size::widths {kit} {
+    set wmin [dict get $kit wmin]
+    set g [dict get $kit grid]
+    return [list $wmin [expr {double([format %.3f [expr {round((2 * $wmin - 0.01) / $g) * $g}]])}]]
+}
+
+# the layout generator's geometry for SIZES (layout/domino_cell.tcl run without Magic: shapes recorded only)
+proc ::boxrip::size::geometry {root sizes} {
+    if {![namespace exists ::domino_cell]} {
+        foreach f {rules draw strip domino_cell} { uplevel #0 [list source [file join $root layout $f.tcl]] }
+    }
+    set draw::paint 0
+    return [domino_cell::draw {*}$sizes]
+}
+
+# per corner: model, delays at the Vin points, pass limit, replica time, counts
+proc ::boxrip::size::corner_figures {root kitname cname sizes cells teval vref} {
+    variable vin_points
+    variable bench_cells
+    variable t_reset
+    set tab [::boxrip::devices::load $root $kitname $cname]
+    set geo [geometry $root $sizes]
+    set cs [dict get $tab mim c]
+    set m [::boxrip::domino::model $tab $geo $sizes $bench_cells $cs $t_reset]
+    set d {}
+    foreach vin $vin_points { lappend d [::boxrip::domino::delay $tab $m $vin 5 $teval] }
+    set tref [::boxrip::domino::delay $tab $m $vref 5 $teval]
+    set counts {}
+    foreach t $d {
+        lappend counts [expr {$tref eq "never" ? "never" : [::boxrip::domino::count_replica $cells $tref $t]}]
+    }
+    # the count in a bare window (no replica): the cell delay rises with each firing's kickback
+    set window {}
+    foreach vin $vin_points {
+        lappend window [window_count $tab $m $vin $cells $teval]
+    }
+    return [dict create delays $d tref $tref counts $counts window $window \
+                pass [::boxrip::domino::pass_limit $tab] vpre [dict get $m vpre] cg [dict get $m cg] \
+                cin [dict get $m cin] treplica [expr {$tref eq "never" ? "never" : $cells * $tref}]]
+}
+
+# cells that fire in TEVAL from VIN, each later one at the input its predecessors' kickback left
+proc ::boxrip::size::window_count {tab m vin cells teval} {
+    set cg [dict get $m cg]
+    set cin [dict get $m cin]
+    set vpre [dict get $m vpre]
+    # the delay at a few inputs along the kickback, interpolated in between
+    set top [expr {$vin + [::boxrip::domino::kickback $cells $cg $vpre $cin $vin]}]
+    set grid [list $vin [expr {($vin + $top) / 2.0}] $top]
+    set ts {}
+    foreach v $grid { lappend ts [::boxrip::domino::delay $tab $m $v 5 $teval] }
+    set delays {}
+    for {set k 0} {$k < $cells} {incr k} {
+        set v [expr {$vin + [::boxrip::domino::kickback $k $cg $vpre $cin $vin]}]
+        lappend delays [interp3 $grid $ts $v]
+    }
+    return [::boxrip::domino::count_window $delays $teval]
+}
+
+proc ::boxrip::size::interp3 {xs ys x} {
+    if {"never" in $ys} {
+        # past a point that never trips, the chain stops there
+        foreach xi $xs yi $ys { if {$yi eq "never" && $x >= $xi} { return never } }
+    }
+    lassign $xs x0 x1 x2
+    lassign $ys y0 y1 y2
+    if {$x2 == $x0} { return $y0 }
+    if {$x <= $x1} {
+        if {$x1 == $x0} { return $y0 }
+        if {$y1 eq "never"} { return $y0 }
+        return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+    }
+    if {$y2 eq "never"} { return $y1 }
+    return [expr {$y1 + ($y2 - $y1) * ($x - $x1) / ($x2 - $x1)}]
+}
+
+proc ::boxrip::size::ps {t} {
+    return [expr {$t eq "never" ? "never" : [format %.1f [expr {$t * 1e12}]]}]
+}
+
+proc ::boxrip::size::main {root argv} {
+    variable lp_choices
+    variable window_share
+    variable vin_points
+    set what [lindex $argv 0]
+    if {$what in {-h --help}} { puts [usage]; return 0 }
+    if {$what eq "boot"} { ::boxrip::refuse "size boot is not built yet" }
+    if {$what ne "domino"} { ::boxrip::refuse "size: no cell '$what'; type boxrip size domino -h" }
+    set opts [parse [lrange $argv 1 end]]
+    if {[dict exists $opts help]} { puts [usage]; return 0 }
+    set kitname [dict get $opts kit]
+    set kit [::boxrip::kit::get $kitname]
+    set corners [::boxrip::corners::read $root]
+    set cname [dict get $opts corner]
+    set c [::boxrip::corners::get $corners $cname]
+    if {abs([dict get $opts vdd] - [dict get $c vdd]) > 1e-9} {
+        ::boxrip::refuse "size: corner $cname is at [dict get $c vdd] V, not [dict get $opts vdd] V; type boxrip size domino -h"
+    }
+    set temp [dict get $opts temp]
+    if {$temp ne "" && abs($temp - [dict get $c temp]) > 1e-9} {
+        ::boxrip::refuse "size: corner $cname is at [dict get $c temp] C, not $temp C; type boxrip size domino -h"
+    }
+    set cells [expr {(1 << [dict get $opts bits]) - 1}]
+    set teval [expr {1.0 / (2.0 * [dict get $opts fs])}]
+    set vref [dict get $opts vref]
+    lassign [widths $kit] wmin w2
+    set l [dict get $kit lmin]
+    # Mp's L: the shortest whose replica finishes in the window's share at every corner
+    set pick {}
+    set tried {}
+    foreach lp $lp_choices {
+        set sizes [dict create wn $w2 wp $w2 wmin $wmin l $l lp $lp]
+        set figs [dict create]
+        set ok 1
+        foreach cn [dict keys $corners] {
+            dict set figs $cn [corner_figures $root $kitname $cn $sizes $cells $teval $vref]
+            set tr [dict get $figs $cn treplica]
+            if {$tr eq "never" || $tr > $window_share * $teval} { set ok 0 }
+        }
+        lappend tried $lp $ok
+        if {$ok} { set pick $sizes; break }
+    }
+    if {$pick eq ""} {
+        ::boxrip::fail "size: no Mp length in {$lp_choices} lets the replica finish $cells cells in [expr {$window_share * 100}] % of [expr {$teval * 1e9}] ns at every corner"
+    }
+    set command "boxrip size domino -bits [dict get $opts bits] -fs [dict get $opts fs] -vdd [dict get $opts vdd] -corner $cname -kit $kitname -vref $vref"
+    ::boxrip::params::write $root domino $pick $command
+    puts [datasheet $opts $pick $figs $cname $cells $teval $vref]
+    return 0
+}
+
+proc ::boxrip::size::datasheet {opts sizes figs cname cells teval vref} {
+    variable vin_points
+    variable bench_cells
+    set f [dict get $figs $cname]
+    set lines [list "boxrip size domino: [dict get $opts bits] bits ($cells cells), [expr {[dict get $opts fs] / 1e6}] MS/s (window [format %.1f [expr {$teval * 1e9}]] ns), [dict get $opts vdd] V, kit [dict get $opts kit]; wrote design/params/domino.tcl" "" \
+        "| device | W (um) | L (um) | rule |" "|---|---|---|---|" \
+        "| Mn | [dict get $sizes wn] | [dict get $sizes l] | just under twice the least width |" \
+        "| Mp | [dict get $sizes wp] | [dict get $sizes lp] | just under twice the least width; L: the shortest whose replica finishes in the window at every corner |" \
+        "| Mrst, Mpr, Mdio, Mpre, Mfrz, Minv | [dict get $sizes wmin] | [dict get $sizes l] | least size |" \
+        "| load on OUT | - | - | none: the window is met without |" "" \
+        "| figure | Vin [join $vin_points { V | Vin }] V | unit | corner |" "|---|---|---|---|---|---|"]
+    lappend lines "| predicted delay (cell 5 of $bench_cells on 2 pF) | [join [lmap t [dict get $f delays] {ps $t}] { | }] | ps | $cname |"
+    foreach cn [dict keys $figs] {
+        set g [dict get $figs $cn]
+        lappend lines "| count, replica at VREF $vref V | [join [lmap n [dict get $g counts] {expr {$n eq "never" ? "never" : [format %.1f $n]}}] { | }] | cells | $cn |"
+    }
+    foreach cn [dict keys $figs] {
+        set g [dict get $figs $cn]
+        lappend lines "| count in the window, no replica | [join [dict get $g window] { | }] | cells | $cn |"
+    }
+    lappend lines "" "| figure | [join [dict keys $figs] { | }] | unit |" "|---|[string repeat {---|} [dict size $figs]]---|"
+    lappend lines "| input range's upper bound (Mn's pass limit) | [join [lmap cn [dict keys $figs] {format %.3f [dict get $figs $cn pass]}] { | }] | V |"
+    lappend lines "| replica ripple, $cells x t(VREF) | [join [lmap cn [dict keys $figs] {expr {[dict get $figs $cn treplica] eq "never" ? "never" : [format %.2f [expr {[dict get $figs $cn treplica] * 1e9}]]}}] { | }] | ns |"
+    lappend lines "| Mp's gate at the start of evaluation | [join [lmap cn [dict keys $figs] {format %.3f [dict get $figs $cn vpre]}] { | }] | V |"
+    lappend lines "" "Predicted by tool/boxrip/domino.tcl from models/[dict get $opts kit]/CORNER.tcl and layout/domino_cell.tcl's geometry; no ngspice run here (the delay bench compares)."
+    return [join $lines \n]
+}

@@ -9,8 +9,8 @@ cases (issue 5) are in `doc/design_review.rst`.
 |---|---|---|---|
 | A1 | register captured D while the ripple still ran | not yet: the freeze of the chains (step 3), `ramp.code_errors` and the project row `capture` (step 6b). In this step only the cell's part: the freeze device stops further firing, row `freeze` (chain fz of `benches/delay.spice`, run S1: `delay.frz_fired` 0 at every corner) | open |
 | A2 | preset depends on history | row `preset_history` (`benches/preset.spice`, tt and ss_1v62_85c, with PRE; run S1) and its no-PRE control in the same transient | shown at cell level |
-| A3 | above Mn's pass limit no cell fires at ss_1v62_85c | the delay bench's high point is 0.8 V, below the limit; it fires at ss_1v62_85c (run S1, `delay_hi_ps`). The count-range study with the pass limit per corner: not yet, step 3 | partly |
-| A4 | swapped-capacitance patch not caught (bench read committed params) | not yet: issue 3 (command bench sourcing `tool/boxrip/domino.tcl`; fault without a build step) | open |
+| A3 | above Mn's pass limit no cell fires at ss_1v62_85c | `boxrip size domino` prints the input range's upper bound per corner (Mn's pass limit, trip point Vin + Vtn(Vsb = Vin) = VDD: 0.826 V at ss_1v62_85c, run Z1); the delay bench's high point, 0.8 V, fires there (run S2, `delay_hi_ps`). The count-range study over the whole range: not yet, step 3 | partly |
+| A4 | swapped-capacitance patch not caught (bench read committed params) | the delay bench is a command (`benches/delay.tcl`) that sources `tool/boxrip/domino.tcl` at run time; `[[fault]]` `tests/faults/swap_charge_sharing_caps.patch` with no build step fails `spec:delay_model` in run S2; the same swap is test `delay-2` in `tests/domino.test` (the cell never trips, no crash), and `never-1` holds that such a prediction prints a delay past the window | shown |
 | A5 | CI budget of the mismatch rows | not yet: the `mc` bench (step 6c). Measured CPU of what exists, and the re-summed plan, in `docs/budget.md` | open |
 | A6 | sign of the code | the cell's delay rises with Vin at all four corners (run S1, `delay_lo_ps` < `delay_mid_ps` < `delay_hi_ps`); the code's sign itself: not yet, `combine` (step 6a) | partly |
 | B1 | shorting the diode is too small a fault | not yet: the diode fault (device removed, path open) with `ramp` (step 6b) | open |
@@ -20,6 +20,6 @@ cases (issue 5) are in `doc/design_review.rst`.
 | B5 | budget | as A5 | open |
 | C1 | run time and the time step | not yet: the chain benches' tstep check (step 3). Measured CPU per bench so far, and the cost of `rc` against `c` extraction, in `docs/budget.md` | open |
 | C2 | a fixed window cannot serve all corners | not yet: replica chain and `ripple_fs` (step 3). Per-cell delay at every corner: run S1 | open |
-| C3 | wiring adds delay | measured on the extracted cell: run S1 against the schematic runs D1–D4 (`docs/study.md`, delay table); the sizer's wiring estimate and its test: issue 3 | partly |
+| C3 | wiring adds delay | the sizer adds wiring capacitance from `layout/domino_cell.tcl`'s rectangles and the kit's area and fringe capacitance; test `wiring-1` (`tests/wiring.test`) holds the estimate for net G within 25 % of the extracted cell; contact resistance from the kit's rules is in Mp's path. Extracted against schematic delay: `docs/study.md` (runs S1, D1–D4) | shown |
 | C4 | steps too large for a session | the order of work is split into issues of one scope each; the time of each sign-off scope is in `docs/budget.md` | shown for this step |
 | C5 | no model under W 0.42 µm | not yet: the Mn fault at 0.42 µm (step 6c). The cell's least width is 0.42 µm (reset, diode, pre-discharge, freeze, inverter) and LVS passes at it (run S1) | partly |

@@ -15,6 +15,8 @@ mismatch.
 | P1, P2 | `signoff sim signoff/adc6.toml preset --schematic --corner C` for C = tt, ss_1v62_85c | schematic | 2026-12-21 |
 | X1, X2 | `signoff sim signoff/adc6.toml delay --corner tt` with `parasitics = "rc"` (X1), then `"c"` (X2) in `[[cell]] domino_cell`; the bench before chain fz was added | extracted | 2026-12-21 |
 | J1 | run S1's tt delay deck with `cells.spice` replaced by the schematic carrying the extracted junction areas (ad, as, pd, ps of each device) and no wiring; plain `ngspice -b` | schematic + junctions | 2026-12-21 |
+| S2 | `signoff run signoff/adc6.toml` with the delay bench as a command (`benches/delay.tcl`) and the swapped-capacitance fault | extracted, rc | 2026-12-22 |
+| Z1 | `bin/boxrip size domino -bits 6 -fs 20e6 -vdd 1.8 -corner ss` (prediction only, no ngspice) | model | 2026-12-22 |
 | F1–F3 | the delay bench's ss deck (schematic), FREEZE held inactive, with the cell edited: F1 as drawn (Mfrz, a pfet in series with Mp's source); F2 without Mfrz (Mp's source on VDD); F3 with the freeze device as an nfet in series with Mn's source instead (gate held at VDD) | schematic | 2026-12-21 |
 
 ## Delay against Vin (bench `delay`)
@@ -47,6 +49,48 @@ What the figures say about the design, read off the table and not yet simulated 
   (step 3) starts from this.
 - The replica at the fast end needs 63 × 344.3 ps = 21.7 ns at ss_1v62_85c (extracted), inside 25 ns with 3.3 ns
   to spare, before the chain's own wiring is added.
+
+## Predicted against simulated delay (row `delay_model`, issue 3)
+
+The delay bench (`benches/delay.tcl`) simulates `benches/delay.spice` on the extracted cell and, in the same run,
+sources `tool/boxrip/domino.tcl` to predict cell 5's delay at the committed sizes (`design/params/domino.tcl`)
+and the corner's device table (`models/sky130/CORNER.tcl`). Run S2:
+
+| corner | Vin | simulated (ps) | predicted (ps) | error (%) |
+|---|---|---|---|---|
+| tt | 0.2 / 0.5 / 0.8 V | 224.8 / 420.6 / 1143.6 | 186.4 / 354.1 / 982.5 | 17.1 / 15.8 / 14.1 |
+| ss | 0.2 / 0.5 / 0.8 V | 277.3 / 544.1 / 1706.4 | 234.0 / 463.4 / 1483.8 | 15.6 / 14.8 / 13.1 |
+| ff | 0.2 / 0.5 / 0.8 V | 183.0 / 327.7 / 787.1 | 147.6 / 270.1 / 661.7 | 19.3 / 17.6 / 15.9 |
+| ss_1v62_85c | 0.2 / 0.5 / 0.8 V | 344.3 / 731.1 / 3646.4 | 287.2 / 618.6 / 3180.4 | 16.6 / 15.4 / 12.8 |
+
+Worst error (`err_pct`) 19.3 % at ff, 0.2 V, against the bound of 30 %: row met at all four corners in run S2.
+Every prediction lies below the simulation, by 13 to 19 %.
+
+What the model holds (`tool/boxrip/domino.tcl`): the node equations of G, OUT and VIN of a 5-cell chain,
+integrated at 1 ps, with Mn's current from the table against Vgs, Vds and Vsb; Mp and the freeze device in
+series, with Mp's body effect and the kit's contact resistance (one licon: 185 ohm on n, 585 ohm on p diffusion,
+from Magic's rules); the switching loads of G and OUT as charge against voltage, from ramp transients in
+`boxrip char`; junction capacitance from the layout generator's source and drain regions; wiring capacitance
+from its rectangles and the kit's area and fringe capacitance; Mn's and Mp's gate-drain coupling; the preset
+level from the diode charging G through the reset, and the charge pushed onto G when evaluation starts.
+
+How the error came down, tt, 0.2 / 0.5 / 0.8 V (each step a change of the model, simulated delays of run S1):
+device capacitances at their op-point Cgg, no contact resistance: 123 / 231 / 660 ps (−45 to −42 %); switching
+loads measured as charge, Mp's body effect, the start-of-evaluation injection: 172 / 327 / 915 ps (−24 to
+−20 %); contact resistance on Mp's path: 186 / 354 / 982 ps (−17 to −14 %). Not modelled, and
+so candidates for what is left: the coupling between nets that the extraction holds (G to OUT and to PHIB),
+wiring resistance other than the contacts, and the wiring estimate itself, which lies 12 % under the extraction
+on G (test `wiring-1`: 0.836 fF against 0.95 fF) and 22 % under it on OUT (same comparison, not a test). The
+intermediate figures above come from runs of the model during its development, not kept.
+
+The sizer's datasheet (run Z1): Mn and Mp 0.83 / 0.15 um, the other devices 0.42 / 0.15 um, no load on OUT; Mp's
+L is 0.15 um, the shortest tabulated, whose replica (63 cells at VREF 0.2 V) finishes in 11.7 / 14.7 / 9.3 /
+18.1 ns at tt / ss / ff / ss_1v62_85c, inside 90 % of the 25 ns window. Upper bound of the input range (Mn's
+pass limit): 0.992 / 0.949 / 1.037 / 0.826 V. Counts with the replica at 0.2 V, Vin 0.2 / 0.5 / 0.8 V:
+tt 63 / 33.1 / 12.0, ss 63 / 31.8 / 10.0, ff 63 / 34.5 / 14.1, ss_1v62_85c 63 / 29.2 / 5.7. The pass limit
+uses a constant-current threshold (0.1 uA x W/L at Vds 0.1 V); at ss_1v62_85c it puts 0.826 V, while the bench
+still fires at 0.8 V in 3.6 ns a cell (run S1) and the review's probe fired two cells at 0.9 V: the bound is a
+conservative one, and the count study (step 3) measures the real edge.
 
 ## Freeze device placement (runs F1–F3, ss, schematic)
 
