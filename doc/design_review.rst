@@ -35,7 +35,7 @@ against the shortest simulation that shows it. The first review's findings and t
    * - 3
      - The bench budgets of the plan add up to more than the 120 CPU-minutes CI allows, and the mc figure is
        for two chains where three run.
-     - Held. Re-summed in ``docs/budget.md`` with this step's measured figures: a bench on the extracted cell
+     - Held. Re-summed in ``docs/budget.md`` with measured figures (208 CPU-minutes with ``c`` extraction): a bench on the extracted cell
        with ``rc`` parasitics ran 4.4 times longer than with ``c`` (run X1 against X2), so the plan's
        per-conversion times, taken on schematics, are low too.
      - Still open, listed: ``case:ci_budget``, until the benches exist and a measured CI run stays under

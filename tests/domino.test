@@ -173,6 +173,24 @@ test vins-2 {a deck without the line fails} -body {
     ::boxrip::delaybench::vin_points "* t\n.param vlo=0.2\n"
 } -returnCodes error -result {the delay deck has no '.param vlo=... vmid=... vhi=...' line}
 
+# ---- the sizer's pick of Mp's L: the replica within 90 % of the window at every corner --------------------
+
+test fits-1 {a replica just inside 90 % of 25 ns fits} -body {
+    ::boxrip::size::fits {10e-9 22.49e-9} 25e-9
+} -result 1
+
+test fits-2 {a replica just past 90 % of 25 ns does not fit, the slowest corner last} -body {
+    ::boxrip::size::fits {10e-9 22.51e-9} 25e-9
+} -result 0
+
+test fits-3 {the slowest corner first decides the same} -body {
+    ::boxrip::size::fits {22.51e-9 10e-9} 25e-9
+} -result 0
+
+test fits-4 {a replica that never trips does not fit} -body {
+    ::boxrip::size::fits {10e-9 never} 25e-9
+} -result 0
+
 # ---- geometry ------------------------------------------------------------------------------------------------
 
 test union-1 {two overlapping squares: area 7, perimeter 12} -body {

@@ -149,6 +149,16 @@ proc ::boxrip::size::interp3 {xs ys x} {
     return [expr {$y1 + ($y2 - $y1) * ($x - $x1) / ($x2 - $x1)}]
 }
 
+# 1 when every corner's replica time (s, or never) is within the window's share of TEVAL: the slowest decides
+proc ::boxrip::size::fits {treplicas teval} {
+    variable window_share
+    if {![llength $treplicas]} { ::boxrip::fail "size: no replica time to judge" }
+    foreach tr $treplicas {
+        if {$tr eq "never" || $tr > $window_share * $teval} { return 0 }
+    }
+    return 1
+}
+
 proc ::boxrip::size::ps {t} {
     return [expr {$t eq "never" ? "never" : [format %.1f [expr {$t * 1e12}]]}]
 }
@@ -182,17 +192,13 @@ proc ::boxrip::size::main {root argv} {
     set l [dict get $kit lmin]
     # Mp's L: the shortest whose replica finishes in the window's share at every corner
     set pick {}
-    set tried {}
     foreach lp $lp_choices {
         set sizes [dict create wn $w2 wp $w2 wmin $wmin l $l lp $lp]
         set figs [dict create]
-        set ok 1
         foreach cn [dict keys $corners] {
             dict set figs $cn [corner_figures $root $kitname $cn $sizes $cells $teval $vref]
-            set tr [dict get $figs $cn treplica]
-            if {$tr eq "never" || $tr > $window_share * $teval} { set ok 0 }
         }
-        lappend tried $lp $ok
+        set ok [fits [lmap cn [dict keys $figs] {dict get $figs $cn treplica}] $teval]
         if {$ok} { set pick $sizes; break }
     }
     if {$pick eq ""} {

@@ -15,7 +15,8 @@ mismatch.
 | P1, P2 | `signoff sim signoff/adc6.toml preset --schematic --corner C` for C = tt, ss_1v62_85c | schematic | 2026-12-21 |
 | X1, X2 | `signoff sim signoff/adc6.toml delay --corner tt` with `parasitics = "rc"` (X1), then `"c"` (X2) in `[[cell]] domino_cell`; the bench before chain fz was added | extracted | 2026-12-21 |
 | J1 | run S1's tt delay deck with `cells.spice` replaced by the schematic carrying the extracted junction areas (ad, as, pd, ps of each device) and no wiring; plain `ngspice -b` | schematic + junctions | 2026-12-21 |
-| S2 | `signoff run signoff/adc6.toml` with the delay bench as a command (`benches/delay.tcl`) and the swapped-capacitance fault | extracted, rc | 2026-12-22 |
+| S2 | `signoff run signoff/adc6.toml` inside C2 (below): the delay bench as a command (`benches/delay.tcl`) and the swapped-capacitance fault | extracted, rc | 2026-12-22 |
+| C2 | `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` in a clean clone of commit f6d3474 beside the lock: `140 passed, 0 failed`, SIGNOFF OPEN | extracted, rc | 2026-12-22 |
 | Z1 | `bin/boxrip size domino -bits 6 -fs 20e6 -vdd 1.8 -corner ss` (prediction only, no ngspice) | model | 2026-12-22 |
 | F1–F3 | the delay bench's ss deck (schematic), FREEZE held inactive, with the cell edited: F1 as drawn (Mfrz, a pfet in series with Mp's source); F2 without Mfrz (Mp's source on VDD); F3 with the freeze device as an nfet in series with Mn's source instead (gate held at VDD) | schematic | 2026-12-21 |
 
@@ -58,13 +59,13 @@ and the corner's device table (`models/sky130/CORNER.tcl`). Run S2:
 
 | corner | Vin | simulated (ps) | predicted (ps) | error (%) |
 |---|---|---|---|---|
-| tt | 0.2 / 0.5 / 0.8 V | 224.8 / 420.6 / 1143.6 | 186.4 / 354.1 / 982.5 | 17.1 / 15.8 / 14.1 |
-| ss | 0.2 / 0.5 / 0.8 V | 277.3 / 544.1 / 1706.4 | 234.0 / 463.4 / 1483.8 | 15.6 / 14.8 / 13.1 |
-| ff | 0.2 / 0.5 / 0.8 V | 183.0 / 327.7 / 787.1 | 147.6 / 270.1 / 661.7 | 19.3 / 17.6 / 15.9 |
-| ss_1v62_85c | 0.2 / 0.5 / 0.8 V | 344.3 / 731.1 / 3646.4 | 287.2 / 618.6 / 3180.4 | 16.6 / 15.4 / 12.8 |
+| tt | 0.2 / 0.5 / 0.8 V | 224.8 / 420.6 / 1143.6 | 186.2 / 353.9 / 978.9 | 17.2 / 15.8 / 14.4 |
+| ss | 0.2 / 0.5 / 0.8 V | 277.3 / 544.1 / 1706.4 | 233.8 / 463.2 / 1477.7 | 15.7 / 14.9 / 13.4 |
+| ff | 0.2 / 0.5 / 0.8 V | 183.0 / 327.7 / 787.1 | 147.6 / 269.8 / 659.8 | 19.3 / 17.7 / 16.2 |
+| ss_1v62_85c | 0.2 / 0.5 / 0.8 V | 344.3 / 731.1 / 3646.4 | 286.9 / 618.0 / 3172.5 | 16.7 / 15.5 / 13.0 |
 
-Worst error (`err_pct`) 19.3 % at ff, 0.2 V, against the bound of 30 %: row met at all four corners in run S2.
-Every prediction lies below the simulation, by 13 to 19 %.
+Worst error (`err_pct`) 19.34 % at ff, 0.2 V, against the bound of 30 %: row met at all four corners in run S2,
+and the fault caught there (`faults`: 1 of 1). Every prediction lies below the simulation, by 13 to 19 %.
 
 What the model holds (`tool/boxrip/domino.tcl`): the node equations of G, OUT and VIN of a 5-cell chain,
 integrated at 1 ps, with Mn's current from the table against Vgs, Vds and Vsb; Mp and the freeze device in
@@ -74,10 +75,11 @@ from Magic's rules); the switching loads of G and OUT as charge against voltage,
 from its rectangles and the kit's area and fringe capacitance; Mn's and Mp's gate-drain coupling; the preset
 level from the diode charging G through the reset, and the charge pushed onto G when evaluation starts.
 
-How the error came down, tt, 0.2 / 0.5 / 0.8 V (each step a change of the model, simulated delays of run S1):
+How the error came down, tt, 0.2 / 0.5 / 0.8 V (each step a change of the model, against the simulated delays,
+which are the same in runs S1 and S2):
 device capacitances at their op-point Cgg, no contact resistance: 123 / 231 / 660 ps (−45 to −42 %); switching
 loads measured as charge, Mp's body effect, the start-of-evaluation injection: 172 / 327 / 915 ps (−24 to
-−20 %); contact resistance on Mp's path: 186 / 354 / 982 ps (−17 to −14 %). Not modelled, and
+−20 %); contact resistance on Mp's path: 186 / 354 / 979 ps (−17 to −14 %). Not modelled, and
 so candidates for what is left: the coupling between nets that the extraction holds (G to OUT and to PHIB),
 wiring resistance other than the contacts, and the wiring estimate itself, which lies 12 % under the extraction
 on G (test `wiring-1`: 0.836 fF against 0.95 fF) and 22 % under it on OUT (same comparison, not a test). The
