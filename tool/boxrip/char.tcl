@@ -66,7 +66,7 @@ proc ::boxrip::char::header {pdkdir kit c} {
 }
 
 # the ngspice deck of one corner; results go to files in the run folder
-proc ::boxrip::char::deck {pdkdir kit c devs} {
+proc ::boxrip::char::deck {pdkdir kit c devs pdev} {
     variable vg_step
     variable vd_step
     variable vmax
@@ -109,7 +109,7 @@ proc ::boxrip::char::deck {pdkdir kit c devs} {
             "let r = @m.xja_$name.m$model\[capbd\]" "echo \"cja $name \$&r\"" \
             "let r = @m.xjb_$name.m$model\[capbd\]" "echo \"cjb $name \$&r\""
     }
-    set loads [loads $kit $c $devs]
+    set loads [loads $kit $c $devs $pdev]
     set out [concat $out [lindex $loads 0]]
     set ctl [concat $ctl [lindex $loads 1]]
     lassign $mim_wl mw ml
@@ -128,7 +128,7 @@ proc ::boxrip::char::deck {pdkdir kit c devs} {
 #   G (VDD - 0.3 V -> 0): Mp's gate (source VDD, drain 0), the diode (gate and drain on G, source left to the
 #                   reset pfet, which is off), the pre-discharge device's drain (gate 0), Mn's drain (gate and
 #                   source at VDD/4: its overlap and fringe alone, without its current)
-proc ::boxrip::char::loads {kit c devs} {
+proc ::boxrip::char::loads {kit c devs pdev} {
     variable t_ramp
     set vdd [dict get $c vdd]
     set nf [dict get $kit nfet]
@@ -136,8 +136,8 @@ proc ::boxrip::char::loads {kit c devs} {
     set n [dict get $devs n]
     set pm [dict get $devs pmin]
     set nm [dict get $devs nmin]
-    set p [lindex [dict values $devs] [lsearch [dict keys $devs] p*]]
-    # Mp at the first L listed (the cell's own is the one its params name; the loads use the least L)
+    set p [dict get $devs $pdev]
+    # Mp as the cell has it: PDEV is its table name at the L of design/params/domino.tcl
     set tr [expr {$t_ramp * 1e12}]
     set net [list "Vlvdd lvdd 0 $vdd" \
         "Vro ro 0 pwl(0 0 ${tr}p $vdd)" \
@@ -271,7 +271,7 @@ proc ::boxrip::char::corner {root kitname cname c sizes dir} {
     set kit [::boxrip::kit::get $kitname]
     set pdkdir [::boxrip::kit::root $kitname]
     set devs [devices $sizes]
-    set text [run $dir [deck $pdkdir $kit $c $devs]]
+    set text [run $dir [deck $pdkdir $kit $c $devs [p_name [dict get $sizes lp]]]]
     set fig [echoed $text]
     set vg [steps $vg_step $vmax]
     set vd [steps $vd_step $vmax]
