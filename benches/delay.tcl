@@ -4,7 +4,7 @@
 #   tool/boxrip/domino.tcl, sourced now, at design/params/domino.tcl's sizes and models/sky130/CORNER.tcl.
 # Prints every figure as 'name = value'; exits 1 when the simulation or the prediction cannot finish.
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach f {errors kit corners params devices geometry char domino size delaybench} {
+foreach f {errors kit corners params devices geometry ngspice char domino size delaybench} {
     source [file join $root tool boxrip $f.tcl]
 }
 
@@ -24,19 +24,7 @@ proc run_bench {root} {
     set vins [::boxrip::delaybench::vin_points $body]
     set deck [join [list "* delay bench at $corner (benches/delay.tcl)" ".include [env_of SIGNOFF_HEADER]" \
         ".include [env_of SIGNOFF_NETLIST]" $body] \n]
-    set fh [open [file join $dir delay.sp] w]
-    puts $fh $deck
-    close $fh
-    set here [pwd]
-    cd $dir
-    set failed [catch {exec ngspice -b delay.sp << {} > delay.log 2>@1}]
-    cd $here
-    set fh [open [file join $dir delay.log]]
-    set text [read $fh]
-    close $fh
-    if {[regexp -line {^.*(could not find a valid modelname|Error on line|[Ii]ncomplete or empty netlist|Simulation interrupted).*$} $text line]} {
-        ::boxrip::fail "ngspice stopped: [string trim $line] (see $dir/delay.log)"
-    }
+    set text [::boxrip::ngspice::run $dir delay $deck]
     set fig [::boxrip::delaybench::figures $text [concat $::boxrip::delaybench::names frz_fired]]
     set pred [::boxrip::delaybench::predict $root sky130 $corner $vins]
     puts [::boxrip::delaybench::report $vins $pred $fig]

@@ -172,28 +172,6 @@ proc ::boxrip::char::loads {kit c devs pdev} {
     return [list $net $ctl]
 }
 
-# runs ngspice on DECK in DIR; returns its output. A run that stops on an error is a failure; a run that
-# finishes but leaves a figure out fails later, where the figure is read.
-proc ::boxrip::char::run {dir deck} {
-    file mkdir $dir
-    set fh [open [file join $dir char.sp] w]
-    puts $fh $deck
-    close $fh
-    set dir [file normalize $dir]
-    set log [file join $dir char.log]
-    set here [pwd]
-    cd $dir
-    set status [catch {exec ngspice -b char.sp << {} > $log 2>@1} err]
-    cd $here
-    set fh [open $log]
-    set text [read $fh]
-    close $fh
-    if {[regexp -line {^.*(could not find a valid modelname|Error on line|[Ii]ncomplete or empty netlist|Simulation interrupted).*$} $text line]} {
-        ::boxrip::fail "ngspice stopped in $dir: [string trim $line] (see $log)"
-    }
-    return $text
-}
-
 # reads one wrdata file: pairs of (sweep value, |Id|); returns the current list, in file order
 proc ::boxrip::char::read_currents {path expect} {
     if {![file readable $path]} { ::boxrip::fail "ngspice wrote no $path" }
@@ -271,7 +249,7 @@ proc ::boxrip::char::corner {root kitname cname c sizes dir} {
     set kit [::boxrip::kit::get $kitname]
     set pdkdir [::boxrip::kit::root $kitname]
     set devs [devices $sizes]
-    set text [run $dir [deck $pdkdir $kit $c $devs [p_name [dict get $sizes lp]]]]
+    set text [::boxrip::ngspice::run $dir char [deck $pdkdir $kit $c $devs [p_name [dict get $sizes lp]]]]
     set fig [echoed $text]
     set vg [steps $vg_step $vmax]
     set vd [steps $vd_step $vmax]

@@ -17,8 +17,8 @@ namespace eval ::boxrip::cli {
     variable unbuilt {bench mc signoff}
     # the verbs that are built: the files they need, from tool/boxrip
     variable built {
-        size {errors kit corners params devices geometry char domino size}
-        char {errors kit corners params char}
+        size {errors kit corners params devices geometry ngspice char domino size}
+        char {errors kit corners params ngspice char}
     }
     # the repository: two folders above this file's
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]

@@ -145,11 +145,6 @@ proc ::boxrip::domino::wiring {tab shapes net} {
     return $c
 }
 
-# average of a device's gate capacitance on and off (the gate swings through both in a firing)
-proc ::boxrip::domino::cgate {tab dev} {
-    return [expr {([::boxrip::devices::get $tab $dev cgg_on] + [::boxrip::devices::get $tab $dev cgg_off]) / 2.0}]
-}
-
 # per-segment capacitance of a switching load: charges QS drawn at the quarters of a ramp of SWING volts
 proc ::boxrip::domino::segments {qs swing} {
     set out {}

@@ -1,0 +1,24 @@
+# tool/boxrip/ngspice.tcl: one ngspice batch run in its own folder, one thread (the deck sets num_threads).
+namespace eval ::boxrip::ngspice {}
+
+# writes DECK as DIR/NAME.sp, runs ngspice there, returns the text of DIR/NAME.log. A run that stops on an
+# error is a failure; a run that finishes but leaves a figure out fails later, where the figure is read.
+proc ::boxrip::ngspice::run {dir name deck} {
+    file mkdir $dir
+    set dir [file normalize $dir]
+    set fh [open [file join $dir $name.sp] w]
+    puts $fh $deck
+    close $fh
+    set log [file join $dir $name.log]
+    set here [pwd]
+    cd $dir
+    catch {exec ngspice -b $name.sp << {} > $log 2>@1}
+    cd $here
+    set fh [open $log]
+    set text [read $fh]
+    close $fh
+    if {[regexp -line {^.*(could not find a valid modelname|Error on line|[Ii]ncomplete or empty netlist|Simulation interrupted).*$} $text line]} {
+        ::boxrip::fail "ngspice stopped in $dir: [string trim $line] (see $log)"
+    }
+    return $text
+}
