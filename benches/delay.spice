@@ -1,27 +1,24 @@
-* delay: domino_cell delay against the held input, three Vin points, one conversion after a warm-up.
-* Run by benches/delay.tcl (the sign-off command's command bench), which puts the corner's header and the
-* netlist under test in front of this text and compares the delays with boxrip's prediction.
-* Three 8-cell chains run side by side in one transient, one chain per Vin point, each on its own 2 pF MIM
-* sampling capacitor. The figure is cell 5's delay: OUT of cell 4 rising through VDD/2 to OUT of cell 5
-* rising through VDD/2, in the second conversion. Vin points span the provisional single-ended range
-* 0.2 ... 0.8 V (0.6 Vpp per side, below Mn's pass limit at ss_1v62_85c, design review A3).
-* Timing (20 MS/s, 50 % duty): PHI high 0-25 ns reset and sample, 25-50 ns evaluation (warm-up),
-* 50-75 ns reset, 75-100 ns evaluation (measured). PRE pulses 1-4 ns into each reset. FREEZE is high through
-* reset and low through evaluation (no STOP in this bench), so Mp never fights the reset device.
-* The sampling switch opens 0.5 ns before PHI falls, as the bootstrapped sampler will.
-* Chain fz (Vin 0.5 V) checks the freeze device: its FREEZE also rises with its cell 3's OUT, as STOP would
-* freeze a chain mid-ripple, and frz_fired counts its cells 4-8 whose OUT is above VDD/2 at the end of the
-* measured evaluation (cell 4 is the one in flight when FREEZE rises; a working freeze leaves 0 or 1).
-* Bench-only sources, switches and the freeze source are ideal; the cells are the kit's devices (or the
-* extracted cell).
+* ----------------------------------------------------------------------------
+* delay.spice  cell delay against the held input
+* ----------------------------------------------------------------------------
 
+* Vin points of chains lo, mid and hi
+* The Vin points stay below Mn's pass limit at ss_1v62_85c.
 .param vlo=0.2 vmid=0.5 vhi=0.8
+
+* clocks: 20 MS/s, 50 % duty, reset with PHI high
+* The first conversion warms the chains up, and the second is measured.
+* The sampling switch opens 0.5 ns before PHI falls, as the bootstrapped sampler will.
+* FREEZE is high through reset and low through evaluation, so Mp never fights the reset device.
 Vdd   vdd 0 {vdd}
 Vphi  phi  0 pulse(0 {vdd} 0 100p 100p 24.9n 50n)
 Vphib phib 0 pulse({vdd} 0 0 100p 100p 24.9n 50n)
 Vpre  pre  0 pulse(0 {vdd} 1n 100p 100p 2.9n 50n)
 Vsamp samp 0 pulse(0 {vdd} 0 100p 100p 24.4n 50n)
 Vfrz  frz  0 pulse(0 {vdd} 0 100p 100p 24.9n 50n)
+
+* ideal sampling switch
+* Each chain samples Vin onto its own 2 pF MIM.
 .model swsample sw vt={vdd/2} vh=0.05 ron=100 roff=1e12
 
 * chain lo
@@ -63,7 +60,8 @@ Xh6 hi5  hi6 th6 inhi phi phib pre frz vdd 0 domino_cell
 Xh7 hi6  hi7 th7 inhi phi phib pre frz vdd 0 domino_cell
 Xh8 hi7  hi8 th8 inhi phi phib pre frz vdd 0 domino_cell
 
-* chain fz: FREEZE = the larger of the clock's FREEZE and cell 3's OUT
+* chain fz: FREEZE also from cell 3
+* FREEZE also rises with cell 3's OUT, as STOP freezes a chain mid-ripple.
 Vsfz  sfz 0 {vmid}
 Sfz   infz sfz samp 0 swsample
 XCsfz infz 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
@@ -81,6 +79,8 @@ Xf8 fz7  fz8 tf8 infz phi phib pre frzf vdd 0 domino_cell
 set num_threads=1
 tran 10p 100n
 let vhalf = v(vdd)[0]/2
+
+* delay_*_ps: cell 5, OUT of cell 4 to OUT of cell 5 rising through VDD/2
 meas tran tlo  trig v(lo4) val=$&vhalf rise=1 td=75n targ v(lo5) val=$&vhalf rise=1 td=75n
 meas tran tmid trig v(mi4) val=$&vhalf rise=1 td=75n targ v(mi5) val=$&vhalf rise=1 td=75n
 meas tran thi  trig v(hi4) val=$&vhalf rise=1 td=75n targ v(hi5) val=$&vhalf rise=1 td=75n
@@ -90,7 +90,9 @@ let delay_hi_ps  = thi*1e12
 echo "delay_lo_ps = $&delay_lo_ps"
 echo "delay_mid_ps = $&delay_mid_ps"
 echo "delay_hi_ps = $&delay_hi_ps"
-* freeze: OUT of cells 4-8 of chain fz at the end of the measured evaluation (99.8 ns)
+
+* frz_fired: cells 4-8 of chain fz above VDD/2 at the end of the measured evaluation
+* Cell 4 is in flight when FREEZE rises, so a working freeze leaves 0 or 1.
 meas tran vfz4 find v(fz4) at=99.8n
 meas tran vfz5 find v(fz5) at=99.8n
 meas tran vfz6 find v(fz6) at=99.8n

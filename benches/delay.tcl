@@ -1,13 +1,14 @@
-# benches/delay.tcl: the delay bench, run by the sign-off command once a corner (a command bench).
-#   signoff sets SIGNOFF_HEADER (models, temperature, .param vdd), SIGNOFF_NETLIST (the cells under test) and
-#   SIGNOFF_DIR (this run's folder), SIGNOFF_CORNER. The deck is benches/delay.spice; the prediction is
-#   tool/boxrip/domino.tcl, sourced now, at design/params/domino.tcl's sizes and models/sky130/CORNER.tcl.
-# Prints every figure as 'name = value'; exits 1 when the simulation or the prediction cannot finish.
+# ----------------------------------------------------------------------------
+# delay.tcl  delay bench, simulated and predicted
+# ----------------------------------------------------------------------------
 set root [file dirname [file dirname [file normalize [info script]]]]
+
+# boxrip is sourced on every run, so the prediction uses the delay equations as they stand.
 foreach f {errors kit corners params devices geometry ngspice char domino size delaybench} {
     source [file join $root tool boxrip $f.tcl]
 }
 
+# a variable that the sign-off command sets
 proc env_of {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
         ::boxrip::fail "$name is not set: the sign-off command runs this bench (signoff sim signoff/adc6.toml delay)"
@@ -15,6 +16,7 @@ proc env_of {name} {
     return $::env($name)
 }
 
+# simulate, predict, print every figure as name = value
 proc run_bench {root} {
     set dir [env_of SIGNOFF_DIR]
     set corner [env_of SIGNOFF_CORNER]

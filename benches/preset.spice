@@ -1,34 +1,30 @@
-* preset: Mp's gate preset and cell delay after a firing conversion against after three idle ones (A2, B4)
-* Four 6-cell chains run side by side in one transient, each on its own 2 pF MIM sampling capacitor:
-* Vin 0.5 V and 0.8 V with PRE (chains a, b), and the same two Vin points with PRE held low (chains c, d, no
-* pre-discharge: the comparison that study 4.4 asks for). Each chain's first cell is gated by TRIG in place of
-* PHIB: TRIG follows PHIB in the conversions that fire and stays low in the idle ones, so no cell of the chain
-* fires then.
-* Conversions (20 MS/s, 50 % duty; PHI high 25 ns reset and sample, then 25 ns evaluation):
-*   1 fire (warm-up)   0-50 ns
-*   2 fire             50-100 ns    measured: after a firing conversion
-*   3, 4, 5 idle       100-250 ns
-*   6 fire             250-300 ns   measured: after three idle conversions
-* Figures, cell 5 of each chain: G = v(x?5.g), Mp's gate, at the end of the reset that opens conversions 2 and 6
-* (74.9 ns and 274.9 ns, 0.1 ns before PHI starts to fall); the delay, OUT of cell 4 rising through VDD/2 to OUT
-* of cell 5 rising through VDD/2, in conversions 2 and 6. dt = |t(after idle) - t(after fired)| / t(after fired);
-* dt_pct, the row's figure, is the worse of the two Vin points with PRE. The no-PRE figures carry "nopre".
-* PRE pulses 1-4 ns into each reset. FREEZE is high through reset and low through evaluation (no STOP here).
-* The sampling switch opens 0.5 ns before PHI falls, as the bootstrapped sampler will.
-* Bench-only sources and switches are ideal; the cells are the kit's devices (or the extracted cell).
+* ----------------------------------------------------------------------------
+* preset.spice  cell delay after idle and after firing conversions
+* ----------------------------------------------------------------------------
 
+* Vin points, each with and without PRE
 .param vlo=0.5 vhi=0.8
+
+* clocks: 20 MS/s, 50 % duty, reset with PHI high
+* The sampling switch opens 0.5 ns before PHI falls, as the bootstrapped sampler will.
+* FREEZE is high through reset and low through evaluation, so Mp never fights the reset device.
 Vdd   vdd 0 {vdd}
 Vphi  phi  0 pulse(0 {vdd} 0 100p 100p 24.9n 50n)
 Vphib phib 0 pulse({vdd} 0 0 100p 100p 24.9n 50n)
 Vpre  pre  0 pulse(0 {vdd} 1n 100p 100p 2.9n 50n)
 Vsamp samp 0 pulse(0 {vdd} 0 100p 100p 24.4n 50n)
 Vfrz  frz  0 pulse(0 {vdd} 0 100p 100p 24.9n 50n)
-* TRIG: high with PHIB in the evaluations of conversions 1, 2 and 6; low through 3, 4 and 5
+
+* TRIG: conversions 1, 2 and 6 fire, 3, 4 and 5 stay idle
+* TRIG drives each chain's first cell in place of PHIB and follows PHIB only in the conversions that fire.
 Vtrig trig 0 pwl(0 0 25n 0 25.1n {vdd} 50n {vdd} 50.1n 0 75n 0 75.1n {vdd} 100n {vdd} 100.1n 0
 + 275n 0 275.1n {vdd} 300n {vdd} 300.1n 0)
-* PRE held low for the chains without pre-discharge
+
+* PRE held low for chains c and d
 Vnopre nopre 0 0
+
+* ideal sampling switch
+* Each chain samples Vin onto its own 2 pF MIM.
 .model swsample sw vt={vdd/2} vh=0.05 ron=100 roff=1e12
 
 * chain a: Vin 0.5 V, PRE
@@ -79,7 +75,8 @@ Xd6 d5   d6  td6 ind phi phib nopre frz vdd 0 domino_cell
 set num_threads=1
 tran 10p 300n
 let vhalf = v(vdd)[0]/2
-* Mp's gate at the end of reset: after firing conversion 1 (74.9 ns), after idle conversions 3-5 (274.9 ns)
+
+* g_*: Mp's gate 0.1 ns before PHI falls, after firing (74.9 ns) and after three idle (274.9 ns)
 meas tran g_fired_v05 find v(xa5.g) at=74.9n
 meas tran g_idle3_v05 find v(xa5.g) at=274.9n
 meas tran g_fired_v08 find v(xb5.g) at=74.9n
@@ -88,7 +85,9 @@ meas tran g_fired_nopre_v05 find v(xc5.g) at=74.9n
 meas tran g_idle3_nopre_v05 find v(xc5.g) at=274.9n
 meas tran g_fired_nopre_v08 find v(xd5.g) at=74.9n
 meas tran g_idle3_nopre_v08 find v(xd5.g) at=274.9n
-* cell 5's delay in conversion 2 (after firing) and conversion 6 (after three idle)
+
+* t_*: cell 5, OUT of cell 4 to OUT of cell 5 rising through VDD/2
+* Conversion 2 follows a firing conversion, and conversion 6 follows three idle ones.
 meas tran ta_f trig v(a4) val=$&vhalf rise=1 td=75n  targ v(a5) val=$&vhalf rise=1 td=75n
 meas tran ta_i trig v(a4) val=$&vhalf rise=1 td=275n targ v(a5) val=$&vhalf rise=1 td=275n
 meas tran tb_f trig v(b4) val=$&vhalf rise=1 td=75n  targ v(b5) val=$&vhalf rise=1 td=75n
@@ -105,6 +104,8 @@ let t_fired_nopre_v05_ps = tc_f*1e12
 let t_idle3_nopre_v05_ps = tc_i*1e12
 let t_fired_nopre_v08_ps = td_f*1e12
 let t_idle3_nopre_v08_ps = td_i*1e12
+* dt_*: |t(after idle) - t(after fired)| / t(after fired), in %
+* dt_pct, the row's figure, is the worse of the two Vin points with PRE.
 let dt_v05_pct = abs(ta_i - ta_f)/ta_f*100
 let dt_v08_pct = abs(tb_i - tb_f)/tb_f*100
 let dt_nopre_v05_pct = abs(tc_i - tc_f)/tc_f*100

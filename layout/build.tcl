@@ -1,27 +1,36 @@
-# build.tcl: run by Magic (make layout): draws CELL from its generator, writes build/mag and build/gds.
-# Usage: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/build.tcl CELL
+# ----------------------------------------------------------------------------
+# build.tcl  draws one cell in Magic and writes its GDS
+# ----------------------------------------------------------------------------
 set here [file dirname [file normalize [info script]]]
 set cell [lindex $argv end]
 if {![file exists [file join $here $cell.tcl]]} {
     puts stderr "build.tcl: no generator layout/$cell.tcl; type make layout"
     exit 1
 }
+
+# drawing library
 foreach f {rules.tcl draw.tcl strip.tcl} { source [file join $here $f] }
 set draw::paint 1
-# the sizes: design/params/domino.tcl, the one place for them (boxrip size domino writes it)
+
+# sizes from design/params/domino.tcl
 set top [file dirname $here]
 foreach f {errors params} { source [file join $top tool boxrip $f.tcl] }
 if {[catch {set sizes [::boxrip::params::read $top domino]} err]} {
     puts stderr "build.tcl: $err"
     exit 1
 }
+
+# the cell's generator
 source [file join $here $cell.tcl]
-# work inside build/mag: cells are saved there under their own names (not paths), as the GDS keeps them
+
+# Magic works in build/mag so that cells are saved under their own names, not paths, as the GDS keeps them.
 file mkdir [file join $top build mag] [file join $top build gds]
 cd [file join $top build mag]
 drc off
 units internal
 snap internal
+
+# draw
 load $cell -silent
 puts "drawing $cell"
 if {[catch {set info [${cell}::draw {*}$sizes]} err]} {
@@ -30,6 +39,8 @@ if {[catch {set info [${cell}::draw {*}$sizes]} err]} {
 }
 select top cell
 puts "$cell: [dict get $info width] x [dict get $info height] um"
+
+# DRC, the first four boxes of each rule
 drc style drc(full)
 drc on
 drc check
@@ -44,6 +55,8 @@ foreach {why boxes} [drc listall why] {
         puts "    at $um"
     }
 }
+
+# mag and GDS
 save $cell
 gds write [file join $top build gds $cell.gds]
 quit -noprompt

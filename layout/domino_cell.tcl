@@ -1,18 +1,8 @@
-# domino_cell.tcl: Magic Tcl generator of domino_cell (schematic: design/domino_cell.spice).
-#
-# Floorplan, bottom to top (x grows from IN to OUT; the cell tiles by abutment in one orientation):
-#   VSS rail (met1) over a p-tap strip
-#   three gate-contact rows under the n devices: PHI, PRE (met2 tracks) and IO (IN/OUT on met1)
-#   n row:  [VIN | Mn:IN | G]  [G | Mpre:PRE | VSS | Mrst:PHI | OUT]  [VSS | Minvn:OUT | TB]
-#   channel: G bus and OUT bus on li1, gate contacts of Mdio, Mp and the inverter
-#   p row:  [G | Mdio:G | ND | Mpr:PHIB | VDD | Mfrz:FREEZE | FS]  [FS | Mp:G | OUT]  [VDD | Minvp:OUT | TB]
-#   two gate-contact rows over the p devices: PHIB, FREEZE (met2 tracks)
-#   VDD rail (met1) over an n-tap strip, in the n-well
-# Through-running: VSS, VDD (met1), VIN, PRE, PHI, PHIB, FREEZE (met2). IN enters on met1 at the left
-# edge and OUT leaves on met1 at the right edge at the same height. TB is a met1 strap (the tap).
-# Every dimension comes from rules.tcl or from the device sizes passed in.
+# ----------------------------------------------------------------------------
+# domino_cell.tcl  Magic generator of the domino cell
+# ----------------------------------------------------------------------------
 namespace eval domino_cell {
-    # the device sizes it takes (um), from design/params/domino.tcl (boxrip size domino): the one place for them
+    # device sizes (um), as design/params/domino.tcl names them
     variable sizes {wn wp wmin l lp}
 }
 
@@ -23,7 +13,7 @@ proc domino_cell::strap_clear {} {
     return [expr {[r li_w] / 2.0 + [r li_s] + [r li_w] / 2.0}]
 }
 
-# a contacted region between two gates whose contacts lie on the strap's side
+# length of a contacted region between two gates whose contacts lie on the strap's side
 proc domino_cell::strap_len {l} {
     return [expr {2 * ([strap_clear] - $l / 2.0)}]
 }
@@ -44,7 +34,7 @@ proc domino_cell::m1_len_for_area {h} {
     return [expr {ceil([r m1_area] / $h / $g) * $g}]
 }
 
-# gate contact, mcon and via1 stacked at (x, y): a gate onto a met2 track
+# a gate onto a met2 track, its gate contact, mcon and via1 stacked at (x, y)
 proc domino_cell::gate_to_track {x y} {
     draw::poly_contact $x $y
     draw::mcon $x $y x
@@ -76,39 +66,49 @@ proc domino_cell::draw {args} {
     set end    [strip::end_len]
     set strap  [strap_len $l]
 
-    # ---- x: strips, left to right -------------------------------------------------------------
+    # ---- x: strips, left to right ----------------------------------------------------------------
     set xL [expr {max([r diff_s] / 2.0, [r nwell_enc_pdiff])}]
-    set pa_items [list {c G} {g G} {n ND} {g PHIB} [list c VDD $strap] {g FREEZE} {c FS}]
-    set pb_items [list {c FS} {g G} {c OUT}]
-    set pc_items [list {c VDD} {g OUT} {c TB}]
-    set na_items [list {c VIN} {g IN} {c G}]
-    set nb_items [list {c G} {g PRE} [list c VSS $strap] {g PHI} {c OUT}]
-    set nc_items [list {c VSS} {g OUT} {c TB}]
+    set pa_items [list {c G} {g G} {n ND} {g PHIB} [list c VDD $strap] {g FREEZE} {c FS}]   ;# Mdio, Mpr, Mfrz
+    set pb_items [list {c FS} {g G} {c OUT}]                                               ;# Mp
+    set pc_items [list {c VDD} {g OUT} {c TB}]                                             ;# Minvp
+    set na_items [list {c VIN} {g IN} {c G}]                                               ;# Mn
+    set nb_items [list {c G} {g PRE} [list c VSS $strap] {g PHI} {c OUT}]                  ;# Mpre, Mrst
+    set nc_items [list {c VSS} {g OUT} {c TB}]                                             ;# Minvn
+
+    # p strip positions
     set xPA $xL
     set xPB [expr {$xPA + [strip::length $pa_items $l] + [r diff_s]}]
     set xPC [expr {$xPB + [strip::length $pb_items $lp] + [r diff_s]}]
-    # n strips: NB ends where PB ends (OUT contacts in one column), NC under PC, NA left of NB
+
+    # n strip positions
+    # NB ends where PB ends to put both OUT contacts in one column.
     set xNB [expr {$xPB + [strip::length $pb_items $lp] - [strip::length $nb_items $l]}]
     set xNC $xPC
     set xNA [expr {$xNB - [r diff_s] - [strip::length $na_items $l]}]
     if {$xNA < $xL} { error "domino_cell::draw: n row does not fit (NA at $xNA um)" }
 
-    # ---- y: rows, bottom to top ----------------------------------------------------------------
+    # ---- y: rows, bottom to top ------------------------------------------------------------------
     set rail_c [expr {[r rail_w] / 2.0}]
     set li_rail_h [expr {[r licon] + 2 * [r li_enc_licon_end]}]
-    # lowest contact row: its met1 pad clears the rail, its li1 pad clears the rail's li1
+
+    # VSS rail over a p-tap, then the PHI, PRE and IO contact rows
+    # The PHI row's met1 pad clears the rail, and its li1 pad clears the rail's li1.
     set y_phi [expr {max([r rail_w] + [r m1_s] + [track_h] / 2.0,
                          $rail_c + $li_rail_h / 2.0 + [r li_s] + $pad_h)}]
     set y_phi [$snap $y_phi]
     set y_pre [$snap [expr {$y_phi + [row_pitch]}]]
     set y_io  [$snap [expr {$y_pre + [row_pitch]}]]
-    # a gate contact pad clears every gate's end cap by the poly spacing
+
+    # n row, G and OUT channel, p row
+    # A gate contact pad clears every gate's end cap by the poly spacing.
     set cap_clear [expr {[r poly_endcap] + [r poly_s] + $pad_h}]
     set y_nb  [$snap [expr {$y_io + $cap_clear}]]
     set n_top [expr {$y_nb + max($wn, $wmin)}]
     set y_bus [$snap [expr {$n_top + $cap_clear}]]
     set p_bot [$snap [expr {$y_bus + $cap_clear}]]
     set p_top [expr {$p_bot + max($wp, $wmin)}]
+
+    # PHIB and FREEZE contact rows, then the VDD rail over an n-tap
     set y_phib [$snap [expr {$p_top + $cap_clear}]]
     set y_frz  [$snap [expr {$y_phib + [row_pitch]}]]
     set vdd_lo [$snap [expr {max($y_frz + [track_h] / 2.0 + [r m1_s],
@@ -116,15 +116,15 @@ proc domino_cell::draw {args} {
     set vdd_c  [expr {$vdd_lo + [r rail_w] / 2.0}]
     set vdd_hi [expr {$vdd_lo + [r rail_w]}]
 
-    # ---- devices -----------------------------------------------------------------------------
+    # ---- devices ---------------------------------------------------------------------------------
     set PA [strip::draw pdiff pdc $xPA [expr {$p_top - $wmin}] $wmin $l $pa_items]
     set PB [strip::draw pdiff pdc $xPB [expr {$p_top - $wp}] $wp $lp $pb_items]
     set PC [strip::draw pdiff pdc $xPC [expr {$p_top - $wmin}] $wmin $l $pc_items]
     set NA [strip::draw ndiff ndc $xNA $y_nb $wn $l $na_items]
     set NB [strip::draw ndiff ndc $xNB $y_nb $wmin $l $nb_items]
     set NC [strip::draw ndiff ndc $xNC $y_nb $wmin $l $nc_items]
-    # source/drain regions for the sizer's junction capacitances and contact resistances:
-    # {net n|p length width licons strip}
+    # source/drain regions for the sizer's junction capacitances and contact resistances,
+    # each {net n|p length width licons strip}
     set regions {}
     foreach {name strip type w} [list PA $PA p $wmin PB $PB p $wp PC $PC p $wmin NA $NA n $wn NB $NB n $wmin NC $NC n $wmin] {
         foreach r $strip {
@@ -133,12 +133,12 @@ proc domino_cell::draw {args} {
         }
     }
 
-    # cell width: the OUT descent sits one li1 strap clearance right of the TB column
+    # cell width, with the OUT descent one li1 strap clearance right of the TB column
     set tb_x  [lindex [strip::find $NC c TB] 2]
     set x_od  [expr {$tb_x + [strap_clear]}]
     set width [$snap [expr {$x_od + [r li_w] / 2.0 + [r li_s] / 2.0}]]
 
-    # ---- gates onto their contact rows ----------------------------------------------------------
+    # ---- gates onto their contact rows -----------------------------------------------------------
     set gIN   [strip::find $NA g IN]
     set gPRE  [strip::find $NB g PRE]
     set gPHI  [strip::find $NB g PHI]
@@ -156,7 +156,7 @@ proc domino_cell::draw {args} {
     draw::net FREEZE
     poly_down $gFRZ  [expr {$p_top}] $y_frz
     gate_to_track [lindex $gFRZ 2] $y_frz
-    # IN: gate contact and mcon; met1 from the left edge
+    # IN, on met1 from the left edge
     draw::net IN
     poly_down $gIN $y_io $y_nb
     set xin [lindex $gIN 2]
@@ -165,7 +165,7 @@ proc domino_cell::draw {args} {
     set m1h [expr {[r mcon] / 2.0 + [r m1_enc_mcon]}]
     draw::rect m1 0 [expr {$y_io - $m1h}] [expr {max($xin, [m1_len_for_area [expr {2 * $m1h}]])}] [expr {$y_io + $m1h}]
 
-    # ---- channel: G bus ------------------------------------------------------------------------
+    # ---- channel: G bus --------------------------------------------------------------------------
     set gDIO [strip::find $PA g G]
     set gMP  [strip::find $PB g G]
     set cPAG [strip::find $PA c G]
@@ -175,44 +175,46 @@ proc domino_cell::draw {args} {
     draw::net G
     poly_down $gDIO $y_bus [expr {$p_top - $wmin}]
     draw::poly_contact $xdio $y_bus
-    # Mp's gate contact pad abuts its gate on the FS side, clear of its OUT column
+    # Mp's gate contact pad abuts its gate on the FS side, clear of its OUT column.
     set pad_hx [expr {[r licon] / 2.0 + [r poly_enc_licon]}]
     set xmpc [expr {[lindex $gMP 3] - $pad_hx}]
     poly_down $gMP $y_bus [expr {$p_top - $wp}]
     draw::rect poly $xmpc [expr {$y_bus - [r poly_w] / 2.0}] [lindex $gMP 4] [expr {$y_bus + [r poly_w] / 2.0}]
     draw::poly_contact $xmpc $y_bus
     set lih [expr {[r li_w] / 2.0}]
-    # the buses are as tall as a gate contact's li1 pad, so pads and links merge without notches
+    # The buses are as tall as a gate contact's li1 pad, so pads and links merge without notches.
     set bush [expr {[r licon] / 2.0 + [r li_enc_licon_end]}]
     set xg0 [expr {[lindex $cPAG 2] - $lih}]
     draw::rect li $xg0 [expr {$y_bus - $bush}] [expr {$xmpc + $lih}] [expr {$y_bus + $bush}]
-    # G links: p-row G contact down, n-row G contacts up
+    # G links to the p row and the n row
     draw::rect li $xg0 $y_bus [expr {$xg0 + [r li_w]}] [expr {$p_top - $wmin / 2.0}]
     foreach c [list $cNAG $cNBG] {
         set xc [lindex $c 2]
         draw::rect li [expr {$xc - $lih}] [lindex $c 5 end] [expr {$xc + $lih}] $y_bus
     }
 
-    # ---- channel: OUT bus, inverter gate, OUT to the right edge ---------------------------------
+    # ---- channel: OUT bus, inverter gate, OUT to the right edge ----------------------------------
     set cNBO [strip::find $NB c OUT]
     set cPBO [strip::find $PB c OUT]
     set gINVn [strip::find $NC g OUT]
     set xo [lindex $cNBO 2]
     draw::net OUT
     draw::rect li [expr {$xo - $lih}] [lindex $cNBO 5 end] [expr {$xo + $lih}] [lindex $cPBO 5 0]
-    # inverter: one poly from the n device to the p device, its contact jogged under the VSS/VDD column
+    # The inverter's gate is one poly from the n device to the p device, its contact jogged under
+    # the VSS/VDD column.
     set xinv [expr {[lindex $gINVn 3] - $pad_hx}]
     draw::rect poly [lindex $gINVn 3] [expr {$y_nb + $wmin}] [lindex $gINVn 4] [expr {$p_top - $wmin}]
     draw::rect poly $xinv [expr {$y_bus - [r poly_w] / 2.0}] [lindex $gINVn 4] [expr {$y_bus + [r poly_w] / 2.0}]
     draw::poly_contact $xinv $y_bus
     draw::rect li [expr {$xo - $lih}] [expr {$y_bus - $bush}] [expr {$x_od + $lih}] [expr {$y_bus + $bush}]
-    # OUT descends on li1 right of the TB column, then met1 to the right edge in the IO row
+    # OUT descends on li1 right of the TB column and leaves on met1 in the IO row, at IN's height,
+    # so that cells abut.
     draw::rect li [expr {$x_od - $lih}] [expr {$y_io - $lih}] [expr {$x_od + $lih}] [expr {$y_bus + $lih}]
     draw::mcon $x_od $y_io x
     set m1len [expr {max($width - $x_od, [m1_len_for_area [expr {2 * $m1h}]])}]
     draw::rect m1 [$snap [expr {$width - $m1len}]] [expr {$y_io - $m1h}] $width [expr {$y_io + $m1h}]
 
-    # ---- TB: met1 strap between the two TB contacts ---------------------------------------------
+    # ---- TB: met1 strap between the two TB contacts ----------------------------------------------
     set cNCT [strip::find $NC c TB]
     set cPCT [strip::find $PC c TB]
     set ytb0 [lindex $cNCT 5 end]
@@ -223,7 +225,7 @@ proc domino_cell::draw {args} {
     set m1w [expr {[r mcon] / 2.0 + [r m1_enc_mcon]}]
     draw::rect m1 [expr {$tb_x - $m1w}] $ytb0 [expr {$tb_x + $m1w}] $ytb1
 
-    # ---- FS: li1 bridge between PA and PB ---------------------------------------------------------
+    # ---- FS: li1 bridge between PA and PB --------------------------------------------------------
     set cPAF [strip::find $PA c FS]
     set cPBF [strip::find $PB c FS]
     set yfs [lindex $cPAF 5 0]
@@ -250,20 +252,20 @@ proc domino_cell::draw {args} {
         set xc [lindex $c 2]
         draw::rect li [expr {$xc - $lih}] [lindex $c 5 end] [expr {$xc + $lih}] $vdd_c
     }
-    # n-well: from the p devices' least enclosure to past the n-tap
+    # n-well from the p devices to past the n-tap
     set nw_lo [expr {$p_top - max($wp, $wmin) - [r nwell_enc_pdiff]}]
     set nw_hi [expr {$vdd_c + $tap_h / 2.0 + [r nwell_enc_ntap]}]
     draw::net ""
     draw::rect nwell 0 $nw_lo $width $nw_hi
 
-    # ---- met2 tracks -------------------------------------------------------------------------------
+    # ---- met2 tracks, running through ------------------------------------------------------------
     set th [expr {[track_h] / 2.0}]
     foreach {net y} [list VIN $y_vin PRE $y_pre PHI $y_phi PHIB $y_phib FREEZE $y_frz] {
         draw::net $net
         draw::rect m2 0 [expr {$y - $th}] $width [expr {$y + $th}]
     }
 
-    # ---- labels: ports on metal, G on li1 for probes ------------------------------------------------
+    # ---- labels: ports on metal, G on li1 for probes ---------------------------------------------
     set lw [r m1_w]
     draw::text IN m1 0 [expr {$y_io - $m1h}] $lw [expr {$y_io + $m1h}] 1
     draw::text OUT m1 [expr {$width - $lw}] [expr {$y_io - $m1h}] $width [expr {$y_io + $m1h}] 1
@@ -277,7 +279,7 @@ proc domino_cell::draw {args} {
     return [dict create width $width height $nw_hi labels $draw::labels shapes $draw::shapes regions $regions]
 }
 
-# a supply rail: met1 over an li1 strip over a tap strip, tap contacts and mcons along it
+# a supply rail of met1 over li1 over a tap strip, with tap contacts and mcons along it
 proc domino_cell::rail_and_tap {which dtype ctype y0 yc width tap_h li_h} {
     draw::rect m1 0 $y0 $width [expr {$y0 + [r rail_w]}]
     set inset [r nwell_enc_ntap]

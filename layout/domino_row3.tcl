@@ -1,6 +1,6 @@
-# domino_row3.tcl: three domino_cell abutted in the one orientation the chain uses (no mirror), as the
-# tiling test that chain63 will build on (schematic: design/domino_row3.spice). Cell k's OUT meets cell
-# k+1's IN at the shared edge; rails, the n-well and the met2 tracks run through.
+# ----------------------------------------------------------------------------
+# domino_row3.tcl  three domino cells abutted in a row
+# ----------------------------------------------------------------------------
 source [file join [file dirname [info script]] domino_cell.tcl]
 
 namespace eval domino_row3 {
@@ -9,12 +9,15 @@ namespace eval domino_row3 {
 
 proc domino_row3::draw {args} {
     variable count
-    # the leaf first, in this session, so that its size and port boxes are known; ARGS are its sizes
+    # The leaf is drawn first, in this session, so that its size and port boxes are known.
     load domino_cell -silent
     set leaf [domino_cell::draw {*}$args]
     save domino_cell
     set pitch [dict get $leaf width]
     set ports [dict get $leaf labels]
+
+    # Cell k's OUT meets cell k+1's IN at the shared edge. No cell is mirrored, because the chain
+    # places every cell in one orientation.
     load domino_row3 -silent
     for {set k 0} {$k < $count} {incr k} {
         set x [expr {$k * $pitch}]
@@ -22,8 +25,8 @@ proc domino_row3::draw {args} {
         getcell domino_cell
     }
     draw::reset
-    # top-cell labels: the chain's IN on the first cell, OUT on the last, the taps of every cell,
-    # and the through-running nets once
+
+    # top-cell labels: IN of the first cell, OUT of the last, every cell's TB, the other nets once
     set last [expr {($count - 1) * $pitch}]
     foreach {name spec} $ports {
         lassign $spec layer x1 y1 x2 y2 isport

@@ -1,14 +1,20 @@
-# draw.tcl: drawing primitives for the Magic Tcl generators (sky130A tech in Magic).
-# Coordinates are um; each proc paints through Magic's box. Sizes come from rules.tcl.
+# ----------------------------------------------------------------------------
+# draw.tcl  drawing primitives of the Magic generators
+# ----------------------------------------------------------------------------
 namespace eval draw {
+    # Coordinates are in um throughout.
     namespace import ::tcl::mathfunc::*
-    # labels drawn since the last draw::reset: name -> {layer x1 y1 x2 y2 isport}
+
+    # labels drawn since the last draw::reset, name -> {layer x1 y1 x2 y2 isport}
     variable labels {}
-    # every rectangle drawn since the last draw::reset: {net layer x1 y1 x2 y2}; the net is the one named by
-    # the last draw::net ("" for device bodies), so that the sizer can read a net's wiring from the generator
+
+    # rectangles drawn since the last draw::reset, each {net layer x1 y1 x2 y2}
+    # Each rectangle carries the net named by the last draw::net ("" for device bodies), so that the sizer
+    # can read a net's wiring from the generator.
     variable shapes {}
     variable net ""
-    # 1 inside Magic (build.tcl sets it): rectangles are painted; 0 in plain tclsh: only recorded
+
+    # build.tcl sets paint to 1 inside Magic. In plain tclsh the rectangles are only recorded.
     variable paint 0
 }
 
@@ -21,7 +27,7 @@ proc draw::reset {} {
     set net ""
 }
 
-# the net that the following rectangles belong to
+# set the net of the following rectangles
 proc draw::net {name} {
     variable net
     set net $name
@@ -38,7 +44,8 @@ proc draw::iu {v} {
     return [expr {int(round($v / $::rules::grid))}]
 }
 
-# Magic's box (its commands are called unqualified: Magic reads the name as typed)
+# set Magic's box
+# Magic's commands are called unqualified because Magic reads a command's name as typed.
 proc draw::setbox {x1 y1 x2 y2} {
     box values [iu $x1] [iu $y1] [iu $x2] [iu $y2]
 }
@@ -90,8 +97,8 @@ proc draw::mcon {cx cy {axis y}} {
     rect m1 [expr {$cx - $hx}] [expr {$cy - $hy}] [expr {$cx + $hx}] [expr {$cy + $hy}]
 }
 
-# via1 at (cx, cy): Magic's drawn via1 (cut plus least enclosure) and the end enclosure on met1 and met2
-# along AXIS
+# via1 at (cx, cy), with the end enclosure on met1 and met2 along AXIS
+# Magic draws via1 as the cut plus its least enclosure.
 proc draw::via1 {cx cy {axis x}} {
     set h [expr {$::rules::via1 / 2.0 + $::rules::via1_enc}]
     cut via1 $cx $cy [expr {2 * $h}]
@@ -105,8 +112,8 @@ proc draw::via1 {cx cy {axis x}} {
     }
 }
 
-# a column of diffusion contacts (licons) on a diffusion of width W starting at y0, centred on x;
-# as many cuts as fit; li1 strip over them. Returns the list of cut centres' y.
+# a column of as many licons as fit on a diffusion of width W from y0, centred on cx, li1 over them
+# Returns the y of every cut centre.
 proc draw::diff_contacts {ctype cx y0 w} {
     set c   $::rules::licon
     set s   $::rules::licon_s

@@ -1,9 +1,6 @@
-# strip.tcl: a row of series transistors on one diffusion strip (Magic Tcl, sky130A).
-# ITEMS alternates source/drain regions and gates, left to right:
-#   {c NET ?LEN?}  contacted region (licons and an li1 strip); LEN defaults to the least length
-#   {n NET ?LEN?}  region without contact between two gates; LEN defaults to the poly spacing
-#   {g NET}        a gate of length L (poly over the diffusion, end caps included)
-# Returns one list {kind net xc x1 x2 ys} per item: xc the licon or gate centre, ys the licon centres.
+# ----------------------------------------------------------------------------
+# strip.tcl  series transistors on one diffusion strip
+# ----------------------------------------------------------------------------
 namespace eval strip {}
 
 # least length of a contacted region at a strip's end: licon to gate, licon, end enclosure
@@ -24,6 +21,10 @@ proc strip::length {items l} {
 }
 
 # x positions of every item, left end at X0
+# ITEMS alternates source/drain regions and gates, left to right:
+#   {c NET ?LEN?}  contacted region (licons and an li1 strip), the least length by default
+#   {n NET ?LEN?}  region without contact between two gates, the poly spacing by default
+#   {g NET}        gate of length L (poly over the diffusion, end caps included)
 proc strip::plan {x0 l items} {
     set out {}
     set x $x0
@@ -61,10 +62,12 @@ proc strip::plan {x0 l items} {
     return $out
 }
 
-# DTYPE ndiff|pdiff, CTYPE ndc|pdc; X0 left end, Y0 bottom, W width, L gate length
+# draws ITEMS as strip::plan reads them, with DTYPE ndiff|pdiff and CTYPE ndc|pdc
+# X0 is the left end, Y0 the bottom, W the width and L the gate length. Returns one {kind net xc x1 x2 ys}
+# per item, with xc the licon or gate centre and ys the licon centres.
 proc strip::draw {dtype ctype x0 y0 w l items} {
     set plan [plan $x0 $l $items]
-    # device bodies belong to no net's wiring; a contact's li1 strip belongs to its net
+    # Device bodies belong to no net's wiring. A contact's li1 strip belongs to its net.
     draw::net ""
     draw::rect $dtype $x0 $y0 [lindex $plan end 4] [expr {$y0 + $w}]
     set out {}

@@ -1,16 +1,14 @@
-# tests/all.tcl: runs every tests/*.test in this interpreter with tcltest (make unit runs it).
-#   tclsh tests/all.tcl                    every file
-#   tclsh tests/all.tcl -file cli.test     one file; any tcltest option is passed on
-# Exits 1 when a test failed, a test file stopped on an error, or no test ran; 0 otherwise.
-# tcltest's runAllTests prints the totals line and resets its counters; the hook below keeps them.
+# ----------------------------------------------------------------------------
+# all.tcl  every test file in one interpreter
+# ----------------------------------------------------------------------------
 package require tcltest 2.5
 
 namespace eval ::alltests {
     variable totals {Total 0 Passed 0 Skipped 0 Failed 0}
 }
 
-# cleanupTests calls this hook before it resets its counters; the last call, from runAllTests,
-# holds the totals of every file
+# This hook copies the counters before cleanupTests resets them, so its last call, from runAllTests,
+# leaves the totals of every file.
 proc ::tcltest::cleanupTestsHook {} {
     set ::alltests::totals [array get ::tcltest::numTests]
 }

@@ -1,5 +1,6 @@
-# tests/char.test: the readers behind `boxrip char` and the sizer: the corners of the locked specification,
-# ngspice's output, the device tables, the sizes, and the generated netlist against a fresh render.
+# ----------------------------------------------------------------------------
+# char.test  readers behind boxrip char and the sizer
+# ----------------------------------------------------------------------------
 package require tcltest 2.5
 namespace import ::tcltest::*
 

@@ -1,4 +1,6 @@
-# tests/ci_count.test: .ci/count, the counting of .ci/run, fed sample logs of `make -k test` on stdin.
+# ----------------------------------------------------------------------------
+# ci_count.test  .ci/count on sample logs of make test
+# ----------------------------------------------------------------------------
 package require tcltest 2.5
 namespace import ::tcltest::*
 
@@ -9,7 +11,7 @@ namespace eval ::counttest {
     variable ok    "all.tcl:\tTotal\t31\tPassed\t31\tSkipped\t0\tFailed\t0"
 }
 
-# run: runs .ci/count ARGS with LOG (text) on stdin; returns {exit stdout stderr}, each without its last newline
+# {exit stdout stderr} of .ci/count ARGS with LOG on stdin, each without its last newline
 proc ::counttest::run {log args} {
     variable count
     lassign [chan pipe] outRead outWrite
@@ -31,17 +33,17 @@ proc ::counttest::run {log args} {
     return [list $status [string trimright $out \n] [string trimright $err \n]]
 }
 
-# count: {exit stdout} of .ci/count ARGS on LOG
+# {exit stdout} of .ci/count ARGS on LOG
 proc ::counttest::count {log args} {
     lrange [run $log {*}$args] 0 1
 }
 
-# notes: the stderr lines of .ci/count ARGS on LOG, one a list element
+# stderr lines of .ci/count ARGS on LOG, one a list element
 proc ::counttest::notes {log args} {
     split [lindex [run $log {*}$args] 2] \n
 }
 
-# lines: LINES joined as a log
+# the arguments joined as a log
 proc ::counttest::lines {args} {
     join $args \n
 }

@@ -1,5 +1,6 @@
-# tests/cli.test: bin/boxrip as a user runs it, in a child tclsh: usage, the verbs not built yet,
-# unknown verbs and options, and that nothing is written into the tree or the folder it runs in.
+# ----------------------------------------------------------------------------
+# cli.test  bin/boxrip as a user runs it
+# ----------------------------------------------------------------------------
 package require tcltest 2.5
 namespace import ::tcltest::*
 
@@ -7,7 +8,7 @@ namespace eval ::clitest {
     variable root     [file dirname [file dirname [file normalize [info script]]]]
     variable launcher [file join $root bin boxrip]
     variable verbs    {size char bench mc signoff}
-    # the verbs not built yet (size and char are built: tests/size.test, tests/char.test)
+    # verbs not built yet
     variable unbuilt  {bench mc signoff}
     # arguments as the usage shows them, so each verb is refused with real arguments too
     variable typical  {
@@ -21,7 +22,7 @@ namespace eval ::clitest {
     variable outputs  {design/params models}
 }
 
-# run: runs COMMAND (a list) with stdin empty; returns {exit stderr stdout}, stdout without its last newline
+# {exit stderr stdout} of COMMAND (a list) with stdin empty, stdout without its last newline
 proc ::clitest::run {command} {
     lassign [chan pipe] outRead outWrite
     lassign [chan pipe] errRead errWrite
@@ -42,13 +43,13 @@ proc ::clitest::run {command} {
     return [list $status $err [string trimright $out \n]]
 }
 
-# boxrip: bin/boxrip ARGS through the tclsh that runs these tests
+# bin/boxrip ARGS through the tclsh that runs these tests
 proc ::clitest::boxrip {args} {
     variable launcher
     run [list [info nameofexecutable] $launcher {*}$args]
 }
 
-# files: every file and folder under the output folders, as paths relative to the root
+# every file and folder under the output folders, as paths relative to the root
 proc ::clitest::files {} {
     variable root
     variable outputs
@@ -67,7 +68,7 @@ proc ::clitest::files {} {
     return [lsort [lmap path $found {string range $path [string length $root]+1 end}]]
 }
 
-# entries: the files and folders in FOLDER, hidden ones too, without . and ..
+# files and folders in FOLDER, hidden ones too, without . and ..
 proc ::clitest::entries {folder} {
     lmap path [glob -nocomplain -directory $folder * .*] {
         if {[file tail $path] in {. ..}} continue
@@ -75,7 +76,7 @@ proc ::clitest::entries {folder} {
     }
 }
 
-# scratch: a new empty folder outside the tree; the caller deletes it
+# a new empty folder outside the tree, for the caller to delete
 proc ::clitest::scratch {} {
     close [file tempfile path boxrip]
     file delete $path
@@ -83,7 +84,7 @@ proc ::clitest::scratch {} {
     return $path
 }
 
-# usagetext: what boxrip -h prints
+# what boxrip -h prints
 proc ::clitest::usagetext {} {
     lindex [boxrip -h] 2
 }

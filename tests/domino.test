@@ -1,5 +1,6 @@
-# tests/domino.test: the delay equations (tool/boxrip/domino.tcl) and the delay bench's arithmetic
-# (tool/boxrip/delaybench.tcl) against hand calculations written here.
+# ----------------------------------------------------------------------------
+# domino.test  delay equations and the delay bench's arithmetic
+# ----------------------------------------------------------------------------
 package require tcltest 2.5
 namespace import ::tcltest::*
 
@@ -12,7 +13,7 @@ foreach f {errors kit corners params devices geometry char domino size delaybenc
 
 proc ::dominotest::near {a b tol} { expr {abs($a - $b) <= $tol} }
 
-# ---- charge sharing ----------------------------------------------------------------------------------------
+# ---- charge sharing --------------------------------------------------------
 
 test share-1 {final voltage: (Cg Vpre + Cin Vin) / (Cg + Cin), by hand for 3 fF at 1.4 V on 2 pF at 0.5 V} -body {
     # (3e-15 * 1.4 + 2e-12 * 0.5) / 2.003e-12 = 1.0042e-12 / 2.003e-12 = 0.5013480 V
@@ -39,7 +40,7 @@ test kick-2 {63 firings lift a 2 pF input by about 63 single steps, a little les
     list [expr {$k63 < 63 * 1.3480e-3}] [expr {$k63 > 0.9 * 63 * 1.3480e-3}]
 } -result {1 1}
 
-# ---- the crossing time and the counts ------------------------------------------------------------------
+# ---- crossing time and counts ----------------------------------------------
 
 test cross-1 {time from 1.5 V to 1.0 V heading for 0.5 V: tau ln 2} -body {
     ::dominotest::near [::boxrip::domino::cross_time 1.5 0.5 1.0 100e-12] [expr {100e-12 * log(2)}] 1e-18
@@ -70,7 +71,7 @@ test count-4 {a signal chain that never trips counts 0 against the replica} -bod
     ::boxrip::domino::count_replica 63 200e-12 never
 } -result 0.0
 
-# ---- the integrated delay on a circuit solved by hand -------------------------------------------------------
+# ---- integrated delay on a circuit solved by hand --------------------------
 
 # A synthetic corner: Mn a 100 kohm resistor once its Vgs reaches 0.8 V (Vin 0.5 V: gate above 1.3 V), Mp with
 # its freeze device a 10 uA source once G is below 1.0 V; G 1 fF from 1.5 V, OUT 10 fF, Vin on 1 pF; no overlaps.
@@ -117,7 +118,7 @@ test delay-2 {swapping Cg and Cin in the sharing step leaves G where it was: the
     set d
 } -result never
 
-# ---- the delay bench's figures ---------------------------------------------------------------------------------
+# ---- delay bench figures ---------------------------------------------------
 
 test err-1 {err_pct is the worst of three; the worst last} -body {
     # 10 % low, 5 % high, 20 % high
@@ -173,7 +174,7 @@ test vins-2 {a deck without the line fails} -body {
     ::boxrip::delaybench::vin_points "* t\n.param vlo=0.2\n"
 } -returnCodes error -result {the delay deck has no '.param vlo=... vmid=... vhi=...' line}
 
-# ---- the sizer's pick of Mp's L: the replica within 90 % of the window at every corner --------------------
+# ---- sizer's pick of Mp's L ------------------------------------------------
 
 test fits-1 {a replica just inside 90 % of 25 ns fits} -body {
     ::boxrip::size::fits {10e-9 22.49e-9} 25e-9
@@ -191,7 +192,7 @@ test fits-4 {a replica that never trips does not fit} -body {
     ::boxrip::size::fits {10e-9 never} 25e-9
 } -result 0
 
-# ---- geometry ------------------------------------------------------------------------------------------------
+# ---- geometry --------------------------------------------------------------
 
 test union-1 {two overlapping squares: area 7, perimeter 12} -body {
     # 2x2 at the origin and 2x2 at (1,1): 4 + 4 - 1 = 7; outline 12

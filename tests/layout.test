@@ -1,6 +1,6 @@
-# tests/layout.test: the layout generators' arithmetic, without Magic: strip planning against the rules it
-# comes from, the strap clearance, and the generator's refusal of bad sizes. DRC and LVS of the drawn cells
-# are the sign-off command's (make test runs it); nothing here repeats them.
+# ----------------------------------------------------------------------------
+# layout.test  layout generators' arithmetic, without Magic
+# ----------------------------------------------------------------------------
 package require tcltest 2.5
 namespace import ::tcltest::*
 
@@ -11,7 +11,7 @@ foreach f {rules.tcl draw.tcl strip.tcl domino_cell.tcl} {
     source [file join $::layouttest::root layout $f]
 }
 
-# near: |a - b| below a grid step
+# |a - b| below a grid step
 proc ::layouttest::near {a b} { expr {abs($a - $b) < 1e-9} }
 
 test strip-1 {a strip end holds licon-to-gate spacing, the licon and the end enclosure} -body {

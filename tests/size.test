@@ -1,5 +1,6 @@
-# tests/size.test: `boxrip size domino` refuses bad input with one line on stderr and exit 2, writing nothing.
-# (The sizing run itself takes about a minute; the datasheet and its figures are in docs/study.md.)
+# ----------------------------------------------------------------------------
+# size.test  refusals of boxrip size domino
+# ----------------------------------------------------------------------------
 package require tcltest 2.5
 namespace import ::tcltest::*
 
@@ -9,7 +10,7 @@ namespace eval ::sizetest {
     variable params   [file join $root design params domino.tcl]
 }
 
-# run bin/boxrip ARGS; returns {exit stderr-lines stdout}
+# {exit lines} of bin/boxrip ARGS, stderr and stdout together
 proc ::sizetest::boxrip {args} {
     variable launcher
     set code [catch {exec [info nameofexecutable] $launcher {*}$args << {} 2>@1} out options]

@@ -1,12 +1,12 @@
-# tests/wiring.test: the sizer's wiring capacitance of Mp's gate net G (layout generator geometry x the kit's
-# area and fringe capacitance) against Magic's extraction of the drawn cell (signoff extract), at the committed
-# sizes and the tt table. Needs build/gds/domino_cell.gds (make layout runs first in make test) and signoff.
+# ----------------------------------------------------------------------------
+# wiring.test  wiring capacitance of net G against extraction
+# ----------------------------------------------------------------------------
 package require tcltest 2.5
 namespace import ::tcltest::*
 
 namespace eval ::wiringtest {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    # how far the estimate may lie from the extraction: a factor of 2 is far outside
+    # largest deviation of the estimate from the extraction
     variable tolerance 0.25
 }
 foreach f {errors kit corners params devices geometry char domino size} {

@@ -1,24 +1,42 @@
-# tool/boxrip/char.tcl: `boxrip char`: per-corner device tables from ngspice runs on the kit's models.
-# For each corner of the specification it writes models/<kit>/<corner>.tcl (generated; committed with this
-# generator): drain current against Vgs and Vds (Mn also against Vsb), the model's Vth (Mn against Vsb), gate
-# capacitances on and off, the overlap capacitance, junction capacitance per area and per perimeter, the MIM
-# sampling capacitor of the benches, and the kit's wiring capacitances read from Magic's extraction rules.
-# One ngspice run a corner, one thread.
+# ----------------------------------------------------------------------------
+# char.tcl  device tables from ngspice runs
+# ----------------------------------------------------------------------------
 namespace eval ::boxrip::char {
-    # the devices tabulated: name -> {type n|p w W l L vsb {..}}; the widths and lengths the cell uses
-    # (design/params/domino.tcl), Mp also at the longer L the sizer may pick
+    # Mp is also tabulated at the longer lengths the sizer may pick.
     variable lp_choices {0.15 0.25 0.35}
-    variable vsb_n {0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0}
-    variable vsb_p {0 0.2 0.4}
-    # the switching loads: OUT and G are ramped in this time, as a cell drives them
-    variable t_ramp 100e-12
-    variable vg_step 0.05
-    variable vd_step 0.1
-    variable vmax 1.8
-    # the benches' sampling capacitor (w, l in um)
-    variable mim_wl {31.5 31.5}
-    # the layers whose wiring capacitance the sizer estimates, as Magic's extraction rules name them
+    variable vsb_n      {0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0}
+    variable vsb_p      {0 0.2 0.4}
+
+    # switching-load ramp, as a cell drives OUT and G
+    variable t_ramp     100e-12
+
+    # sweep grid (V)
+    variable vg_step    0.05
+    variable vd_step    0.1
+    variable vmax       1.8
+
+    # bench sampling capacitor (w, l in um)
+    variable mim_wl     {31.5 31.5}
+
+    # wiring layers, as Magic's extraction rules name them
     variable wiring_layers {poly {*poly active} li {allli locali} m1 {allm1 metal1} m2 {allm2 metal2}}
+}
+
+proc ::boxrip::char::usage {} {
+    variable lp_choices
+    return [join [list \
+        "usage: boxrip char \[-kit sky130\] \[-corner NAME,...\]" \
+        "  writes models/KIT/CORNER.tcl from ngspice runs at the sizes of design/params/domino.tcl" \
+        "  -kit     sky130  process kit" \
+        "  -corner  all     corners, separated by commas (all: every corner of signoff/adc6.limits.toml)" \
+        "  -h               print this" \
+        "" \
+        "One ngspice run on one thread a corner, in build/char/CORNER. Each table holds, at the cell's widths" \
+        "and lengths (Mp also at L [join $lp_choices {, }] um), the drain current against Vgs and Vds (Mn also" \
+        "against Vsb), the model's Vth (Mn against Vsb), the gate capacitance on and off, the overlap" \
+        "capacitance, the junction capacitance per area and per perimeter, the switching loads of OUT and G," \
+        "the benches' MIM sampling capacitor, and the kit's wiring capacitances and contact resistances from" \
+        "Magic's extraction rules."] \n]
 }
 
 proc ::boxrip::char::steps {step vmax} {
@@ -33,7 +51,7 @@ proc ::boxrip::char::p_name {lp} {
     return p[expr {int(round($lp * 100))}]
 }
 
-# the devices to tabulate for SIZES (dict wn wp wmin l lp)
+# the devices to tabulate for SIZES (dict wn wp wmin l lp), as name -> {type w l vsb}
 proc ::boxrip::char::devices {sizes} {
     variable lp_choices
     variable vsb_n
@@ -49,8 +67,7 @@ proc ::boxrip::char::devices {sizes} {
     return $devs
 }
 
-# the model includes of CORNER, as the sign-off command assembles them (continuous models, the corner's
-# fet, res and cap parameters)
+# model includes of corner C
 proc ::boxrip::char::header {pdkdir kit c} {
     set lib [file join $pdkdir [dict get $kit library] continuous]
     set lines [list \
@@ -65,7 +82,7 @@ proc ::boxrip::char::header {pdkdir kit c} {
     return [join $lines \n]
 }
 
-# the ngspice deck of one corner; results go to files in the run folder
+# ngspice deck of one corner; results go to files in the run folder
 proc ::boxrip::char::deck {pdkdir kit c devs pdev} {
     variable vg_step
     variable vd_step
@@ -79,7 +96,7 @@ proc ::boxrip::char::deck {pdkdir kit c devs pdev} {
         dict with d {}
         set model [dict get $kit [expr {$type eq "n" ? "nfet" : "pfet"}]]
         set s [expr {$type eq "n" ? 1 : -1}]
-        # the device for currents, Vth and gate capacitance; two more for junction capacitance
+        # device under test and two junction probes
         lappend out "X$name d_$name g_$name 0 b_$name $model W=$w L=$l"
         lappend out "Vd_$name d_$name 0 0" "Vg_$name g_$name 0 0" "Vb_$name b_$name 0 0"
         lappend out "Xja_$name ja_$name 0 0 0 $model W=$w L=$l ad=1 pd=4 as=0 ps=0"
@@ -93,7 +110,7 @@ proc ::boxrip::char::deck {pdkdir kit c devs pdev} {
             lappend ctl "wrdata id_${name}_$k.txt abs(i(Vd_$name))"
             incr k
         }
-        # Vth (the model's) at Vds 0.1 V, against Vsb; gate capacitance on and off; overlap; junctions
+        # Vth at Vds 0.1 V against Vsb
         set k 0
         foreach vb $vsb {
             lappend ctl "alter Vb_$name dc = [expr {-$s * $vb}]" "alter Vd_$name dc = [expr {$s * 0.1}]" \
@@ -101,6 +118,8 @@ proc ::boxrip::char::deck {pdkdir kit c devs pdev} {
                 "let r = abs(@$inst\[vth\])" "echo \"vth $name $k \$&r\""
             incr k
         }
+
+        # gate capacitance on and off, overlap, junctions
         lappend ctl "alter Vb_$name dc = 0" "alter Vd_$name dc = 0" "alter Vg_$name dc = [expr {$s * $vdd}]" "op" \
             "let r = @$inst\[cgg\]" "echo \"cgg_on $name \$&r\"" \
             "let r = @$inst\[cgdo\]" "echo \"cgdo $name \$&r\""
@@ -119,15 +138,9 @@ proc ::boxrip::char::deck {pdkdir kit c devs pdev} {
     return [join [concat $out $ctl [list ".end"]] \n]
 }
 
-# the switching loads of the cell's two nodes, as charge drawn while the node is ramped in t_ramp (no
-# junctions: the sizer adds those from the layout). Returns {netlist-lines control-lines}; the control prints
-# 'load NAME Q VALUE', the charge (C) drawn up to quarter Q (1..4) of the ramp.
-#   OUT (0 -> VDD): the output inverter, the reset device's drain, Mp's drain (gate and source at VDD: its
-#                   charge alone, without its current),
-#                   and the next cell's Mn gate (drain at VDD - 0.4 V, source at each Vin of the Mn table)
-#   G (VDD - 0.3 V -> 0): Mp's gate (source VDD, drain 0), the diode (gate and drain on G, source left to the
-#                   reset pfet, which is off), the pre-discharge device's drain (gate 0), Mn's drain (gate and
-#                   source at VDD/4: its overlap and fringe alone, without its current)
+# switching loads of OUT and G as {netlist-lines control-lines}. The control prints 'load NAME Q VALUE',
+# the charge (C) drawn up to quarter Q (1..4) of the ramp. Junctions are left out because the sizer adds
+# them from the layout.
 proc ::boxrip::char::loads {kit c devs pdev} {
     variable t_ramp
     set vdd [dict get $c vdd]
@@ -137,8 +150,10 @@ proc ::boxrip::char::loads {kit c devs pdev} {
     set pm [dict get $devs pmin]
     set nm [dict get $devs nmin]
     set p [dict get $devs $pdev]
-    # Mp as the cell has it: PDEV is its table name at the L of design/params/domino.tcl
     set tr [expr {$t_ramp * 1e12}]
+
+    # OUT ramps 0 to VDD and G ramps VDD - 0.3 V to 0. Mp's drain load has gate and source at VDD, and
+    # Mn's drain load has gate and source at VDD/4, so that each draws its charge without its current.
     set net [list "Vlvdd lvdd 0 $vdd" \
         "Vro ro 0 pwl(0 0 ${tr}p $vdd)" \
         "Vrg rg 0 pwl(0 [expr {$vdd - 0.3}] ${tr}p 0)" \
@@ -151,14 +166,17 @@ proc ::boxrip::char::loads {kit c devs pdev} {
         "Xlgr lnd lvdd lvdd lvdd $pf W=[dict get $pm w] L=[dict get $pm l]" \
         "Vagr rg gdr 0" "Xlgq gdr 0 0 0 $nf W=[dict get $nm w] L=[dict get $nm l]" \
         "Vagn rg gdn 0" "Vlgs lgs 0 [expr {$vdd / 4.0}]" "Xlgn gdn lgs lgs 0 $nf W=[dict get $n w] L=[dict get $n l]"]
+
+    # next cell's Mn gate, drain at VDD - 0.4 V, source at each Vin of the Mn table
     set k 0
     foreach vin [dict get $n vsb] {
         lappend net "Vamn$k ro omn$k 0" "Vlmd$k lmd$k 0 [expr {$vdd - 0.4}]" "Vlms$k lms$k 0 $vin" \
             "Xlmn$k lmd$k omn$k lms$k 0 $nf W=[dict get $n w] L=[dict get $n l]"
         incr k
     }
-    set ctl {}
+
     # charge drawn up to each quarter of the ramp
+    set ctl {}
     lappend ctl "tran 0.5p ${tr}p"
     foreach q {1 2 3 4} {
         set tq [expr {$tr * $q / 4.0}]
@@ -172,7 +190,7 @@ proc ::boxrip::char::loads {kit c devs pdev} {
     return [list $net $ctl]
 }
 
-# reads one wrdata file: pairs of (sweep value, |Id|); returns the current list, in file order
+# currents of one wrdata file (pairs of sweep value and |Id|), in file order
 proc ::boxrip::char::read_currents {path expect} {
     if {![file readable $path]} { ::boxrip::fail "ngspice wrote no $path" }
     set fh [open $path]
@@ -193,7 +211,7 @@ proc ::boxrip::char::read_currents {path expect} {
     return $vals
 }
 
-# the echoed figures of the run: lines 'KIND DEV [K] VALUE'
+# echoed figures of the run, lines 'KIND DEV [K] VALUE'
 proc ::boxrip::char::echoed {text} {
     set out [dict create]
     foreach line [split $text \n] {
@@ -205,7 +223,7 @@ proc ::boxrip::char::echoed {text} {
     return $out
 }
 
-# the kit's contact resistance of one licon on n and on p diffusion (ohm), from Magic's extraction rules
+# resistance of one licon on n and on p diffusion (ohm), from Magic's extraction rules
 proc ::boxrip::char::contacts {techfile} {
     if {![file readable $techfile]} { ::boxrip::fail "cannot read Magic's rules $techfile" }
     set fh [open $techfile]
@@ -221,7 +239,7 @@ proc ::boxrip::char::contacts {techfile} {
     return $out
 }
 
-# the kit's wiring capacitances (F/um2 and F/um) from Magic's extraction rules (the first extraction style)
+# wiring capacitances (F/um2 and F/um) from the first extraction style of Magic's rules
 proc ::boxrip::char::wiring {techfile} {
     variable wiring_layers
     if {![file readable $techfile]} { ::boxrip::fail "cannot read Magic's rules $techfile" }
@@ -240,7 +258,7 @@ proc ::boxrip::char::wiring {techfile} {
     return $out
 }
 
-# one corner: run, read, return the table dict
+# table dict of one corner
 proc ::boxrip::char::corner {root kitname cname c sizes dir} {
     variable vg_step
     variable vd_step
@@ -261,7 +279,7 @@ proc ::boxrip::char::corner {root kitname cname c sizes dir} {
         set k 0
         foreach vsb [dict get $d vsb] {
             set flat [read_currents [file join $dir id_${name}_$k.txt] $n]
-            # rows over Vd, each a list over Vg (ngspice's inner sweep is the first source)
+            # ngspice's inner sweep is the first source, so each row over Vd is a list over Vg.
             set grid {}
             for {set j 0} {$j < [llength $vd]} {incr j} {
                 lappend grid [lrange $flat [expr {$j * [llength $vg]}] [expr {($j + 1) * [llength $vg] - 1}]]
@@ -284,7 +302,8 @@ proc ::boxrip::char::corner {root kitname cname c sizes dir} {
             cgdo [dict get $fig cgdo $name] cj_area $ca cj_perim $cp]]
     }
     if {![dict exists $fig mim cs]} { ::boxrip::fail "ngspice printed no MIM capacitance" }
-    # switching loads: charge drawn at each quarter of the ramp (C), from the ramp's start
+
+    # switching loads
     set loads [dict create]
     set names {inv rst mpd gmp gdio gpre gmn}
     for {set i 0} {$i < [llength [dict get $devs n vsb]]} {incr i} { lappend names mn$i }
@@ -303,13 +322,16 @@ proc ::boxrip::char::corner {root kitname cname c sizes dir} {
     return $table
 }
 
-# writes TABLE as models/<kit>/<corner>.tcl
+# writes TABLE as models/KIT/CORNER.tcl
 proc ::boxrip::char::write {path table} {
     set c [dict get $table corner]
-    set lines [list \
-        "# [file tail [file dirname $path]]/[file tail $path]: device tables of corner $c (process [dict get $table process], [dict get $table vdd] V, [dict get $table temp] C, res [dict get $table res], cap [dict get $table cap])." \
-        "# Generated by `boxrip char` (tool/boxrip/char.tcl) from one ngspice run on the kit's models; do not edit." \
-        "# Units: A, V, F; junction capacitance per um2 and per um; id rows: per Vsb, then per Vd, a list over Vg." \
+    set rule "# [string repeat - 76]"
+    set lines [list $rule \
+        "# [file tail $path]  [file tail [file dirname $path]] device tables of corner $c" \
+        $rule \
+        "# Generated by tool/boxrip/char.tcl from the kit's models and design/params/domino.tcl (boxrip char); do not edit." \
+        "# Units are A, V and F, with junction capacitance per um2 and per um." \
+        "# Each id holds one block per Vsb, one row per Vd and one value per Vg." \
         "set table \{"]
     foreach key {corner process vdd temp res cap} { lappend lines "    $key [dict get $table $key]" }
     lappend lines "    grid \{[dict get $table grid]\}"
@@ -344,15 +366,13 @@ proc ::boxrip::char::write {path table} {
     file rename -force $tmp $path
 }
 
-# `boxrip char [-kit sky130] [-corner tt,ss,...]`: every corner of the specification unless named; the sizes
-# are the cell's (design/params/domino.tcl). One run folder a corner under build/char.
 proc ::boxrip::char::main {root argv} {
     set kitname sky130
     set want {}
     while {[llength $argv]} {
         set argv [lassign $argv opt]
         switch -- $opt {
-            -h - --help { puts "usage: boxrip char \[-kit sky130\] \[-corner NAME,...\]\n  writes models/KIT/CORNER.tcl from ngspice runs at the sizes of design/params/domino.tcl"; return 0 }
+            -h - --help { puts [usage]; return 0 }
             -kit - -corner {
                 if {![llength $argv]} { ::boxrip::refuse "char: $opt needs a value; type boxrip char -h" }
                 set argv [lassign $argv val]

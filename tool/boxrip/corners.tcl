@@ -1,11 +1,12 @@
-# tool/boxrip/corners.tcl: the corners of the locked specification (signoff/adc6.limits.toml, [[corner]] tables).
-# Reads only the [[corner]] tables; a line inside one that is not `key = value` (a quoted string or a number) is
-# an error, as is a corner without name, process, vdd or temp.
+# ----------------------------------------------------------------------------
+# corners.tcl  corners of the locked specification
+# ----------------------------------------------------------------------------
 namespace eval ::boxrip::corners {
     variable file signoff/adc6.limits.toml
 }
 
-# every corner as a dict name -> {process P vdd V temp T res R cap C}, in file order
+# Every [[corner]] table as a dict name -> {process P vdd V temp T res R cap C}, in file order. Inside a
+# corner, a line that is not key = value (a quoted string or a number) is an error.
 proc ::boxrip::corners::read {root} {
     variable file
     set path [file join $root $file]
@@ -43,6 +44,7 @@ proc ::boxrip::corners::read {root} {
     return $corners
 }
 
+# adds corner CUR to CORNERS; res and cap default to nom
 proc ::boxrip::corners::close_corner {corners cur incorner} {
     variable file
     if {!$incorner} { return $corners }
@@ -60,7 +62,7 @@ proc ::boxrip::corners::close_corner {corners cur incorner} {
     return $corners
 }
 
-# one corner's dict; an unknown name is the user's error
+# dict of corner NAME
 proc ::boxrip::corners::get {corners name} {
     if {![dict exists $corners $name]} {
         ::boxrip::refuse "no corner '$name'; corners: [join [dict keys $corners] {, }]"

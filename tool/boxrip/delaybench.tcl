@@ -1,20 +1,20 @@
-# tool/boxrip/delaybench.tcl: the delay bench (benches/delay.tcl, a command bench of the sign-off run).
-# It runs ngspice on benches/delay.spice with the corner's header and the netlist under test, reads the
-# simulated delays, predicts the same delays with tool/boxrip/domino.tcl at the committed sizes and the
-# corner's device table, and prints both with err_pct, the worst of the three |predicted - simulated| /
-# simulated x 100 (row delay_model). A prediction that never trips stands as never_windows evaluation windows.
+# ----------------------------------------------------------------------------
+# delaybench.tcl  prediction and report of the delay bench
+# ----------------------------------------------------------------------------
 namespace eval ::boxrip::delaybench {
-    # the bench's evaluation window and reset after PRE, as benches/delay.spice drives them (s)
-    variable teval 25e-9
+    # evaluation window and reset after PRE, as benches/delay.spice drives them (s)
+    variable teval   25e-9
     variable t_reset 21e-9
-    # the chain of the bench: 8 cells on one 2 pF MIM; the measured cell is cell 5
-    variable cells 8
-    variable cell 5
-    # the simulated figures the deck prints, low, middle and high Vin
-    variable names {delay_lo_ps delay_mid_ps delay_hi_ps}
+
+    # chain of 8 cells on one 2 pF MIM, measured at cell 5
+    variable cells   8
+    variable cell    5
+
+    # simulated figures at low, middle and high Vin
+    variable names   {delay_lo_ps delay_mid_ps delay_hi_ps}
 }
 
-# the Vin points of the deck (its .param vlo vmid vhi line), low to high
+# Vin points of the deck's .param vlo vmid vhi line
 proc ::boxrip::delaybench::vin_points {deck} {
     if {![regexp -line {^\.param\s+vlo=(\S+)\s+vmid=(\S+)\s+vhi=(\S+)\s*$} $deck -> lo mid hi]} {
         ::boxrip::fail "the delay deck has no '.param vlo=... vmid=... vhi=...' line"
@@ -25,7 +25,7 @@ proc ::boxrip::delaybench::vin_points {deck} {
     return [list $lo $mid $hi]
 }
 
-# figures NAMES from ngspice's output TEXT: lines 'name = number'; each must be there once, as a number
+# figures NAMES from lines 'name = number' of ngspice's output TEXT, each there once
 proc ::boxrip::delaybench::figures {text names} {
     set out [dict create]
     foreach name $names {
@@ -39,7 +39,7 @@ proc ::boxrip::delaybench::figures {text names} {
     return $out
 }
 
-# the worst relative error (%) of predictions PRED against simulations SIM (both lists, in ps, same order)
+# worst relative error |PRED - SIM| / SIM (%) of two lists in ps
 proc ::boxrip::delaybench::err_pct {pred sim} {
     if {[llength $pred] != [llength $sim] || [llength $sim] == 0} {
         ::boxrip::fail "err_pct: [llength $pred] predictions against [llength $sim] simulations"
@@ -55,14 +55,14 @@ proc ::boxrip::delaybench::err_pct {pred sim} {
     return $worst
 }
 
-# a prediction in ps: "never" stands as never_windows evaluation windows, past any cell's delay
+# prediction in ps, "never" as never_windows evaluation windows
 proc ::boxrip::delaybench::as_ps {t} {
     variable teval
     if {$t eq "never"} { return [expr {$::boxrip::domino::never_windows * $teval * 1e12}] }
     return [expr {$t * 1e12}]
 }
 
-# predicted delays (s or never) at VINS for CORNER, at the committed sizes
+# predicted delays (s or never) at VINS for CORNER at the committed sizes
 proc ::boxrip::delaybench::predict {root kitname corner vins} {
     variable teval
     variable t_reset
@@ -77,7 +77,7 @@ proc ::boxrip::delaybench::predict {root kitname corner vins} {
     return $out
 }
 
-# the report: simulated and predicted delays, each error and the worst; FIG holds the simulated figures
+# report lines of simulated delays FIG against predictions PRED
 proc ::boxrip::delaybench::report {vins pred fig} {
     variable names
     set lines {}

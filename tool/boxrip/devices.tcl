@@ -1,9 +1,9 @@
-# tool/boxrip/devices.tcl: the per-corner device tables (models/<kit>/<corner>.tcl, written by `boxrip char`)
-# and the look-ups the equations use. Currents are interpolated linearly in Vg, Vd and (Mn) Vsb; outside the
-# grid a voltage is held at the grid's edge. A missing or garbled table is a failure, never a default.
+# ----------------------------------------------------------------------------
+# devices.tcl  device tables and their look-ups
+# ----------------------------------------------------------------------------
 namespace eval ::boxrip::devices {}
 
-# reads the table of CORNER; checks that every part the equations use is there and has the grid's shape
+# checked table of CORNER from models/KIT/CORNER.tcl
 proc ::boxrip::devices::load {root kitname corner} {
     set kit [::boxrip::kit::get $kitname]
     set path [file join $root [dict get $kit tables] $corner.tcl]
@@ -16,6 +16,7 @@ proc ::boxrip::devices::load {root kitname corner} {
 }
 
 proc ::boxrip::devices::read_table {path} {
+    # The table is Tcl. It is evaluated in a safe interpreter, so that it cannot reach files or run programs.
     set interp [interp create -safe]
     set fh [open $path]
     set text [read $fh]
@@ -28,6 +29,7 @@ proc ::boxrip::devices::read_table {path} {
     return $table
 }
 
+# fails unless every part the equations use is there in the grid's shape
 proc ::boxrip::devices::check {table path} {
     foreach key {corner vdd temp grid mim wiring dev} {
         if {![dict exists $table $key]} { ::boxrip::fail "$path has no $key; type boxrip char" }
@@ -54,7 +56,7 @@ proc ::boxrip::devices::check {table path} {
     }
 }
 
-# linear position of V on a uniform GRID: {index fraction}, held inside the grid
+# linear position {index fraction} of V on a uniform GRID, held at the grid's edges
 proc ::boxrip::devices::locate {grid v} {
     set n [llength $grid]
     set g0 [lindex $grid 0]
@@ -77,9 +79,8 @@ proc ::boxrip::devices::slice_id {slice grid vg vd} {
     return [expr {$a * (1 - $fy) + $b * $fy}]
 }
 
-# drain current (A, >= 0) of device DEV at gate-source VG, drain-source VD (both of the device's own sign:
-# Vgs, Vds for an nfet, Vsg, Vsd for a pfet), source-body VSB. A reversed device (VD < 0) conducts from the
-# other side: the caller swaps source and drain.
+# Drain current (A, >= 0) of DEV at gate-source VG, drain-source VD and source-body VSB, each of the
+# device's own sign (Vsg and Vsd for a pfet). The caller swaps source and drain of a reversed device.
 proc ::boxrip::devices::id {table dev vg vd {vsb 0}} {
     set d [dict get $table dev $dev]
     set vsbs [dict get $d vsb]
@@ -92,7 +93,7 @@ proc ::boxrip::devices::id {table dev vg vd {vsb 0}} {
     return [expr {$a * (1 - $f) + $b * $f}]
 }
 
-# the model's Vth of DEV at source-body VSB (linear in Vsb between the tabulated points)
+# model's Vth of DEV at source-body VSB
 proc ::boxrip::devices::vth {table dev {vsb 0}} {
     set d [dict get $table dev $dev]
     set vsbs [dict get $d vsb]
@@ -102,12 +103,12 @@ proc ::boxrip::devices::vth {table dev {vsb 0}} {
     return [expr {[lindex $vths $k] * (1 - $f) + [lindex $vths [expr {$k + 1}]] * $f}]
 }
 
-# a scalar of DEV: cgg_on cgg_off cgdo cj_area cj_perim w l
+# scalar KEY of DEV (cgg_on cgg_off cgdo cj_area cj_perim w l)
 proc ::boxrip::devices::get {table dev key} {
     return [dict get $table dev $dev $key]
 }
 
-# junction capacitance (F) of a drain or source of DEV's type with area A (um2) and perimeter P (um)
+# junction capacitance (F) of a region of DEV's type with area A (um2) and perimeter P (um)
 proc ::boxrip::devices::junction {table dev a p} {
     set d [dict get $table dev $dev]
     return [expr {$a * [dict get $d cj_area] + $p * [dict get $d cj_perim]}]

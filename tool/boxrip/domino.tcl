@@ -1,49 +1,37 @@
-# tool/boxrip/domino.tcl: the domino cell's delay equations (architecture §3, delay model).
-#
-# Nodes of one cell: G (Mp's gate, C_g), OUT (Mp's drain, C_out: the next cell's Mn gate, the inverter, the
-# wiring), and the held input VIN (C_in: the sampling capacitor, every cell's Mn source, the VIN track).
-#   Charge sharing: Mn moves charge from G to VIN; G heads for V_f = (C_g V_pre + C_in Vin) / (C_g + C_in) with
-#   tau = R_on C_g C_in / (C_g + C_in).
-#   Mp (through the freeze device) charges OUT once G falls below VDD - |Vtp|, until the next cell's Mn conducts:
-#   its trip point Vin + Vtn(Vsb = Vin); Mn's pass limit (trip point = VDD) bounds the input range.
-#   Kickback: each firing moves C_g (V_pre - Vin) C_in / (C_g + C_in) onto C_in, so Vin rises along the chain.
-#   Count: the largest k whose summed delays fit in T_eval = 1 / (2 fs); with the replica stopping at its cell M,
-#   M t(VREF) / t(Vin).
-# The delay itself integrates these node equations in time for a short chain (as the delay bench drives it),
-# with device currents from the corner's tables (models/<kit>/<corner>.tcl) and capacitances from the tables,
-# the layout generator's geometry and the kit's wiring capacitances. The equations are the project's; the
-# numbers are the kit's.
+# ----------------------------------------------------------------------------
+# domino.tcl  delay equations of the domino cell
+# ----------------------------------------------------------------------------
 namespace eval ::boxrip::domino {
-    # time step of the integration (s)
-    variable dt 1e-12
-    # a chain whose cell has not tripped within one evaluation window "never trips" (the bench measures in one
-    # window too); such a prediction is reported as this many windows, past any delay the bench can measure
+    # integration time step (s)
+    variable dt            1e-12
+
+    # A cell that has not tripped within one evaluation window never trips, as the bench measures in one
+    # window too. Such a prediction is reported as this many windows, past any delay the bench can measure.
     variable never_windows 2
-    # constant-current threshold of Mn for the trip point (A per square, W/L = 1), at Vds = 0.1 V
-    variable i_trip 1e-7
+
+    # Mn's constant-current threshold (A per square) at Vds 0.1 V
+    variable i_trip        1e-7
 }
 
-# ---- the closed forms ------------------------------------------------------------------------------------
+# ---- the closed forms ------------------------------------------------------
 
-# the charge-sharing equation: charge DQ leaves the gate node (CG, at VG) and arrives on the input node
-# (CIN, at VIN); returns {VG VIN} after
+# levels {VG VIN} after charge DQ moves from G (CG) to the input node (CIN)
 proc ::boxrip::domino::share {vg vin dq cg cin} {
     return [list [expr {$vg - $dq / $cg}] [expr {$vin + $dq / $cin}]]
 }
 
-# final voltage when the gate node and the input node share their charge completely
+# G's final level (CG VPRE + CIN VIN) / (CG + CIN) once the charge is fully shared
 proc ::boxrip::domino::share_vf {cg vpre cin vin} {
     set dq [expr {$cg * $cin / ($cg + $cin) * ($vpre - $vin)}]
     return [lindex [share $vpre $vin $dq $cg $cin] 0]
 }
 
-# time constant of the sharing through Mn's on-resistance RON
+# sharing time constant through Mn's on-resistance RON
 proc ::boxrip::domino::tau {ron cg cin} {
     return [expr {$ron * $cg * $cin / ($cg + $cin)}]
 }
 
-# time for the gate to fall from V0 to VX while heading for VF with time constant TAU; "never" where VX
-# lies at or beyond VF
+# time for G to fall from V0 to VX while heading for VF, or never where VX lies at or beyond VF
 proc ::boxrip::domino::cross_time {v0 vf vx tau} {
     if {($v0 - $vf) * ($vx - $vf) <= 0 || abs($vx - $vf) >= abs($v0 - $vf)} {
         if {$vx == $v0} { return 0.0 }
@@ -52,7 +40,8 @@ proc ::boxrip::domino::cross_time {v0 vf vx tau} {
     return [expr {$tau * log(($v0 - $vf) / ($vx - $vf))}]
 }
 
-# kickback: the rise of the input node after K firings, each moving the gate from VPRE to the shared level
+# Rise of the input node after K firings. Each firing moves CG (VPRE - Vin) CIN / (CG + CIN) onto the
+# input, so Vin rises along the chain.
 proc ::boxrip::domino::kickback {k cg vpre cin vin} {
     set v $vin
     for {set i 0} {$i < $k} {incr i} {
@@ -61,7 +50,7 @@ proc ::boxrip::domino::kickback {k cg vpre cin vin} {
     return [expr {$v - $vin}]
 }
 
-# the ripple count in a window TEVAL: the largest k whose first k DELAYS (a list, cell by cell) fit
+# ripple count in the window TEVAL, the largest k whose first k DELAYS fit
 proc ::boxrip::domino::count_window {delays teval} {
     set sum 0.0
     set k 0
@@ -74,14 +63,14 @@ proc ::boxrip::domino::count_window {delays teval} {
     return $k
 }
 
-# the replica-stopped count: M cells of the replica at delay TREF each, the signal chain at TIN
+# replica-stopped count M TREF / TIN, the replica stopping at its cell M
 proc ::boxrip::domino::count_replica {m tref tin} {
     if {$tin eq "never" || $tin <= 0} { return 0.0 }
     if {$tref eq "never"} { ::boxrip::fail "the replica never trips: no count" }
     return [expr {$m * $tref / $tin}]
 }
 
-# Mn's constant-current threshold at source-body VSB (the Vgs where Id = i_trip W/L at Vds 0.1 V)
+# Mn's Vgs where Id = i_trip W/L at Vds 0.1 V and source-body VSB
 proc ::boxrip::domino::vtn {tab vsb} {
     variable i_trip
     set d [dict get $tab dev n]
@@ -96,12 +85,12 @@ proc ::boxrip::domino::vtn {tab vsb} {
     return [expr {($lo + $hi) / 2.0}]
 }
 
-# the next cell's trip point: Mn conducts once its gate passes Vin + Vtn(Vsb = Vin)
+# next cell's trip point, where its Mn conducts
 proc ::boxrip::domino::trip {tab vin} {
     return [expr {$vin + [vtn $tab $vin]}]
 }
 
-# the input range's upper bound: the Vin whose trip point reaches VDD (Mn's pass limit)
+# upper bound of the input range, the Vin whose trip point reaches VDD
 proc ::boxrip::domino::pass_limit {tab} {
     set vdd [dict get $tab vdd]
     set lo 0.0
@@ -113,10 +102,9 @@ proc ::boxrip::domino::pass_limit {tab} {
     return [expr {($lo + $hi) / 2.0}]
 }
 
-# ---- capacitances ----------------------------------------------------------------------------------------
+# ---- capacitances ----------------------------------------------------------
 
-# junction capacitance of every source/drain region of NET (regions: {net n|p length width} from the layout
-# generator); the n regions use Mn's table, the p regions Mp's
+# junction capacitance of NET's regions {net n|p length width}
 proc ::boxrip::domino::junctions {tab regions net pdev} {
     set c 0.0
     foreach r $regions {
@@ -128,7 +116,7 @@ proc ::boxrip::domino::junctions {tab regions net pdev} {
     return $c
 }
 
-# wiring capacitance of NET from the layout generator's rectangles and the kit's area and fringe capacitance
+# wiring capacitance of NET from the layout generator's rectangles
 proc ::boxrip::domino::wiring {tab shapes net} {
     set by [dict create]
     foreach s $shapes {
@@ -145,7 +133,7 @@ proc ::boxrip::domino::wiring {tab shapes net} {
     return $c
 }
 
-# per-segment capacitance of a switching load: charges QS drawn at the quarters of a ramp of SWING volts
+# per-segment capacitance of charges QS drawn at the quarters of a ramp of SWING volts
 proc ::boxrip::domino::segments {qs swing} {
     set out {}
     set prev 0.0
@@ -156,7 +144,7 @@ proc ::boxrip::domino::segments {qs swing} {
     return $out
 }
 
-# the sum of several loads' segment capacitances
+# sum of several loads' segment capacitances
 proc ::boxrip::domino::add_segments {args} {
     set out {0.0 0.0 0.0 0.0}
     foreach segs $args {
@@ -167,7 +155,7 @@ proc ::boxrip::domino::add_segments {args} {
     return $out
 }
 
-# the next cell's Mn gate as OUT's load at input VIN (linear between the tabulated Vin), per segment
+# next cell's Mn gate as OUT's load at input VIN, per segment
 proc ::boxrip::domino::mn_segments {tab vin} {
     set vdd [dict get $tab vdd]
     lassign [::boxrip::devices::locate [dict get $tab dev n vsb] $vin] k f
@@ -178,20 +166,22 @@ proc ::boxrip::domino::mn_segments {tab vin} {
     return $out
 }
 
-# the node capacitances of the cell in a chain of CELLS on a sampling capacitor of CS (F); GEO is the layout
-# generator's answer (shapes, regions). Devices: their switching loads from the corner's table, as four
-# segments of the swing (OUT from 0 up to VDD, G from VDD - 0.3 V down to 0; Mn's drain there holds its
-# gate-drain overlap, whose coupling to the input is cm_n); junctions and wiring: linear. OUT's segments leave out the next cell's Mn gate, which depends on Vin (mn_segments).
+# Node capacitances of a cell in a chain of CELLS on a sampling capacitor CS (F). G is Mp's gate, OUT its
+# drain, and the held input carries CS and every cell's Mn source. Device loads come in four segments of
+# the node's swing, and junctions and wiring are linear. OUT's segments leave out the next cell's Mn gate,
+# which depends on Vin (mn_segments).
 proc ::boxrip::domino::caps {tab geo pdev cells cs} {
     set shapes [dict get $geo shapes]
     set regions [dict get $geo regions]
     set l [dict get $tab loads]
     set vdd [dict get $tab vdd]
     set gswing [expr {$vdd - 0.3}]
-    # Mn's gate-drain coupling: its drain's switching load with gate and source tied (overlap and fringe),
-    # averaged over the swing; Mp's: its overlap
+
+    # Mn's gate-drain coupling is its drain load (overlap and fringe) averaged over G's swing.
     set cm_n [expr {[lindex [dict get $l gmn] end] / $gswing}]
     set cm_p [::boxrip::devices::get $tab $pdev cgdo]
+
+    # G, OUT and the held input
     set cg_lin [expr {[junctions $tab $regions G $pdev] + [junctions $tab $regions ND $pdev] + [wiring $tab $shapes G]}]
     set cg_seg [add_segments [segments [dict get $l gmp] $gswing] [segments [dict get $l gdio] $gswing] \
                     [segments [dict get $l gpre] $gswing] [segments [dict get $l gmn] $gswing]]
@@ -204,7 +194,7 @@ proc ::boxrip::domino::caps {tab geo pdev cells cs} {
                 cin $cin cm_n $cm_n cm_p $cm_p cin_cell $cin_cell]
 }
 
-# G's capacitance at V (its segments run from the top of G's ramp, GSWING, down to 0)
+# G's capacitance at V, in segments from GSWING down to 0
 proc ::boxrip::domino::cg_at {m v} {
     set q [expr {int(floor((1.0 - $v / [dict get $m gswing]) * 4))}]
     set q [expr {max(0, min(3, $q))}]
@@ -218,17 +208,16 @@ proc ::boxrip::domino::cout_at {m mnseg v} {
     return [expr {[dict get $m cout_lin] + [lindex [dict get $m cout_seg] $q] + [lindex $mnseg $q]}]
 }
 
-# G's capacitance averaged over its swing (for the closed forms and the datasheet)
+# G's capacitance averaged over its swing
 proc ::boxrip::domino::cg_mean {m} {
     set sum 0.0
     foreach c [dict get $m cg_seg] { set sum [expr {$sum + $c}] }
     return [expr {[dict get $m cg_lin] + $sum / 4.0}]
 }
 
-# ---- the freeze device and Mp in series ----------------------------------------------------------------
+# ---- the freeze device and Mp in series ------------------------------------
 
-# contact resistance (ohm) of the region of NET in strip STRIP: its licons in parallel, the kit's resistance
-# of one licon on that diffusion
+# contact resistance (ohm) of NET's region in strip STRIP, its licons in parallel
 proc ::boxrip::domino::contact_r {tab regions strip net} {
     foreach r $regions {
         lassign $r rnet type len w cuts rstrip
@@ -240,17 +229,16 @@ proc ::boxrip::domino::contact_r {tab regions strip net} {
     ::boxrip::fail "the layout has no $strip region on $net"
 }
 
-# the contact resistances on the path from VDD through the freeze device and Mp to OUT
+# contact resistances from VDD through the freeze device and Mp to OUT
 proc ::boxrip::domino::stack_r {tab regions} {
     return [dict create vdd [contact_r $tab $regions PA VDD] \
                 fs [expr {[contact_r $tab $regions PA FS] + [contact_r $tab $regions PB FS]}] \
                 out [contact_r $tab $regions PB OUT]]
 }
 
-# current (A) from VDD through the freeze device (on) and Mp to OUT at gate VG and output VO, with the
-# contacts' resistance R (dict vdd fs out) in series: for a trial current the terminal voltages move by I R,
-# and the middle node is found where both devices carry the same current (Mp's body is at VDD, so its Vsb is
-# VDD minus its source); a few passes settle the current
+# Current (A) from VDD through the freeze device and Mp to OUT at gate VG and output VO, with the contact
+# resistances R in series. Each pass moves the terminals by I R and bisects FS until both devices carry the
+# same current. Mp's body is at VDD, so its Vsb is VDD minus its source.
 proc ::boxrip::domino::stack_current {tab pdev vdd vg vo {r {vdd 0 fs 0 out 0}}} {
     if {$vo >= $vdd} { return 0.0 }
     set i 0.0
@@ -273,7 +261,7 @@ proc ::boxrip::domino::stack_current {tab pdev vdd vg vo {r {vdd 0 fs 0 out 0}}}
     return $i
 }
 
-# the stack current on a grid of (VG, VO), so that the integration reads it by interpolation
+# stack current on a grid of (VG, VO), so that the integration interpolates it
 proc ::boxrip::domino::stack_table {tab pdev vdd r} {
     set step 0.05
     set n [expr {int(ceil($vdd / $step))}]
@@ -292,7 +280,7 @@ proc ::boxrip::domino::stack_id {st vg vo} {
     return [::boxrip::devices::slice_id [dict get $st rows] [dict get $st grid] $vg $vo]
 }
 
-# ---- Mn --------------------------------------------------------------------------------------------------
+# ---- Mn --------------------------------------------------------------------
 
 # current (A) through Mn from G to VIN, gate at U: positive when G is above VIN
 proc ::boxrip::domino::mn_current {tab u vg vin} {
@@ -302,10 +290,10 @@ proc ::boxrip::domino::mn_current {tab u vg vin} {
     return [expr {-[::boxrip::devices::id $tab n [expr {$u - $vg}] [expr {$vin - $vg}] $vg]}]
 }
 
-# ---- the preset level --------------------------------------------------------------------------------------
+# ---- the preset level ------------------------------------------------------
 
-# Mp's gate at the start of evaluation: PRE leaves it at 0; through the rest of reset (TRESET) the reset pfet
-# and the diode charge it (the reset pfet taken as on, so the diode's source sits at VDD)
+# G at the start of evaluation. PRE leaves G at 0, then the reset pfet and the diode charge it for the
+# rest of reset (TRESET). The reset pfet is taken as on, so the diode's source sits at VDD.
 proc ::boxrip::domino::preset {tab m treset} {
     variable dt
     set vdd [dict get $tab vdd]
@@ -319,18 +307,18 @@ proc ::boxrip::domino::preset {tab m treset} {
     return $v
 }
 
-# charge pushed onto G when evaluation starts: PHIB's edge through the reset pfet's overlap onto ND and on
-# through the diode; the freeze device closing, which lifts FS from where Mp left it (VRESET - |Vtp|) to VDD,
-# through Mp's gate-source overlap
+# Charge pushed onto G when evaluation starts. PHIB's edge couples through the reset pfet's overlap and the
+# diode. The freeze device lifts FS from VRESET - |Vtp| to VDD, which couples through Mp's overlap.
 proc ::boxrip::domino::inject {tab pdev vreset} {
     set vdd [dict get $tab vdd]
     set fs [expr {max(0.0, $vreset - [::boxrip::devices::vth $tab $pdev 0])}]
     return [expr {[::boxrip::devices::get $tab pmin cgdo] * $vdd + [::boxrip::devices::get $tab $pdev cgdo] * ($vdd - $fs)}]
 }
 
-# ---- the delay -----------------------------------------------------------------------------------------------
+# ---- the delay -------------------------------------------------------------
 
-# the model of one corner: capacitances, preset level, stack table
+# model of one corner, with device currents from its table and capacitances from the table, the layout
+# generator's geometry and the kit's wiring capacitances
 proc ::boxrip::domino::model {tab geo sizes cells cs treset} {
     set pdev [::boxrip::char::p_name [dict get $sizes lp]]
     if {![dict exists $tab dev $pdev]} {
@@ -348,9 +336,10 @@ proc ::boxrip::domino::model {tab geo sizes cells cs treset} {
     return $c
 }
 
-# the delay of cell K of a chain of K cells on the held input VIN: OUT of cell K-1 rising through VDD/2 to OUT
-# of cell K rising through VDD/2, the first cell started by a PHIB edge of TRISE. The node equations of every
-# cell are integrated together, so kickback onto VIN and the shape of each cell's input are the chain's own.
+# Delay of cell K of a chain of K cells on the held input VIN, from OUT of cell K-1 rising through VDD/2 to
+# OUT of cell K rising through VDD/2. A PHIB edge of TRISE starts the first cell. Mn shares G's charge with
+# the input, and Mp charges OUT once G falls below VDD - |Vtp|. The node equations of every cell are
+# integrated together, so kickback onto VIN and the shape of each cell's input are the chain's own.
 # A cell that has not tripped within the evaluation window TEVAL makes the answer "never".
 proc ::boxrip::domino::delay {tab m vin k teval {trise 1e-10}} {
     variable dt

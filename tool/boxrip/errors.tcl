@@ -1,12 +1,14 @@
-# tool/boxrip/errors.tcl: the two ways boxrip stops. Both print one line 'boxrip: MESSAGE' (cli.tcl).
-#   refuse  the user's input is wrong (unknown option, missing value, bad number, unknown kit or corner): exit 2
-#   fail    a run could not finish (ngspice failed, a table is missing or garbled): exit 1
+# ----------------------------------------------------------------------------
+# errors.tcl  the two ways boxrip stops
+# ----------------------------------------------------------------------------
 namespace eval ::boxrip {}
 
+# the user's input is wrong (exit 2)
 proc ::boxrip::refuse {message} {
     return -code error -level 1 -errorcode {BOXRIP USAGE} $message
 }
 
+# a run could not finish (exit 1)
 proc ::boxrip::fail {message} {
     return -code error -level 1 -errorcode {BOXRIP FAIL} $message
 }

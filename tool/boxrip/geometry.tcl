@@ -1,7 +1,10 @@
-# tool/boxrip/geometry.tcl: area and perimeter of a union of rectangles (um2, um), for wiring capacitance.
-# Rectangles are {x1 y1 x2 y2}; overlaps count once, and edges shared by two rectangles are inside.
+# ----------------------------------------------------------------------------
+# geometry.tcl  area and perimeter of rectangle unions
+# ----------------------------------------------------------------------------
 namespace eval ::boxrip::geometry {}
 
+# {area perimeter} (um2, um) of RECTS, each {x1 y1 x2 y2}. Overlaps count once, and an edge shared by two
+# rectangles is inside.
 proc ::boxrip::geometry::union {rects} {
     if {[llength $rects] == 0} { return [list 0.0 0.0] }
     set xs {}

@@ -1,6 +1,8 @@
-# tool/boxrip/kit.tcl: the kit table. sky130 now (the next release adds sg13g2). Device names, the least sizes
-# the kit's models hold, the grid, the model library, and where the per-corner device tables live.
+# ----------------------------------------------------------------------------
+# kit.tcl  process kits
+# ----------------------------------------------------------------------------
 namespace eval ::boxrip::kit {
+    # wmin and lmin are the least sizes the kit's models hold (um).
     variable kits {
         sky130 {
             pdk        sky130A
@@ -17,7 +19,7 @@ namespace eval ::boxrip::kit {
     }
 }
 
-# the kit's entry; an unknown kit is the caller's error
+# entry of kit NAME
 proc ::boxrip::kit::get {name} {
     variable kits
     if {![dict exists $kits $name]} {
@@ -26,7 +28,7 @@ proc ::boxrip::kit::get {name} {
     return [dict get $kits $name]
 }
 
-# the kit's folder under PDK_ROOT; refused where PDK_ROOT is unset or lacks it
+# folder of kit NAME under PDK_ROOT
 proc ::boxrip::kit::root {name} {
     set kit [get $name]
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {

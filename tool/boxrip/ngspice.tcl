@@ -1,8 +1,10 @@
-# tool/boxrip/ngspice.tcl: one ngspice batch run in its own folder, one thread (the deck sets num_threads).
+# ----------------------------------------------------------------------------
+# ngspice.tcl  one ngspice batch run
+# ----------------------------------------------------------------------------
 namespace eval ::boxrip::ngspice {}
 
-# writes DECK as DIR/NAME.sp, runs ngspice there, returns the text of DIR/NAME.log. A run that stops on an
-# error is a failure; a run that finishes but leaves a figure out fails later, where the figure is read.
+# Runs DECK as DIR/NAME.sp and returns the text of DIR/NAME.log. A run that finishes but leaves a figure
+# out is not caught here. It fails later, where the figure is read.
 proc ::boxrip::ngspice::run {dir name deck} {
     file mkdir $dir
     set dir [file normalize $dir]

@@ -1,10 +1,10 @@
-# tool/boxrip/size.tcl: `boxrip size domino`: the domino cell's sizes, its predicted delay, the counts at every
-# corner, and the input range's upper bound, as a datasheet; writes design/params/domino.tcl.
-#   boxrip size domino -bits 6 -fs 20e6 -vdd 1.8 -corner ss [-temp 27] [-kit sky130] [-vref 0.2]
+# ----------------------------------------------------------------------------
+# size.tcl  device sizes of the domino cell
+# ----------------------------------------------------------------------------
 package require cmdline
 
 namespace eval ::boxrip::size {
-    # option, default, what it is (the usage text)
+    # option, default, description
     variable options {
         bits   6       {resolution: the chain has 2^bits - 1 cells}
         fs     20e6    {sample rate (Hz); the evaluation window is 1 / (2 fs)}
@@ -14,29 +14,39 @@ namespace eval ::boxrip::size {
         kit    sky130  {process kit}
         vref   0.2     {the replica's held input (V): the fast end of the range}
     }
-    # the Vin points of the delay proof: low, middle and high end of the provisional range (V)
-    variable vin_points {0.2 0.5 0.8}
-    # the chain the benches and the counts assume: cells on one 2 pF MIM (the benches' sampling capacitor)
-    variable bench_cells 8
-    # reset time after the pre-discharge pulse, as the benches drive it (s)
-    variable t_reset 21e-9
-    # Mp's gate lengths the sizer may pick: those the device tables hold
-    variable lp_choices {0.15 0.25 0.35}
-    # the replica must finish its 2^bits - 1 cells within this share of the window at every corner
+
+    # Vin points at the low, middle and high end of the range (V)
+    variable vin_points   {0.2 0.5 0.8}
+
+    # bench chain, cells on one 2 pF MIM
+    variable bench_cells  8
+
+    # reset after the pre-discharge pulse, as the benches drive it (s)
+    variable t_reset      21e-9
+
+    # Mp lengths the device tables hold (um)
+    variable lp_choices   {0.15 0.25 0.35}
+
+    # share of the window the replica's 2^bits - 1 cells may take at every corner
     variable window_share 0.9
 }
 
 proc ::boxrip::size::usage {} {
     variable options
+    variable window_share
     set lines [list "usage: boxrip size domino \[-option value ...\]"]
     foreach {name def what} $options {
         lappend lines [format "  -%-8s %-8s %s" $name [expr {$def eq "" ? "-" : $def}] $what]
     }
-    lappend lines "  -h                print this"
+    lappend lines "  -h                 print this" "" \
+        "Picks the sizes by hand equations on the device tables, prints them as a datasheet with the" \
+        "predicted delays, the counts at every corner and the input range's upper bound, and writes" \
+        "design/params/domino.tcl. Mp takes the shortest L whose replica finishes within" \
+        "[format %g [expr {$window_share * 100}]] % of the window at every corner."
     return [join $lines \n]
 }
 
-# the command line as a dict; refuses unknown options, missing values, numbers that do not parse
+# options of the command line as a dict
 proc ::boxrip::size::parse {argv} {
     variable options
     set opts [dict create]
@@ -72,14 +82,15 @@ proc ::boxrip::size::parse {argv} {
     return $opts
 }
 
-# the least width the kit's models hold, and "just under twice" it on the grid (one 10 nm step under)
+# least width and just under twice it, one 10 nm step under on the grid
 proc ::boxrip::size::widths {kit} {
     set wmin [dict get $kit wmin]
     set g [dict get $kit grid]
     return [list $wmin [expr {double([format %.3f [expr {round((2 * $wmin - 0.01) / $g) * $g}]])}]]
 }
 
-# the layout generator's geometry for SIZES (layout/domino_cell.tcl run without Magic: shapes recorded only)
+# Layout generator's geometry for SIZES. layout/domino_cell.tcl runs without Magic here and only records
+# its shapes.
 proc ::boxrip::size::geometry {root sizes} {
     if {![namespace exists ::domino_cell]} {
         foreach f {rules draw strip domino_cell} { uplevel #0 [list source [file join $root layout $f.tcl]] }
@@ -88,7 +99,7 @@ proc ::boxrip::size::geometry {root sizes} {
     return [domino_cell::draw {*}$sizes]
 }
 
-# per corner: model, delays at the Vin points, pass limit, replica time, counts
+# figures of one corner
 proc ::boxrip::size::corner_figures {root kitname cname sizes cells teval vref} {
     variable vin_points
     variable bench_cells
@@ -104,7 +115,8 @@ proc ::boxrip::size::corner_figures {root kitname cname sizes cells teval vref} 
     foreach t $d {
         lappend counts [expr {$tref eq "never" ? "never" : [::boxrip::domino::count_replica $cells $tref $t]}]
     }
-    # the count in a bare window (no replica): the cell delay rises with each firing's kickback
+
+    # count in a bare window, no replica
     set window {}
     foreach vin $vin_points {
         lappend window [window_count $tab $m $vin $cells $teval]
@@ -114,12 +126,12 @@ proc ::boxrip::size::corner_figures {root kitname cname sizes cells teval vref} 
                 cin [dict get $m cin] treplica [expr {$tref eq "never" ? "never" : $cells * $tref}]]
 }
 
-# cells that fire in TEVAL from VIN, each later one at the input its predecessors' kickback left
+# cells that fire in TEVAL from VIN, each at the input its predecessors' kickback left
 proc ::boxrip::size::window_count {tab m vin cells teval} {
     set cg [dict get $m cg]
     set cin [dict get $m cin]
     set vpre [dict get $m vpre]
-    # the delay at a few inputs along the kickback, interpolated in between
+    # delays at three inputs along the kickback, interpolated in between
     set top [expr {$vin + [::boxrip::domino::kickback $cells $cg $vpre $cin $vin]}]
     set grid [list $vin [expr {($vin + $top) / 2.0}] $top]
     set ts {}
@@ -149,7 +161,7 @@ proc ::boxrip::size::interp3 {xs ys x} {
     return [expr {$y1 + ($y2 - $y1) * ($x - $x1) / ($x2 - $x1)}]
 }
 
-# 1 when every corner's replica time (s, or never) is within the window's share of TEVAL: the slowest decides
+# 1 when every corner's replica time (s or never) fits window_share of TEVAL
 proc ::boxrip::size::fits {treplicas teval} {
     variable window_share
     if {![llength $treplicas]} { ::boxrip::fail "size: no replica time to judge" }
@@ -190,7 +202,8 @@ proc ::boxrip::size::main {root argv} {
     set vref [dict get $opts vref]
     lassign [widths $kit] wmin w2
     set l [dict get $kit lmin]
-    # Mp's L: the shortest whose replica finishes in the window's share at every corner
+
+    # shortest Mp whose replica fits at every corner
     set pick {}
     foreach lp $lp_choices {
         set sizes [dict create wn $w2 wp $w2 wmin $wmin l $l lp $lp]

@@ -75,7 +75,6 @@ sources `tool/boxrip/domino.tcl` at run time and compares its prediction with ng
 | `tests/` | `all.tcl` (tcltest driver) and one `.test` file per concern |
 | `tests/faults` | deliberate-bug patches that `signoff` plants (`[[fault]]` in `signoff/adc6.toml`) |
 | `tests/cases`, `tests/fixtures` | empty so far |
-| `docs/` | `study.md` (measurements and the runs that made them), `review.md` (the review table), `budget.md` (measured CPU time) |
-| `doc/` | `design_review.rst`: the second review's cases that held |
+| `docs/` | `study.md` (measurements and the runs that made them), `review.md` (the review table: both reviews' findings and cases), `budget.md` (measured CPU time) |
 | `.ci/` | `run` (CI), `count` (reads the `make -k test` log, prints `N passed, N failed`) |
 | `build/` | everything made: GDS, sign-off runs, CI log; not committed |
