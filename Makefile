@@ -5,14 +5,15 @@ SHELL   := /bin/bash
 MAGIC   ?= magic
 TCLSH   ?= tclsh
 SIGNOFF ?= signoff
-CELLS   := domino_cell domino_row3
+JOBS    ?= 2
+CELLS   := domino_cell domino_row3 chain63 freeze chains
 
 ifndef PDK_ROOT
 $(error PDK_ROOT is not set: export PDK_ROOT to the folder that holds sky130A)
 endif
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all layout netlist params tables test unit signoff clean
+.PHONY: all layout netlist params tables arrival test unit signoff clean
 
 # layouts, then the sign-off run
 all: layout signoff
@@ -22,6 +23,9 @@ layout: $(CELLS:%=build/gds/%.gds)
 
 LAYOUT_LIB := layout/rules.tcl layout/draw.tcl layout/strip.tcl layout/build.tcl design/params/domino.tcl
 build/gds/domino_row3.gds: layout/domino_cell.tcl
+build/gds/chain63.gds:     layout/domino_cell.tcl
+build/gds/freeze.gds:      layout/domino_cell.tcl
+build/gds/chains.gds:      layout/domino_cell.tcl layout/chain63.tcl layout/freeze.tcl
 
 build/gds/%.gds: layout/%.tcl $(LAYOUT_LIB)
 	@mkdir -p build/gds build/mag
@@ -37,11 +41,16 @@ params:
 tables:
 	bin/boxrip char
 
+# chain63 arrival tables from ngspice runs on the extracted leaf, and its mismatch runs (not part of CI)
+arrival: build/gds/domino_cell.gds
+	bin/boxrip arrival -jobs $(JOBS)
+	bin/boxrip arrival -seeds 1-12 -jobs $(JOBS)
+
 # schematic netlist from design/params/domino.tcl
 # The netlist is committed, and a test checks that it equals a fresh render.
-netlist: design/domino_cell.spice
-design/domino_cell.spice: design/params/domino.tcl tool/boxrip/netlist.tcl
-	$(TCLSH) tool/boxrip/netlist.tcl domino_cell > $@.tmp && mv $@.tmp $@
+netlist: design/domino_cell.spice design/chain63.spice design/freeze.spice design/chains.spice
+design/domino_cell.spice design/chain63.spice design/freeze.spice design/chains.spice: design/%.spice: design/params/domino.tcl tool/boxrip/netlist.tcl
+	$(TCLSH) tool/boxrip/netlist.tcl $* > $@.tmp && mv $@.tmp $@
 
 # tcltest suites, the sign-off run, and both as CI runs them (.ci/run)
 unit:

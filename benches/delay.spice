@@ -91,14 +91,15 @@ echo "delay_lo_ps = $&delay_lo_ps"
 echo "delay_mid_ps = $&delay_mid_ps"
 echo "delay_hi_ps = $&delay_hi_ps"
 
-* frz_fired: cells 4-8 of chain fz above VDD/2 at the end of the measured evaluation
-* Cell 4 is in flight when FREEZE rises, so a working freeze leaves 0 or 1.
-meas tran vfz4 find v(fz4) at=99.8n
-meas tran vfz5 find v(fz5) at=99.8n
-meas tran vfz6 find v(fz6) at=99.8n
-meas tran vfz7 find v(fz7) at=99.8n
-meas tran vfz8 find v(fz8) at=99.8n
-let frz_fired = (vfz4 gt vhalf) + (vfz5 gt vhalf) + (vfz6 gt vhalf) + (vfz7 gt vhalf) + (vfz8 gt vhalf)
+* frz_fired: taps of cells 4-8 of chain fz low at the end of the measured evaluation
+* The chain ripples on after FREEZE, but the taps hold. Cell 4 is in flight when FREEZE rises, so a working
+* latch leaves 0 or 1.
+meas tran vfz4 find v(tf4) at=99.8n
+meas tran vfz5 find v(tf5) at=99.8n
+meas tran vfz6 find v(tf6) at=99.8n
+meas tran vfz7 find v(tf7) at=99.8n
+meas tran vfz8 find v(tf8) at=99.8n
+let frz_fired = (vfz4 lt vhalf) + (vfz5 lt vhalf) + (vfz6 lt vhalf) + (vfz7 lt vhalf) + (vfz8 lt vhalf)
 echo "frz_fired = $&frz_fired"
 .endc
 .end

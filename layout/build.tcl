@@ -23,9 +23,13 @@ if {[catch {set sizes [::boxrip::params::read $top domino]} err]} {
 # the cell's generator
 source [file join $here $cell.tcl]
 
-# Magic works in build/mag so that cells are saved under their own names, not paths, as the GDS keeps them.
-file mkdir [file join $top build mag] [file join $top build gds]
-cd [file join $top build mag]
+# Magic works in build/mag/CELL so that cells are saved under their own names, not paths, as the GDS keeps them.
+# The folder is emptied first because Magic's load reads a saved cell back, and a shape that the generator no
+# longer draws would stay in it. One folder per cell also keeps parallel builds off each other's locked files.
+set work [file join $top build mag $cell]
+file delete -force $work
+file mkdir $work [file join $top build gds]
+cd $work
 drc off
 units internal
 snap internal

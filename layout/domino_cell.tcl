@@ -18,6 +18,16 @@ proc domino_cell::strap_len {l} {
     return [expr {2 * ([strap_clear] - $l / 2.0)}]
 }
 
+# length of a contacted region at a strip's end whose contact lies on the strap's side of the gate
+proc domino_cell::strap_end_len {l} {
+    return [expr {[strap_clear] - $l / 2.0 + [r diff_enc_licon_end] + [r licon] / 2.0}]
+}
+
+# length of a region without contact between two gates that leaves room for a gate contact pad beside either
+proc domino_cell::pad_gap_len {l} {
+    return [expr {[r poly_s] + [r licon] / 2.0 + [r poly_enc_licon] - $l / 2.0}]
+}
+
 # pitch of the gate-contact rows (met1 pad of an mcon, then met1 spacing)
 proc domino_cell::row_pitch {} {
     return [expr {[r mcon] + 2 * [r m1_enc_mcon_end] + [r m1_s]}]
@@ -41,7 +51,7 @@ proc domino_cell::gate_to_track {x y} {
     draw::via1 $x $y x
 }
 
-# one vertical poly from a gate's diffusion edge to a contact row
+# one vertical poly as wide as a gate's length, from YBOT to YTOP
 proc domino_cell::poly_down {gate ybot ytop} {
     lassign $gate kind net xc x1 x2
     draw::rect poly $x1 $ybot $x2 $ytop
@@ -60,32 +70,44 @@ proc domino_cell::draw {args} {
     }
     set snap draw::snap
     draw::reset
-    set half_c [expr {[r licon] / 2.0}]
-    set pad_h  [expr {$half_c + [r poly_enc_licon_end]}]   ;# half height of a gate contact pad
-    set tap_h  [expr {[r licon] + 2 * [r diff_enc_licon_end]}]
-    set end    [strip::end_len]
-    set strap  [strap_len $l]
+    set half_c    [expr {[r licon] / 2.0}]
+    set pad_h     [expr {$half_c + [r poly_enc_licon_end]}]   ;# half height of a gate contact pad
+    set li_pad    [expr {$half_c + [r li_enc_licon_end]}]     ;# half height of its li1 pad
+    set tap_h     [expr {[r licon] + 2 * [r diff_enc_licon_end]}]
+    set strap     [strap_len $l]
+    set strap_end [strap_end_len $l]
+    set pad_gap   [pad_gap_len $l]
 
     # ---- x: strips, left to right ----------------------------------------------------------------
     set xL [expr {max([r diff_s] / 2.0, [r nwell_enc_pdiff])}]
-    set pa_items [list {c G} {g G} {n ND} {g PHIB} [list c VDD $strap] {g FREEZE} {c FS}]   ;# Mdio, Mpr, Mfrz
-    set pb_items [list {c FS} {g G} {c OUT}]                                               ;# Mp
-    set pc_items [list {c VDD} {g OUT} {c TB}]                                             ;# Minvp
+    set pa_items [list {c G} {g G} {n ND} {g PHIB} {c VDD}]                                ;# Mdio, Mpr
+    set pb_items [list {c VDD} {g G} {c OUT}]                                              ;# Mp
     set na_items [list {c VIN} {g IN} {c G}]                                               ;# Mn
     set nb_items [list {c G} {g PRE} [list c VSS $strap] {g PHI} {c OUT}]                  ;# Mpre, Mrst
-    set nc_items [list {c VSS} {g OUT} {c TB}]                                             ;# Minvn
 
-    # p strip positions
-    set xPA $xL
-    set xPB [expr {$xPA + [strip::length $pa_items $l] + [r diff_s]}]
-    set xPC [expr {$xPB + [strip::length $pb_items $lp] + [r diff_s]}]
+    # tap latch, left to right: FB's inverter, the clocked inverter, the clocked feedback inverter and
+    # the keeper
+    set nc_items [list {c FB} {g FREEZE} [list c VSS $strap] {g OUT} [list n X1 $pad_gap] {g FB} {c TB} \
+                      {g FREEZE} [list n X3 $pad_gap] {g TK} {c VSS} {g TB} [list c TK $strap_end]]
+    set pc_items [list {c FB} {g FREEZE} [list c VDD $strap] {g OUT} [list n X2 $pad_gap] {g FREEZE} {c TB} \
+                      {g FB} [list n X4 $pad_gap] {g TK} {c VDD} {g TB} [list c TK $strap_end]]
 
-    # n strip positions
-    # NB ends where PB ends to put both OUT contacts in one column.
-    set xNB [expr {$xPB + [strip::length $pb_items $lp] - [strip::length $nb_items $l]}]
-    set xNC $xPC
+    # NB and PB end in one column to put both OUT contacts on one li1 line, and the other strip of each
+    # row sits against them.
+    set n_len [expr {[strip::length $na_items $l] + [r diff_s] + [strip::length $nb_items $l]}]
+    set p_len [expr {[strip::length $pa_items $l] + [r diff_s] + [strip::length $pb_items $lp]}]
+    set x_out [expr {$xL + max($n_len, $p_len)}]
+    set xNB [expr {$x_out - [strip::length $nb_items $l]}]
     set xNA [expr {$xNB - [r diff_s] - [strip::length $na_items $l]}]
-    if {$xNA < $xL} { error "domino_cell::draw: n row does not fit (NA at $xNA um)" }
+    set xPB [expr {$x_out - [strip::length $pb_items $lp]}]
+    set xPA [expr {$xPB - [r diff_s] - [strip::length $pa_items $l]}]
+
+    # latch strips, and the cell's edge, which encloses them in n-well and keeps diffusion spacing to
+    # the next cell's strips
+    set xNC [expr {$x_out + [r diff_s]}]
+    set xPC $xNC
+    set latch_len [expr {max([strip::length $nc_items $l], [strip::length $pc_items $l])}]
+    set width [$snap [expr {$xNC + $latch_len + max([r diff_s] - $xL, [r nwell_enc_pdiff])}]]
 
     # ---- y: rows, bottom to top ------------------------------------------------------------------
     set rail_c [expr {[r rail_w] / 2.0}]
@@ -99,7 +121,7 @@ proc domino_cell::draw {args} {
     set y_pre [$snap [expr {$y_phi + [row_pitch]}]]
     set y_io  [$snap [expr {$y_pre + [row_pitch]}]]
 
-    # n row, G and OUT channel, p row
+    # n row, G channel, p row
     # A gate contact pad clears every gate's end cap by the poly spacing.
     set cap_clear [expr {[r poly_endcap] + [r poly_s] + $pad_h}]
     set y_nb  [$snap [expr {$y_io + $cap_clear}]]
@@ -133,17 +155,11 @@ proc domino_cell::draw {args} {
         }
     }
 
-    # cell width, with the OUT descent one li1 strap clearance right of the TB column
-    set tb_x  [lindex [strip::find $NC c TB] 2]
-    set x_od  [expr {$tb_x + [strap_clear]}]
-    set width [$snap [expr {$x_od + [r li_w] / 2.0 + [r li_s] / 2.0}]]
-
     # ---- gates onto their contact rows -----------------------------------------------------------
     set gIN   [strip::find $NA g IN]
     set gPRE  [strip::find $NB g PRE]
     set gPHI  [strip::find $NB g PHI]
     set gPHIB [strip::find $PA g PHIB]
-    set gFRZ  [strip::find $PA g FREEZE]
     draw::net PRE
     poly_down $gPRE $y_pre $y_nb
     gate_to_track [lindex $gPRE 2] $y_pre
@@ -151,11 +167,15 @@ proc domino_cell::draw {args} {
     poly_down $gPHI $y_phi $y_nb
     gate_to_track [lindex $gPHI 2] $y_phi
     draw::net PHIB
-    poly_down $gPHIB [expr {$p_top}] $y_phib
+    poly_down $gPHIB $p_top $y_phib
     gate_to_track [lindex $gPHIB 2] $y_phib
+    # the latch's two p gates on FREEZE
     draw::net FREEZE
-    poly_down $gFRZ  [expr {$p_top}] $y_frz
-    gate_to_track [lindex $gFRZ 2] $y_frz
+    foreach nth {0 1} {
+        set g [strip::find $PC g FREEZE $nth]
+        poly_down $g $p_top $y_frz
+        gate_to_track [lindex $g 2] $y_frz
+    }
     # IN, on met1 from the left edge
     draw::net IN
     poly_down $gIN $y_io $y_nb
@@ -175,7 +195,7 @@ proc domino_cell::draw {args} {
     draw::net G
     poly_down $gDIO $y_bus [expr {$p_top - $wmin}]
     draw::poly_contact $xdio $y_bus
-    # Mp's gate contact pad abuts its gate on the FS side, clear of its OUT column.
+    # Mp's gate contact pad abuts its gate on the VDD side, clear of its OUT column.
     set pad_hx [expr {[r licon] / 2.0 + [r poly_enc_licon]}]
     set xmpc [expr {[lindex $gMP 3] - $pad_hx}]
     poly_down $gMP $y_bus [expr {$p_top - $wp}]
@@ -183,54 +203,107 @@ proc domino_cell::draw {args} {
     draw::poly_contact $xmpc $y_bus
     set lih [expr {[r li_w] / 2.0}]
     # The buses are as tall as a gate contact's li1 pad, so pads and links merge without notches.
-    set bush [expr {[r licon] / 2.0 + [r li_enc_licon_end]}]
-    set xg0 [expr {[lindex $cPAG 2] - $lih}]
-    draw::rect li $xg0 [expr {$y_bus - $bush}] [expr {$xmpc + $lih}] [expr {$y_bus + $bush}]
+    set xg0 [expr {min([lindex $cPAG 2], [lindex $cNAG 2], [lindex $cNBG 2]) - $lih}]
+    draw::rect li $xg0 [expr {$y_bus - $li_pad}] [expr {$xmpc + $lih}] [expr {$y_bus + $li_pad}]
     # G links to the p row and the n row
-    draw::rect li $xg0 $y_bus [expr {$xg0 + [r li_w]}] [expr {$p_top - $wmin / 2.0}]
+    set xc [lindex $cPAG 2]
+    draw::rect li [expr {$xc - $lih}] $y_bus [expr {$xc + $lih}] [lindex $cPAG 5 0]
     foreach c [list $cNAG $cNBG] {
         set xc [lindex $c 2]
         draw::rect li [expr {$xc - $lih}] [lindex $c 5 end] [expr {$xc + $lih}] $y_bus
     }
 
-    # ---- channel: OUT bus, inverter gate, OUT to the right edge ----------------------------------
+    # ---- OUT: down to the IO row, on met1 to the right edge --------------------------------------
+    # OUT leaves on met1 in the IO row, at IN's height, so that cells abut. The latch's OUT gates take
+    # it from the same met1.
     set cNBO [strip::find $NB c OUT]
     set cPBO [strip::find $PB c OUT]
-    set gINVn [strip::find $NC g OUT]
     set xo [lindex $cNBO 2]
     draw::net OUT
-    draw::rect li [expr {$xo - $lih}] [lindex $cNBO 5 end] [expr {$xo + $lih}] [lindex $cPBO 5 0]
-    # The inverter's gate is one poly from the n device to the p device, its contact jogged under
-    # the VSS/VDD column.
-    set xinv [expr {[lindex $gINVn 3] - $pad_hx}]
-    draw::rect poly [lindex $gINVn 3] [expr {$y_nb + $wmin}] [lindex $gINVn 4] [expr {$p_top - $wmin}]
-    draw::rect poly $xinv [expr {$y_bus - [r poly_w] / 2.0}] [lindex $gINVn 4] [expr {$y_bus + [r poly_w] / 2.0}]
-    draw::poly_contact $xinv $y_bus
-    draw::rect li [expr {$xo - $lih}] [expr {$y_bus - $bush}] [expr {$x_od + $lih}] [expr {$y_bus + $bush}]
-    # OUT descends on li1 right of the TB column and leaves on met1 in the IO row, at IN's height,
-    # so that cells abut.
-    draw::rect li [expr {$x_od - $lih}] [expr {$y_io - $lih}] [expr {$x_od + $lih}] [expr {$y_bus + $lih}]
-    draw::mcon $x_od $y_io x
-    set m1len [expr {max($width - $x_od, [m1_len_for_area [expr {2 * $m1h}]])}]
-    draw::rect m1 [$snap [expr {$width - $m1len}]] [expr {$y_io - $m1h}] $width [expr {$y_io + $m1h}]
+    draw::rect li [expr {$xo - $lih}] [expr {$y_io - $lih}] [expr {$xo + $lih}] [lindex $cPBO 5 0]
+    draw::mcon $xo $y_io x
+    draw::rect m1 $xo [expr {$y_io - $m1h}] $width [expr {$y_io + $m1h}]
+    set gOUT [strip::find $NC g OUT]
+    poly_down $gOUT $y_io $y_nb
+    draw::poly_contact [lindex $gOUT 2] $y_io
+    draw::mcon [lindex $gOUT 2] $y_io x
 
-    # ---- TB: met1 strap between the two TB contacts ----------------------------------------------
+    # ---- latch: gate columns across the channel --------------------------------------------------
+    # Gate contacts in the latch's channel sit on two rows: the low row clears the n strip and its
+    # contacts' li1, the high row the p strip and its contacts' li1.
+    set nc_top [expr {$y_nb + $wmin}]
+    set pc_bot [expr {$p_top - $wmin}]
+    set nc_li  [expr {[lindex [strip::find $NC c TB] 5 end] + $li_pad}]
+    set pc_li  [expr {[lindex [strip::find $PC c TB] 5 0] - $li_pad}]
+    set y_lo [$snap [expr {max($nc_top + [r pc_diff_s] + $half_c, $nc_li + [r li_s] + $li_pad)}]]
+    set y_hi [$snap [expr {min($pc_bot - [r pc_pdiff_s] - $half_c, $pc_li - [r li_s] - $li_pad)}]]
+
+    # n and p gates on one poly: FREEZE into FB, OUT, TK and TB
+    foreach {net nth} {FREEZE 0 OUT 0 TK 0 TB 0} {
+        draw::net $net
+        poly_down [strip::find $NC g $net $nth] $nc_top $pc_bot
+    }
+
+    # FREEZE crosses from Mh2n's gate to Mc2p's on a poly jog between the two FB gate contacts.
+    set gC2n [strip::find $NC g FB]
+    set gH2p [strip::find $PC g FB]
+    set gH2n [strip::find $NC g FREEZE 1]
+    set gC2p [strip::find $PC g FREEZE 1]
+    set jog_lo [expr {$y_lo + $pad_h + [r poly_s] + [r poly_w] / 2.0}]
+    set jog_hi [expr {$y_hi - $pad_h - [r poly_s] - [r poly_w] / 2.0}]
+    if {$jog_lo > $jog_hi + 1e-9} {
+        error "domino_cell::draw: the latch's channel is too short for the FREEZE jog ($jog_lo > $jog_hi um)"
+    }
+    # The jog sits as high as it may, to keep FREEZE's poly beside OUT's gate short.
+    set y_jog [$snap $jog_hi]
+    set jh [expr {[r poly_w] / 2.0}]
+    draw::net FREEZE
+    draw::rect poly [lindex $gH2n 3] $nc_top [lindex $gH2n 4] [expr {$y_jog + $jh}]
+    draw::rect poly [lindex $gC2p 3] [expr {$y_jog - $jh}] [lindex $gH2n 4] [expr {$y_jog + $jh}]
+    draw::rect poly [lindex $gC2p 3] [expr {$y_jog - $jh}] [lindex $gC2p 4] $pc_bot
+
+    # FB: both drains at the left end, Mc2n's gate on the low row, Mh2p's on the high row
+    set cNCF [strip::find $NC c FB]
+    set cPCF [strip::find $PC c FB]
+    set xfb [lindex $cNCF 2]
+    set xc2 [lindex $gC2n 2]
+    set xh2 [lindex $gH2p 2]
+    draw::net FB
+    poly_down $gC2n $nc_top $y_lo
+    draw::poly_contact $xc2 $y_lo
+    poly_down $gH2p $y_hi $pc_bot
+    draw::poly_contact $xh2 $y_hi
+    draw::rect li [expr {$xfb - $lih}] [lindex $cNCF 5 end] [expr {$xfb + $lih}] $y_lo
+    draw::rect li [expr {$xfb - $lih}] $y_hi [expr {$xfb + $lih}] [lindex $cPCF 5 0]
+    draw::rect li [expr {$xfb - $lih}] [expr {$y_lo - $lih}] [expr {$xh2 + $lih}] [expr {$y_lo + $lih}]
+    draw::rect li [expr {$xfb - $lih}] [expr {$y_hi - $lih}] [expr {$xh2 + $lih}] [expr {$y_hi + $lih}]
+    draw::rect li [expr {$xh2 - $lih}] $y_lo [expr {$xh2 + $lih}] $y_hi
+
+    # TK: both drains at the right end, the feedback gates on the low row
+    set cNCK [strip::find $NC c TK]
+    set cPCK [strip::find $PC c TK]
+    set xtk [lindex $cNCK 2]
+    set xh1 [lindex [strip::find $NC g TK] 2]
+    draw::net TK
+    draw::poly_contact $xh1 $y_lo
+    draw::rect li [expr {$xtk - $lih}] [lindex $cNCK 5 end] [expr {$xtk + $lih}] [lindex $cPCK 5 0]
+    draw::rect li [expr {$xh1 - $lih}] [expr {$y_lo - $lih}] [expr {$xtk + $lih}] [expr {$y_lo + $lih}]
+
+    # ---- TB: met1 strap between the two TB contacts, on to the keeper's gate ---------------------
     set cNCT [strip::find $NC c TB]
     set cPCT [strip::find $PC c TB]
+    set tb_x [lindex $cNCT 2]
     set ytb0 [lindex $cNCT 5 end]
     set ytb1 [lindex $cPCT 5 0]
+    set xk [lindex [strip::find $NC g TB] 2]
     draw::net TB
     draw::mcon $tb_x $ytb0 y
     draw::mcon $tb_x $ytb1 y
     set m1w [expr {[r mcon] / 2.0 + [r m1_enc_mcon]}]
     draw::rect m1 [expr {$tb_x - $m1w}] $ytb0 [expr {$tb_x + $m1w}] $ytb1
-
-    # ---- FS: li1 bridge between PA and PB --------------------------------------------------------
-    set cPAF [strip::find $PA c FS]
-    set cPBF [strip::find $PB c FS]
-    set yfs [lindex $cPAF 5 0]
-    draw::net FS
-    draw::rect li [lindex $cPAF 2] [expr {$yfs - $lih}] [lindex $cPBF 2] [expr {$yfs + $lih}]
+    draw::poly_contact $xk $y_hi
+    draw::mcon $xk $y_hi x
+    draw::rect m1 $tb_x [expr {$y_hi - $m1h}] $xk [expr {$y_hi + $m1h}]
 
     # ---- VIN: mcon and via1 on Mn's source, met2 track -------------------------------------------
     set cVIN [strip::find $NA c VIN]
@@ -242,16 +315,21 @@ proc domino_cell::draw {args} {
     # ---- rails, taps, straps ---------------------------------------------------------------------
     draw::net VSS
     rail_and_tap vss psd psc 0 $rail_c $width $tap_h $li_rail_h
-    foreach c [list [strip::find $NB c VSS] [strip::find $NC c VSS]] {
+    foreach c [concat [contacts $NB VSS] [contacts $NC VSS]] {
         set xc [lindex $c 2]
         draw::rect li [expr {$xc - $lih}] $rail_c [expr {$xc + $lih}] [lindex $c 5 0]
     }
     draw::net VDD
     rail_and_tap vdd nsd nsc $vdd_lo $vdd_c $width $tap_h $li_rail_h
-    foreach c [list [strip::find $PA c VDD] [strip::find $PC c VDD]] {
+    foreach c [concat [contacts $PB VDD] [contacts $PC VDD]] {
         set xc [lindex $c 2]
         draw::rect li [expr {$xc - $lih}] [lindex $c 5 end] [expr {$xc + $lih}] $vdd_c
     }
+    # Mpr's source joins Mp's on li1, clear of the PHIB contact above it.
+    set cPAV [strip::find $PA c VDD]
+    set yv [lindex $cPAV 5 end]
+    draw::rect li [expr {[lindex $cPAV 2] - $lih}] [expr {$yv - $lih}] \
+        [expr {[lindex [strip::find $PB c VDD] 2] + $lih}] [expr {$yv + $lih}]
     # n-well from the p devices to past the n-tap
     set nw_lo [expr {$p_top - max($wp, $wmin) - [r nwell_enc_pdiff]}]
     set nw_hi [expr {$vdd_c + $tap_h / 2.0 + [r nwell_enc_ntap]}]
@@ -277,6 +355,15 @@ proc domino_cell::draw {args} {
     draw::text VDD m1 0 $vdd_lo $lw $vdd_hi 1
     draw::text G li [expr {$xg0}] [expr {$y_bus - $lih}] [expr {$xg0 + [r li_w]}] [expr {$y_bus + $lih}] 0
     return [dict create width $width height $nw_hi labels $draw::labels shapes $draw::shapes regions $regions]
+}
+
+# every contacted item of a strip's RESULT on NET
+proc domino_cell::contacts {result net} {
+    set out {}
+    foreach r $result {
+        if {[lindex $r 0] eq "c" && [lindex $r 1] eq $net} { lappend out $r }
+    }
+    return $out
 }
 
 # a supply rail of met1 over li1 over a tap strip, with tap contacts and mcons along it

@@ -112,5 +112,35 @@ test netlist-1 {the committed netlist equals a fresh render of design/params/dom
     expr {[string trimright $committed \n] eq [::boxrip::netlist::domino_cell [::boxrip::params::read $::chartest::root domino]]}
 } -result 1
 
+test netlist-2 {the committed chain63 equals a fresh render with the stop cell of design/params/domino.tcl} -body {
+    set fh [open [file join $::chartest::root design chain63.spice]]
+    set committed [read $fh]
+    close $fh
+    set m [dict get [::boxrip::params::read $::chartest::root domino code] m]
+    expr {[string trimright $committed \n] eq [::boxrip::netlist::chain 63 $m]}
+} -result 1
+
+test netlist-4 {the committed freeze driver and chains equal fresh renders} -body {
+    set out {}
+    foreach cell {freeze chains} {
+        set fh [open [file join $::chartest::root design $cell.spice]]
+        set committed [read $fh]
+        close $fh
+        set fresh [exec [info nameofexecutable] [file join $::chartest::root tool boxrip netlist.tcl] $cell]
+        lappend out [expr {[string trimright $committed \n] eq [string trimright $fresh \n]}]
+    }
+    set out
+} -result {1 1}
+
+test netlist-3 {a stop cell outside the chain fails} -body {
+    ::boxrip::netlist::chain 63 63
+} -returnCodes error -result {the stop cell M '63' is not a cell from 1 to 62}
+
+test params-2 {a code set without M fails} -setup {
+    set d [::chartest::scratch [list design/params/domino.tcl "set domino \{wn 0.83 wp 0.83 wmin 0.42 l 0.15 lp 0.15\}\nset code \{vcm 0.4\}\n"]]
+} -body {
+    ::boxrip::params::read $d domino code
+} -cleanup { file delete -force $d } -returnCodes error -result {design/params/domino.tcl has no positive m in code; type boxrip size domino}
+
 cleanupTests
 namespace delete ::chartest

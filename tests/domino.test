@@ -73,8 +73,8 @@ test count-4 {a signal chain that never trips counts 0 against the replica} -bod
 
 # ---- integrated delay on a circuit solved by hand --------------------------
 
-# A synthetic corner: Mn a 100 kohm resistor once its Vgs reaches 0.8 V (Vin 0.5 V: gate above 1.3 V), Mp with
-# its freeze device a 10 uA source once G is below 1.0 V; G 1 fF from 1.5 V, OUT 10 fF, Vin on 1 pF; no overlaps.
+# A synthetic corner: Mn a 100 kohm resistor once its Vgs reaches 0.8 V (Vin 0.5 V: gate above 1.3 V), Mp a
+# 10 uA source once G is below 1.0 V; G 1 fF from 1.5 V, OUT 10 fF, Vin on 1 pF; no overlaps.
 # By hand, cell k's input rises at 10 uA / 10 fF = 1 V/ns: 0.4 ns from VDD/2 to 1.3 V, then G falls from 1.5 V
 # towards 0.5 V with tau = 100 kohm x 1 fF = 100 ps and crosses 1.0 V after tau ln 2 = 69.3 ps, then OUT rises
 # to VDD/2 in 0.9 ns: 1369.3 ps. The grid's interpolation blurs each threshold by one 50 mV step, about 3 %.

@@ -7,8 +7,11 @@ namespace import ::tcltest::*
 namespace eval ::layouttest {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
-foreach f {rules.tcl draw.tcl strip.tcl domino_cell.tcl} {
+foreach f {rules.tcl draw.tcl strip.tcl domino_cell.tcl chains.tcl} {
     source [file join $::layouttest::root layout $f]
+}
+foreach f {errors params} {
+    source [file join $::layouttest::root tool boxrip $f.tcl]
 }
 
 # |a - b| below a grid step
@@ -65,6 +68,22 @@ test strip-8 {find: the second of two items on one net (the far end's licon cent
     ::layouttest::near $x [expr {$far - $::rules::diff_enc_licon_end - $::rules::licon / 2.0}]
 } -result 1
 
+test strip-9 {a strap end puts its contact one strap clearance from the gate} -body {
+    set plan [strip::plan 0.0 0.15 [list {c S} {g A} [list c D [domino_cell::strap_end_len 0.15]]]]
+    lassign [lindex $plan 1] - - xa
+    lassign [lindex $plan 2] - - xd d1 d2
+    list [::layouttest::near [expr {$xd - $xa}] [domino_cell::strap_clear]] \
+         [::layouttest::near [expr {$d2 - $xd}] [expr {$::rules::diff_enc_licon_end + $::rules::licon / 2.0}]]
+} -result {1 1}
+
+test strip-10 {a gate contact pad beside one gate of a pad gap clears the other gate by the poly spacing} -body {
+    set plan [strip::plan 0.0 0.15 [list {c S} {g A} [list n X [domino_cell::pad_gap_len 0.15]] {g B} {c D}]]
+    lassign [lindex $plan 1] - - - - a2
+    lassign [lindex $plan 3] - - xb
+    set pad_hx [expr {$::rules::licon / 2.0 + $::rules::poly_enc_licon}]
+    ::layouttest::near [expr {$xb - $pad_hx - $a2}] $::rules::poly_s
+} -result 1
+
 test m1area-1 {the met1 length for least area is on the grid and just meets the area} -body {
     set h 0.23
     set len [domino_cell::m1_len_for_area $h]
@@ -84,5 +103,99 @@ test cellsize-2 {a size that is not a positive number is refused} -body {
 test cellsize-3 {a size that does not parse is refused} -body {
     domino_cell::draw wp 0.83u
 } -returnCodes error -result {domino_cell::draw: size wp = '0.83u' is not a positive number (um)}
+
+# the leaf's width at the committed sizes
+proc ::layouttest::pitch {} {
+    dict get [domino_cell::draw {*}[::boxrip::params::read $::layouttest::root domino]] width
+}
+
+test regions-1 {Mp's strip PB holds its contacted source on VDD and drain on OUT, as the sizer reads them} -body {
+    set info [domino_cell::draw {*}[::boxrip::params::read $::layouttest::root domino]]
+    set out {}
+    foreach r [dict get $info regions] {
+        lassign $r net type len w cuts strip
+        if {$strip eq "PB"} { lappend out $net $type [expr {$cuts > 0}] }
+    }
+    set out
+} -result {VDD p 1 OUT p 1}
+
+test chain63-1 {the gap before XD3 leaves met1 spacing between the last OUT and XD3's tie} -body {
+    set pitch [::layouttest::pitch]
+    set places [chain63::places $pitch]
+    set out_end [expr {[dict get $places X63] + $pitch}]
+    set tie [expr {[dict get $places XD3] - $::rules::m1_w}]
+    list [::layouttest::near [expr {$tie - $out_end}] $::rules::m1_s] \
+         [::layouttest::near [chain63::gap] [expr {$::rules::m1_s + $::rules::m1_w}]] \
+         [::layouttest::near [draw::snap [chain63::gap]] [chain63::gap]]
+} -result {1 1 1}
+
+test chain63-2 {67 leaves in the schematic's order, abutted at the leaf pitch but for the gap before XD3} -body {
+    set pitch [::layouttest::pitch]
+    set places [chain63::places $pitch]
+    set steps {}
+    foreach a [lrange [dict keys $places] 0 end-1] b [lrange [dict keys $places] 1 end] {
+        set step [expr {[dict get $places $b] - [dict get $places $a]}]
+        if {![::layouttest::near $step $pitch]} { lappend steps $b [expr {$step - $pitch}] }
+    }
+    list [llength [dict keys $places]] [lrange [dict keys $places] 0 2] [lrange [dict keys $places] end-2 end] \
+         [lindex $steps 0] [::layouttest::near [lindex $steps 1] [chain63::gap]] [llength $steps] \
+         [::layouttest::near [dict get $places XD1] $::rules::m1_w]
+} -result {67 {XD1 XD2 X1} {X63 XD3 XD4} XD3 1 2 1}
+
+test chain63-3 {a stop cell without a successor in the chain is refused} -body {
+    chain63::stop_cell 63
+} -returnCodes error -result {chain63: the stop cell M '63' is not a cell from 1 to 62}
+
+test freeze-1 {every inverter splits into fingers that merge within 1 % of design/params/domino.tcl} -body {
+    set widths [::boxrip::params::read $::layouttest::root domino freeze]
+    set info [freeze::draw {*}[::boxrip::params::read $::layouttest::root domino]]
+    set off {}
+    foreach k {1 2 3} {
+        lassign [dict get $info fingers inv$k] n wn wp
+        foreach type {n p} w [list $wn $wp] {
+            set want [dict get $widths inv${k}_w$type]
+            if {abs($n * $w - $want) > 0.01 * $want} { lappend off inv${k}_w$type [expr {$n * $w}] }
+        }
+    }
+    set off
+} -result {}
+
+test freeze-2 {fingers fit their rows and are whole multiples of two grid steps} -body {
+    lassign [freeze::fingers 11.38 22.76 1.3 2.6] n wn wp
+    set step [expr {2 * $::rules::grid}]
+    list $n [expr {$wn <= 1.3 && $wp <= 2.6}] \
+         [::layouttest::near [expr {round($wn / $step) * $step}] $wn] \
+         [::layouttest::near [expr {round($wp / $step) * $step}] $wp]
+} -result {9 1 1 1}
+
+test freeze-3 {an inverter's input contact keeps met1 spacing from its first drain's tap} -body {
+    set plan [strip::plan 0.0 $::rules::poly_w [freeze::inverter_items VSS A Y 3]]
+    set pad [expr {$::rules::mcon + 2 * $::rules::m1_enc_mcon_end}]
+    set space [expr {[lindex [strip::find $plan c Y] 2] - [lindex $plan 0 2] - $pad}]
+    expr {$space >= $::rules::m1_s - 1e-9}
+} -result 1
+
+test freeze-4 {the pin rows leave room for a via1 pad each and clear both strips' contacts} -body {
+    lassign [freeze::rows] low high gap
+    set pad_h [freeze::pad_h]
+    list [expr {$high - $low >= $::rules::via1 + 2 * $::rules::via1_enc + $::rules::m1_s - 1e-9}] \
+         [expr {$low >= $::rules::pc_diff_s + $pad_h - 1e-9}] \
+         [expr {$gap - $high >= $::rules::pc_pdiff_s + $pad_h - 1e-9}]
+} -result {1 1 1}
+
+test chains-1 {the row pitch is set by the spacing that binds, here the rails' met1} -body {
+    set shapes {{VSS m1 0 0 1 0.48} {VDD m1 0 5.99 1 6.47} {{} nwell 0 3.7 1 6.555} {VSS psd 0 0.095 1 0.385}}
+    set spacings [list [list m1 m1 $::rules::m1_s] [list nwell psd $chains::ptap_nwell_s] [list li li $::rules::li_s]]
+    chains::row_pitch $shapes $spacings
+} -result 6.61
+
+test chains-2 {the turns keep met2 spacing from the last column, the chains met1 spacing from the turns} -body {
+    lassign [chains::channel 9.08] columns x0 turn
+    set h [chains::via_h]
+    set e [chains::via_e]
+    list [::layouttest::near [expr {[dict get $columns FREEZE] - $e - 9.08}] $::rules::m1_s] \
+         [::layouttest::near [expr {$turn - $e - [dict get $columns START] - $h}] $::rules::m2_s] \
+         [::layouttest::near [expr {$x0 - $turn - $e}] $::rules::m1_s]
+} -result {1 1 1}
 
 cleanupTests

@@ -48,6 +48,9 @@ foreach {name args line} {
     vdd-not-corner  {-corner ss -vdd 1.62} {boxrip: size: corner ss is at 1.8 V, not 1.62 V; type boxrip size domino -h}
     temp-not-corner {-corner tt -temp 85} {boxrip: size: corner tt is at 27 C, not 85 C; type boxrip size domino -h}
     extra-word      {extra}               {boxrip: size: unexpected 'extra'; type boxrip size domino -h}
+    delta-garbled   {-delta tt=0.39n}     {boxrip: size: -delta 'tt=0.39n' is not CORNER=SECONDS with 0 < SECONDS < 5e-9; type boxrip size domino -h}
+    delta-past      {-delta tt=5e-9}      {boxrip: size: -delta 'tt=5e-9' is not CORNER=SECONDS with 0 < SECONDS < 5e-9; type boxrip size domino -h}
+    delta-short     {-delta tt=3.9e-10,ss=4e-10,ff=3e-10} {boxrip: size: -delta has no value for corner ss_1v62_85c; type boxrip size domino -h}
 } {
     test size-$name "size domino $args: one line, exit 2" -body {
         ::sizetest::boxrip size domino {*}$args

@@ -52,6 +52,29 @@ test wiring-1 {net G: the estimate lies within 25 % of the extracted wiring capa
     list [expr {$dev <= $::wiringtest::tolerance}] [format "estimate %.3f fF, extracted %.3f fF" [expr {$est * 1e15}] [expr {$ext * 1e15}]]
 } -match glob -result {1 *}
 
+# 1 where signoff/pending lists KEY
+proc ::wiringtest::listed {key} {
+    variable root
+    set fh [open [file join $root signoff pending]]
+    set text [read $fh]
+    close $fh
+    return [regexp -line "^[string map {: \\:} $key]\\s" $text]
+}
+
+# OUT crosses the tap latch, whose coupling the estimate does not hold; the miss is listed in signoff/pending
+# and this test keeps the row true: it fails once the estimate comes within 25 % and the row still stands.
+test wiring-3 {net OUT: the estimate lies within 25 % of the extraction, or the miss is listed} -body {
+    set sizes [::boxrip::params::read $::wiringtest::root domino]
+    set tab [::boxrip::devices::load $::wiringtest::root sky130 tt]
+    set geo [::boxrip::size::geometry $::wiringtest::root $sizes]
+    set est [::boxrip::domino::wiring $tab [dict get $geo shapes] OUT]
+    set ext [::wiringtest::extracted [::wiringtest::extract] out]
+    set dev [expr {abs($est - $ext) / $ext}]
+    set within [expr {$dev <= $::wiringtest::tolerance}]
+    list [expr {$within != [::wiringtest::listed miss:wiring_out]}] \
+        [format "estimate %.3f fF, extracted %.3f fF, %.1f %%" [expr {$est * 1e15}] [expr {$ext * 1e15}] [expr {100 * ($est - $ext) / $ext}]]
+} -match glob -result {1 *}
+
 test wiring-2 {an extracted netlist without the net is an error, not a zero} -setup {
     set fh [file tempfile f nonet.spice]
     puts $fh "* none\nC1 a b 1e-15\n"

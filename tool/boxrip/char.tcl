@@ -67,11 +67,13 @@ proc ::boxrip::char::devices {sizes} {
     return $devs
 }
 
-# model includes of corner C
-proc ::boxrip::char::header {pdkdir kit c} {
+# model includes of corner C; with SEED, device mismatch drawn with that seed
+proc ::boxrip::char::header {pdkdir kit c {seed ""}} {
     set lib [file join $pdkdir [dict get $kit library] continuous]
+    set mm [expr {$seed eq "" ? 0 : 1}]
     set lines [list \
-        ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
+        ".param MC_MM_SWITCH=$mm MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
+    if {$seed ne ""} { lappend lines ".option seed=$seed" }
     foreach f [list parameters_fet_[dict get $c process] parameters_res_[dict get $c res] \
                    parameters_cap_[dict get $c cap] models_global models_fet models_capacitors] {
         set path [file join $lib $f.spice]

@@ -6,6 +6,8 @@ namespace eval ::boxrip::cli {
     variable verbs {
         size    {domino|boot}                    {picks device sizes from a specification by hand equations; writes design/params/NAME.tcl}
         char    {[-kit sky130] [-corner tt,...]} {writes per-corner device tables models/sky130/CORNER.tcl from ngspice runs}
+        arrival {[-corner tt,...] [-jobs N]}     {writes chain63 arrival tables models/sky130/arrival/CORNER.tcl from ngspice runs}
+        code    {[-scheme H] [-m M] [-vcm V]}    {code transfer from the arrival tables: DNL, INL, missing codes, ends}
         bench   {NAME -corner tt,ss,ff}          {renders and runs a bench}
         mc      {-bench NAME -n 30 -seed 11}     {runs a bench over fixed-seed mismatch samples}
         signoff {[-extracted]}                   {execs signoff run signoff/adc6.toml (without -extracted: --only drc,lvs,pex)}
@@ -15,8 +17,10 @@ namespace eval ::boxrip::cli {
 
     # files each built verb sources from tool/boxrip
     variable built {
-        size {errors kit corners params devices geometry ngspice char domino size}
+        size {errors kit corners params devices geometry ngspice char domino netlist size code}
         char {errors kit corners params ngspice char}
+        arrival {errors kit corners params devices ngspice char domino netlist arrival}
+        code {errors kit corners params devices geometry ngspice char domino netlist size code}
     }
 
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]

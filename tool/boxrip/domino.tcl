@@ -215,7 +215,7 @@ proc ::boxrip::domino::cg_mean {m} {
     return [expr {[dict get $m cg_lin] + $sum / 4.0}]
 }
 
-# ---- the freeze device and Mp in series ------------------------------------
+# ---- Mp's path ---------------------------------------------------------------
 
 # contact resistance (ohm) of NET's region in strip STRIP, its licons in parallel
 proc ::boxrip::domino::contact_r {tab regions strip net} {
@@ -229,33 +229,19 @@ proc ::boxrip::domino::contact_r {tab regions strip net} {
     ::boxrip::fail "the layout has no $strip region on $net"
 }
 
-# contact resistances from VDD through the freeze device and Mp to OUT
+# contact resistances of Mp's source on VDD and drain on OUT (strip PB)
 proc ::boxrip::domino::stack_r {tab regions} {
-    return [dict create vdd [contact_r $tab $regions PA VDD] \
-                fs [expr {[contact_r $tab $regions PA FS] + [contact_r $tab $regions PB FS]}] \
-                out [contact_r $tab $regions PB OUT]]
+    return [dict create vdd [contact_r $tab $regions PB VDD] out [contact_r $tab $regions PB OUT]]
 }
 
-# Current (A) from VDD through the freeze device and Mp to OUT at gate VG and output VO, with the contact
-# resistances R in series. Each pass moves the terminals by I R and bisects FS until both devices carry the
-# same current. Mp's body is at VDD, so its Vsb is VDD minus its source.
-proc ::boxrip::domino::stack_current {tab pdev vdd vg vo {r {vdd 0 fs 0 out 0}}} {
+# Current (A) from VDD through Mp to OUT at gate VG and output VO, with the contact resistances R in series.
+# Each pass moves the terminals by I R. Mp's body is at VDD, so its Vsb is VDD minus its source.
+proc ::boxrip::domino::stack_current {tab pdev vdd vg vo {r {vdd 0 out 0}}} {
     if {$vo >= $vdd} { return 0.0 }
     set i 0.0
-    for {set pass 0} {$pass < 4} {incr pass} {
-        set vs [expr {$vdd - $i * [dict get $r vdd]}]
+    for {set pass 0} {$pass < 6} {incr pass} {
+        set ps [expr {$vdd - $i * [dict get $r vdd]}]
         set vd [expr {$vo + $i * [dict get $r out]}]
-        set dfs [expr {$i * [dict get $r fs]}]
-        set lo $vd
-        set hi $vs
-        for {set k 0} {$k < 30} {incr k} {
-            set fs [expr {($lo + $hi) / 2.0}]
-            set ps [expr {$fs - $dfs}]
-            set ifrz [::boxrip::devices::id $tab pmin $vs [expr {$vs - $fs}]]
-            set ip [::boxrip::devices::id $tab $pdev [expr {$ps - $vg}] [expr {$ps - $vd}] [expr {$vdd - $ps}]]
-            if {$ifrz > $ip} { set lo $fs } else { set hi $fs }
-        }
-        set ps [expr {($lo + $hi) / 2.0 - $dfs}]
         set i [expr {max(0.0, [::boxrip::devices::id $tab $pdev [expr {$ps - $vg}] [expr {$ps - $vd}] [expr {$vdd - $ps}]])}]
     }
     return $i
@@ -307,12 +293,10 @@ proc ::boxrip::domino::preset {tab m treset} {
     return $v
 }
 
-# Charge pushed onto G when evaluation starts. PHIB's edge couples through the reset pfet's overlap and the
-# diode. The freeze device lifts FS from VRESET - |Vtp| to VDD, which couples through Mp's overlap.
+# charge pushed onto G when evaluation starts: PHIB's edge through the reset pfet's overlap and the diode
 proc ::boxrip::domino::inject {tab pdev vreset} {
     set vdd [dict get $tab vdd]
-    set fs [expr {max(0.0, $vreset - [::boxrip::devices::vth $tab $pdev 0])}]
-    return [expr {[::boxrip::devices::get $tab pmin cgdo] * $vdd + [::boxrip::devices::get $tab $pdev cgdo] * ($vdd - $fs)}]
+    return [expr {[::boxrip::devices::get $tab pmin cgdo] * $vdd}]
 }
 
 # ---- the delay -------------------------------------------------------------

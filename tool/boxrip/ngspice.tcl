@@ -6,21 +6,68 @@ namespace eval ::boxrip::ngspice {}
 # Runs DECK as DIR/NAME.sp and returns the text of DIR/NAME.log. A run that finishes but leaves a figure
 # out is not caught here. It fails later, where the figure is read.
 proc ::boxrip::ngspice::run {dir name deck} {
-    file mkdir $dir
-    set dir [file normalize $dir]
-    set fh [open [file join $dir $name.sp] w]
-    puts $fh $deck
-    close $fh
-    set log [file join $dir $name.log]
-    set here [pwd]
-    cd $dir
-    catch {exec ngspice -b $name.sp << {} > $log 2>@1}
-    cd $here
-    set fh [open $log]
-    set text [read $fh]
-    close $fh
-    if {[regexp -line {^.*(could not find a valid modelname|Error on line|[Ii]ncomplete or empty netlist|Simulation interrupted).*$} $text line]} {
-        ::boxrip::fail "ngspice stopped in $dir: [string trim $line] (see $log)"
+    return [lindex [batch [list [list $dir $name $deck]] 1] 0]
+}
+
+# Runs every {DIR NAME DECK} of RUNS, at most JOBS at a time, each in its own folder, and returns their logs
+# in the order given. Any run that stopped fails the whole batch, after every run has ended.
+proc ::boxrip::ngspice::batch {runs jobs {progress {}}} {
+    variable pending
+    variable done
+    set pending {}
+    set i 0
+    foreach r $runs {
+        lassign $r dir name deck
+        file mkdir $dir
+        set dir [file normalize $dir]
+        set fh [open [file join $dir $name.sp] w]
+        puts $fh $deck
+        close $fh
+        lappend pending [list $i $dir $name]
+        incr i
     }
-    return $text
+    set total [llength $pending]
+    set done 0
+    set started 0
+    set logs [dict create]
+    while {$done < $total} {
+        while {$started - $done < $jobs && [llength $pending]} {
+            set pending [lassign $pending job]
+            lassign $job k dir name
+            set log [file join $dir $name.log]
+            # The shell stays between Tcl and ngspice, so that the pipe ends only when ngspice has ended.
+            set chan [open "|sh -c [list "cd '$dir' && ngspice -b '$name.sp' < /dev/null > '$name.log' 2>&1; echo ended"]" r]
+            fconfigure $chan -blocking 0
+            fileevent $chan readable [list ::boxrip::ngspice::ended $chan]
+            dict set logs $k $log
+            incr started
+        }
+        vwait ::boxrip::ngspice::done
+        if {$progress ne ""} { {*}$progress $done $total }
+    }
+    set out {}
+    set stopped {}
+    for {set k 0} {$k < $total} {incr k} {
+        set log [dict get $logs $k]
+        set fh [open $log]
+        set text [read $fh]
+        close $fh
+        if {[regexp -line {^.*(could not find a valid modelname|Error on line|[Ii]ncomplete or empty netlist|Simulation interrupted).*$} $text line]} {
+            lappend stopped "[string trim $line] (see $log)"
+        }
+        lappend out $text
+    }
+    if {[llength $stopped]} {
+        ::boxrip::fail "ngspice stopped in [llength $stopped] of $total runs: [lindex $stopped 0]"
+    }
+    return $out
+}
+
+proc ::boxrip::ngspice::ended {chan} {
+    variable done
+    read $chan
+    if {![eof $chan]} { return }
+    fconfigure $chan -blocking 1
+    catch {close $chan}
+    incr done
 }

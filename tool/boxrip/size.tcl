@@ -13,6 +13,7 @@ namespace eval ::boxrip::size {
         temp   {}      {temperature (C); default and only value: the corner's}
         kit    sky130  {process kit}
         vref   0.2     {the replica's held input (V): the fast end of the range}
+        delta  {}      {STOP-to-FREEZE delay measured on the drawn chains, CORNER=SECONDS,... for every corner (default: the freeze driver's estimate)}
     }
 
     # Vin points at the low, middle and high end of the range (V)
@@ -29,6 +30,14 @@ namespace eval ::boxrip::size {
 
     # share of the window the replica's 2^bits - 1 cells may take at every corner
     variable window_share 0.9
+
+    # replica stop cells and common modes (V) the code search tries
+    variable m_choices   {10 40}
+    variable vcm_sweep   {0.10 0.90 0.005}
+
+    # CLK rising after the chains' start edge (s): the evaluation half-period less the start edge's
+    # estimated lag behind CLK falling, until clkgen is drawn
+    variable eval_gap    0.5e-9
 }
 
 proc ::boxrip::size::usage {} {
@@ -47,6 +56,19 @@ proc ::boxrip::size::usage {} {
 }
 
 # options of the command line as a dict
+# -delta CORNER=SECONDS,... as a dict; each a positive number under 5 ns
+proc ::boxrip::size::deltas_option {text} {
+    set out [dict create]
+    if {$text eq ""} { return $out }
+    foreach item [split $text ,] {
+        if {![regexp {^([A-Za-z0-9_]+)=(.+)$} $item -> cn v] || ![string is double -strict $v] || $v <= 0 || $v >= 5e-9} {
+            ::boxrip::refuse "size: -delta '$item' is not CORNER=SECONDS with 0 < SECONDS < 5e-9; type boxrip size domino -h"
+        }
+        dict set out $cn $v
+    }
+    return $out
+}
+
 proc ::boxrip::size::parse {argv} {
     variable options
     set opts [dict create]
@@ -75,6 +97,7 @@ proc ::boxrip::size::parse {argv} {
     if {![string is integer -strict $b] || $b < 1 || $b > 10} {
         ::boxrip::refuse "size: -bits '$b' is not a whole number from 1 to 10; type boxrip size domino -h"
     }
+    dict set opts deltas [deltas_option [dict get $opts delta]]
     set t [dict get $opts temp]
     if {$t ne "" && ![string is double -strict $t]} {
         ::boxrip::refuse "size: -temp '$t' is not a number; type boxrip size domino -h"
@@ -218,9 +241,161 @@ proc ::boxrip::size::main {root argv} {
         ::boxrip::fail "size: no Mp length in {$lp_choices} lets the replica finish $cells cells in [expr {$window_share * 100}] % of [expr {$teval * 1e9}] ns at every corner"
     }
     set command "boxrip size domino -bits [dict get $opts bits] -fs [dict get $opts fs] -vdd [dict get $opts vdd] -corner $cname -kit $kitname -vref $vref"
-    ::boxrip::params::write $root domino $pick $command
+    set measured [dict get $opts deltas]
+    if {[dict size $measured]} {
+        foreach cn [dict keys $corners] {
+            if {![dict exists $measured $cn]} { ::boxrip::refuse "size: -delta has no value for corner $cn; type boxrip size domino -h" }
+        }
+        foreach cn [dict keys $measured] { ::boxrip::corners::get $corners $cn }
+        append command " -delta [dict get $opts delta]"
+    }
+    set previous {}
+    catch {set previous [::boxrip::params::read $root domino code]}
+    set freeze [freeze_params $root $kitname $pick]
+    set code [code_search $root $kitname [dict keys $corners] $pick $teval $measured]
+    if {[dict exists $code stale]} {
+        set extra [expr {$previous eq "" ? {} : [dict create code $previous]}]
+        dict set extra freeze $freeze
+        ::boxrip::params::write $root domino $pick $command $extra
+        puts [datasheet $opts $pick $figs $cname $cells $teval $vref]
+        ::boxrip::fail "size: wrote the sizes, but [dict get $code stale]; type make arrival, then boxrip size again"
+    }
+    if {[dict exists $code none]} {
+        set extra [expr {$previous eq "" ? {} : [dict create code $previous]}]
+        dict set extra freeze $freeze
+        ::boxrip::params::write $root domino $pick $command $extra
+        puts [datasheet $opts $pick $figs $cname $cells $teval $vref]
+        puts ""
+        puts [code_sheet $code]
+        ::boxrip::fail "size: wrote the sizes, but no code formation meets the dnl rows; the code set is kept as it was"
+    }
+    set extra [dict create code [dict get $code params] freeze $freeze]
+    if {[dict size $measured]} { dict set extra delta $measured }
+    ::boxrip::params::write $root domino $pick $command $extra
+    dict set code counts [count_check $root $kitname $pick $code]
     puts [datasheet $opts $pick $figs $cname $cells $teval $vref]
+    puts ""
+    puts [code_sheet $code]
     return 0
+}
+
+# Freeze driver sizes at tt for FREEZE's gates and track in the three chains, flattened as
+# design/params/domino.tcl holds them
+proc ::boxrip::size::freeze_params {root kitname sizes} {
+    set width [dict get [geometry $root [::boxrip::params::leaf $sizes]] width]
+    lassign [::boxrip::code::freeze_net [::boxrip::netlist::domino_cell $sizes] $width] gates wire
+    set tab [::boxrip::devices::load $root $kitname tt]
+    set cload [::boxrip::code::freeze_load $tab $gates $wire]
+    set out {}
+    dict for {stage d} [dict get [::boxrip::code::freeze_sizes $tab $cload] sizes] {
+        dict for {k v} $d { lappend out ${stage}_$k $v }
+    }
+    return $out
+}
+
+# Scheme H's stop cell M and common mode from the arrival tables: the M with the widest common-mode window,
+# Vcm at its centre. A result with key stale says why the tables cannot serve SIZES.
+proc ::boxrip::size::code_search {root kitname corners sizes teval {measured {}}} {
+    variable m_choices
+    variable vcm_sweep
+    variable eval_gap
+    set kit [::boxrip::kit::get $kitname]
+    set dir [file join $root [dict get $kit tables] arrival]
+    foreach cn $corners {
+        set path [file join $dir $cn.tcl]
+        if {![file exists $path]} { return [dict create stale "there is no arrival table of corner $cn"] }
+    }
+    set tabs [::boxrip::code::tables $dir $corners]
+    dict for {cn t} $tabs {
+        if {![dict exists $t sizes] || [dict get $t sizes] ne [::boxrip::params::leaf $sizes]} {
+            return [dict create stale "the arrival table of corner $cn is of other sizes"]
+        }
+    }
+    set width [dict get [geometry $root [::boxrip::params::leaf $sizes]] width]
+    if {[dict size $measured]} {
+        set deltas $measured
+    } else {
+        set deltas [::boxrip::code::deltas $root $kitname $corners [::boxrip::netlist::domino_cell $sizes] $width]
+    }
+    set tclk [expr {$teval - $eval_gap}]
+    set dnl_corners [lmap c $::boxrip::code::dnl_corners {expr {$c in $corners ? $c : [continue]}}]
+    lassign $vcm_sweep lo hi st
+    set vcms {}
+    for {set i 0} {$lo + $i * $st <= $hi + 1e-9} {incr i} { lappend vcms [format %.3f [expr {$lo + $i * $st}]] }
+    lassign $m_choices m0 m1
+    set best [::boxrip::code::best [::boxrip::code::search $tabs $deltas $tclk $m0 $m1 $vcms $dnl_corners]]
+    if {$best eq ""} {
+        return [dict create params {} window {} tabs $tabs deltas $deltas tclk $tclk none 1 \
+            searched [list $m_choices $vcm_sweep]]
+    }
+    lassign $best m wlo whi
+    set vcm [format %.3f [expr {($wlo + $whi) / 2.0}]]
+    set at [::boxrip::code::point $tabs $deltas $m $vcm $tclk $dnl_corners]
+    set others [dict create]
+    foreach scheme {W race} {
+        dict set others $scheme [::boxrip::code::point $tabs $deltas $m $vcm $tclk $dnl_corners $scheme]
+    }
+    return [dict create params [dict create scheme H m $m vcm $vcm] window [list $wlo $whi] at $at \
+        others $others deltas $deltas tclk $tclk tabs $tabs searched [list $m_choices $vcm_sweep]]
+}
+
+# Counts from the delay equations, M t(Vcm) / t(Vin) plus delta / t(Vin), against the arrival tables at the
+# common mode and 0.2 V either side of it, per corner
+proc ::boxrip::size::count_check {root kitname sizes code} {
+    variable bench_cells
+    variable t_reset
+    set p [dict get $code params]
+    set m [dict get $p m]
+    set vcm [dict get $p vcm]
+    set geo [geometry $root [::boxrip::params::leaf $sizes]]
+    set rows {}
+    dict for {cn d} [dict get $code deltas] {
+        set tab [::boxrip::devices::load $root $kitname $cn]
+        set model [::boxrip::domino::model $tab $geo $sizes $bench_cells [dict get $tab mim c] $t_reset]
+        set teval 25e-9
+        set tcm [::boxrip::domino::delay $tab $model $vcm 5 $teval]
+        set table [dict get $code tabs $cn]
+        set tf [::boxrip::code::freeze_time [::boxrip::code::stop_time $table $m $vcm] $d [dict get $code tclk]]
+        foreach vin [list [expr {$vcm - 0.2}] $vcm [expr {$vcm + 0.2}]] {
+            set t [::boxrip::domino::delay $tab $model $vin 5 $teval]
+            set pred [expr {$t eq "never" || $tcm eq "never" ? "never" : min(63.0, $m * $tcm / $t + $d / $t)}]
+            set meas [::boxrip::code::count_cont $table $vin $tf]
+            lappend rows [list $cn $vin $pred $meas]
+        }
+    }
+    return $rows
+}
+
+# the code section of the datasheet
+proc ::boxrip::size::code_sheet {code} {
+    lassign [dict get $code searched] ms sweep
+    if {[dict exists $code none]} {
+        return "No stop cell M in [join $ms { to }] and no common mode in [join [lrange $sweep 0 1] { to }] V meets |DNL| <= 0.9 with every code at tt, ss and ff and a replica that freezes the chains by CLK rising at every corner. No code formation is chosen."
+    }
+    set p [dict get $code params]
+    lassign [dict get $code window] lo hi
+    set lines [list "Code formation: scheme H, code floor((Nn - Np + 63) / 2), replica at the common mode stopping at cell [dict get $p m]; wrote the code set of design/params/domino.tcl" "" \
+        [format "Common mode %.3f V, window %.3f to %.3f V (tolerance +-%.0f mV): inside it |DNL| <= 0.9 with no code missing at tt, ss and ff, and every replica freezes the chains by CLK rising (%.1f ns after the start edge)." \
+            [dict get $p vcm] $lo $hi [expr {($hi - $lo) / 2.0 * 1e3}] [expr {[dict get $code tclk] * 1e9}]] ""]
+    lappend lines "| corner      | code | M  | Vcm   | STOP ns| LSB mV| DNL   | INL   | missing codes  | top Np | bot Nn | offset |" \
+        "|---|---|---|---|---|---|---|---|---|---|---|---|"
+    set at [dict get $code at]
+    foreach cn [dict keys [dict get $code deltas]] { lappend lines [::boxrip::code::line $cn [dict get $at $cn]] }
+    dict for {scheme pt} [dict get $code others] {
+        foreach cn [dict keys [dict get $code deltas]] { lappend lines [::boxrip::code::line $cn [dict get $pt $cn]] }
+    }
+    if {[dict exists $code counts]} {
+        lappend lines "" "Counts from the delay equations against the arrival tables, replica at the common mode:" "" \
+            "| corner | Vin (V) | equations | tables | difference |" "|---|---|---|---|---|"
+        foreach r [dict get $code counts] {
+            lassign $r cn vin pred meas
+            lappend lines [format "| %s | %.3f | %s | %.2f | %s |" $cn $vin [::boxrip::code::fmt $pred %.2f] $meas \
+                [expr {$pred eq "never" ? "-" : [format %+.2f [expr {$pred - $meas}]]}]]
+        }
+    }
+    lappend lines "" "STOP to FREEZE (estimate of the freeze driver): [join [lmap {cn d} [dict get $code deltas] {format "%s %.0f ps" $cn [expr {$d * 1e12}]}] {, }]." \
+        "Predicted by tool/boxrip/code.tcl from the arrival tables models/sky130/arrival/CORNER.tcl (boxrip arrival)."
+    return [join $lines \n]
 }
 
 proc ::boxrip::size::datasheet {opts sizes figs cname cells teval vref} {
@@ -231,7 +406,7 @@ proc ::boxrip::size::datasheet {opts sizes figs cname cells teval vref} {
         "| device | W (um) | L (um) | rule |" "|---|---|---|---|" \
         "| Mn | [dict get $sizes wn] | [dict get $sizes l] | just under twice the least width |" \
         "| Mp | [dict get $sizes wp] | [dict get $sizes lp] | just under twice the least width; L: the shortest whose replica finishes in the window at every corner |" \
-        "| Mrst, Mpr, Mdio, Mpre, Mfrz, Minv | [dict get $sizes wmin] | [dict get $sizes l] | least size |" \
+        "| Mrst, Mpr, Mdio, Mpre and the twelve devices of the tap latch | [dict get $sizes wmin] | [dict get $sizes l] | least size |" \
         "| load on OUT | - | - | none: the window is met without |" "" \
         "| figure | Vin [join $vin_points { V | Vin }] V | unit | corner |" "|---|---|---|---|---|---|"]
     lappend lines "| predicted delay (cell 5 of $bench_cells on 2 pF) | [join [lmap t [dict get $f delays] {ps $t}] { | }] | ps | $cname |"

@@ -1,0 +1,214 @@
+# ----------------------------------------------------------------------------
+# frozen.tcl  frozen counts of two chains and the replica
+# ----------------------------------------------------------------------------
+set root [file dirname [file dirname [file normalize [info script]]]]
+foreach f {errors kit corners params devices geometry ngspice char domino size netlist arrival code} {
+    source [file join $root tool boxrip $f.tcl]
+}
+
+set usage "usage: tclsh benches/frozen.tcl CORNER M VCM VD,VD,... \[-jobs N\] \[-leaf PATH\] \[-tstep S\] \[-seed N\] \[-serial\] \[-tag NAME\]
+simulates chains P and N and the replica at each differential input VD (V), FREEZE from the replica's STOP
+through a freeze driver, and prints the counts frozen at FREEZE's crossing beside the code model's
+  -jobs N     runs at a time (one a VD)
+  -leaf PATH  domino_cell netlist (default: the layout extracted with c parasitics)
+  -tstep S    transient step (default: the arrival tables')
+  -seed N     the kit's mismatch with seed N (tt_mm)
+  -serial     one transient: a warm-up, then every VD in turn, as a mismatch sample would run
+  -tag NAME   run folder build/frozen/CORNER_NAME"
+
+namespace eval ::frozen {
+    # FREEZE's track along two chains of 67 leaves, as a lumped capacitance (F)
+    variable c_track 40e-15
+    # the replica's halves of Cs_r (um) and the short that joins them after sampling (s)
+    # Half B is longer by the replica chain's own VIN capacitance (about 100 fF), which samples VINP on
+    # half A's side; with equal halves the shorted node moves by 24 mV per volt of Vd at tt.
+    variable cs_half   22.3
+    variable cs_half_b 24.5
+    variable t_short 24.6e-9
+}
+
+# deck of a warm-up conversion at the first of PAIRS, then one conversion at each {VINP VINN} of PAIRS
+proc ::frozen::deck {header leaf chain freeze vdd pairs window cs tstep} {
+    variable c_track
+    variable cs_half
+    variable cs_half_b
+    variable t_short
+    set t_gap $::boxrip::arrival::t_gap
+    set t_reset $::boxrip::arrival::t_reset
+    set edge $::boxrip::arrival::t_edge
+    lassign $::boxrip::arrival::t_pre pa pb
+    set period [expr {$t_reset + $window}]
+    set pairs [concat [list [lindex $pairs 0]] $pairs]
+    set n [llength $pairs]
+    set half [expr {$vdd / 2.0}]
+    set pulses ::boxrip::arrival::pwl_pulses
+    set steps ::boxrip::arrival::pwl_steps
+    set lines [list "* frozen: chains P and N and the replica, FREEZE from STOP" $header ".param vdd=$vdd" \
+        ".include $leaf" ".include $chain" ".include $freeze" "" \
+        "* clocks" \
+        "Vdd   vdd   0 $vdd" \
+        "Vclk  clk   0 [$pulses $n $period 0 $t_reset $edge $vdd 0]" \
+        "Vphi  phi   0 [$pulses $n $period 0 $t_reset $edge $vdd 0]" \
+        "Vphib phib  0 [$pulses $n $period 0 $t_reset $edge 0 $vdd]" \
+        "Vst   start 0 [$pulses $n $period 0 [expr {$t_reset + $t_gap}] $edge 0 $vdd]" \
+        "Vpre  pre   0 [$pulses $n $period $pa $pb $edge $vdd 0]" \
+        "Vsamp samp  0 [$pulses $n $period 0 [expr {$t_reset - $::boxrip::arrival::t_open}] $edge $vdd 0]" \
+        "Vshrt shrt  0 [$pulses $n $period $t_short [expr {$period - 2 * $edge}] $edge $vdd 0]" \
+        ".model swsample sw vt=$half vh=0.05 ron=100 roff=1e12" "" \
+        "* held inputs" \
+        "Vp    sp    0 [$steps [lmap pr $pairs {lindex $pr 0}] $period $edge]" \
+        "Vn    sn    0 [$steps [lmap pr $pairs {lindex $pr 1}] $period $edge]" \
+        "Sp    inp   sp samp 0 swsample" \
+        "Sn    inn   sn samp 0 swsample" \
+        "XCsp  inp   0 sky130_fd_pr__cap_mim_m3_1 w=$cs l=$cs" \
+        "XCsn  inn   0 sky130_fd_pr__cap_mim_m3_1 w=$cs l=$cs" \
+        "* replica: halves of Cs_r on VINP and VINN, shorted once sampling ends" \
+        "Sra   inra  sp samp 0 swsample" \
+        "Srb   inrb  sn samp 0 swsample" \
+        "Srs   inra  inrb shrt 0 swsample" \
+        "XCra  inra  0 sky130_fd_pr__cap_mim_m3_1 w=$cs_half l=$cs_half" \
+        "XCrb  inrb  0 sky130_fd_pr__cap_mim_m3_1 w=$cs_half_b l=$cs_half" "" \
+        "* freeze driver" \
+        "Xfrz stop clk frz vdd 0 freeze"]
+    lappend lines "Ctrack frz 0 $c_track" "" "* chains"
+    foreach c {p n r} in {inp inn inra} {
+        set taps {}
+        for {set k 1} {$k <= 63} {incr k} { lappend taps t${c}$k }
+        lappend lines "X$c start [join $taps] stop$c $in phi phib pre frz vdd 0 chain63"
+    }
+    lappend lines "Vstop stopr stop 0" ""
+    set saved {v(start) v(stop) v(frz) v(inra)}
+    foreach c {p n} {
+        for {set k 1} {$k <= 63} {incr k} { lappend saved v(t${c}$k) }
+    }
+    lappend lines ".control" "set num_threads=1" "option klu" "save [join $saved]" \
+        "tran [format %.6g $tstep] [format %.6g [expr {$n * $period}]]"
+    for {set j 1} {$j < $n} {incr j} {
+        set t0 [format %.6g [expr {$j * $period + $t_reset - 2 * $edge}]]
+        foreach {name what} [list tstart "v(start)=$half rise=1" tstop "v(stop)=$half rise=1" \
+                tfreeze "v(frz)=$half rise=1" tfs "v(tn63)=$half fall=1"] {
+            lappend lines "meas tran ${name}_$j when $what td=$t0" "echo \"${name}_$j = \$&${name}_$j\""
+        }
+        lappend lines "meas tran vrep_$j find v(inra) when v(start)=$half rise=1 td=$t0" "echo \"vrep_$j = \$&vrep_$j\""
+        foreach c {p n} {
+            for {set k 1} {$k <= 63} {incr k} {
+                lappend lines "meas tran v${c}${k}_$j find v(t${c}$k) when v(frz)=$half rise=1 td=$t0" \
+                    "let l${c}${k}_$j = v${c}${k}_$j lt $half" "echo \"low_${c}${k}_$j = \$&l${c}${k}_$j\""
+            }
+        }
+    }
+    lappend lines "echo \"frozen_done = 1\"" ".endc" ".end"
+    return [join $lines \n]
+}
+
+proc ::frozen::main {root argv} {
+    set jobs 1
+    set leaf ""
+    set tstep ""
+    set seed ""
+    set serial 0
+    set tag ""
+    set args {}
+    while {[llength $argv]} {
+        set argv [lassign $argv a]
+        switch -- $a {
+            -jobs   { set argv [lassign $argv jobs] }
+            -leaf   { set argv [lassign $argv leaf] }
+            -tstep  { set argv [lassign $argv tstep] }
+            -seed   { set argv [lassign $argv seed] }
+            -tag    { set argv [lassign $argv tag] }
+            -serial { set serial 1 }
+            -h { puts $::usage; return 0 }
+            default { lappend args $a }
+        }
+    }
+    if {[llength $args] != 4} { puts stderr $::usage; return 2 }
+    lassign $args cn m vcm vds
+    set kit [::boxrip::kit::get sky130]
+    set corners [::boxrip::corners::read $root]
+    set c [::boxrip::corners::get $corners $cn]
+    set dir [file join $root build frozen [expr {$tag eq "" ? $cn : "${cn}_$tag"}]]
+    file mkdir $dir
+    if {$leaf eq ""} { set leaf [::boxrip::arrival::extract_leaf $root [file join $root build arrival]] }
+    set leaf [file normalize $leaf]
+    set chain [file join [file normalize $dir] chain63.spice]
+    set fh [open $chain w]
+    puts $fh [::boxrip::netlist::chain 63 $m]
+    close $fh
+    set header [expr {$seed eq "" ? [::boxrip::char::header [::boxrip::kit::root sky130] $kit $c] \
+        : [::boxrip::char::header [::boxrip::kit::root sky130] $kit $c $seed]}]
+    set freeze [file join [file normalize $dir] freeze.spice]
+    set fh [open $freeze w]
+    puts $fh [::boxrip::netlist::freeze [::boxrip::params::read $root domino freeze]]
+    close $fh
+    set table [::boxrip::code::read_file [file join $root [dict get $kit tables] arrival $cn.tcl]]
+    if {$tstep eq ""} { set tstep [dict get $table tstep] }
+    set vdlist [split $vds ,]
+    set pairs [lmap vd $vdlist {list [expr {$vcm + $vd / 2.0}] [expr {$vcm - $vd / 2.0}]}]
+    set runs {}
+    if {$serial} {
+        lappend runs [list [file join $dir serial] frozen [deck $header $leaf $chain $freeze [dict get $c vdd] $pairs \
+            $::boxrip::arrival::t_reset [dict get $table cs] $tstep]]
+    } else {
+        foreach vd $vdlist pr $pairs {
+            lappend runs [list [file join $dir vd$vd] frozen [deck $header $leaf $chain $freeze [dict get $c vdd] [list $pr] \
+                $::boxrip::arrival::t_reset [dict get $table cs] $tstep]]
+        }
+    }
+    set texts [::boxrip::ngspice::batch $runs $jobs]
+    set sizes [::boxrip::params::read $root domino]
+    set width [dict get [::boxrip::size::geometry $root $sizes] width]
+    set delta [dict get [::boxrip::code::deltas $root sky130 [list $cn] [::boxrip::netlist::domino_cell $sizes] $width] $cn]
+    set tstop_model [::boxrip::code::stop_time $table $m $vcm]
+    puts "corner = $cn"
+    puts "m = $m"
+    puts "vcm = $vcm"
+    puts "tstep_ps = [expr {$tstep * 1e12}]"
+    puts "seed = [expr {$seed eq "" ? "none" : $seed}]"
+    puts [format "delta_model_ps = %.1f" [expr {$delta * 1e12}]]
+    puts [format "tstop_model_ns = %.3f" [expr {$tstop_model * 1e9}]]
+    set j 0
+    foreach vd $vdlist pr $pairs {
+        incr j
+        if {$serial} { set text [lindex $texts 0]; set cv $j } else { set text [lindex $texts [expr {$j - 1}]]; set cv 1 }
+        if {![regexp -line {^frozen_done = 1$} $text]} { ::boxrip::fail "the run at Vd $vd did not finish its measures" }
+        foreach name {tstart tstop tfreeze vrep} {
+            set $name [::boxrip::arrival::printed $text ${name}_$cv]
+            if {[set $name] eq ""} { ::boxrip::fail "the run at Vd $vd printed no $name" }
+        }
+        set tfs [::boxrip::arrival::printed $text tfs_$cv]
+        set counts {}
+        foreach ch {p n} {
+            set n 0
+            set seen_high 0
+            for {set k 1} {$k <= 63} {incr k} {
+                set low [::boxrip::arrival::printed $text low_$ch${k}_$cv]
+                if {$low ni {0 1}} { ::boxrip::fail "the run at Vd $vd printed low_$ch${k}_$cv = '$low'" }
+                if {$low && $seen_high} { ::boxrip::fail "chain $ch at Vd $vd: tap $k is low after a high one" }
+                if {$low} { incr n } else { set seen_high 1 }
+            }
+            lappend counts $n
+        }
+        lassign $counts np nn
+        lassign $pr vinp vinn
+        set tf_sim [expr {$tfreeze - $tstart}]
+        set tf_model [::boxrip::code::freeze_time $tstop_model $delta 24.5e-9]
+        set tg [string map {- m . p} $vd]
+        puts [format "tstop_sim_ns_%s = %.3f" $tg [expr {($tstop - $tstart) * 1e9}]]
+        puts [format "delta_sim_ps_%s = %.1f" $tg [expr {($tfreeze - $tstop) * 1e12}]]
+        puts [format "vrep_mv_%s = %.2f" $tg [expr {($vrep - $vcm) * 1e3}]]
+        puts [expr {$tfs eq "" ? "tfs_ns_$tg = none" : [format "tfs_ns_%s = %.4f" $tg [expr {($tfs - $tstart) * 1e9}]]}]
+        puts "np_sim_$tg = $np"
+        puts "nn_sim_$tg = $nn"
+        puts [format "np_model_%s = %.2f" $tg [::boxrip::code::count_cont $table $vinp $tf_model]]
+        puts [format "nn_model_%s = %.2f" $tg [::boxrip::code::count_cont $table $vinn $tf_model]]
+        puts [format "np_model_simfreeze_%s = %.2f" $tg [::boxrip::code::count_cont $table $vinp $tf_sim]]
+        puts [format "nn_model_simfreeze_%s = %.2f" $tg [::boxrip::code::count_cont $table $vinn $tf_sim]]
+    }
+    return 0
+}
+
+if {[catch {exit [::frozen::main $root $argv]} err]} {
+    puts stderr "frozen: $err"
+    exit 1
+}

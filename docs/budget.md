@@ -18,6 +18,7 @@ The table below gives the CPU and wall time of whole sign-off and CI runs on 2 c
 | `.ci/run`, clean clone beside the lock, empty HOME | 21.9 CPU-min | 11.2 min | `83 passed, 0 failed` | C1 |
 | `.ci/run` with the delay bench as a command and its fault | 36.2 CPU-min | 18.4 min | `140 passed, 0 failed` | C2 |
 | `.ci/run`, commit 70def30 | 34.1 CPU-min | 17.3 min | `144 passed, 0 failed` | C3 |
+| `.ci/run`, commit bfe73af, on 2 cores of a loaded machine | 44.0 CPU-min | 22.8 min | `144 passed, 0 failed` | C4 |
 
 In run C2 the sign-off run spent 704 s wall on spec and 394 s on faults. The fault re-runs the delay bench at the
 four corners (about 12.6 CPU-min, the deck as in M2 and the never-tripping prediction).
@@ -80,7 +81,31 @@ With the first three the sum is about 164 CPU-min, and with all four about 121, 
 quarter. The case stays in `signoff/pending` (`case:ci_budget`) until a measured CI run with every bench stays
 under 120 CPU-minutes.
 
-## 5. Runs
+## 5. Runs outside CI
+
+The arrival tables, their mismatch runs, the attempts of the code-formation study and the second simulation are
+not part of CI. Each ran N ngspice processes at a time (one thread each) on the 8-core machine, so its CPU is the
+loaded figure, up to twice a lone run's (section 1). The table below gives them; the runs are those of
+`docs/study.md` section 13.
+
+| what | runs of ngspice | jobs | CPU | wall | run |
+|---|---|---|---|---|---|
+| arrival tables, first leaf, four corners, 25 mV | 178 | 7 | 117.0 CPU-min | 17.3 min | AR0 |
+| arrival tables, latched leaf, four corners, 25 mV | 178 | 7 | 316.7 CPU-min | 46.6 min | AR1 |
+| mismatch chains, latched leaf, tt_mm seeds 1 to 12 and seed 0, eleven inputs each | 13 | 7 | 114.3 CPU-min | 19.6 min | AR2 |
+| attempt K1, first leaf without the freeze device, 50 mV | 89 | not recorded | 49.5 CPU-min | | K1 |
+| attempt K2, first leaf on 4 pF, 50 mV | 89 | not recorded | 62.4 CPU-min | | K2 |
+| attempt K3, first leaf with Mn's L 0.25 µm, 50 mV | 89 | not recorded | 65.2 CPU-min | | K3 |
+| attempts K4, K5, K6, latched leaf edited, 50 mV | 89 each | 3, 3, 2 | 74.7, 79.5, 69.3 CPU-min | 31.4, 32.8, 40.4 min, run together | K4–K6 |
+| second simulation, two chains and the replica, five inputs, undersized driver | 5 | 3 | 47.2 CPU-min | 22 min | FR1 |
+| second simulation, as FR1 with the driver sized for its load; two runs killed for memory | 5 | 5 | 26.7 CPU-min | 6.8 min | FR2 |
+| second simulation, as FR2 with half B of Cs_r 24.5 µm | 5 | 2 | 30.4 CPU-min | 21.2 min | FR3 |
+
+A latched chain63 run costs about 107 CPU-s against 39 CPU-s for the first leaf (AR1 against AR0): the tap latch
+adds twelve devices a leaf, and the chain ripples on through the whole window after the freeze. The chain-level
+cost of the ripple, ramp and mc benches is measured with the chain benches (design review D2).
+
+## 6. Runs
 
 The runs named above are listed in the table below.
 
@@ -90,6 +115,7 @@ The runs named above are listed in the table below.
 | C1 | `git clone` into a folder beside the lock, then `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` | ec9075c |
 | C2 | as C1 | f6d3474 |
 | C3 | as C1 | 70def30 |
+| C4 | as C1, with `taskset -c 2,3` while other runs used the rest of the machine | bfe73af |
 | L1 | `/usr/bin/time make layout`, clean `build/` | 2026-12-21 |
 | U1 | `/usr/bin/time tclsh tests/all.tcl` | 2026-12-21 |
 | M1 | `taskset -c 2 signoff sim signoff/adc6.toml BENCH --corner C [--schematic]`, one after another, each including signoff's own work for the run such as extraction | 2026-12-21 |

@@ -4,19 +4,25 @@
 
 `domino_cell` is one dynamic delay cell of the domino delay line (schematic `design/domino_cell.spice`, layout
 `layout/domino_cell.tcl`). Mn, gated by the previous cell's OUT, discharges Mp's gate G onto the held input VIN.
-Mp, in series with the freeze device Mfrz, then charges OUT, which starts the next cell. Reset pulls OUT low
-(Mrst, PHI), and the reset pfet Mpr with the diode-connected Mdio presets G from below after PRE has discharged it
-(Mpre). An inverter gives the thermometer tap TB. The sizes below are those of `design/params/domino.tcl`.
+Mp then charges OUT, which starts the next cell. Reset pulls OUT low (Mrst, PHI), and the reset pfet Mpr with the
+diode-connected Mdio presets G from below after PRE has discharged it (Mpre). The thermometer tap TB is OUT
+inverted through a static latch, transparent while FREEZE is low and holding while it is high, so the chain ripples
+on after the freeze while the taps keep the frozen count. The sizes below are those of `design/params/domino.tcl`.
 
 | device | W (µm) | L (µm) |
 |---|---|---|
 | Mn, Mp | 0.83 | 0.15 |
-| Mfrz, Mrst, Mpr, Mdio, Mpre, Minvn, Minvp | 0.42 | 0.15 |
+| Mrst, Mpr, Mdio, Mpre | 0.42 | 0.15 |
+| tap latch: FREEZE inverter (Mfbn, Mfbp), clocked inverter OUT to TB (Mc1n, Mc2n, Mc1p, Mc2p), keeper inverter TB to TK (Mkn, Mkp), clocked feedback TK to TB (Mh1n, Mh2n, Mh1p, Mh2p) | 0.42 | 0.15 |
+
+The first leaf had a freeze pfet (Mfrz) in series with Mp's source and a plain inverter as the tap. Sections 2 to
+6 were measured on that leaf and name it so. The code-formation study (section 10) showed that Mfrz closed the
+common-mode window, and the latched leaf replaced it. Section 9 gives the latched leaf's figures.
 
 "Extracted" means the netlist that `signoff` extracts from the layout with `parasitics = "rc"` (devices with their
-junction areas, wiring capacitance and resistance). "Schematic" means `design/domino_cell.spice`, whose devices
-carry no junction areas. Corners are those of `signoff/adc6.limits.toml`. Nothing in this document was simulated
-with mismatch. Each figure names its run, and section 8 lists the runs.
+junction areas, wiring capacitance and resistance), or with `"c"` where a figure says so. "Schematic" means
+`design/domino_cell.spice`, whose devices carry no junction areas. Corners are those of
+`signoff/adc6.limits.toml`. Each figure names its run, and the last section lists the runs.
 
 ## 2. Delay against Vin
 
@@ -196,7 +202,308 @@ its bench shows it.
 - **Budget (case 3, `case:ci_budget`).** Benches on chains are re-summed with three chains, both fault re-runs,
   the sine run and the builds before they are written, and kept under 120 CPU-minutes (`docs/budget.md`).
 
-## 8. Runs
+## 8. The 63-cell chain and its arrival tables
+
+`design/chain63.spice` (generated from `design/params/domino.tcl`) holds 63 leaves with two dummy leaves at each
+end. The first two dummies' chain starts from an input tied to VSS, and the second one's OUT is the start net,
+which cell 1's IN shares by abutment. The last two dummies start from an input tied to VSS too, so cell 63's OUT
+drives no next cell. STOP is the OUT of cell M, so the same netlist serves as the replica.
+
+`boxrip arrival` simulates one chain63 on its own 2 pF MIM sampling capacitor, with the leaf extracted from the
+layout with `c` parasitics, for every held input from 0.05 V in steps of 25 mV to 0.2 V past the sizer's pass
+limit. Each run is a warm-up conversion and a measured one whose evaluation lasts 40 ns. The start edge comes
+0.5 ns after reset ends, as the EVAL edge will. An arrival is the fall of tap T_k through VDD/2 after the start
+edge, and a tap that has not fallen 0.2 ns before the conversion ends is counted as never. The tables are
+`models/sky130/arrival/CORNER.tcl` (run AR1), with the command that made them in their header.
+
+The transient step is 50 ps. Run T1 held it against 10 ps and 20 ps on the first leaf at tt and 0.45 V. The table
+below gives the arrivals and the CPU of one run.
+
+| step | cell 1 | cell 10 | cell 32 | cell 63 | CPU |
+|---|---|---|---|---|---|
+| 10 ps | 256.3 ps | 3350.7 ps | 11407 ps | 24077 ps | about 138 s |
+| 20 ps | 255.6 ps | 3350.6 ps | 11407 ps | 24074 ps | 61 s |
+| 50 ps | 250.8 ps | 3351.9 ps | 11434 ps | 24137 ps | 33 s |
+
+At 50 ps every arrival from cell 10 on lies within 0.25 % of the 10 ps run, and cell 1 lies 5 ps early. An error
+that is the same for every cell moves the replica's stop and the signal chains alike, so it largely cancels in the
+counts.
+
+The next table summarises the tables of the first leaf (run AR0) and of the latched leaf (run AR1). "Full" is the
+highest input at which cell 63 arrives inside the 40 ns window. "Cut-off" is the lowest input at which no cell
+fires inside it.
+
+| leaf | corner | cell delay at 0.05 V | cell delay at 0.5 V | cell 63 at 0.05 V | full | cut-off |
+|---|---|---|---|---|---|---|
+| first | tt | 152 ps | 389 ps | 11.05 ns | 0.625 V | 1.125 V |
+| first | ss | 188 ps | 509 ps | 13.39 ns | 0.525 V | 1.075 V |
+| first | ff | 118 ps | 300 ps | 9.05 ns | 0.700 V | 1.175 V |
+| first | ss_1v62_85c | 236 ps | 692 ps | 16.35 ns | 0.425 V | 0.975 V |
+| latched | tt | 73 ps | 193 ps | 5.05 ns | 0.725 V | 1.125 V |
+| latched | ss | 84 ps | 251 ps | 5.95 ns | 0.675 V | 1.075 V |
+| latched | ff | 53 ps | 152 ps | 4.32 ns | 0.800 V | 1.175 V |
+| latched | ss_1v62_85c | 104 ps | 369 ps | 7.39 ns | 0.575 V | 0.975 V |
+
+No chain stalls inside the window at any input below its cut-off. The cell delay is that of cell 6. The latched
+leaf is about twice as fast as the first one, because Mp's source sits on VDD.
+
+## 9. The latched leaf
+
+Removing the freeze pfet from Mp's path (section 10) left the taps to be frozen. Each tap now passes through a
+static latch: a clocked inverter copies OUT inverted onto TB while FREEZE is low, and a keeper with a clocked
+feedback inverter holds TB while FREEZE is high. FREEZE stays high through reset and sampling, so the taps keep the
+frozen count until the next evaluation opens the latches. The chain itself ripples on after the freeze. The leaf is
+6.245 × 6.555 µm (the first one was 4.285 µm wide).
+
+The table below gives the delay bench on the latched leaf at tt, extracted with `rc` (run LD1), against the first
+leaf (run S2).
+
+| figure | 0.2 V | 0.5 V | 0.8 V | unit |
+|---|---|---|---|---|
+| delay, latched leaf | 97.8 | 200.6 | 702.8 | ps |
+| predicted | 82.6 | 172.5 | 612.6 | ps |
+| error | 15.5 | 14.0 | 12.8 | % |
+| delay, first leaf (S2) | 224.8 | 420.6 | 1143.6 | ps |
+
+Row `delay_model` holds at tt in run LD1 (worst 15.5 %, bound 30 %). The delay model lost its freeze device and
+the contact resistances of the node between it and Mp. On the schematic the latched leaf gives 47.5 / 97.1 /
+351.7 ps (run LS1).
+
+Row `freeze` now counts the taps of cells 4–8 of chain fz that are low at the end of the measured evaluation, with
+FREEZE raised by cell 3's OUT. It is 0 at tt in runs LD1 (extracted) and LS1 (schematic). With FREEZE held at the
+clock's level only (a copy of run LD1's deck, run LC1), the count is 5, so the check sees a latch that does not
+close.
+
+The extracted wiring capacitance of G is 0.857 fF, against the sizer's estimate of 0.772 fF (−9.8 %, test
+`wiring-1`). OUT carries 1.558 fF, against an estimate of 1.066 fF (−32 %, not a test), because OUT now crosses
+the latch and couples to FB and FREEZE, which the estimate does not hold.
+
+The delay model was held against the chain near each corner's cut-off (tests `cutoff-*`): at the highest input
+at which cell 5 arrives within 20 ns, the predicted delay of cell 5 against the chain's (cell 5's tap minus cell
+4's). The next table gives the figures on the latched leaf's tables.
+
+| corner | Vin | predicted | chain | error |
+|---|---|---|---|---|
+| tt | 0.975 V | 3193 ps | 3969 ps | −19.6 % |
+| ss | 0.925 V | 3346 ps | 4009 ps | −16.5 % |
+| ff | 1.025 V | 2899 ps | 3918 ps | −26.0 % |
+| ss_1v62_85c | 0.800 V | 2619 ps | 3114 ps | −15.9 % |
+
+## 10. Code formation
+
+### 10.1 The model
+
+`tool/boxrip/code.tcl` forms the codes from arrival tables. The replica at the common mode Vcm stops at cell M,
+and the chains freeze a delay δ after STOP (or at CLK rising, 24.5 ns after the start edge, where STOP comes
+later). A cell counts where its arrival at its own held input lies before the freeze. Between two table inputs an
+arrival is interpolated in speed (1/arrival). The inputs are VINP = Vcm + Vd/2 and VINN = Vcm − Vd/2, each kept
+inside 0.05 V and the table's top.
+
+| scheme | code | freeze |
+|---|---|---|
+| H | ⌊(Nn − Np + 63)/2⌋ | δ after the replica's STOP |
+| W | Nn − Np + 32, inside 0…63 | δ after the replica's STOP |
+| race | Nn | δ after the 63rd firing of both chains together |
+
+The code set is 0…63, fixed. A code never reached counts as DNL −1 and is printed as missing. The widths of codes
+0 and 63 are excluded, the LSB is the average width, and INL follows an end-point fit. For H the two ends are
+reported apart: at the top, Np where Nn reaches 63 (must be below 1), and at the bottom, Nn where Np reaches 63
+(must be below 2). The offset is the centre of code 31 against an ideal transfer, in LSB.
+
+δ is estimated from the freeze driver: a NOR of STOP and CLK and three inverters tapered by one fanout into the
+FREEZE gates of the three chains (four least-size gates a leaf, 201 leaves, counted from the leaf's netlist) and
+their met2 track. The estimate is 159 / 200 / 130 / 238 ps at tt / ss / ff / ss_1v62_85c (run Z7). Section 12
+holds it against the second simulation.
+
+The common-mode window is the widest run of Vcm, in 5 mV steps, in which |DNL| ≤ 0.9 with no code missing and
+both ends met at tt, ss and ff, and every corner's replica freezes the chains before CLK rises. Its width is the
+common-mode tolerance.
+
+### 10.2 The three schemes
+
+The three schemes were formed on the same tables. The table below gives them on the latched leaf's tables at
+M 20 and Vcm 0.652 V, H's chosen point (run Z7).
+
+| scheme | tt DNL / INL | ss DNL / INL | ff DNL / INL | ss_1v62_85c DNL / INL |
+|---|---|---|---|---|
+| H | 0.44 / 1.30 | 0.38 / 0.96 | 0.46 / 1.73 | 0.41 / 1.21 |
+| W | 0.98 / 1.01 | 0.87 / 0.80 | 0.97 / 0.85 | 0.89 / 1.09 |
+| race | 2.97 / 6.81 | 3.21 / 7.47 | 2.85 / 6.26 | 3.43 / 7.07 |
+
+W was swept over M 16, 20, 24, 28, 32 and 40 and Vcm 0.40 to 0.70 V in 50 mV steps at tt, ss and ff (run Z9).
+At 41 of the 42 points the worst |DNL| of the three corners lies between 0.90 and 1.07 LSB, and at M 16 and
+0.40 V codes go missing. The one point inside 0.9 is M 40 at 0.55 V, with 0.898 LSB, which is no window. W's
+code edges are single edges of either chain, and their phase wanders against each other. The race compresses its
+codes toward the ends, 2.9 to 3.4 LSB. Only H meets the bound, so the study goes on with H.
+
+### 10.3 Attempts
+
+Each attempt re-measured the arrival tables at all four corners with one knob changed, in 50 mV steps, and searched
+M from 10 to 34 and Vcm from 0.30 to 0.90 V in 5 mV steps (runs K0 to K7). The table below gives each window and
+what closes it.
+
+| attempt | change | best M | window | what closes it |
+|---|---|---|---|---|
+| K0 | first leaf as drawn (freeze pfet in Mp's path), Cs 2 pF | 23 | 0.605–0.610 V (5 mV) | below, the fast chain misses cell 63 at ff; above, the replica at ss_1v62_85c is late |
+| K1 | no freeze device, Mp's source on VDD | 20 | 0.615–0.710 V (95 mV) | the same two ends |
+| K2 | Cs 4 pF | 22 | 0.600–0.630 V (30 mV) | the same two ends |
+| K3 | Mn's L 0.25 µm | none | none | Mn's pass limit falls, the chains lose range at every corner |
+| K4 | latched leaf, the tap latch's input stage (Mc1n, Mc2n, Mc1p, Mc2p) at W 0.84 µm | 19 | 0.610–0.695 V (85 mV) | the same two ends |
+| K5 | latched leaf, a load on OUT: an nfet gate of 0.42 × 0.5 µm | 19 | 0.605–0.685 V (80 mV) | the same two ends |
+| K6 | latched leaf, Mp's L 0.25 µm | 18 | 0.540–0.575 V (35 mV) | the same two ends, both lower: the slower chain stalls the replica at ss_1v62_85c sooner |
+| K7 | latched leaf, drawn and extracted (Cs 2 pF, 25 mV steps) | 20 | 0.600–0.705 V (105 mV) | below, the fast chain misses cell 63 at ff; above, the replica at ss_1v62_85c is late |
+
+K1 and K3 edited the first leaf's extracted netlist (device removed, length changed); K2 and K7 use the drawn
+leaf; K4 to K6 edit the latched leaf's extracted netlist (the leaf of run AR1). K0 to K3 ran before the start edge
+was moved 0.5 ns after the end of reset, K4 to K7 with it. The first leaf's runs of the last three knobs (freeze
+pfet W 0.84 µm, the same OUT load, Mp's L 0.25 µm drawn) finished, but their tables were lost with a scratch folder
+before they were searched, so those knobs were run again on the latched leaf, where the freeze devices are the tap
+latch's. K7's window is the 5 mV search of run Z7 over its 25 mV tables; the same search over every other row of those tables (50 mV, as the attempts, run K7s) gives the same window, M 20 and 0.600–0.705 V. The freeze device's place is the knob
+that matters: without it in Mp's path the window grows from 5 to about 100 mV. Cs of 4 pF widens the first leaf's
+window a little. On the latched leaf every knob tried narrows the window: each slows the chain, so the replica at ss_1v62_85c runs late at a lower common mode, while the bottom edge, set by VINN's floor of 0.05 V at ff, stays near 0.60 V. The latched leaf as drawn (K7) is kept.
+
+### 10.4 The choice
+
+The latched leaf (section 9) carries the choice, made by `boxrip size domino` on its tables (run Z7). The table
+below gives it.
+
+| figure | value |
+|---|---|
+| scheme | H, code ⌊(Nn − Np + 63)/2⌋ |
+| stop cell M | 20 |
+| common mode Vcm | 0.652 V, the window's centre |
+| window | 0.600 to 0.705 V |
+| common-mode tolerance | ±52 mV |
+
+Below the window the fast chain at ff no longer reaches cell 63 before the freeze, because VINN cannot go below
+0.05 V, so code 63 goes missing. Above it the replica at ss_1v62_85c stops later than 24.5 ns less δ. The next
+table gives scheme H at the chosen point.
+
+| corner | STOP | LSB | DNL | INL | top Np | bottom Nn | offset |
+|---|---|---|---|---|---|---|---|
+| tt | 6.80 ns | 27.2 mV | 0.44 | 1.30 | 0.43 | 0.43 | 0.45 LSB |
+| ss | 9.42 ns | 23.4 mV | 0.38 | 0.96 | 0.79 | 0.79 | 0.41 LSB |
+| ff | 5.05 ns | 31.9 mV | 0.46 | 1.73 | 0.20 | 0.20 | 0.48 LSB |
+| ss_1v62_85c | 16.38 ns | 17.9 mV | 0.41 | 1.21 | 0.80 | 0.80 | 0.29 LSB |
+
+Every code is present at every corner, and |DNL| is 0.38 to 0.46 LSB, the floor of H's integer edges. Three
+figures are not met or are a concern. INL is 0.96 to 1.73 LSB, over the stretch row's 1 LSB at tt, ff and
+ss_1v62_85c, because the count is not a parabola in Vin near the fast end. The offset is 0.29 to 0.48 LSB with
+identical chains, since H's code 0 holds two levels of Nn − Np and code 63 one. The LSB follows the corner, from
+17.9 to 31.9 mV, as H's range follows each corner's cut-off.
+
+The next table gives scheme H at the window's two edges and 5 mV outside each (run Z5), as DNL / STOP.
+
+| Vcm | tt | ss | ff | ss_1v62_85c | what fails |
+|---|---|---|---|---|---|
+| 0.595 V | 0.46 / 5.45 ns | 0.41 / 7.32 ns | code 63 missing / 4.15 ns | 0.40 / 11.74 ns | ff |
+| 0.600 V | 0.55 / 5.55 ns | 0.43 / 7.48 ns | 0.51 / 4.22 ns | 0.40 / 12.06 ns | none |
+| 0.705 V | 0.38 / 8.61 ns | 0.46 / 12.34 ns | 0.45 / 6.19 ns | 0.36 / 24.07 ns | none |
+| 0.710 V | 0.37 / 8.82 ns | 0.47 / 12.68 ns | 0.46 / 6.31 ns | 0.44 / 25.07 ns | ss_1v62_85c's STOP after 24.5 ns |
+
+At 0.705 V the replica at ss_1v62_85c leaves 0.19 ns to CLK rising after δ (238 ps), so the window's top edge
+carries almost no margin for the replica's own mismatch and wiring.
+
+The counts that the delay equations give, M·t(Vcm)/t(Vin) + δ/t(Vin) with t the model's cell delay, were held
+against the tables at Vcm and 0.2 V either side (run Z7). The next table gives the figures.
+
+| corner | 0.452 V (equations / tables) | 0.652 V | 0.852 V |
+|---|---|---|---|
+| tt | 40.14 / 38.54 | 20.54 / 20.44 | 6.88 / 7.23 |
+| ss | 43.38 / 41.65 | 20.49 / 20.40 | 5.62 / 6.00 |
+| ff | 37.26 / 35.84 | 20.60 / 20.47 | 8.22 / 8.51 |
+| ss_1v62_85c | 52.22 / 49.10 | 20.34 / 20.27 | never / 2.81 |
+
+The equations count 1.4 to 3.1 cells high 0.2 V below Vcm and 0.3 to 0.4 low 0.2 V above. At ss_1v62_85c and
+0.852 V they predict no firing, where the chain still counts 2.8, because the model's pass limit there (0.826 V)
+is conservative.
+
+## 11. Mismatch through the model
+
+Runs AR2 simulated one latched chain63 at tt with the kit's mismatch (`tt_mm`, seeds 1 to 12) and one without
+(seed 0), each through eleven held inputs from 0.05 V to 1.05 V in one transient. Each cell's relative delay
+error against seed 0 was taken at every input. The table below gives its spread over the 756 cells.
+
+| input | 0.05 V | 0.25 V | 0.45 V | 0.65 V | 0.85 V | 0.95 V | 1.05 V |
+|---|---|---|---|---|---|---|---|
+| mean | +0.4 % | +0.1 % | +0.1 % | +0.4 % | +2.9 % | +6.4 % | +7.0 % |
+| sigma | 12.5 % | 9.0 % | 7.6 % | 7.5 % | 12.4 % | 24.2 % | 60.7 % |
+
+Thirty model samples (seed 11) drew the cells of chains P, N and the replica independently from those 756 measured
+cells, each cell keeping its errors at every input, and formed scheme H at M 20 and Vcm 0.652 V (run Z8). The
+next table gives the counts.
+
+| figure | value |
+|---|---|
+| samples with DNL ≥ −0.9 LSB and no code missing | 30 of 30 |
+| samples that reach both end codes | 30 of 30 |
+| least DNL over the samples | −0.49 LSB |
+| largest |DNL| over the samples | 0.62 LSB |
+| largest INL over the samples | 1.90 LSB |
+| offset, mean and sigma | 0.37 LSB, 0.29 LSB |
+| largest |offset| | 0.85 LSB |
+
+This is an estimate that steers the design. The rows `dnl_mc` and `offset_mc` stay with the mc bench. The largest
+offset leaves 0.15 LSB to the bound of 1 LSB, and about 0.45 LSB of the tt offset is H's own systematic offset
+(section 10.4). With 30 samples and a sigma of 0.29 LSB about a mean of 0.37 LSB, a sample beyond 1 LSB is about
+2.2 sigma out, so roughly one in 70 samples of the real block would miss, which the mc bench's 30 fixed seeds may
+or may not draw.
+The per-cell spread is two to three times the 3–4 % the kit facts give for the probe cell, which had a
+slower leaf.
+
+## 12. Second simulation
+
+`benches/frozen.tcl` simulates, at tt, chains P and N and the replica (chain63 of the extracted leaf), the
+replica's halves of Cs_r shorted 0.1 ns after both sampling switches open and 0.9 ns before the start edge, and
+FREEZE from STOP through the freeze driver of `design/freeze.spice` with a lumped 40 fF for its track. The counts
+are the taps low at FREEZE's crossing. The code model's counts are given twice: with its own freeze time (STOP of
+the tables plus δ's estimate) and at the simulated freeze time, which tests the arrival tables alone. The table
+below holds them at five differential inputs, M 20 and Vcm 0.652 V (run FR3, half B of Cs_r 24.5 µm long, see
+below).
+
+| Vd | STOP | δ | Np sim | Np model at sim freeze | Np model | Nn sim | Nn model at sim freeze | Nn model |
+|---|---|---|---|---|---|---|---|---|
+| −0.8 V | 6.766 ns | 389.0 ps | 61 | 61.45 | 59.99 | 0 | 0.76 | 0.74 |
+| −0.4 V | 6.757 ns | 390.5 ps | 39 | 39.48 | 38.54 | 7 | 7.41 | 7.23 |
+| 0 V | 6.742 ns | 390.2 ps | 20 | 20.91 | 20.44 | 20 | 20.91 | 20.44 |
+| +0.4 V | 6.719 ns | 389.2 ps | 7 | 7.37 | 7.23 | 39 | 39.28 | 38.54 |
+| +0.8 V | 6.687 ns | 390.8 ps | 0 | 0.76 | 0.74 | 60 | 60.88 | 59.99 |
+
+At the simulated freeze every frozen count equals the model's count rounded down, so the arrival tables of one
+chain predict the counts of three chains on their own capacitors. With the model's own freeze time the counts
+differ by up to 1.0 cell at the ends (59.99 against 61), because δ's estimate is 159 ps against the 389 to 391 ps
+simulated; the replica's STOP lies within 0.12 ns of the tables' 6.803 ns. δ's estimate misses by a factor of 2.4:
+it charges each stage's next gates only, while the simulated driver also charges its own drains and sees STOP's
+slow edge from a domino OUT. The ripple bench measures δ on the drawn chains (step 3b), and `boxrip size domino
+-delta` puts those figures in place of the estimate.
+
+Three runs led to this one. Run FR1 (Vcm 0.655 V, the freeze driver sized for an earlier count of FREEZE's gates,
+halves of Cs_r equal) gave counts within one of the model's at the simulated freeze, and δ of 457 to 469 ps
+against an estimate of 117 ps. The estimate had counted one FREEZE gate a leaf in two chains, where the latched
+leaf has four and FREEZE drives three chains; with the count corrected the driver grew about 2.5 times (run Z7),
+and run FR2 measured δ of 387 to 390 ps against the new estimate of 159 ps. Run FR2 lost its two positive inputs
+to the machine's memory (each run of three chains holds about 3 GB).
+
+FR1 and FR2 also showed STOP moving with the differential input: 6.30, 6.53 and 6.77 ns at Vd −0.8, −0.4 and 0 V
+(FR2), and 6.38 to 7.37 ns from −0.8 to +0.8 V (FR1), odd in Vd. The replica's input at the start edge moved with
+it, by 23.6 mV per volt of Vd (FR2: −9.8, −0.2 and +9.1 mV from Vcm). The replica chain's own VIN capacitance (its
+wiring, 55.5 fF extracted on chain63, and Mn's source junctions) sits on half A of Cs_r and samples VINP, so after
+the short it pulls the node toward VINP by C_vin / (C_r + C_vin) · Vd / 2, about 5 % of Vd / 2 with C_r of 2 pF.
+Replica-only runs at tt (runs R1 to R3, the FR2 deck without chains P and N) lengthened half B to carry the same
+capacitance. The next table gives the replica's input at the start edge and its STOP at Vd = ±0.8 V.
+
+| half B (µm) | Vd −0.8 V: input − Vcm | STOP | Vd +0.8 V: input − Vcm | STOP | run |
+|---|---|---|---|---|---|
+| 22.3 × 22.3 (equal halves) | −10.1 mV | 6.302 ns | +27.0 mV | 7.275 ns | R1 |
+| 23.4 × 22.3 | −0.7 mV | 6.531 ns | +17.3 mV | 6.962 ns | R2 |
+| 24.5 × 22.3 | +8.2 mV | 6.765 ns | +8.0 mV | 6.686 ns | R3 |
+
+With half B at 24.5 µm the node's Vd term is gone (0.2 mV between the ends), and STOP still differs by 79 ps
+(1.2 %) between the two ends, a part that the input at the start edge does not show. An offset of about +8 mV
+common to every Vd stays; it moves the replica like a common-mode shift of 8 mV, inside the window's ±52 mV. The
+sampler (step 5) draws Cs_r with this asymmetry, and the benches hold it now.
+
+## 13. Runs
 
 The runs named above are listed in the table below, each with its command from the repository root.
 
@@ -211,3 +518,22 @@ The runs named above are listed in the table below, each with its command from t
 | C2 | `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` in a clean clone of commit f6d3474 beside the lock (`140 passed, 0 failed`, SIGNOFF OPEN) | extracted, rc | 2026-12-22 |
 | Z1 | `bin/boxrip size domino -bits 6 -fs 20e6 -vdd 1.8 -corner ss` (prediction only, no ngspice) | model | 2026-12-22 |
 | F1–F3 | the delay bench's ss deck (schematic), FREEZE held inactive, with the cell edited: F1 as drawn (Mfrz, a pfet in series with Mp's source), F2 without Mfrz (Mp's source on VDD), F3 with the freeze device as an nfet in series with Mn's source (gate held at VDD) | schematic | 2026-12-21 |
+| T1 | the tt deck of `boxrip arrival` at 0.45 V on the first leaf, run with tstep 10, 20 and 50 ps | extracted leaf, c | 2026-12-22 |
+| AR0 | `bin/boxrip arrival -jobs 7` on the first leaf (freeze pfet in Mp's path) | extracted leaf, c | 2026-12-22 |
+| AR1 | `bin/boxrip arrival -jobs 7` on the latched leaf: the tables `models/sky130/arrival/CORNER.tcl` | extracted leaf, c | 2026-12-22 |
+| AR2 | `bin/boxrip arrival -seeds 1-12 -jobs 7`: `models/sky130/arrival/tt_mm.tcl` | extracted leaf, c | 2026-12-22 |
+| K0 | `bin/boxrip code -tables T -search 10:34 -sweep 0.3:0.9:0.005` on run AR0's tables | model on tables | 2026-12-22 |
+| K1–K3 | `bin/boxrip arrival -leaf L -step 0.05 -out T` with L the first leaf's extracted netlist edited (K1, K3) or the drawn leaf on 4 pF (K2, `-cs` set for 4 pF), then the search of K0 on T | extracted leaf, c | 2026-12-22 |
+| K4–K6 | as K1 on the latched leaf's extracted netlist edited (K4: Mc1n, Mc2n, Mc1p, Mc2p W 0.84; K5: an nfet 0.42 × 0.5 µm from OUT to VSS; K6: Mp's L 0.25), in copies of the tree | extracted leaf, c, edited | 2026-12-22 |
+| K7s | run AR1's tables with every other input row kept (0.05 V upward in 50 mV steps, a scratch copy), searched as K0 | model on tables | 2026-12-22 |
+| Z5 | `bin/boxrip code -m 20 -vcm V` for V = 0.595, 0.600, 0.705, 0.710 | model on tables | 2026-12-22 |
+| Z7 | `bin/boxrip size domino -bits 6 -fs 20e6 -vdd 1.8 -corner ss`, the freeze driver's gates counted from the latched leaf: `design/params/domino.tcl` | model on tables | 2026-12-22 |
+| Z8 | `bin/boxrip code -mc 30 -seed 11` | model on tables | 2026-12-22 |
+| Z9 | `bin/boxrip code -scheme W -m M -sweep 0.40:0.70:0.05 -corner tt,ss,ff` for M = 16, 20, 24, 28, 32, 40 | model on tables | 2026-12-22 |
+| LD1 | `signoff sim signoff/adc6.toml delay --corner tt` on the latched leaf | extracted, rc | 2026-12-22 |
+| LS1 | `signoff sim signoff/adc6.toml delay --corner tt --schematic` on the latched leaf | schematic | 2026-12-22 |
+| LC1 | run LD1's deck with FREEZE's source held at the clock's level, plain `ngspice -b` | extracted, rc | 2026-12-22 |
+| FR1 | `tclsh benches/frozen.tcl tt 20 0.655 -0.8,-0.4,0.0,0.4,0.8 -jobs 3`, halves of Cs_r equal, the driver of an earlier gate count | extracted leaf, c | 2026-12-22 |
+| FR2 | `tclsh benches/frozen.tcl tt 20 0.652 -0.8,-0.4,0.0,0.4,0.8 -jobs 5` after run Z7, halves equal; Vd 0.4 and 0.8 lost to memory | extracted leaf, c | 2026-12-22 |
+| R1–R3 | run FR2's deck at Vd ±0.8 V without chains P and N, half B of Cs_r 22.3, 23.4 and 24.5 µm long, plain `ngspice -b` | extracted leaf, c | 2026-12-22 |
+| FR3 | `tclsh benches/frozen.tcl tt 20 0.652 -0.8,-0.4,0.0,0.4,0.8 -jobs 2`, half B 24.5 µm | extracted leaf, c | 2026-12-22 |
