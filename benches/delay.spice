@@ -77,6 +77,7 @@ Xf8 fz7  fz8 tf8 infz phi phib pre frzf vdd 0 domino_cell
 
 .control
 set num_threads=1
+option klu
 tran 10p 100n
 let vhalf = v(vdd)[0]/2
 

@@ -19,24 +19,16 @@ through a freeze driver, and prints the counts frozen at FREEZE's crossing besid
 namespace eval ::frozen {
     # FREEZE's track along two chains of 67 leaves, as a lumped capacitance (F)
     variable c_track 40e-15
-    # the replica's halves of Cs_r (um) and the short that joins them after sampling (s)
-    # Half B is longer by the replica chain's own VIN capacitance (about 100 fF), which samples VINP on
-    # half A's side; with equal halves the shorted node moves by 24 mV per volt of Vd at tt.
-    variable cs_half   22.3
-    variable cs_half_b 24.5
+    # the short that joins the halves of Cs_r after sampling (s)
     variable t_short 24.6e-9
 }
 
 # deck of a warm-up conversion at the first of PAIRS, then one conversion at each {VINP VINN} of PAIRS
 proc ::frozen::deck {header leaf chain freeze vdd pairs window cs tstep} {
     variable c_track
-    variable cs_half
-    variable cs_half_b
     variable t_short
-    set t_gap $::boxrip::arrival::t_gap
-    set t_reset $::boxrip::arrival::t_reset
-    set edge $::boxrip::arrival::t_edge
-    lassign $::boxrip::arrival::t_pre pa pb
+    namespace upvar ::boxrip::arrival t_reset t_reset t_edge edge t_gap t_gap t_pre t_pre t_open t_open
+    lassign $t_pre pa pb
     set period [expr {$t_reset + $window}]
     set pairs [concat [list [lindex $pairs 0]] $pairs]
     set n [llength $pairs]
@@ -52,24 +44,11 @@ proc ::frozen::deck {header leaf chain freeze vdd pairs window cs tstep} {
         "Vphib phib  0 [$pulses $n $period 0 $t_reset $edge 0 $vdd]" \
         "Vst   start 0 [$pulses $n $period 0 [expr {$t_reset + $t_gap}] $edge 0 $vdd]" \
         "Vpre  pre   0 [$pulses $n $period $pa $pb $edge $vdd 0]" \
-        "Vsamp samp  0 [$pulses $n $period 0 [expr {$t_reset - $::boxrip::arrival::t_open}] $edge $vdd 0]" \
-        "Vshrt shrt  0 [$pulses $n $period $t_short [expr {$period - 2 * $edge}] $edge $vdd 0]" \
-        ".model swsample sw vt=$half vh=0.05 ron=100 roff=1e12" "" \
-        "* held inputs" \
-        "Vp    sp    0 [$steps [lmap pr $pairs {lindex $pr 0}] $period $edge]" \
-        "Vn    sn    0 [$steps [lmap pr $pairs {lindex $pr 1}] $period $edge]" \
-        "Sp    inp   sp samp 0 swsample" \
-        "Sn    inn   sn samp 0 swsample" \
-        "XCsp  inp   0 sky130_fd_pr__cap_mim_m3_1 w=$cs l=$cs" \
-        "XCsn  inn   0 sky130_fd_pr__cap_mim_m3_1 w=$cs l=$cs" \
-        "* replica: halves of Cs_r on VINP and VINN, shorted once sampling ends" \
-        "Sra   inra  sp samp 0 swsample" \
-        "Srb   inrb  sn samp 0 swsample" \
-        "Srs   inra  inrb shrt 0 swsample" \
-        "XCra  inra  0 sky130_fd_pr__cap_mim_m3_1 w=$cs_half l=$cs_half" \
-        "XCrb  inrb  0 sky130_fd_pr__cap_mim_m3_1 w=$cs_half_b l=$cs_half" "" \
-        "* freeze driver" \
-        "Xfrz stop clk frz vdd 0 freeze"]
+        "Vsamp samp  0 [$pulses $n $period 0 [expr {$t_reset - $t_open}] $edge $vdd 0]" \
+        "Vshrt shrt  0 [$pulses $n $period $t_short [expr {$period - 2 * $edge}] $edge $vdd 0]" ""]
+    lappend lines {*}[::boxrip::arrival::sampler $vdd [$steps [lmap pr $pairs {lindex $pr 0}] $period $edge] \
+        [$steps [lmap pr $pairs {lindex $pr 1}] $period $edge] $cs]
+    lappend lines "* freeze driver" "Xfrz stop clk frz vdd 0 freeze"
     lappend lines "Ctrack frz 0 $c_track" "" "* chains"
     foreach c {p n r} in {inp inn inra} {
         set taps {}
@@ -165,7 +144,7 @@ proc ::frozen::main {root argv} {
     puts "vcm = $vcm"
     puts "tstep_ps = [expr {$tstep * 1e12}]"
     puts "seed = [expr {$seed eq "" ? "none" : $seed}]"
-    puts [format "delta_model_ps = %.1f" [expr {$delta * 1e12}]]
+    puts [format "delta_estimate_ps = %.1f" [expr {$delta * 1e12}]]
     puts [format "tstop_model_ns = %.3f" [expr {$tstop_model * 1e9}]]
     set j 0
     foreach vd $vdlist pr $pairs {
@@ -177,6 +156,8 @@ proc ::frozen::main {root argv} {
             if {[set $name] eq ""} { ::boxrip::fail "the run at Vd $vd printed no $name" }
         }
         set tfs [::boxrip::arrival::printed $text tfs_$cv]
+        # a fall after this conversion's evaluation belongs to the next one
+        if {$tfs ne "" && $tfs - $tstart > $::boxrip::arrival::t_reset} { set tfs "" }
         set counts {}
         foreach ch {p n} {
             set n 0
@@ -200,10 +181,16 @@ proc ::frozen::main {root argv} {
         puts [expr {$tfs eq "" ? "tfs_ns_$tg = none" : [format "tfs_ns_%s = %.4f" $tg [expr {($tfs - $tstart) * 1e9}]]}]
         puts "np_sim_$tg = $np"
         puts "nn_sim_$tg = $nn"
-        puts [format "np_model_%s = %.2f" $tg [::boxrip::code::count_cont $table $vinp $tf_model]]
-        puts [format "nn_model_%s = %.2f" $tg [::boxrip::code::count_cont $table $vinn $tf_model]]
-        puts [format "np_model_simfreeze_%s = %.2f" $tg [::boxrip::code::count_cont $table $vinp $tf_sim]]
-        puts [format "nn_model_simfreeze_%s = %.2f" $tg [::boxrip::code::count_cont $table $vinn $tf_sim]]
+        foreach ch {np nn} v [list $vinp $vinn] {
+            if {$v > [lindex [dict get $table inputs] end]} {
+                # above the table's top input no cell fires within the window
+                puts "${ch}_model_$tg = 0"
+                puts "${ch}_model_simfreeze_$tg = 0"
+                continue
+            }
+            puts [format "%s_model_%s = %.2f" $ch $tg [::boxrip::code::count_cont $table $v $tf_model]]
+            puts [format "%s_model_simfreeze_%s = %.2f" $ch $tg [::boxrip::code::count_cont $table $v $tf_sim]]
+        }
     }
     return 0
 }

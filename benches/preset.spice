@@ -73,6 +73,7 @@ Xd6 d5   d6  td6 ind phi phib nopre frz vdd 0 domino_cell
 
 .control
 set num_threads=1
+option klu
 tran 10p 300n
 let vhalf = v(vdd)[0]/2
 

@@ -30,6 +30,10 @@ namespace eval ::boxrip::arrival {
     # The start edge comes this long after reset ends and FREEZE falls, as EVAL will after CLK falls, so that
     # the tap latches are open and their taps high before the first cell fires.
     variable t_gap   0.5e-9
+
+    # halves of the replica's Cs_r (um): A square, B longer (the sampler proc says why)
+    variable cs_half   22.3
+    variable cs_half_b 24.5
 }
 
 proc ::boxrip::arrival::usage {} {
@@ -118,6 +122,30 @@ proc ::boxrip::arrival::pwl_values {starts values edge} {
         lappend pts [format %.6g $t] [lindex $values [expr {$c - 1}]] [format %.6g [expr {$t + $edge}]] [lindex $values $c]
     }
     return "pwl([join $pts])"
+}
+
+# The sampler as the chain benches hold it until it is drawn: VINP and VINN (sources VP and VN) on Cs of CS um
+# through switches that SAMP opens, and the replica's halves of Cs_r on VINP and VINN, shorted by SHRT once
+# sampling ends. Half B is longer by the replica chain's own VIN capacitance (about 100 fF), which samples
+# VINP on half A's side; with equal halves the shorted node moves by 24 mV per volt of Vd at tt.
+proc ::boxrip::arrival::sampler {vdd vp vn cs} {
+    variable cs_half
+    variable cs_half_b
+    return [list \
+        ".model swsample sw vt=[expr {$vdd / 2.0}] vh=0.05 ron=100 roff=1e12" "" \
+        "* held inputs" \
+        "Vp    sp    0 $vp" \
+        "Vn    sn    0 $vn" \
+        "Sp    inp   sp samp 0 swsample" \
+        "Sn    inn   sn samp 0 swsample" \
+        "XCsp  inp   0 sky130_fd_pr__cap_mim_m3_1 w=$cs l=$cs" \
+        "XCsn  inn   0 sky130_fd_pr__cap_mim_m3_1 w=$cs l=$cs" \
+        "* replica: halves of Cs_r on VINP and VINN, shorted once sampling ends" \
+        "Sra   inra  sp samp 0 swsample" \
+        "Srb   inrb  sn samp 0 swsample" \
+        "Srs   inra  inrb shrt 0 swsample" \
+        "XCra  inra  0 sky130_fd_pr__cap_mim_m3_1 w=$cs_half l=$cs_half" \
+        "XCrb  inrb  0 sky130_fd_pr__cap_mim_m3_1 w=$cs_half_b l=$cs_half" ""]
 }
 
 # One chain on its own sampling capacitor, one conversion a held input: INPUTS (V) in turn, each after a

@@ -336,7 +336,8 @@ proc ::boxrip::size::code_search {root kitname corners sizes teval {measured {}}
         dict set others $scheme [::boxrip::code::point $tabs $deltas $m $vcm $tclk $dnl_corners $scheme]
     }
     return [dict create params [dict create scheme H m $m vcm $vcm] window [list $wlo $whi] at $at \
-        others $others deltas $deltas tclk $tclk tabs $tabs searched [list $m_choices $vcm_sweep]]
+        others $others deltas $deltas measured [expr {[dict size $measured] > 0}] tclk $tclk tabs $tabs \
+        searched [list $m_choices $vcm_sweep]]
 }
 
 # Counts from the delay equations, M t(Vcm) / t(Vin) plus delta / t(Vin), against the arrival tables at the
@@ -393,7 +394,8 @@ proc ::boxrip::size::code_sheet {code} {
                 [expr {$pred eq "never" ? "-" : [format %+.2f [expr {$pred - $meas}]]}]]
         }
     }
-    lappend lines "" "STOP to FREEZE (estimate of the freeze driver): [join [lmap {cn d} [dict get $code deltas] {format "%s %.0f ps" $cn [expr {$d * 1e12}]}] {, }]." \
+    set source [expr {[dict exists $code measured] && [dict get $code measured] ? "measured on the drawn chains, -delta" : "estimate of the freeze driver"}]
+    lappend lines "" "STOP to FREEZE ($source): [join [lmap {cn d} [dict get $code deltas] {format "%s %.0f ps" $cn [expr {$d * 1e12}]}] {, }]." \
         "Predicted by tool/boxrip/code.tcl from the arrival tables models/sky130/arrival/CORNER.tcl (boxrip arrival)."
     return [join $lines \n]
 }

@@ -19,6 +19,7 @@ The table below gives the CPU and wall time of whole sign-off and CI runs on 2 c
 | `.ci/run` with the delay bench as a command and its fault | 36.2 CPU-min | 18.4 min | `140 passed, 0 failed` | C2 |
 | `.ci/run`, commit 70def30 | 34.1 CPU-min | 17.3 min | `144 passed, 0 failed` | C3 |
 | `.ci/run`, commit bfe73af, on 2 cores of a loaded machine | 44.0 CPU-min | 22.8 min | `144 passed, 0 failed` | C4 |
+| `.ci/run`, commit 1cc18fe, on 2 cores of a machine running five chain benches | 72.6 CPU-min | 39.5 min | `227 passed, 0 failed` | C5 |
 
 In run C2 the sign-off run spent 704 s wall on spec and 394 s on faults. The fault re-runs the delay bench at the
 four corners (about 12.6 CPU-min, the deck as in M2 and the never-tripping prediction).
@@ -48,45 +49,63 @@ differ by 7–10 %. The schematic ran in about 22 s.
 
 ## 4. The plan re-summed
 
-The chain benches do not exist yet, so the table below is an estimate, not a measurement. A conversion of three
-67-cell chains is taken as 1.5 times the review's measured 12.5 s for two chains at tstep 50 ps (schematic), that
-is 18.8 s. Extraction multiplies that by 1.15 with `"c"` (26.1 s against about 22 s, section 3), and by 4.4 more
-with `"rc"`.
+The chain benches' cost was measured on the drawn chains (design review D2). The transient step of 50 ps was held
+against 10 ps at tt on two chains and the replica (runs FS50 and FS10); the table below gives the figures.
 
-| bench or fault | runs | conversions a run | CPU-min, `c` | CPU-min, `rc` |
+| figure | Vd | 50 ps | 10 ps | difference |
 |---|---|---|---|---|
-| ramp, tt ss ff | 3 | warm-up + 9 | 10.8 | 47.5 |
-| diode fault: ramp again | 3 | warm-up + 9 | 10.8 | 47.5 |
-| mc, 30 samples | 30 | warm-up + 5 | 64.8 | 285 |
-| Mn fault: mc again | 30 | warm-up + 5 | 64.8 | 285 |
-| sine, tt | 1 | 32 | 11.5 | 50.7 |
-| ripple, ss_1v62_85c | 1 | 5 | 1.8 | 7.9 |
-| current, tt | 1 | warm-up + 8 | 3.2 | 14.3 |
-| delay and preset (leaf, measured in section 3: M2, M1) | 6 | | 21.3 | 21.3 |
-| swapped-capacitance fault: delay again (measured, section 3) | 4 | | 12.6 | 12.6 |
-| encoder, builds, extraction, drc, lvs (guess) | | | 6 | 6 |
-| **total** | | | **208** | **778** |
+| STOP, from the start edge | 1.204 V (full scale) | 6.662 ns | 6.625 ns | +0.56 % |
+| cell 63 of N, from the start edge | 1.204 V | 5.105 ns | 4.911 ns | +3.9 % |
+| δ, STOP to FREEZE | 1.204 V | 388.8 ps | 386.0 ps | +0.7 % |
+| frozen counts Np / Nn | 1.204 V | 0 / 63 | 0 / 63 | none |
+| STOP, from the start edge | 0.4 V | 6.719 ns | 6.684 ns | +0.52 % |
+| frozen counts Np / Nn | 0.4 V | 7 / 39 | 7 / 39 | none |
+| CPU of the two runs | | 11.9 CPU-min | 19.8 CPU-min | |
 
-The plan does not fit, so case 3 holds. Four choices of the benches would bring it down, none a cut of samples,
-corners or rows. They are to be settled before the chain benches are written.
-- Extract the chains with `"c"`, since `"rc"` is out of reach at chain level.
-- Run mc with a warm-up and three held inputs. The two mc runs then fall from 129.6 to 86.4 CPU-min.
-- Let one mc run serve both mismatch rows. The kit facts record that `signoff` shares the 30 runs between two
-  rows that read one bench.
-- Catch the Mn fault with a row that needs no 30-sample re-run, if one catches it. The plan names offset_mc, so
-  this would be a change of the plan, to be recorded with its measured catch.
+The frozen counts and STOP hold at 50 ps. The full-scale cell, whose chain at 0.05 V fires a cell every 78 ps,
+arrives 3.9 % (194 ps) late at 50 ps. The arrival tables were made at the same step, so the code model and the
+benches share that error, and `t_fs_ns` is set by STOP at every corner (`docs/study.md` section 13.1). A bench that
+times the fast end itself needs the finer step there.
 
-With the first three the sum is about 164 CPU-min, and with all four about 121, still over. The leaf benches on
-`rc` (33.9 CPU-min with the fault) are the next place to look, since the same benches on `c` would take about a
-quarter. The case stays in `signoff/pending` (`case:ci_budget`) until a measured CI run with every bench stays
-under 120 CPU-minutes.
+The table below holds every line of the plan's CI budget against what was measured. CPU figures of chain runs
+were taken with several runs at a time on the 8-core machine (section 5), so they may read up to twice a lone
+run's; the leaf benches' lines are lone runs.
+
+| line | target | measured or derived | from |
+|---|---|---|---|
+| builds, drc, lvs, pex, unit tests | 8 CPU-min | about 1.5 CPU-min: `make layout` 9 s, drc 9 s, lvs and pex 20 s wall for five cells, tests 10 s | run L3, U2 |
+| leaf benches (delay at four corners, preset at two, the swapped-capacitance fault) | 26 CPU-min | 33.9 CPU-min without KLU (section 3); KLU was added to both decks in this step, and run C6 measures them only as part of the whole run | M1, M2, C6 |
+| ripple, one run at ss_1v62_85c | 2 CPU-min | 10.8 CPU-min (eight conversions, six of them firing) | RQ4 |
+| ramp at tt, ss, ff (a warm-up and five inputs) and the diode fault's ramp again | 22 CPU-min | 36 conversions of three chains at 94 to 178 CPU-s each: 56 to 107 CPU-min | RP4, FS50 |
+| mc, 30 samples, and the Mn fault's 30 again | 40 CPU-min (≤ 40 CPU-s a sample) | one trial sample (a warm-up and three inputs, three chains, tt_mm) took 472 CPU-s: 236 CPU-min for 30, 472 with the fault | MC1 |
+| encoder at four corners, current at tt | 4 CPU-min | not built | |
+| sine at tt (stretch) | 7 CPU-min | 32 conversions at 94 to 178 CPU-s: 50 to 95 CPU-min | RP4, FS50 |
+| slack | 11 CPU-min | none | |
+| **total** | **120 CPU-min** | **about 630 to 720 CPU-min** | |
+
+A conversion of the three latched chains costs 94 to 178 CPU-s, ten to twenty times the 9 CPU-s a chain that the
+plan took from a first-leaf probe. The latched leaf has eighteen devices where the first had six, and its chains
+ripple on through the whole evaluation after the freeze. No line of the chain benches meets its target, and mc
+misses by a factor of twelve. The benches that would have to change, and how:
+- mc: end each conversion's transient about 1 ns after FREEZE crosses, and drop the warm-up once the first
+  conversion is shown equal to a later one. From the run above this leaves about three short conversions, an
+  estimated 120 to 200 CPU-s a sample, still three to five times the line. A leaf that stops rippling at the freeze would cut it
+  further, but the first leaf did so with a window of 5 mV (`docs/study.md` section 10.3).
+- the Mn fault: caught by a row that needs no second set of 30 samples, if one catches it; as planned it doubles
+  mc.
+- ramp and sine: the same shortened conversions; ramp with five inputs per transient.
+- ripple: its two conversions that neither fire nor are measured are cheap; the neg and mid conversions, which show
+  design review D1, could move out of the CI bench into a run outside CI.
+
+The case stays in `signoff/pending` (`case:ci_budget`), and no chain bench beyond ripple joins CI until its
+measured cost is known.
 
 ## 5. Runs outside CI
 
 The arrival tables, their mismatch runs, the attempts of the code-formation study and the second simulation are
 not part of CI. Each ran N ngspice processes at a time (one thread each) on the 8-core machine, so its CPU is the
 loaded figure, up to twice a lone run's (section 1). The table below gives them; the runs are those of
-`docs/study.md` section 13.
+`docs/study.md` section 14.
 
 | what | runs of ngspice | jobs | CPU | wall | run |
 |---|---|---|---|---|---|
@@ -100,6 +119,12 @@ loaded figure, up to twice a lone run's (section 1). The table below gives them;
 | second simulation, two chains and the replica, five inputs, undersized driver | 5 | 3 | 47.2 CPU-min | 22 min | FR1 |
 | second simulation, as FR1 with the driver sized for its load; two runs killed for memory | 5 | 5 | 26.7 CPU-min | 6.8 min | FR2 |
 | second simulation, as FR2 with half B of Cs_r 24.5 µm | 5 | 2 | 30.4 CPU-min | 21.2 min | FR3 |
+| ripple bench, drawn chains, M 20, at tt / ss / ff / ss_1v62_85c (8 conversions each) | 1 each | 5 runs together | 10.3 / 10.4 / 10.2 / 9.4 CPU-min | 10.9 / 10.9 / 10.7 / 9.5 min | RP1–RP4 |
+| ripple bench, M 18, at tt / ss / ff / ss_1v62_85c | 1 each | 5 runs together | 10.8 / 10.8 / 10.7 / 10.8 CPU-min | 10.8 min each | RQ1–RQ4 |
+| ripple bench at the four crossings | 1 each | 4 runs together | 10.7 / 10.2 / 10.5 / 10.1 CPU-min | 10.8 / 10.2 / 10.5 / 10.1 min | XC1–XC4 |
+| two chains and the replica, two conversions, 50 ps, two inputs | 2 | 2 | 11.9 CPU-min | 6.3 min | FS50 |
+| the same with a 10 ps step | 2 | 2 | 19.8 CPU-min | 9.9 min | FS10 |
+| trial mismatch sample: a warm-up and three inputs in one transient, tt_mm | 1 | 1 | 7.9 CPU-min | 8.2 min | MC1 |
 
 A latched chain63 run costs about 107 CPU-s against 39 CPU-s for the first leaf (AR1 against AR0): the tap latch
 adds twelve devices a leaf, and the chain ripples on through the whole window after the freeze. The chain-level
@@ -116,6 +141,10 @@ The runs named above are listed in the table below.
 | C2 | as C1 | f6d3474 |
 | C3 | as C1 | 70def30 |
 | C4 | as C1, with `taskset -c 2,3` while other runs used the rest of the machine | bfe73af |
+| C5 | as C1, with `taskset -c 6,7` while ripple runs used the rest of the machine | 1cc18fe |
+| C6 | as C5, on the commit that adds the ripple bench to CI | 2026-12-22 |
+| L3 | `taskset -c 0,1 signoff run signoff/adc6.toml --only drc,lvs,pex`, the wall times it prints | 2026-12-22 |
+| U2 | `time tclsh tests/all.tcl` (226 tests) | 2026-12-22 |
 | L1 | `/usr/bin/time make layout`, clean `build/` | 2026-12-21 |
 | U1 | `/usr/bin/time tclsh tests/all.tcl` | 2026-12-21 |
 | M1 | `taskset -c 2 signoff sim signoff/adc6.toml BENCH --corner C [--schematic]`, one after another, each including signoff's own work for the run such as extraction | 2026-12-21 |

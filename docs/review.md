@@ -4,8 +4,8 @@
 
 This table holds every finding of the design review of the plan (A1–A6, B1–B5, C1–C5, and the second round
 D1–D5) and the three cases of the second review (cases 1–3), each with the test or run that shows it in this
-repository or the step that owns it. Runs are named as in `docs/study.md` section 8 and `docs/budget.md`
-section 5. A row says "not yet" until its test or run exists here. Nothing below was shown by reading alone
+repository or the step that owns it. Runs are named as in `docs/study.md` section 14 and `docs/budget.md`
+section 6. A row says "not yet" until its test or run exists here. Nothing below was shown by reading alone
 unless it says so.
 
 ## 2. Findings and cases
@@ -14,7 +14,7 @@ The table below lists each finding with the test or run that shows it and its st
 
 | id | finding, short | shown by | state |
 |---|---|---|---|
-| A1 | register captured D while the ripple still ran | the freeze of the chains: the replica's STOP through the freeze driver (`design/freeze.spice`) closes every cell's tap latch, which holds TB while the chain ripples on; row `freeze` (chain fz of `benches/delay.spice`, taps of cells 4–8 after FREEZE rises with cell 3: 0 at tt on the latched leaf, run LD1). `ramp.code_errors` and the project row `capture` are step 6b | partly |
+| A1 | register captured D while the ripple still ran | the freeze of the chains: the replica's STOP, through the drawn freeze driver in `chains` (drc, lvs, pex clean, run L3), raises FREEZE, which closes every cell's tap latch; the latch holds TB while the chain ripples on. Row `freeze` (chain fz of `benches/delay.spice`, taps of cells 4–8 after FREEZE rises with cell 3: 0 at tt on the latched leaf, run LD1; 5 with FREEZE held at the clock's level, run LC1). The ripple bench reads the taps at FREEZE's crossing on the drawn chains: 0 / 63 at full scale at every corner (runs RQ1–RQ4). `ramp.code_errors` and the project row `capture` are step 6b | partly |
 | A2 | preset depends on history | row `preset_history` (`benches/preset.spice`, tt and ss_1v62_85c, with PRE; run S1) and its no-PRE control in the same transient | shown at cell level |
 | A3 | above Mn's pass limit no cell fires at ss_1v62_85c | the arrival tables (`models/sky130/arrival/CORNER.tcl`, runs AR1) cover 0.05 V to past the cut-off at all four corners: at ss_1v62_85c no cell fires at or above the cut-off given in `docs/study.md` section 8. The code model keeps every input inside the tables, and test `edge-1` holds that a cell beyond its last arrival is `below`, never a number. The delay model near each corner's cut-off: tests `cutoff-*` (`tests/code.test`, within 30 % of the chain) | shown |
 | A4 | swapped-capacitance patch not caught (bench read committed params) | the delay bench is a command (`benches/delay.tcl`) that sources `tool/boxrip/domino.tcl` at run time; `[[fault]]` `tests/faults/swap_charge_sharing_caps.patch` with no build step fails `spec:delay_model` in run S2; the same swap is test `delay-2` in `tests/domino.test` (the cell never trips, no crash), and `never-1` holds that such a prediction prints a delay past the window | shown |
@@ -22,19 +22,19 @@ The table below lists each finding with the test or run that shows it and its st
 | A6 | sign of the code | the cell's delay rises with Vin at all four corners (run S1, `delay_lo_ps` < `delay_mid_ps` < `delay_hi_ps`). The code's sign itself is `combine` (step 6a) | partly |
 | B1 | shorting the diode is too small a fault | not yet: the diode fault (device removed, path open) with `ramp` (step 6b) | open |
 | B2 | every conversion ends with a cell in mid-transition | not yet: freeze and Gray encoding (steps 3, 4). Chain fz (run S1) shows the freeze leaves at most the cell in flight | open |
-| B3 | probes of inner nets fail under layout faults | not yet: chain63's ports T and STOP (step 3). `domino_cell` labels TB on met1 as a port; `domino_row3` labels every TB in its top cell (LVS, run S1) | partly |
-| B4 | preset history at ss_1v62_85c | row `preset_history` at ss_1v62_85c (run S1). The ripple bench's two idle and two full conversions are step 3 | partly |
+| B3 | probes of inner nets fail under layout faults | chain63 labels T1–T63, START and STOP on metal, and `chains` labels TP1–TP63, TN1–TN63, STOP and FREEZE at the far end of each signal chain as ports (LVS pins pass, run L3); the ripple bench reads only those ports | shown for the chains |
+| B4 | preset history at ss_1v62_85c | row `preset_history` at ss_1v62_85c (run S1). The ripple bench measures full scale after two idle and after two full conversions on the drawn chains: at ss_1v62_85c STOP differs by 250 ps (1.5 %) between the two, and `t_fs_ns` takes the worse (run RQ4, `docs/study.md` section 13.1) | shown at chain level |
 | B5 | budget | as A5 | open |
-| C1 | run time and the time step | not yet: the chain benches' tstep check (step 3). Measured CPU per bench so far, and the cost of `rc` against `c` extraction, in `docs/budget.md` | open |
+| C1 | run time and the time step | the 50 ps step against 10 ps on two chains and the replica (runs FS50, FS10, `docs/budget.md` section 4); measured CPU of each bench, of a three-chain conversion and of a trial mismatch sample in `docs/budget.md` | shown |
 | C2 | a fixed window cannot serve all corners | the replica at the sampled common mode stops the chains at cell M, so each count is a ratio of delays. `boxrip size domino` picks M and the common mode from the arrival tables of all four corners, with every corner's replica freezing the chains before CLK rises (`docs/study.md` section 10, run Z7: M 20, Vcm 0.652 V, window 0.600–0.705 V). `ripple_fs` itself is step 3b | partly |
 | C3 | wiring adds delay | the sizer adds wiring capacitance from `layout/domino_cell.tcl`'s rectangles and the kit's area and fringe capacitance; test `wiring-1` (`tests/wiring.test`) holds the estimate for net G within 25 % of the extracted cell; contact resistance from the kit's rules is in Mp's path. Extracted against schematic delay: `docs/study.md` (runs S1, D1–D4) | shown |
 | C4 | steps too large for a session | the order of work is split into issues of one scope each; the time of each sign-off scope is in `docs/budget.md` | shown for steps 1 and 2 |
 | C5 | no model under W 0.42 µm | not yet: the Mn fault at 0.42 µm (step 6c). The cell's least width is 0.42 µm (reset, diode, pre-discharge, freeze, inverter) and LVS passes at it (run S1) | partly |
-| D1 | the replica ran on one half of Cs_r before the short settled | the benches short the halves 0.1 ns after both sampling switches open and start the chains 0.9 ns later, on one edge. A second cause was found: the replica chain's own VIN capacitance (about 100 fF) sits on half A and samples VINP, so STOP still moved by ±7 % at Vd ±0.8 V (runs FR1, FR2, R1). Half B lengthened by that capacitance cancels it (runs R2, R3); with it STOP moves by ±0.6 % over Vd −0.8 to +0.8 V at tt (run FR3, `docs/study.md` section 12). The ripple bench's STOP times at both ends and mid-scale are step 3b | partly |
-| D2 | budget lines booked below measured cost | not yet: the chain-level cost measured in step 3b and `docs/budget.md` re-summed | open |
+| D1 | the replica ran on one half of Cs_r before the short settled | the benches short the halves 0.1 ns after both sampling switches open and start the chains 0.9 ns later, on one edge. A second cause was found: the replica chain's own VIN capacitance (about 100 fF) sits on half A and samples VINP, so STOP still moved by ±7 % at Vd ±0.8 V (runs FR1, FR2, R1). Half B lengthened by that capacitance cancels it (runs R2, R3); with it STOP moves by ±0.6 % over Vd −0.8 to +0.8 V at tt (run FR3, `docs/study.md` section 12). On the drawn chains the ripple bench prints STOP at full scale, the other end and mid-scale: a spread of 68, 250, 24 and 520 ps at tt, ss, ff and ss_1v62_85c, which mixes the input with the conversions' history (250 ps of it at ss_1v62_85c between after idle and after full at the same input); the replica's input moves by 1.8–6.2 mV between the ends (runs RQ1–RQ4, section 13.1) | shown; the 520 ps at ss_1v62_85c is a concern for the ramp's end codes |
+| D2 | budget lines booked below measured cost | `docs/budget.md` section 4: every line of the plan's CI budget against measured figures. A conversion of three latched chains costs 94–178 CPU-s (runs RP4, FS50), a trial mismatch sample 472 CPU-s (run MC1) against 40; the benches that would have to change are named there | shown; `case:ci_budget` open |
 | D3 | a missing end code hides behind the excluded end widths | the code model's code set is 0…63, fixed: a code never reached counts as DNL −1 and is printed as missing (tests `dnl-3`, `dnl-4`, `dnl-5` in `tests/code.test`). `ramp` and `mc` are steps 6b and 6c | shown in the model |
 | D4 | a top-end sum near 64 widens code 62 | the code model reports scheme H's two ends separately at every corner, Np where Nn reaches 63 and Nn where Np reaches 63 (`boxrip code`, `boxrip size domino`; tests `scheme-2`, `scheme-3`), and the delay model is held against the chain near each cut-off (tests `cutoff-*`) | shown in the model |
-| D5 | FREEZE reaches the chains a delay after STOP | the code model freezes the chains δ after STOP (test `count-1`: δ adds δ/t to a count). δ's estimate from the freeze driver's load (`::boxrip::code::freeze_delta`, FREEZE's gates counted from the leaf, tests `freeze-1` to `freeze-3`) is 159 ps at tt; the second simulation measured 389–391 ps (run FR3), and there the frozen counts equal the tables' counts at the simulated freeze. `boxrip size domino -delta` puts measured values in place of the estimate (tests `delta-1` to `delta-3`, `size-delta-*`); the drawn driver's δ is step 3b | partly |
+| D5 | FREEZE reaches the chains a delay after STOP | the code model freezes the chains δ after STOP (test `count-1`: δ adds δ/t to a count). δ's estimate from the freeze driver's load (tests `freeze-1` to `freeze-3`) was 159 ps at tt; the second simulation gave 389–391 ps (run FR3) and the drawn chains 641, 887–892, 493–495 and 1250–1258 ps at tt, ss, ff and ss_1v62_85c (runs RQ1–RQ4), read between STOP and FREEZE's port. `boxrip size domino -delta` put the drawn figures in place of the estimate, which moved M from 20 to 18 (run Z10; tests `delta-1` to `delta-3`, `size-delta-*`). The ripple bench takes the counts at FREEZE's crossing | shown |
 | case 1 | Np + Nn moves with the input common mode, so an ideal source tuned to the best common mode can pass `dnl` and `dnl_mc` while a real driver a few millivolts off gets missing codes | held, and worse than the case's estimate for this cell. Run S1 (extracted cell, tt): with the replica at the fast end (VREF 0.2 V), N(Vin) = 63 t(0.2 V) / t(Vin) gives 98 counts/V between 0.2 and 0.5 V and 71 counts/V between 0.5 and 0.8 V per chain, so Np + Nn moves 140 to 200 counts per volt of common mode, half a count for 2.5 to 3.6 mV. No chain exists yet, so no DNL was simulated | open, `case:cm_tolerance` in `signoff/pending`; rule in `docs/study.md` section 7 |
-| case 2 | `ripple_fs` as planned times CLK↓ to the freeze, so it passes when the replica stops early while the signal chain stalls short of full scale, and reads about 25 ns when CLK↑ forces the freeze | held, by reading the plan (§5 ripple). The ripple bench and chain63 are not built, so nothing was run | open, `case:ripple_arrival`; rule in `docs/study.md` section 7 |
+| case 2 | `ripple_fs` as planned times CLK↓ to the freeze, so it passes when the replica stops early while the signal chain stalls short of full scale, and reads about 25 ns when CLK↑ forces the freeze | the ripple bench (`benches/ripple.tcl`) holds CLK low for 40 ns in the measured conversions and prints `t_fs_ns`, the later of STOP and the signal chain's cell 63, from CLK↓, the worse of after idle and after full; a missing arrival fails the run (tests `report-1` to `report-4` in `tests/ripple.test`). 16.60 ns at ss_1v62_85c (run RQ4) | shown; row `ripple_fs` met |
 | case 3 | the bench budgets of the plan add up to more than the 120 CPU-minutes CI allows, and the mc figure is for two chains where three run | held. Re-summed in `docs/budget.md` section 4 with measured figures (208 CPU-minutes with `c` extraction). A bench on the extracted cell with `rc` parasitics ran 4.4 times longer than with `c` (run X1 against X2) | open, `case:ci_budget`, until the benches exist and a measured CI run stays under 120 CPU-minutes |

@@ -313,7 +313,7 @@ reported apart: at the top, Np where Nn reaches 63 (must be below 1), and at the
 δ is estimated from the freeze driver: a NOR of STOP and CLK and three inverters tapered by one fanout into the
 FREEZE gates of the three chains (four least-size gates a leaf, 201 leaves, counted from the leaf's netlist) and
 their met2 track. The estimate is 159 / 200 / 130 / 238 ps at tt / ss / ff / ss_1v62_85c (run Z7). Section 12
-holds it against the second simulation.
+holds it against the second simulation, and the figures measured on the drawn chains replace it (section 10.4).
 
 The common-mode window is the widest run of Vcm, in 5 mV steps, in which |DNL| ≤ 0.9 with no code missing and
 both ends met at tt, ss and ff, and every corner's replica freezes the chains before CLK rises. Its width is the
@@ -364,58 +364,64 @@ window a little. On the latched leaf every knob tried narrows the window: each s
 
 ### 10.4 The choice
 
-The latched leaf (section 9) carries the choice, made by `boxrip size domino` on its tables (run Z7). The table
-below gives it.
+The latched leaf (section 9) carries the choice, made by `boxrip size domino` on its tables. With δ's estimate
+(159 to 238 ps) the search chose M 20 and Vcm 0.652 V, window 0.600 to 0.705 V (run Z7). The drawn chains then
+measured δ at 650, 904, 499 and 1280 ps at tt, ss, ff and ss_1v62_85c (runs RP1 to RP4, section 13), and the
+search with those figures (`-delta`) chose M 18 (run Z10; in run Z11 M 20 no longer has a window, and M 17 and 19
+have 95 mV).
+The table below gives the choice.
 
 | figure | value |
 |---|---|
 | scheme | H, code ⌊(Nn − Np + 63)/2⌋ |
-| stop cell M | 20 |
-| common mode Vcm | 0.652 V, the window's centre |
-| window | 0.600 to 0.705 V |
+| stop cell M | 18 |
+| common mode Vcm | 0.657 V, the window's centre |
+| window | 0.605 to 0.710 V |
 | common-mode tolerance | ±52 mV |
+| STOP to FREEZE δ | measured on the drawn chains: 650 / 904 / 499 / 1280 ps |
 
 Below the window the fast chain at ff no longer reaches cell 63 before the freeze, because VINN cannot go below
-0.05 V, so code 63 goes missing. Above it the replica at ss_1v62_85c stops later than 24.5 ns less δ. The next
-table gives scheme H at the chosen point.
+0.05 V, so code 63 goes missing. Above it the replica at ss_1v62_85c freezes the chains later than 24.5 ns. The
+next table gives scheme H at the chosen point (run Z10).
 
 | corner | STOP | LSB | DNL | INL | top Np | bottom Nn | offset |
 |---|---|---|---|---|---|---|---|
-| tt | 6.80 ns | 27.2 mV | 0.44 | 1.30 | 0.43 | 0.43 | 0.45 LSB |
-| ss | 9.42 ns | 23.4 mV | 0.38 | 0.96 | 0.79 | 0.79 | 0.41 LSB |
-| ff | 5.05 ns | 31.9 mV | 0.46 | 1.73 | 0.20 | 0.20 | 0.48 LSB |
-| ss_1v62_85c | 16.38 ns | 17.9 mV | 0.41 | 1.21 | 0.80 | 0.80 | 0.29 LSB |
+| tt | 6.20 ns | 28.0 mV | 0.41 | 1.43 | 0.28 | 0.28 | 0.26 LSB |
+| ss | 8.62 ns | 24.0 mV | 0.43 | 1.14 | 0.57 | 0.57 | 0.25 LSB |
+| ff | 4.60 ns | 32.8 mV | 0.45 | 1.84 | 0.04 | 0.04 | 0.20 LSB |
+| ss_1v62_85c | 15.09 ns | 18.5 mV | 0.43 | 1.34 | 0.59 | 0.59 | 0.41 LSB |
 
-Every code is present at every corner, and |DNL| is 0.38 to 0.46 LSB, the floor of H's integer edges. Three
-figures are not met or are a concern. INL is 0.96 to 1.73 LSB, over the stretch row's 1 LSB at tt, ff and
-ss_1v62_85c, because the count is not a parabola in Vin near the fast end. The offset is 0.29 to 0.48 LSB with
-identical chains, since H's code 0 holds two levels of Nn − Np and code 63 one. The LSB follows the corner, from
-17.9 to 31.9 mV, as H's range follows each corner's cut-off.
+Every code is present at every corner, and |DNL| is 0.41 to 0.45 LSB, the floor of H's integer edges. Three
+figures are not met or are a concern. INL is 1.14 to 1.84 LSB, over the stretch row's 1 LSB at every corner,
+because the count is not a parabola in Vin near the fast end. The offset is 0.20 to 0.41 LSB with identical
+chains, since H's code 0 holds two levels of Nn − Np and code 63 one. The LSB follows the corner, from 18.5 to
+32.8 mV, as H's range follows each corner's cut-off. With M 20 and the estimated δ (run Z7) the figures were
+alike: DNL 0.38 to 0.46 LSB, INL 0.96 to 1.73 LSB.
 
-The next table gives scheme H at the window's two edges and 5 mV outside each (run Z5), as DNL / STOP.
+The next table gives scheme H at the window's two edges and 5 mV outside each (run Z13), as DNL / STOP.
 
 | Vcm | tt | ss | ff | ss_1v62_85c | what fails |
 |---|---|---|---|---|---|
-| 0.595 V | 0.46 / 5.45 ns | 0.41 / 7.32 ns | code 63 missing / 4.15 ns | 0.40 / 11.74 ns | ff |
-| 0.600 V | 0.55 / 5.55 ns | 0.43 / 7.48 ns | 0.51 / 4.22 ns | 0.40 / 12.06 ns | none |
-| 0.705 V | 0.38 / 8.61 ns | 0.46 / 12.34 ns | 0.45 / 6.19 ns | 0.36 / 24.07 ns | none |
-| 0.710 V | 0.37 / 8.82 ns | 0.47 / 12.68 ns | 0.46 / 6.31 ns | 0.44 / 25.07 ns | ss_1v62_85c's STOP after 24.5 ns |
+| 0.600 V | 0.50 / 4.96 ns | 0.45 / 6.69 ns | code 63 missing / 3.78 ns | 0.39 / 10.78 ns | ff |
+| 0.605 V | 0.54 / 5.06 ns | 0.46 / 6.83 ns | 0.51 / 3.84 ns | 0.38 / 11.07 ns | none |
+| 0.710 V | 0.36 / 7.87 ns | 0.39 / 11.32 ns | 0.38 / 5.64 ns | 0.40 / 22.33 ns | none |
+| 0.715 V | 0.37 / 8.07 ns | 0.37 / 11.64 ns | 0.36 / 5.75 ns | 0.43 / 23.29 ns | ss_1v62_85c freezes at 24.57 ns |
 
-At 0.705 V the replica at ss_1v62_85c leaves 0.19 ns to CLK rising after δ (238 ps), so the window's top edge
-carries almost no margin for the replica's own mismatch and wiring.
+At 0.710 V the replica at ss_1v62_85c freezes the chains 0.89 ns before CLK rises. The drawn replica runs behind
+the tables (section 13), so that margin is smaller on the drawn chains than here.
 
 The counts that the delay equations give, M·t(Vcm)/t(Vin) + δ/t(Vin) with t the model's cell delay, were held
-against the tables at Vcm and 0.2 V either side (run Z7). The next table gives the figures.
+against the tables at Vcm and 0.2 V either side (run Z10). The next table gives the figures.
 
-| corner | 0.452 V (equations / tables) | 0.652 V | 0.852 V |
+| corner | 0.457 V (equations / tables) | 0.657 V | 0.857 V |
 |---|---|---|---|
-| tt | 40.14 / 38.54 | 20.54 / 20.44 | 6.88 / 7.23 |
-| ss | 43.38 / 41.65 | 20.49 / 20.40 | 5.62 / 6.00 |
-| ff | 37.26 / 35.84 | 20.60 / 20.47 | 8.22 / 8.51 |
-| ss_1v62_85c | 52.22 / 49.10 | 20.34 / 20.27 | never / 2.81 |
+| tt | 39.65 / 37.50 | 20.17 / 19.75 | 6.64 / 6.88 |
+| ss | 43.04 / 40.69 | 20.16 / 19.76 | 5.41 / 5.70 |
+| ff | 36.90 / 34.88 | 20.27 / 19.83 | 7.98 / 8.14 |
+| ss_1v62_85c | 51.44 / 47.66 | 19.77 / 19.41 | never / 2.59 |
 
-The equations count 1.4 to 3.1 cells high 0.2 V below Vcm and 0.3 to 0.4 low 0.2 V above. At ss_1v62_85c and
-0.852 V they predict no firing, where the chain still counts 2.8, because the model's pass limit there (0.826 V)
+The equations count 2.0 to 3.8 cells high 0.2 V below Vcm and 0.2 to 0.3 low 0.2 V above. At ss_1v62_85c and
+0.857 V they predict no firing, where the chain still counts 2.6, because the model's pass limit there (0.826 V)
 is conservative.
 
 ## 11. Mismatch through the model
@@ -430,24 +436,24 @@ error against seed 0 was taken at every input. The table below gives its spread 
 | sigma | 12.5 % | 9.0 % | 7.6 % | 7.5 % | 12.4 % | 24.2 % | 60.7 % |
 
 Thirty model samples (seed 11) drew the cells of chains P, N and the replica independently from those 756 measured
-cells, each cell keeping its errors at every input, and formed scheme H at M 20 and Vcm 0.652 V (run Z8). The
+cells, each cell keeping its errors at every input, and formed scheme H at M 18 and Vcm 0.657 V with the measured δ (run Z12). The
 next table gives the counts.
 
 | figure | value |
 |---|---|
 | samples with DNL ≥ −0.9 LSB and no code missing | 30 of 30 |
 | samples that reach both end codes | 30 of 30 |
-| least DNL over the samples | −0.49 LSB |
-| largest |DNL| over the samples | 0.62 LSB |
-| largest INL over the samples | 1.90 LSB |
-| offset, mean and sigma | 0.37 LSB, 0.29 LSB |
-| largest |offset| | 0.85 LSB |
+| least DNL over the samples | −0.50 LSB |
+| largest |DNL| over the samples | 0.58 LSB |
+| largest INL over the samples | 2.01 LSB |
+| offset, mean and sigma | 0.33 LSB, 0.23 LSB |
+| largest |offset| | 0.76 LSB |
 
 This is an estimate that steers the design. The rows `dnl_mc` and `offset_mc` stay with the mc bench. The largest
-offset leaves 0.15 LSB to the bound of 1 LSB, and about 0.45 LSB of the tt offset is H's own systematic offset
-(section 10.4). With 30 samples and a sigma of 0.29 LSB about a mean of 0.37 LSB, a sample beyond 1 LSB is about
-2.2 sigma out, so roughly one in 70 samples of the real block would miss, which the mc bench's 30 fixed seeds may
-or may not draw.
+offset leaves 0.24 LSB to the bound of 1 LSB, and about 0.26 LSB of the tt offset is H's own systematic offset
+(section 10.4). With a sigma of 0.23 LSB about a mean of 0.33 LSB, a sample beyond 1 LSB is about 2.9 sigma out,
+about one in 500. At M 20 and 0.652 V with the estimated δ (run Z8) the same draw gave 30 of 30 on both counts,
+an offset of 0.37 ± 0.29 LSB and a largest |offset| of 0.85 LSB.
 The per-cell spread is two to three times the 3–4 % the kit facts give for the probe cell, which had a
 slower leaf.
 
@@ -503,7 +509,98 @@ With half B at 24.5 µm the node's Vd term is gone (0.2 mV between the ends), an
 common to every Vd stays; it moves the replica like a common-mode shift of 8 mV, inside the window's ±52 mV. The
 sampler (step 5) draws Cs_r with this asymmetry, and the benches hold it now.
 
-## 13. Runs
+## 13. The drawn chains
+
+`layout/chain63.tcl` tiles 67 leaves in one orientation: two dummies, cells 1 to 63, a gap of one met1 width and
+spacing, and two more dummies, with VIN, PHI, PHIB, PRE, FREEZE and the supplies running through the leaves. T1
+to T63, START and STOP are labelled on metal, and STOP is the OUT of cell M (20). `layout/freeze.tcl` draws the
+freeze driver of `design/freeze.spice` with its inverters split into fingers. `layout/chains.tcl` stacks chains
+P, R (the replica) and N in rows at the least pitch the rails allow, with the driver at the start edge and
+FREEZE, the clocks and the supplies joined by met2 columns beside it; FREEZE is labelled at the far end of P and
+N as well. The next table gives the cells as `signoff run --only drc,lvs,pex` measured them (run L3).
+
+| cell | size | area | devices |
+|---|---|---|---|
+| chain63 | 418.8 × 6.6 µm | 2758 µm² | 1206 |
+| freeze | 17.7 × 6.6 µm | 116.4 µm² | 10 (70 fingers) |
+| chains | 439.9 × 19.8 µm | 8713 µm² | 3628 (3688 fingers) |
+
+Each is clean in drc, lvs (pins and device sizes) and pex, extracted with `parasitics = "c"`.
+
+### 13.1 The ripple bench
+
+`benches/ripple.tcl` runs the extracted `chains` cell (parasitics `c`) with the sampler held as MIM devices
+(section 12) through eight conversions in one transient: two in which no cell fires, a measured one at full
+scale, two in which every cell fires (both inputs at 0.05 V), a measured one at full scale, one at the other end
+of the range and one at mid-scale. Full scale holds VINN at 0.05 V and VINP at 2 Vcm − 0.05 V, where P does not
+fire, so N's cell 63 is the full-scale cell. CLK is held low for 40 ns in the measured conversions. The bench
+prints `t_fs_ns`, the later of STOP and cell 63's tap from CLK↓, the worse of the two full-scale conversions, and
+fails when either never comes; it also prints STOP and FREEZE in every measured conversion, δ between them, the
+replica's input at the start edge and the counts at FREEZE's crossing. The next table gives it at M 18 and Vcm
+0.657 V (runs RQ1 to RQ4), with the code model's figures from the tables beside it.
+
+| figure | tt | ss | ff | ss_1v62_85c |
+|---|---|---|---|---|
+| `t_fs_ns`, worse of after idle and after full | 7.42 ns | 10.00 ns | 5.67 ns | 16.60 ns |
+| STOP at mid-scale, from the start edge | 6.87 ns | 9.53 ns | 5.08 ns | 16.27 ns |
+| STOP, tables (code model) | 6.20 ns | 8.62 ns | 4.60 ns | 15.09 ns |
+| cell 63 of N at full scale, from the start edge | 5.12–5.20 ns | 6.00–6.08 ns | 4.37–4.44 ns | 7.44–7.52 ns |
+| cell 63 at 0.05 V, tables | 5.05 ns | 5.95 ns | 4.32 ns | 7.39 ns |
+| δ, STOP to FREEZE | 641 ps | 887–892 ps | 493–495 ps | 1250–1258 ps |
+| STOP spread over full scale, the other end and mid | 68 ps | 250 ps | 24 ps | 520 ps |
+| counts at mid-scale, Np / Nn | 21 / 21 | 21 / 21 | 21 / 21 | 20 / 20 |
+| counts at mid-scale, model with the measured δ | 19.75 | 19.76 | 19.83 | 19.41 |
+| counts at full scale and the other end | 0 / 63, 63 / 0 | 0 / 63, 63 / 0 | 0 / 63, 63 / 0 | 0 / 63, 63 / 0 |
+
+Row `ripple_fs` is met: 16.60 ns at ss_1v62_85c against 25 ns (run RQ4). The full-scale cell arrives 0.05 to
+0.15 ns after the tables' figure, and STOP is the later of the two at every corner.
+
+The drawn replica stops 8 to 11 % later than the tables say, while the signal chains' cell 63 lies within 3 % of
+them. Two differences from the tables' runs may account for it, neither measured apart: the replica's STOP cell
+drives the freeze driver's NOR through a wire along the row, a load that chain63's own taps do not carry, and the
+replica's input sits 2 to 12 mV above Vcm at the start edge (section 12). The counts at mid-scale are one cell
+above the model's, as a replica lagging the signal chains makes them; they are common to both chains and cancel
+in H's code at mid-scale, but the replica's lag eats into the window's top edge at ss_1v62_85c (section 10.4):
+with STOP 7.8 % late there, the chains would freeze at about 25.4 ns at 0.710 V, and the top edge moves to about
+0.705 V (STOP of the tables 21.44 ns there, run Z14), a window of 0.605 to 0.705 V.
+
+STOP's spread mixes two effects, because the three conversions have different histories (after two firing
+conversions, after full scale, after the other end). At ss_1v62_85c the same full-scale input stopped 250 ps
+later after two idle conversions than after two full ones, while the replica's input at the start edge differed
+by 0.01 mV. The differential input moves the replica's input by 1.8 to 6.2 mV between the two ends (vrep), where
+equal halves would move it by about 57 mV over this span of 2.4 V (24 mV per volt at tt, section 12).
+
+δ on the drawn chains at tt is 1.65 times the second simulation's 389 ps (section 12), whose lumped 40 fF
+stood for FREEZE's track; the drawn FREEZE net runs along three rows and up the driver's column.
+
+
+### 13.2 The crossings
+
+The ripple bench ran once more at four corners outside the specification's, added to a copy's configuration only:
+fast and hot at low supply (ff, 1.62 V, 85 °C, res and cap low), slow and cold (ss, 1.8 V, −40 °C, res and cap
+high), slow with fast passives (ss, res and cap low) and fast with slow passives (ff, res and cap high). The next
+table gives them at M 18 and Vcm 0.657 V (runs XC1 to XC4).
+
+| figure | ff_1v62_85c | ss_m40c | ss_rclow | ff_rchigh |
+|---|---|---|---|---|
+| `t_fs_ns` | 8.67 ns | 15.92 ns | 10.55 ns | 5.45 ns |
+| STOP at mid-scale, from CLK↓ | 8.54 ns | 16.10 ns | 10.29 ns | 5.47 ns |
+| δ, STOP to FREEZE | 645–649 ps | 1120–1130 ps | 893–910 ps | 488–492 ps |
+| STOP spread over full scale, the other end and mid | 104 ps | 582 ps | 362 ps | 196 ps |
+| replica's input, full scale against the other end | +6.6 mV | −2.8 mV | +11.1 mV | −6.4 mV |
+| counts at mid-scale, Np / Nn | 20 / 20 | 21 / 20 | 21 / 21 | 21 / 21 |
+| counts at full scale and the other end | 0 / 63, 63 / 0 | 0 / 63, 63 / 0 | 0 / 63, 63 / 0 | 0 / 63, 63 / 0 |
+
+The chains work and `ripple_fs` holds at every crossing, so no row of the project's own was added. Two figures are
+concerns for the ramp and mc benches. The replica's input follows the differential input with the sign of the
+capacitor corner: half B's extra MIM stands in for the replica chain's junction and wiring capacitance, so it is
+short when MIM runs low (ss_rclow, +11.1 mV, STOP 3.5 % apart between the ends) and long when MIM runs high
+(ff_rchigh, −6.4 mV). A compensation built of the same kind of capacitance as the chain's VIN load would track
+it. At ss_m40c the two signal chains count 21 and 20 at mid-scale, one cell apart with identical inputs, a
+systematic offset of half an LSB in H's code. No mismatch is simulated there; the two chains differ only in their
+place in the layout.
+
+## 14. Runs
 
 The runs named above are listed in the table below, each with its command from the repository root.
 
@@ -537,3 +634,14 @@ The runs named above are listed in the table below, each with its command from t
 | FR2 | `tclsh benches/frozen.tcl tt 20 0.652 -0.8,-0.4,0.0,0.4,0.8 -jobs 5` after run Z7, halves equal; Vd 0.4 and 0.8 lost to memory | extracted leaf, c | 2026-12-22 |
 | R1–R3 | run FR2's deck at Vd ±0.8 V without chains P and N, half B of Cs_r 22.3, 23.4 and 24.5 µm long, plain `ngspice -b` | extracted leaf, c | 2026-12-22 |
 | FR3 | `tclsh benches/frozen.tcl tt 20 0.652 -0.8,-0.4,0.0,0.4,0.8 -jobs 2`, half B 24.5 µm | extracted leaf, c | 2026-12-22 |
+| L2, L3 | `taskset -c 0,1 signoff run signoff/adc6.toml --only drc,lvs,pex` after `make netlist` and `make layout`, at M 20 (L2) and M 18 (L3) | extracted, c | 2026-12-22 |
+| RP1–RP4 | `signoff sim signoff/adc6.toml ripple --corner C` for C = tt, ss, ff, ss_1v62_85c, at M 20 and Vcm 0.652 V, each in its own copy of the tree | extracted chains, c | 2026-12-22 |
+| Z10 | `bin/boxrip size domino -bits 6 -fs 20e6 -vdd 1.8 -corner ss -delta tt=6.50e-10,ss=9.04e-10,ff=4.99e-10,ss_1v62_85c=1.280e-9`: `design/params/domino.tcl` | model on tables | 2026-12-22 |
+| Z11 | `bin/boxrip code -search 10:34 -sweep 0.3:0.9:0.005` after Z10 | model on tables | 2026-12-22 |
+| Z12 | `bin/boxrip code -mc 30 -seed 11` after Z10 | model on tables | 2026-12-22 |
+| Z13 | `bin/boxrip code -vcm V` for V = 0.600, 0.605, 0.710, 0.715 after Z10 | model on tables | 2026-12-22 |
+| Z14 | `bin/boxrip code -vcm V -corner ss_1v62_85c` for V = 0.690, 0.695, 0.700, 0.705 after Z10 | model on tables | 2026-12-22 |
+| RQ1–RQ4 | as RP1–RP4 at M 18 and Vcm 0.657 V | extracted chains, c | 2026-12-22 |
+| XC1–XC4 | as RQ1–RQ4 at the crossings ff_1v62_85c, ss_m40c, ss_rclow and ff_rchigh, corners added to a copy's `signoff/adc6.toml` only | extracted chains, c | 2026-12-22 |
+| FS50, FS10 | `tclsh benches/frozen.tcl tt 20 0.652 1.204,0.4 -jobs 2 -tag T -leaf L` with the 50 ps step (FS50) and `-tstep 10e-12` (FS10), L run AR1's extracted leaf | extracted leaf, c | 2026-12-22 |
+| MC1 | `tclsh benches/frozen.tcl tt 20 0.652 -1.204,0.0,1.204 -serial -seed 1 -tag mc1 -leaf L`: one transient, a warm-up and three inputs, tt_mm seed 1 | extracted leaf, c | 2026-12-22 |
