@@ -6,7 +6,7 @@ MAGIC   ?= magic
 TCLSH   ?= tclsh
 SIGNOFF ?= signoff
 JOBS    ?= 2
-CELLS   := domino_cell domino_row3 chain63 freeze chains
+CELLS   := domino_cell domino_row3 chain63 freeze chains therm2bin
 
 ifndef PDK_ROOT
 $(error PDK_ROOT is not set: export PDK_ROOT to the folder that holds sky130A)
@@ -26,6 +26,7 @@ build/gds/domino_row3.gds: layout/domino_cell.tcl
 build/gds/chain63.gds:     layout/domino_cell.tcl
 build/gds/freeze.gds:      layout/domino_cell.tcl
 build/gds/chains.gds:      layout/domino_cell.tcl layout/chain63.tcl layout/freeze.tcl
+build/gds/therm2bin.gds:   layout/domino_cell.tcl layout/freeze.tcl design/therm2bin.spice
 
 build/gds/%.gds: layout/%.tcl $(LAYOUT_LIB)
 	@mkdir -p build/gds build/mag
@@ -51,9 +52,11 @@ arrival: build/gds/domino_cell.gds
 
 # schematic netlist from design/params/domino.tcl
 # The netlist is committed, and a test checks that it equals a fresh render.
-netlist: design/domino_cell.spice design/chain63.spice design/freeze.spice design/chains.spice
+netlist: design/domino_cell.spice design/chain63.spice design/freeze.spice design/chains.spice design/therm2bin.spice
 design/domino_cell.spice design/chain63.spice design/freeze.spice design/chains.spice: design/%.spice: design/params/domino.tcl tool/boxrip/netlist.tcl
 	$(TCLSH) tool/boxrip/netlist.tcl $* > $@.tmp && mv $@.tmp $@
+design/therm2bin.spice: tool/boxrip/encoder.tcl tool/boxrip/netlist.tcl
+	$(TCLSH) tool/boxrip/netlist.tcl therm2bin > $@.tmp && mv $@.tmp $@
 
 # tcltest suites, the sign-off run, and both as CI runs them (.ci/run)
 unit:

@@ -84,6 +84,16 @@ proc freeze::nor_contacts {} {
 }
 
 # a stage's gates through the gap, from the n strip's top to the p strip's bottom
+# VSS and VDD rails with their taps from 0 to WIDTH, and the n-well from the p strips' bottom P_BOT to HEIGHT
+proc freeze::rails {vss_lo rail_c vdd_lo vdd_c width height tap_h li_rail_h p_bot} {
+    draw::net VSS
+    domino_cell::rail_and_tap vss psd psc $vss_lo $rail_c $width $tap_h $li_rail_h
+    draw::net VDD
+    domino_cell::rail_and_tap vdd nsd nsc $vdd_lo $vdd_c $width $tap_h $li_rail_h
+    draw::net ""
+    draw::rect nwell 0 [expr {$p_bot - [r nwell_enc_pdiff]}] $width $height
+}
+
 proc freeze::join_gates {strip n_top p_bot} {
     foreach item $strip {
         lassign $item kind net xc x1 x2
@@ -244,12 +254,7 @@ proc freeze::draw {args} {
     draw::rect m1 $drain [expr {$y_high - $wh}] $width [expr {$y_high + $wh}]
 
     # ---- rails, taps, n-well ---------------------------------------------------------------------
-    draw::net VSS
-    domino_cell::rail_and_tap vss psd psc $vss_lo $rail_c $width $tap_h $li_rail_h
-    draw::net VDD
-    domino_cell::rail_and_tap vdd nsd nsc $vdd_lo $vdd_c $width $tap_h $li_rail_h
-    draw::net ""
-    draw::rect nwell 0 [expr {$p_bot - [r nwell_enc_pdiff]}] $width $height
+    freeze::rails $vss_lo $rail_c $vdd_lo $vdd_c $width $height $tap_h $li_rail_h $p_bot
 
     # ---- labels: ports on metal ------------------------------------------------------------------
     set lw [r m1_w]

@@ -198,4 +198,59 @@ test chains-2 {the turns keep met2 spacing from the last column, the chains met1
          [::layouttest::near [expr {$x0 - $turn - $e}] $::rules::m1_s]
 } -result {1 1 1}
 
+source [file join $::layouttest::root layout therm2bin.tcl]
+
+test therm2bin-1 {every port of the netlist is labelled once, as a port, on metal} -body {
+    set info [therm2bin::draw]
+    set ports [dict get [therm2bin::read_netlist [file join $::layouttest::root design therm2bin.spice]] ports]
+    set off {}
+    dict for {name label} [dict get $info labels] {
+        lassign $label layer - - - - isport
+        if {$layer ni {m1 m2} || !$isport} { lappend off $name $layer $isport }
+    }
+    list [llength $ports] [expr {[lsort [dict keys [dict get $info labels]]] eq [lsort $ports]}] $off
+} -result {71 1 {}}
+
+test therm2bin-2 {the strips draw the netlist's 314 devices, each on its own gate and source/drain nets} -body {
+    set info [therm2bin::draw]
+    set want {}
+    foreach dev [dict get [therm2bin::read_netlist [file join $::layouttest::root design therm2bin.spice]] devices] {
+        lassign $dev - type d g s w l
+        lappend want [list $type $g [lsort [list $d $s]] $w $l]
+    }
+    list [llength [dict get $info devices]] [expr {[lsort [dict get $info devices]] eq [lsort $want]}] \
+         [lsort -stride 2 [dict get $info gates]]
+} -result {314 1 {aoi21 5 inv 34 nand 2 nor 44}}
+
+test therm2bin-3 {spans exactly met1 spacing apart share a track, one grid step closer they do not} -body {
+    set s $::rules::m1_s
+    set g $::rules::grid
+    list [therm2bin::tracks [list A {0 1} B [list [expr {1 + $s}] 2]]] \
+         [therm2bin::tracks [list A {0 1} B [list [expr {1 + $s - $g}] 2]]]
+} -result {{A 0 B 0} {A 0 B 1}}
+
+test therm2bin-4 {a garbled device line and a missing netlist are refused} -setup {
+    set line "XIn Y A VSS VSS sky130_fd_pr__nfet_01v8 W=0.42u L=0.15"
+    set bad [makeFile ".subckt bad A Y VDD VSS\n$line\n.ends bad" bad.spice]
+} -body {
+    set none [file join [temporaryDirectory] none.spice]
+    list [catch {therm2bin::read_netlist $bad} e1] $e1 \
+         [catch {therm2bin::read_netlist $none} e2] [string match *none.spice* $e2]
+} -cleanup {
+    removeFile bad.spice
+} -result {1 {therm2bin: the netlist line 'XIn Y A VSS VSS sky130_fd_pr__nfet_01v8 W=0.42u L=0.15' does not parse} 1 1}
+
+test therm2bin-5 {a gate that is no inverter, NOR, NAND or AOI21 is refused} -body {
+    therm2bin::gate_plan X {{XXn1 n Y A VSS 0.42 0.15} {XXn2 n Y B VSS 0.42 0.15} {XXp p Y A VDD 0.84 0.15}}
+} -returnCodes error -result {therm2bin: gate X is neither an inverter, a NOR, a NAND nor an AOI21}
+
+test therm2bin-6 {an AOI21's strips: A and B in series on the n side, C's p device between their node and OUT} -body {
+    set devices {
+        {XB3yna n B3 G3 b3y_n 0.42 0.15} {XB3ynb n b3y_n B4 VSS 0.42 0.15} {XB3ync n B3 B3o VSS 0.42 0.15}
+        {XB3ypa p b3y_p G3 VDD 0.84 0.15} {XB3ypb p b3y_p B4 VDD 0.84 0.15} {XB3ypc p B3 B3o b3y_p 0.84 0.15}
+    }
+    therm2bin::gate_plan B3y $devices
+} -result [list aoi21 B3 {{c B3} {g G3} {n b3y_n} {g B4} {c VSS} {g B3o} {c B3}} \
+                         {{c b3y_p} {g G3} {c VDD} {g B4} {c b3y_p} {g B3o} {c B3}}]
+
 cleanupTests

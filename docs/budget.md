@@ -20,6 +20,7 @@ The table below gives the CPU and wall time of whole sign-off and CI runs on 2 c
 | `.ci/run`, commit 70def30 | 34.1 CPU-min | 17.3 min | `144 passed, 0 failed` | C3 |
 | `.ci/run`, commit bfe73af, on 2 cores of a loaded machine | 44.0 CPU-min | 22.8 min | `144 passed, 0 failed` | C4 |
 | `.ci/run`, commit 1cc18fe, on 2 cores of a machine running five chain benches | 72.6 CPU-min | 39.5 min | `227 passed, 0 failed` | C5 |
+| `.ci/run`, commit 00aedad, with the ripple bench and KLU in the leaf benches | 39.5 CPU-min | 20.5 min | `234 passed, 0 failed` | C6 |
 
 In run C2 the sign-off run spent 704 s wall on spec and 394 s on faults. The fault re-runs the delay bench at the
 four corners (about 12.6 CPU-min, the deck as in M2 and the never-tripping prediction).
@@ -74,11 +75,11 @@ run's; the leaf benches' lines are lone runs.
 | line | target | measured or derived | from |
 |---|---|---|---|
 | builds, drc, lvs, pex, unit tests | 8 CPU-min | about 1.5 CPU-min: `make layout` 9 s, drc 9 s, lvs and pex 20 s wall for five cells, tests 10 s | run L3, U2 |
-| leaf benches (delay at four corners, preset at two, the swapped-capacitance fault) | 26 CPU-min | 33.9 CPU-min without KLU (section 3); KLU was added to both decks in this step, and run C6 measures them only as part of the whole run | M1, M2, C6 |
+| leaf benches (delay at four corners, preset at two, the swapped-capacitance fault) | 26 CPU-min | 33.9 CPU-min without KLU (section 3); with KLU in both decks the whole CI run, ripple included, took 39.5 CPU-min (run C6), and its figures equal run C5's | M1, M2, C6 |
 | ripple, one run at ss_1v62_85c | 2 CPU-min | 10.8 CPU-min (eight conversions, six of them firing) | RQ4 |
 | ramp at tt, ss, ff (a warm-up and five inputs) and the diode fault's ramp again | 22 CPU-min | 36 conversions of three chains at 94 to 178 CPU-s each: 56 to 107 CPU-min | RP4, FS50 |
 | mc, 30 samples, and the Mn fault's 30 again | 40 CPU-min (≤ 40 CPU-s a sample) | one trial sample (a warm-up and three inputs, three chains, tt_mm) took 472 CPU-s: 236 CPU-min for 30, 472 with the fault | MC1 |
-| encoder at four corners, current at tt | 4 CPU-min | not built | |
+| encoder at four corners, current at tt | 4 CPU-min | encoder 5.8 CPU-min (76, 101, 98 and 70 CPU-s, two at a time beside other runs); current not built | EX1–EX4 |
 | sine at tt (stretch) | 7 CPU-min | 32 conversions at 94 to 178 CPU-s: 50 to 95 CPU-min | RP4, FS50 |
 | slack | 11 CPU-min | none | |
 | **total** | **120 CPU-min** | **about 630 to 720 CPU-min** | |
@@ -105,7 +106,7 @@ measured cost is known.
 The arrival tables, their mismatch runs, the attempts of the code-formation study and the second simulation are
 not part of CI. Each ran N ngspice processes at a time (one thread each) on the 8-core machine, so its CPU is the
 loaded figure, up to twice a lone run's (section 1). The table below gives them; the runs are those of
-`docs/study.md` section 14.
+`docs/study.md` section 15.
 
 | what | runs of ngspice | jobs | CPU | wall | run |
 |---|---|---|---|---|---|
@@ -125,6 +126,7 @@ loaded figure, up to twice a lone run's (section 1). The table below gives them;
 | two chains and the replica, two conversions, 50 ps, two inputs | 2 | 2 | 11.9 CPU-min | 6.3 min | FS50 |
 | the same with a 10 ps step | 2 | 2 | 19.8 CPU-min | 9.9 min | FS10 |
 | trial mismatch sample: a warm-up and three inputs in one transient, tt_mm | 1 | 1 | 7.9 CPU-min | 8.2 min | MC1 |
+| encoder bench, extracted, at tt / ss / ff / ss_1v62_85c | 1 each | one at a time on 2 cores | 76 / 101 / 98 / 70 CPU-s | 1.3 / 1.7 / 1.6 / 1.2 min | EX1–EX4 |
 
 A latched chain63 run costs about 107 CPU-s against 39 CPU-s for the first leaf (AR1 against AR0): the tap latch
 adds twelve devices a leaf, and the chain ripples on through the whole window after the freeze. The chain-level
@@ -142,7 +144,7 @@ The runs named above are listed in the table below.
 | C3 | as C1 | 70def30 |
 | C4 | as C1, with `taskset -c 2,3` while other runs used the rest of the machine | bfe73af |
 | C5 | as C1, with `taskset -c 6,7` while ripple runs used the rest of the machine | 1cc18fe |
-| C6 | as C5, on the commit that adds the ripple bench to CI | 2026-12-22 |
+| C6 | as C1, with `taskset -c 0,1` while two-core runs used other cores | 00aedad |
 | L3 | `taskset -c 0,1 signoff run signoff/adc6.toml --only drc,lvs,pex`, the wall times it prints | 2026-12-22 |
 | U2 | `time tclsh tests/all.tcl` (226 tests) | 2026-12-22 |
 | L1 | `/usr/bin/time make layout`, clean `build/` | 2026-12-21 |

@@ -4,7 +4,7 @@
 
 This table holds every finding of the design review of the plan (A1–A6, B1–B5, C1–C5, and the second round
 D1–D5) and the three cases of the second review (cases 1–3), each with the test or run that shows it in this
-repository or the step that owns it. Runs are named as in `docs/study.md` section 14 and `docs/budget.md`
+repository or the step that owns it. Runs are named as in `docs/study.md` section 15 and `docs/budget.md`
 section 6. A row says "not yet" until its test or run exists here. Nothing below was shown by reading alone
 unless it says so.
 

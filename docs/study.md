@@ -274,6 +274,19 @@ FREEZE raised by cell 3's OUT. It is 0 at tt in runs LD1 (extracted) and LS1 (sc
 clock's level only (a copy of run LD1's deck, run LC1), the count is 5, so the check sees a latch that does not
 close.
 
+The leaf's sign-off rows on the latched leaf, extracted with `rc`, are given in the next table (CI runs C5 and C6
+of `docs/budget.md`, identical to the digits printed).
+
+| row | tt | ss | ff | ss_1v62_85c | bound |
+|---|---|---|---|---|---|
+| `delay_model` | 15.52 % | 14.42 % | 17.20 % | 14.30 % | 30 % |
+| `preset_history` | 1.29 % | | | 1.02 % | 2 % |
+| `freeze` | 0 | 0 | 0 | 0 | 1 |
+
+`preset_history` rose from 0.001 % on the first leaf (section 6) to 1.29 % on the latched leaf, still inside its
+bound. The cause was not isolated. The latch holds TB low through the reset that follows a firing conversion and
+releases it when FREEZE falls, which the first leaf's plain inverter did not do.
+
 The extracted wiring capacitance of G is 0.857 fF, against the sizer's estimate of 0.772 fF (−9.8 %, test
 `wiring-1`). OUT carries 1.558 fF, against an estimate of 1.066 fF (−32 %, not a test), because OUT now crosses
 the latch and couples to FB and FREEZE, which the estimate does not hold.
@@ -600,7 +613,71 @@ it. At ss_m40c the two signal chains count 21 and 20 at mid-scale, one cell apar
 systematic offset of half an LSB in H's code. No mismatch is simulated there; the two chains differ only in their
 place in the layout.
 
-## 14. Runs
+## 14. The encoder
+
+`therm2bin` turns one chain's 63 taps into the binary count of the fired taps, through the Gray code of the
+encoder paper ("Design of Low Power Encoder through Domino Logic for 4 Bit Flash Analog to Digital Converter in
+90nm Technology using Cadence Tool", section 4), generalised to 2^n − 1 inputs in `tool/boxrip/encoder.tcl`. Gray
+bit i ORs the terms T_a · T_b′ with a = (4m + 1) · 2^i and b = (4m + 3) · 2^i, and the top bit is T_32. The paper
+prints each term as T_a ⊕ T_b′; read literally that is XNOR and fails the paper's own table, so the complement
+is read as AND NOT. The binary bits follow as B5 = G5 and B_i = G_i ⊕ B_(i+1). The next table gives the terms of
+six bits.
+
+| bit | terms |
+|---|---|
+| G5 | T32 |
+| G4 | T16 · T48′ |
+| G3 | T8 · T24′, T40 · T56′ |
+| G2 | T4 · T12′, T20 · T28′, T36 · T44′, T52 · T60′ |
+| G1 | eight terms, T2 · T6′ to T58 · T62′ |
+| G0 | sixteen terms, T1 · T3′ to T61 · T63′ |
+
+Every one of the 16 and 64 thermometer codes of four and six bits gives its count (test `code-1`). The paper's
+Table 1, cut into `tests/fixtures/encoder_table1.txt` by the command beside it, was checked row by row (tests
+`table-row-*`). Rows 3, 4, 14 and 15 are consistent and match. Rows 0 to 2 carry 14 taps, rows 5 to 12 one fired
+tap too many for their Gray code, and row 13 repeats row 14's thermometer. These twelve rows are refused as
+garbled and listed in `signoff/pending`.
+
+A single bubble next to the edge (the tap just below the top fired tap cleared) gives a code two away from the
+count of ones at every one of the 62 edges where it can occur, in the equations (test `bubble-1`) and at
+transistor level (below). The Gray encoder does not hold such a bubble to one code, so the case is a listed miss.
+
+The netlist `design/therm2bin.spice` is static CMOS of least devices (nfets 0.42 µm, pfets 0.84 µm, L 0.15 µm),
+314 in all. A term is a NOR of TB_a and the inverted TB_b, since the taps are low once fired. A Gray bit ORs its
+terms through NORs of up to four and a NAND, and each binary bit is a NOR and an AOI21. The bench `encoder`
+(`benches/encoder.tcl`) steps the 63 taps through the 64 codes, 10 ns each, then the bubble at 33 fired taps,
+then codes 31 and 32, where every output bit changes. It prints `wrong_codes` (outputs read 0.2 ns before each
+step ends, against the count), the bubble's code and `settle_ns`, from TB32's fall to the last output crossing.
+The next table gives it on the schematic (runs EN1 to EN4).
+
+| figure | tt | ss | ff | ss_1v62_85c |
+|---|---|---|---|---|
+| `wrong_codes` | 0 | 0 | 0 | 0 |
+| bubble code against its 32 fired taps | 30 | 30 | 30 | 30 |
+| `settle_ns`, 31 to 32 | 0.449 | 0.558 | 0.371 | 0.673 |
+
+The encoder settles in 0.67 ns at ss_1v62_85c on the schematic, far inside the 25 ns sample phase in which the
+frozen taps are read.
+
+`layout/therm2bin.tcl` draws the netlist it reads from `design/therm2bin.spice`, so the layout follows the
+generator. It sorts the 314 devices into 85 gates (34 inverters, 44 NORs, 2 NANDs, 5 AOI21s) by how they connect,
+checks that its strips draw exactly the netlist's devices, and places the gates in netlist order in one row
+between a VDD rail above and a VSS rail below. Every gate's inputs and output drop on met2 into a channel of 22
+met1 tracks under the VSS rail, and TB1 to TB63 and B5 to B0 leave on met2 at the bottom edge. The cell is
+134.5 × 13.0 µm, 1742.8 µm², with 506 fF of wiring in its `c` extraction, and it is clean in drc, lvs (314
+devices and 71 ports) and pex (run L4). The next table gives the bench on the extracted cell (runs EX1 to EX4),
+which row `encoder` reads.
+
+| figure | tt | ss | ff | ss_1v62_85c |
+|---|---|---|---|---|
+| `wrong_codes` (row `encoder`, max 0) | 0 | 0 | 0 | 0 |
+| bubble code against its 32 fired taps | 30 | 30 | 30 | 30 |
+| `settle_ns`, 31 to 32 | 1.779 | 2.267 | 1.447 | 2.720 |
+
+Row `encoder` is met at every corner. The wiring slows the encoder about four times against the schematic, and it
+still settles in 2.72 ns at ss_1v62_85c, inside the 25 ns sample phase. Two encoders, one a chain, take 3486 µm².
+
+## 15. Runs
 
 The runs named above are listed in the table below, each with its command from the repository root.
 
@@ -645,3 +722,6 @@ The runs named above are listed in the table below, each with its command from t
 | XC1–XC4 | as RQ1–RQ4 at the crossings ff_1v62_85c, ss_m40c, ss_rclow and ff_rchigh, corners added to a copy's `signoff/adc6.toml` only | extracted chains, c | 2026-12-22 |
 | FS50, FS10 | `tclsh benches/frozen.tcl tt 20 0.652 1.204,0.4 -jobs 2 -tag T -leaf L` with the 50 ps step (FS50) and `-tstep 10e-12` (FS10), L run AR1's extracted leaf | extracted leaf, c | 2026-12-22 |
 | MC1 | `tclsh benches/frozen.tcl tt 20 0.652 -1.204,0.0,1.204 -serial -seed 1 -tag mc1 -leaf L`: one transient, a warm-up and three inputs, tt_mm seed 1 | extracted leaf, c | 2026-12-22 |
+| EN1–EN4 | `::encbench::deck` of `benches/encoder.tcl` on `design/therm2bin.spice` with the models of `::boxrip::char::header` at tt, ss, ff, ss_1v62_85c, run by `::boxrip::ngspice::run` from a scratch script | schematic | 2026-12-22 |
+| L4 | `signoff run build/t2b/t2b.toml --only drc,lvs,pex`, a configuration of therm2bin alone with `parasitics = "c"` | extracted, c | 2026-12-22 |
+| EX1–EX4 | `taskset -c 4,5 signoff sim signoff/adc6.toml encoder --corner C` for C = tt, ss, ff, ss_1v62_85c | extracted, c | 2026-12-22 |
