@@ -21,6 +21,7 @@ The table below gives the CPU and wall time of whole sign-off and CI runs on 2 c
 | `.ci/run`, commit bfe73af, on 2 cores of a loaded machine | 44.0 CPU-min | 22.8 min | `144 passed, 0 failed` | C4 |
 | `.ci/run`, commit 1cc18fe, on 2 cores of a machine running five chain benches | 72.6 CPU-min | 39.5 min | `227 passed, 0 failed` | C5 |
 | `.ci/run`, commit 00aedad, with the ripple bench and KLU in the leaf benches | 39.5 CPU-min | 20.5 min | `234 passed, 0 failed` | C6 |
+| `.ci/run`, commit 9c27328, with the encoder and its bench | 39.8 CPU-min | 21.7 min | `277 passed, 0 failed` | C7 |
 
 In run C2 the sign-off run spent 704 s wall on spec and 394 s on faults. The fault re-runs the delay bench at the
 four corners (about 12.6 CPU-min, the deck as in M2 and the never-tripping prediction).
@@ -51,7 +52,7 @@ differ by 7–10 %. The schematic ran in about 22 s.
 ## 4. The plan re-summed
 
 The chain benches' cost was measured on the drawn chains (design review D2). The transient step of 50 ps was held
-against 10 ps at tt on two chains and the replica (runs FS50 and FS10); the table below gives the figures.
+against 10 ps at tt on two chains and the replica (runs FS50 and FS10). The table below gives the figures.
 
 | figure | Vd | 50 ps | 10 ps | difference |
 |---|---|---|---|---|
@@ -70,7 +71,7 @@ times the fast end itself needs the finer step there.
 
 The table below holds every line of the plan's CI budget against what was measured. CPU figures of chain runs
 were taken with several runs at a time on the 8-core machine (section 5), so they may read up to twice a lone
-run's; the leaf benches' lines are lone runs.
+run's. The leaf benches' lines are lone runs.
 
 | line | target | measured or derived | from |
 |---|---|---|---|
@@ -92,10 +93,10 @@ misses by a factor of twelve. The benches that would have to change, and how:
   conversion is shown equal to a later one. From the run above this leaves about three short conversions, an
   estimated 120 to 200 CPU-s a sample, still three to five times the line. A leaf that stops rippling at the freeze would cut it
   further, but the first leaf did so with a window of 5 mV (`docs/study.md` section 10.3).
-- the Mn fault: caught by a row that needs no second set of 30 samples, if one catches it; as planned it doubles
+- the Mn fault: caught by a row that needs no second set of 30 samples, if one catches it. As planned it doubles
   mc.
-- ramp and sine: the same shortened conversions; ramp with five inputs per transient.
-- ripple: its two conversions that neither fire nor are measured are cheap; the neg and mid conversions, which show
+- ramp and sine: the same shortened conversions, and the ramp with five inputs per transient.
+- ripple: its two conversions that neither fire nor are measured are cheap. The neg and mid conversions, which show
   design review D1, could move out of the CI bench into a run outside CI.
 
 The case stays in `signoff/pending` (`case:ci_budget`), and no chain bench beyond ripple joins CI until its
@@ -105,7 +106,7 @@ measured cost is known.
 
 The arrival tables, their mismatch runs, the attempts of the code-formation study and the second simulation are
 not part of CI. Each ran N ngspice processes at a time (one thread each) on the 8-core machine, so its CPU is the
-loaded figure, up to twice a lone run's (section 1). The table below gives them; the runs are those of
+loaded figure, up to twice a lone run's (section 1). The table below gives them, and the runs are those of
 `docs/study.md` section 15.
 
 | what | runs of ngspice | jobs | CPU | wall | run |
@@ -145,6 +146,7 @@ The runs named above are listed in the table below.
 | C4 | as C1, with `taskset -c 2,3` while other runs used the rest of the machine | bfe73af |
 | C5 | as C1, with `taskset -c 6,7` while ripple runs used the rest of the machine | 1cc18fe |
 | C6 | as C1, with `taskset -c 0,1` while two-core runs used other cores | 00aedad |
+| C7 | as C6 | 9c27328 |
 | L3 | `taskset -c 0,1 signoff run signoff/adc6.toml --only drc,lvs,pex`, the wall times it prints | 2026-12-22 |
 | U2 | `time tclsh tests/all.tcl` (226 tests) | 2026-12-22 |
 | L1 | `/usr/bin/time make layout`, clean `build/` | 2026-12-21 |

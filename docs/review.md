@@ -26,7 +26,7 @@ The table below lists each finding with the test or run that shows it and its st
 | B4 | preset history at ss_1v62_85c | row `preset_history` at ss_1v62_85c (run S1). The ripple bench measures full scale after two idle and after two full conversions on the drawn chains: at ss_1v62_85c STOP differs by 250 ps (1.5 %) between the two, and `t_fs_ns` takes the worse (run RQ4, `docs/study.md` section 13.1) | shown at chain level |
 | B5 | budget | as A5 | open |
 | C1 | run time and the time step | the 50 ps step against 10 ps on two chains and the replica (runs FS50, FS10, `docs/budget.md` section 4); measured CPU of each bench, of a three-chain conversion and of a trial mismatch sample in `docs/budget.md` | shown |
-| C2 | a fixed window cannot serve all corners | the replica at the sampled common mode stops the chains at cell M, so each count is a ratio of delays. `boxrip size domino` picks M and the common mode from the arrival tables of all four corners, with every corner's replica freezing the chains before CLK rises (`docs/study.md` section 10, run Z7: M 20, Vcm 0.652 V, window 0.600–0.705 V). `ripple_fs` itself is step 3b | partly |
+| C2 | a fixed window cannot serve all corners | the replica at the sampled common mode stops the chains at cell M, so each count is a ratio of delays. `boxrip size domino` picks M and the common mode from the arrival tables of all four corners, with every corner's replica freezing the chains before CLK rises (`docs/study.md` section 10, run Z10 with δ measured on the drawn chains: M 18, Vcm 0.657 V, window 0.605–0.710 V). On the drawn chains every corner's replica freezes them by 18.2 ns after CLK↓ and `ripple_fs` is met, 16.60 ns at ss_1v62_85c (runs RQ1–RQ4) | shown |
 | C3 | wiring adds delay | the sizer adds wiring capacitance from `layout/domino_cell.tcl`'s rectangles and the kit's area and fringe capacitance; test `wiring-1` (`tests/wiring.test`) holds the estimate for net G within 25 % of the extracted cell; contact resistance from the kit's rules is in Mp's path. Extracted against schematic delay: `docs/study.md` (runs S1, D1–D4) | shown |
 | C4 | steps too large for a session | the order of work is split into issues of one scope each; the time of each sign-off scope is in `docs/budget.md` | shown for steps 1 and 2 |
 | C5 | no model under W 0.42 µm | not yet: the Mn fault at 0.42 µm (step 6c). The cell's least width is 0.42 µm (reset, diode, pre-discharge, freeze, inverter) and LVS passes at it (run S1) | partly |

@@ -227,7 +227,9 @@ below gives the arrivals and the CPU of one run.
 
 At 50 ps every arrival from cell 10 on lies within 0.25 % of the 10 ps run, and cell 1 lies 5 ps early. An error
 that is the same for every cell moves the replica's stop and the signal chains alike, so it largely cancels in the
-counts.
+counts. On the latched leaf the step matters more at the fast end: with two chains and the replica at tt, cell 63
+of the chain at 0.05 V arrives 3.9 % late at 50 ps against 10 ps, while STOP and the frozen counts hold (runs FS50
+and FS10, `docs/budget.md` section 4).
 
 The next table summarises the tables of the first leaf (run AR0) and of the latched leaf (run AR1). "Full" is the
 highest input at which cell 63 arrives inside the 40 ns window. "Cut-off" is the lowest input at which no cell
@@ -335,7 +337,8 @@ common-mode tolerance.
 ### 10.2 The three schemes
 
 The three schemes were formed on the same tables. The table below gives them on the latched leaf's tables at
-M 20 and Vcm 0.652 V, H's chosen point (run Z7).
+M 20 and Vcm 0.652 V, H's chosen point with δ's estimate (run Z7). At the final point, M 18 and 0.657 V with the
+measured δ (run Z10, section 10.4), W gives 0.94 to 0.98 LSB and the race 3.1 to 4.1 LSB.
 
 | scheme | tt DNL / INL | ss DNL / INL | ff DNL / INL | ss_1v62_85c DNL / INL |
 |---|---|---|---|---|
@@ -366,12 +369,12 @@ what closes it.
 | K6 | latched leaf, Mp's L 0.25 µm | 18 | 0.540–0.575 V (35 mV) | the same two ends, both lower: the slower chain stalls the replica at ss_1v62_85c sooner |
 | K7 | latched leaf, drawn and extracted (Cs 2 pF, 25 mV steps) | 20 | 0.600–0.705 V (105 mV) | below, the fast chain misses cell 63 at ff; above, the replica at ss_1v62_85c is late |
 
-K1 and K3 edited the first leaf's extracted netlist (device removed, length changed); K2 and K7 use the drawn
-leaf; K4 to K6 edit the latched leaf's extracted netlist (the leaf of run AR1). K0 to K3 ran before the start edge
+K1 and K3 edited the first leaf's extracted netlist (device removed, length changed). K2 and K7 use the drawn
+leaf. K4 to K6 edit the latched leaf's extracted netlist (the leaf of run AR1). K0 to K3 ran before the start edge
 was moved 0.5 ns after the end of reset, K4 to K7 with it. The first leaf's runs of the last three knobs (freeze
 pfet W 0.84 µm, the same OUT load, Mp's L 0.25 µm drawn) finished, but their tables were lost with a scratch folder
 before they were searched, so those knobs were run again on the latched leaf, where the freeze devices are the tap
-latch's. K7's window is the 5 mV search of run Z7 over its 25 mV tables; the same search over every other row of those tables (50 mV, as the attempts, run K7s) gives the same window, M 20 and 0.600–0.705 V. The freeze device's place is the knob
+latch's. K7's window is the 5 mV search of run Z7 over its 25 mV tables. The same search over every other row of those tables (50 mV, as the attempts, run K7s) gives the same window, M 20 and 0.600–0.705 V. The freeze device's place is the knob
 that matters: without it in Mp's path the window grows from 5 to about 100 mV. Cs of 4 pF widens the first leaf's
 window a little. On the latched leaf every knob tried narrows the window: each slows the chain, so the replica at ss_1v62_85c runs late at a lower common mode, while the bottom edge, set by VINN's floor of 0.05 V at ff, stays near 0.60 V. The latched leaf as drawn (K7) is kept.
 
@@ -380,8 +383,8 @@ window a little. On the latched leaf every knob tried narrows the window: each s
 The latched leaf (section 9) carries the choice, made by `boxrip size domino` on its tables. With δ's estimate
 (159 to 238 ps) the search chose M 20 and Vcm 0.652 V, window 0.600 to 0.705 V (run Z7). The drawn chains then
 measured δ at 650, 904, 499 and 1280 ps at tt, ss, ff and ss_1v62_85c (runs RP1 to RP4, section 13), and the
-search with those figures (`-delta`) chose M 18 (run Z10; in run Z11 M 20 no longer has a window, and M 17 and 19
-have 95 mV).
+search with those figures (`-delta`) chose M 18 (run Z10). In run Z11 M 20 no longer has a window, and M 17 and 19
+have 95 mV.
 The table below gives the choice.
 
 | figure | value |
@@ -491,7 +494,7 @@ below).
 At the simulated freeze every frozen count equals the model's count rounded down, so the arrival tables of one
 chain predict the counts of three chains on their own capacitors. With the model's own freeze time the counts
 differ by up to 1.0 cell at the ends (59.99 against 61), because δ's estimate is 159 ps against the 389 to 391 ps
-simulated; the replica's STOP lies within 0.12 ns of the tables' 6.803 ns. δ's estimate misses by a factor of 2.4:
+simulated. The replica's STOP lies within 0.12 ns of the tables' 6.803 ns. δ's estimate misses by a factor of 2.4:
 it charges each stage's next gates only, while the simulated driver also charges its own drains and sees STOP's
 slow edge from a domino OUT. The ripple bench measures δ on the drawn chains (step 3b), and `boxrip size domino
 -delta` puts those figures in place of the estimate.
@@ -499,7 +502,7 @@ slow edge from a domino OUT. The ripple bench measures δ on the drawn chains (s
 Three runs led to this one. Run FR1 (Vcm 0.655 V, the freeze driver sized for an earlier count of FREEZE's gates,
 halves of Cs_r equal) gave counts within one of the model's at the simulated freeze, and δ of 457 to 469 ps
 against an estimate of 117 ps. The estimate had counted one FREEZE gate a leaf in two chains, where the latched
-leaf has four and FREEZE drives three chains; with the count corrected the driver grew about 2.5 times (run Z7),
+leaf has four and FREEZE drives three chains. With the count corrected the driver grew about 2.5 times (run Z7),
 and run FR2 measured δ of 387 to 390 ps against the new estimate of 159 ps. Run FR2 lost its two positive inputs
 to the machine's memory (each run of three chains holds about 3 GB).
 
@@ -519,17 +522,17 @@ capacitance. The next table gives the replica's input at the start edge and its 
 
 With half B at 24.5 µm the node's Vd term is gone (0.2 mV between the ends), and STOP still differs by 79 ps
 (1.2 %) between the two ends, a part that the input at the start edge does not show. An offset of about +8 mV
-common to every Vd stays; it moves the replica like a common-mode shift of 8 mV, inside the window's ±52 mV. The
+common to every Vd stays. It moves the replica like a common-mode shift of 8 mV, inside the window's ±52 mV. The
 sampler (step 5) draws Cs_r with this asymmetry, and the benches hold it now.
 
 ## 13. The drawn chains
 
 `layout/chain63.tcl` tiles 67 leaves in one orientation: two dummies, cells 1 to 63, a gap of one met1 width and
 spacing, and two more dummies, with VIN, PHI, PHIB, PRE, FREEZE and the supplies running through the leaves. T1
-to T63, START and STOP are labelled on metal, and STOP is the OUT of cell M (20). `layout/freeze.tcl` draws the
+to T63, START and STOP are labelled on metal, and STOP is the OUT of cell M of `design/params/domino.tcl` (18, and 20 in runs RP1 to RP4). `layout/freeze.tcl` draws the
 freeze driver of `design/freeze.spice` with its inverters split into fingers. `layout/chains.tcl` stacks chains
 P, R (the replica) and N in rows at the least pitch the rails allow, with the driver at the start edge and
-FREEZE, the clocks and the supplies joined by met2 columns beside it; FREEZE is labelled at the far end of P and
+FREEZE, the clocks and the supplies joined by met2 columns beside it. FREEZE is labelled at the far end of P and
 N as well. The next table gives the cells as `signoff run --only drc,lvs,pex` measured them (run L3).
 
 | cell | size | area | devices |
@@ -548,7 +551,7 @@ scale, two in which every cell fires (both inputs at 0.05 V), a measured one at 
 of the range and one at mid-scale. Full scale holds VINN at 0.05 V and VINP at 2 Vcm − 0.05 V, where P does not
 fire, so N's cell 63 is the full-scale cell. CLK is held low for 40 ns in the measured conversions. The bench
 prints `t_fs_ns`, the later of STOP and cell 63's tap from CLK↓, the worse of the two full-scale conversions, and
-fails when either never comes; it also prints STOP and FREEZE in every measured conversion, δ between them, the
+fails when either never comes. It also prints STOP and FREEZE in every measured conversion, δ between them, the
 replica's input at the start edge and the counts at FREEZE's crossing. The next table gives it at M 18 and Vcm
 0.657 V (runs RQ1 to RQ4), with the code model's figures from the tables beside it.
 
@@ -572,7 +575,7 @@ The drawn replica stops 8 to 11 % later than the tables say, while the signal ch
 them. Two differences from the tables' runs may account for it, neither measured apart: the replica's STOP cell
 drives the freeze driver's NOR through a wire along the row, a load that chain63's own taps do not carry, and the
 replica's input sits 2 to 12 mV above Vcm at the start edge (section 12). The counts at mid-scale are one cell
-above the model's, as a replica lagging the signal chains makes them; they are common to both chains and cancel
+above the model's, as a replica lagging the signal chains makes them. They are common to both chains and cancel
 in H's code at mid-scale, but the replica's lag eats into the window's top edge at ss_1v62_85c (section 10.4):
 with STOP 7.8 % late there, the chains would freeze at about 25.4 ns at 0.710 V, and the top edge moves to about
 0.705 V (STOP of the tables 21.44 ns there, run Z14), a window of 0.605 to 0.705 V.
@@ -584,7 +587,7 @@ by 0.01 mV. The differential input moves the replica's input by 1.8 to 6.2 mV be
 equal halves would move it by about 57 mV over this span of 2.4 V (24 mV per volt at tt, section 12).
 
 δ on the drawn chains at tt is 1.65 times the second simulation's 389 ps (section 12), whose lumped 40 fF
-stood for FREEZE's track; the drawn FREEZE net runs along three rows and up the driver's column.
+stood for FREEZE's track. The drawn FREEZE net runs along three rows and up the driver's column.
 
 
 ### 13.2 The crossings
@@ -610,7 +613,7 @@ capacitor corner: half B's extra MIM stands in for the replica chain's junction 
 short when MIM runs low (ss_rclow, +11.1 mV, STOP 3.5 % apart between the ends) and long when MIM runs high
 (ff_rchigh, −6.4 mV). A compensation built of the same kind of capacitance as the chain's VIN load would track
 it. At ss_m40c the two signal chains count 21 and 20 at mid-scale, one cell apart with identical inputs, a
-systematic offset of half an LSB in H's code. No mismatch is simulated there; the two chains differ only in their
+systematic offset of half an LSB in H's code. No mismatch is simulated there, and the two chains differ only in their
 place in the layout.
 
 ## 14. The encoder
@@ -619,7 +622,7 @@ place in the layout.
 encoder paper ("Design of Low Power Encoder through Domino Logic for 4 Bit Flash Analog to Digital Converter in
 90nm Technology using Cadence Tool", section 4), generalised to 2^n − 1 inputs in `tool/boxrip/encoder.tcl`. Gray
 bit i ORs the terms T_a · T_b′ with a = (4m + 1) · 2^i and b = (4m + 3) · 2^i, and the top bit is T_32. The paper
-prints each term as T_a ⊕ T_b′; read literally that is XNOR and fails the paper's own table, so the complement
+prints each term as T_a ⊕ T_b′. Read literally that is XNOR and fails the paper's own table, so the complement
 is read as AND NOT. The binary bits follow as B5 = G5 and B_i = G_i ⊕ B_(i+1). The next table gives the terms of
 six bits.
 
