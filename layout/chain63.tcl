@@ -63,9 +63,7 @@ proc chain63::draw {args} {
     set m [stop_cell [dict get [::boxrip::params::read $root domino code] m]]
 
     # The leaf is drawn first, in this session, so that its size, shapes and port boxes are known.
-    load domino_cell -silent
-    set leaf [domino_cell::draw {*}$args]
-    save domino_cell
+    set leaf [domino_cell::leaf {*}$args]
     set pitch [dict get $leaf width]
     set ports [dict get $leaf labels]
 
@@ -73,12 +71,7 @@ proc chain63::draw {args} {
     # No leaf is mirrored, so that every cell of the chain has the same wiring.
     load chain63 -silent
     set places [places $pitch]
-    dict for {name x} $places {
-        draw::setbox $x 0 $x 0
-        getcell domino_cell
-        identify $name
-    }
-    draw::reset
+    domino_cell::place $places
 
     # ---- gap before XD3 --------------------------------------------------------------------------
     # Shapes that run through the leaf continue across the gap, and so do the tap strips, which stop

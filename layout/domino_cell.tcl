@@ -367,6 +367,24 @@ proc domino_cell::contacts {result net} {
 }
 
 # a supply rail of met1 over li1 over a tap strip, with tap contacts and mcons along it
+# The leaf drawn in this session and saved, so that a parent knows its size, shapes and port boxes
+proc domino_cell::leaf {args} {
+    load domino_cell -silent
+    set leaf [draw {*}$args]
+    save domino_cell
+    return $leaf
+}
+
+# leaves placed in the edited cell at PLACES, pairs of instance name and x; an empty name keeps Magic's own
+proc domino_cell::place {places} {
+    foreach {name x} $places {
+        draw::setbox $x 0 $x 0
+        getcell domino_cell
+        if {$name ne ""} { identify $name }
+    }
+    draw::reset
+}
+
 proc domino_cell::rail_and_tap {which dtype ctype y0 yc width tap_h li_h} {
     draw::rect m1 0 $y0 $width [expr {$y0 + [r rail_w]}]
     set inset [r nwell_enc_ntap]

@@ -10,21 +10,16 @@ namespace eval domino_row3 {
 proc domino_row3::draw {args} {
     variable count
     # The leaf is drawn first, in this session, so that its size and port boxes are known.
-    load domino_cell -silent
-    set leaf [domino_cell::draw {*}$args]
-    save domino_cell
+    set leaf [domino_cell::leaf {*}$args]
     set pitch [dict get $leaf width]
     set ports [dict get $leaf labels]
 
     # Cell k's OUT meets cell k+1's IN at the shared edge. No cell is mirrored, because the chain
     # places every cell in one orientation.
     load domino_row3 -silent
-    for {set k 0} {$k < $count} {incr k} {
-        set x [expr {$k * $pitch}]
-        draw::setbox $x 0 $x 0
-        getcell domino_cell
-    }
-    draw::reset
+    set places {}
+    for {set k 0} {$k < $count} {incr k} { lappend places "" [expr {$k * $pitch}] }
+    domino_cell::place $places
 
     # top-cell labels: IN of the first cell, OUT of the last, every cell's TB, the other nets once
     set last [expr {($count - 1) * $pitch}]

@@ -7,7 +7,7 @@ namespace import ::tcltest::*
 namespace eval ::arrivaltest {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
-foreach f {errors kit corners params devices ngspice char domino netlist arrival} {
+foreach f {errors options kit corners params devices ngspice char domino netlist arrival} {
     source [file join $::arrivaltest::root tool boxrip $f.tcl]
 }
 

@@ -7,7 +7,7 @@ namespace import ::tcltest::*
 namespace eval ::codetest {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
-foreach f {errors kit corners params devices geometry char domino size netlist code} {
+foreach f {errors options kit corners params devices geometry char domino size netlist code} {
     source [file join $::codetest::root tool boxrip $f.tcl]
 }
 

@@ -38,31 +38,15 @@ namespace eval ::boxrip::arrival {
 
 proc ::boxrip::arrival::usage {} {
     variable options
-    set lines [list "usage: boxrip arrival \[-option value ...\]" \
+    return [::boxrip::options::usage arrival [list \
         "writes the arrival time of every tap of chain63 against the held input, one table a corner," \
-        "from ngspice runs of the chain (warm-up conversion, then the measured one)"]
-    foreach {name def what} $options {
-        lappend lines [format "  -%-7s %-8s %s" $name [expr {$def eq "" ? "-" : $def}] $what]
-    }
-    lappend lines "  -h               print this"
-    return [join $lines \n]
+        "from ngspice runs of the chain (warm-up conversion, then the measured one)"] $options]
 }
 
 proc ::boxrip::arrival::parse {argv} {
     variable options
-    set opts [dict create]
-    foreach {name def what} $options { dict set opts $name $def }
-    while {[llength $argv]} {
-        set argv [lassign $argv opt]
-        if {$opt in {-h --help}} { return [dict create help 1] }
-        set name [string range $opt 1 end]
-        if {[string index $opt 0] ne "-" || ![dict exists $opts $name]} {
-            ::boxrip::refuse "arrival: no option '$opt'; type boxrip arrival -h"
-        }
-        if {![llength $argv]} { ::boxrip::refuse "arrival: $opt needs a value; type boxrip arrival -h" }
-        set argv [lassign $argv val]
-        dict set opts $name $val
-    }
+    set opts [::boxrip::options::parse arrival $options $argv]
+    if {[dict exists $opts help]} { return $opts }
     foreach name {step bottom above window cs tstep} {
         set v [dict get $opts $name]
         if {![string is double -strict $v] || $v <= 0} {
@@ -305,8 +289,7 @@ proc ::boxrip::arrival::main {root argv} {
     set kit [::boxrip::kit::get $kitname]
     set pdkdir [::boxrip::kit::root $kitname]
     set corners [::boxrip::corners::read $root]
-    set want [expr {[dict get $opts corner] eq "" ? [dict keys $corners] : [split [dict get $opts corner] ,]}]
-    foreach cn $want { ::boxrip::corners::get $corners $cn }
+    set want [::boxrip::corners::chosen $corners [dict get $opts corner]]
     set out [dict get $opts out]
     if {$out eq ""} { set out [file join $root [dict get $kit tables] arrival] }
     set dir [file join $root build arrival]

@@ -19,8 +19,8 @@ namespace eval ::boxrip::cli {
     variable built {
         size {errors kit corners params devices geometry ngspice char domino netlist size code}
         char {errors kit corners params ngspice char}
-        arrival {errors kit corners params devices ngspice char domino netlist arrival}
-        code {errors kit corners params devices geometry ngspice char domino netlist size code}
+        arrival {errors options kit corners params devices ngspice char domino netlist arrival}
+        code {errors options kit corners params devices geometry ngspice char domino netlist size code}
     }
 
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]

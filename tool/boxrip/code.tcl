@@ -16,17 +16,22 @@ namespace eval ::boxrip::code {
 
 # ---- arrival tables ----------------------------------------------------------
 
-# reads an arrival table file (set arrival {...}) in a safe interpreter
-proc ::boxrip::code::read_file {path} {
-    if {![file readable $path]} { ::boxrip::fail "no arrival table $path; type make arrival" }
-    set fh [open $path]
-    set text [read $fh]
-    close $fh
+# the set VAR of the data file PATH, evaluated in a safe interpreter; MISSING is the message where PATH
+# cannot be read, and WHAT names the data where it does not evaluate
+proc ::boxrip::code::data_file {path var missing what} {
+    if {![file readable $path]} { ::boxrip::fail $missing }
+    set text [::boxrip::text_of $path $what]
     set interp [interp create -safe]
     set failed [catch {$interp eval $text} err]
-    if {!$failed} { set failed [catch {$interp eval {set arrival}} table] }
+    if {!$failed} { set failed [catch {$interp eval [list set $var]} value] }
     interp delete $interp
-    if {$failed} { ::boxrip::fail "$path cannot be read as an arrival table ($err)" }
+    if {$failed} { ::boxrip::fail "$path cannot be read as $what ($err)" }
+    return $value
+}
+
+# reads an arrival table file (set arrival {...})
+proc ::boxrip::code::read_file {path} {
+    set table [data_file $path arrival "no arrival table $path; type make arrival" "an arrival table"]
     return [prepare $table $path]
 }
 
@@ -625,30 +630,14 @@ namespace eval ::boxrip::code {
 
 proc ::boxrip::code::usage {} {
     variable options
-    set lines [list "usage: boxrip code \[-option value ...\]" \
-        "code transfer of the chains from their arrival tables: DNL, INL, missing codes, both ends of H"]
-    foreach {name def what} $options {
-        lappend lines [format "  -%-7s %-8s %s" $name [expr {$def eq "" ? "-" : $def}] $what]
-    }
-    lappend lines "  -h               print this"
-    return [join $lines \n]
+    return [::boxrip::options::usage code \
+        [list "code transfer of the chains from their arrival tables: DNL, INL, missing codes, both ends of H"] $options]
 }
 
 proc ::boxrip::code::parse {argv} {
     variable options
-    set opts [dict create]
-    foreach {name def what} $options { dict set opts $name $def }
-    while {[llength $argv]} {
-        set argv [lassign $argv opt]
-        if {$opt in {-h --help}} { return [dict create help 1] }
-        set name [string range $opt 1 end]
-        if {[string index $opt 0] ne "-" || ![dict exists $opts $name]} {
-            ::boxrip::refuse "code: no option '$opt'; type boxrip code -h"
-        }
-        if {![llength $argv]} { ::boxrip::refuse "code: $opt needs a value; type boxrip code -h" }
-        set argv [lassign $argv val]
-        dict set opts $name $val
-    }
+    set opts [::boxrip::options::parse code $options $argv]
+    if {[dict exists $opts help]} { return $opts }
     foreach s [split [dict get $opts scheme] ,] {
         if {$s ni {H W race}} { ::boxrip::refuse "code: no scheme '$s'; type boxrip code -h" }
     }
@@ -713,8 +702,7 @@ proc ::boxrip::code::main {root argv} {
     set kitname [dict get $opts kit]
     set kit [::boxrip::kit::get $kitname]
     set corners [::boxrip::corners::read $root]
-    set want [expr {[dict get $opts corner] eq "" ? [dict keys $corners] : [split [dict get $opts corner] ,]}]
-    foreach cn $want { ::boxrip::corners::get $corners $cn }
+    set want [::boxrip::corners::chosen $corners [dict get $opts corner]]
     set dir [dict get $opts tables]
     if {$dir eq ""} { set dir [file join $root [dict get $kit tables] arrival] }
     set tabs [tables $dir $want]
@@ -781,15 +769,7 @@ proc ::boxrip::code::main {root argv} {
 # the mismatch runs (tt_mm.tcl of boxrip arrival -seeds): a dict with inputs and seeds -> rows
 proc ::boxrip::code::read_mismatch {path} {
     variable cells
-    if {![file readable $path]} { ::boxrip::fail "no mismatch runs $path; type boxrip arrival -seeds 1-12" }
-    set fh [open $path]
-    set text [read $fh]
-    close $fh
-    set interp [interp create -safe]
-    set failed [catch {$interp eval $text} err]
-    if {!$failed} { set failed [catch {$interp eval {set mismatch}} mm] }
-    interp delete $interp
-    if {$failed} { ::boxrip::fail "$path cannot be read as mismatch runs ($err)" }
+    set mm [data_file $path mismatch "no mismatch runs $path; type boxrip arrival -seeds 1-12" "mismatch runs"]
     foreach key {inputs seeds} {
         if {![dict exists $mm $key]} { ::boxrip::fail "$path has no $key" }
     }

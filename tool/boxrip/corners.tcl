@@ -69,3 +69,10 @@ proc ::boxrip::corners::get {corners name} {
     }
     return [dict get $corners $name]
 }
+
+# the corners named in TEXT, comma-separated, or every corner where TEXT is empty; each must exist
+proc ::boxrip::corners::chosen {corners text} {
+    set want [expr {$text eq "" ? [dict keys $corners] : [split $text ,]}]
+    foreach cn $want { get $corners $cn }
+    return $want
+}

@@ -12,7 +12,6 @@ proc ::boxrip::ngspice::run {dir name deck} {
 # Runs every {DIR NAME DECK} of RUNS, at most JOBS at a time, each in its own folder, and returns their logs
 # in the order given. Any run that stopped fails the whole batch, after every run has ended.
 proc ::boxrip::ngspice::batch {runs jobs {progress {}}} {
-    variable pending
     variable done
     set pending {}
     set i 0

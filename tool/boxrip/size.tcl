@@ -253,18 +253,14 @@ proc ::boxrip::size::main {root argv} {
     catch {set previous [::boxrip::params::read $root domino code]}
     set freeze [freeze_params $root $kitname $pick]
     set code [code_search $root $kitname [dict keys $corners] $pick $teval $measured]
-    if {[dict exists $code stale]} {
+    if {[dict exists $code stale] || [dict exists $code none]} {
         set extra [expr {$previous eq "" ? {} : [dict create code $previous]}]
         dict set extra freeze $freeze
         ::boxrip::params::write $root domino $pick $command $extra
         puts [datasheet $opts $pick $figs $cname $cells $teval $vref]
-        ::boxrip::fail "size: wrote the sizes, but [dict get $code stale]; type make arrival, then boxrip size again"
-    }
-    if {[dict exists $code none]} {
-        set extra [expr {$previous eq "" ? {} : [dict create code $previous]}]
-        dict set extra freeze $freeze
-        ::boxrip::params::write $root domino $pick $command $extra
-        puts [datasheet $opts $pick $figs $cname $cells $teval $vref]
+        if {[dict exists $code stale]} {
+            ::boxrip::fail "size: wrote the sizes, but [dict get $code stale]; type make arrival, then boxrip size again"
+        }
         puts ""
         puts [code_sheet $code]
         ::boxrip::fail "size: wrote the sizes, but no code formation meets the dnl rows; the code set is kept as it was"
@@ -311,10 +307,10 @@ proc ::boxrip::size::code_search {root kitname corners sizes teval {measured {}}
             return [dict create stale "the arrival table of corner $cn is of other sizes"]
         }
     }
-    set width [dict get [geometry $root [::boxrip::params::leaf $sizes]] width]
     if {[dict size $measured]} {
         set deltas $measured
     } else {
+        set width [dict get [geometry $root [::boxrip::params::leaf $sizes]] width]
         set deltas [::boxrip::code::deltas $root $kitname $corners [::boxrip::netlist::domino_cell $sizes] $width]
     }
     set tclk [expr {$teval - $eval_gap}]
