@@ -4,13 +4,13 @@
 source [file join [file dirname [info script]] domino_cell.tcl]
 
 namespace eval chain63 {
+    namespace import ::rules::r
+
     variable cells  63
     variable before {XD1 XD2}
     variable after  {XD3 XD4}
     variable root   [file dirname [file dirname [file normalize [info script]]]]
 }
-
-proc chain63::r {name} { return [set ::rules::$name] }
 
 # the stop cell M, refused unless a signal cell with a successor
 proc chain63::stop_cell {m} {

@@ -5,6 +5,8 @@ source [file join [file dirname [info script]] chain63.tcl]
 source [file join [file dirname [info script]] freeze.tcl]
 
 namespace eval chains {
+    namespace import ::rules::r
+
     # rows from the bottom, with the instance and input names of each
     variable rows {
         P {instance XP input VINP taps TP}
@@ -15,26 +17,21 @@ namespace eval chains {
     # nets joined by a met2 column left of the chains, from the driver's side
     variable columns {FREEZE VDD VSS PHIB PHI PRE START}
 
-    # The p-tap to n-well spacing is not one of the leaf's rules, so it is kept here.
-    variable ptap_nwell_s 0.13   ;# diff/tap.11
-
     # spacings between a row's top and the next row's bottom, as {lower upper spacing}
     variable spacings [list \
         [list m1    m1    $::rules::m1_s] \
         [list m2    m2    $::rules::m2_s] \
         [list li    li    $::rules::li_s] \
         [list nsd   psd   $::rules::diff_s] \
-        [list nwell psd   $ptap_nwell_s] \
+        [list nwell psd   $::rules::ptap_nwell_s] \
         [list nwell ndiff $::rules::nwell_ndiff_s]]
 }
-
-proc chains::r {name} { return [set ::rules::$name] }
 
 # least row pitch over SHAPES of one row, each {net layer x1 y1 x2 y2}, for SPACINGS
 proc chains::row_pitch {shapes spacings} {
     set pitch 0.0
     foreach rule $spacings {
-        lassign $rule lower upper s
+        lassign $rule lower upper spacing
         set top ""
         set bottom ""
         foreach shape $shapes {
@@ -42,14 +39,14 @@ proc chains::row_pitch {shapes spacings} {
             if {$layer eq $lower && ($top eq "" || $y2 > $top)} { set top $y2 }
             if {$layer eq $upper && ($bottom eq "" || $y1 < $bottom)} { set bottom $y1 }
         }
-        if {$top ne "" && $bottom ne ""} { set pitch [expr {max($pitch, $top + $s - $bottom)}] }
+        if {$top ne "" && $bottom ne ""} { set pitch [expr {max($pitch, $top + $spacing - $bottom)}] }
     }
     return [draw::snap [expr {ceil($pitch / [r grid] - 1e-9) * [r grid]}]]
 }
 
-# half the size of a via1 as Magic draws it, and its end enclosure
-proc chains::via_h {} { return [expr {[r via1] / 2.0 + [r via1_enc]}] }
-proc chains::via_e {} { return [expr {[r via1] / 2.0 + [r via1_enc_end]}] }
+# half the width and half the length of a via1 pad as Magic draws it, the length with the end enclosure
+proc chains::via_half_width {}  { return [expr {[r via1] / 2.0 + [r via1_enc]}] }
+proc chains::via_half_length {} { return [expr {[r via1] / 2.0 + [r via1_enc_end]}] }
 
 # x of the columns, of the chains' left edge and of the turns from the tracks, for a driver WIDTH wide
 # Returns {columns chain_x turn_x}, with columns as net -> x. The first column keeps met1 spacing from the
@@ -57,35 +54,37 @@ proc chains::via_e {} { return [expr {[r via1] / 2.0 + [r via1_enc_end]}] }
 # via pad and one met1 spacing right of the turns.
 proc chains::channel {width} {
     variable columns
-    set pitch [expr {2 * [via_h] + [r m2_s]}]
-    set x [expr {$width + [r m1_s] + [via_e]}]
-    set xs {}
+    set pitch [expr {2 * [via_half_width] + [r m2_s]}]
+    set x [expr {$width + [r m1_s] + [via_half_length]}]
+    set column_x {}
     foreach net $columns {
-        dict set xs $net $x
+        dict set column_x $net $x
         set x [expr {$x + $pitch}]
     }
-    set last [dict get $xs [lindex $columns end]]
-    set turn [expr {$last + [via_h] + [r m2_s] + [via_e]}]
-    return [list $xs [draw::snap [expr {$turn + [via_e] + [r m1_s]}]] [draw::snap $turn]]
+    set last [dict get $column_x [lindex $columns end]]
+    set turn [expr {$last + [via_half_width] + [r m2_s] + [via_half_length]}]
+    return [list $column_x [draw::snap [expr {$turn + [via_half_length] + [r m1_s]}]] [draw::snap $turn]]
 }
 
 # via1 from a horizontal met1 wire to a vertical met2 wire at (x, y)
 proc chains::turn {x y} {
-    set h [via_h]
-    set e [via_e]
-    draw::cut via1 $x $y [expr {2 * $h}]
-    draw::rect m1 [expr {$x - $e}] [expr {$y - $h}] [expr {$x + $e}] [expr {$y + $h}]
-    draw::rect m2 [expr {$x - $h}] [expr {$y - $e}] [expr {$x + $h}] [expr {$y + $e}]
+    set half_width  [via_half_width]
+    set half_length [via_half_length]
+    draw::cut via1 $x $y [expr {2 * $half_width}]
+    draw::rect m1 [expr {$x - $half_length}] [expr {$y - $half_width}] \
+        [expr {$x + $half_length}] [expr {$y + $half_width}]
+    draw::rect m2 [expr {$x - $half_width}] [expr {$y - $half_length}] \
+        [expr {$x + $half_width}] [expr {$y + $half_length}]
 }
 
-# a rectilinear wire of LAYER and width W through POINTS, {x y} each, square at the corners
-proc chains::path {layer w points} {
-    set h [expr {$w / 2.0}]
+# a rectilinear wire of LAYER and WIDTH through POINTS, {x y} each, square at the corners
+proc chains::path {layer width points} {
+    set half [expr {$width / 2.0}]
     foreach a [lrange $points 0 end-1] b [lrange $points 1 end] {
         lassign $a xa ya
         lassign $b xb yb
-        draw::rect $layer [expr {min($xa, $xb) - $h}] [expr {min($ya, $yb) - $h}] \
-            [expr {max($xa, $xb) + $h}] [expr {max($ya, $yb) + $h}]
+        draw::rect $layer [expr {min($xa, $xb) - $half}] [expr {min($ya, $yb) - $half}] \
+            [expr {max($xa, $xb) + $half}] [expr {max($ya, $yb) + $half}]
     }
 }
 
@@ -117,133 +116,139 @@ proc chains::draw {args} {
     # ---- placement -------------------------------------------------------------------------------
     # Rows are stacked without mirroring, the driver in the replica's row at the start end.
     set pitch [row_pitch [dict get $leaf shapes] $spacings]
-    lassign [channel [dict get $driver width]] xs x0 x_turn
+    lassign [channel [dict get $driver width]] column_x chain_x turn_x
     set k 0
     foreach {row spec} $rows {
-        dict set y $row [draw::snap [expr {$k * $pitch}]]
-        draw::setbox $x0 [dict get $y $row] $x0 [dict get $y $row]
+        dict set row_y $row [draw::snap [expr {$k * $pitch}]]
+        draw::setbox $chain_x [dict get $row_y $row] $chain_x [dict get $row_y $row]
         getcell chain63
         identify [dict get $spec instance]
         incr k
     }
-    set yR [dict get $y R]
-    draw::setbox 0 $yR 0 $yR
+    set replica_y [dict get $row_y R]
+    draw::setbox 0 $replica_y 0 $replica_y
     getcell freeze
     identify Xfrz
 
     # ---- driver pins in the channel's free band --------------------------------------------------
     # STOP and FREEZE leave the driver between the START and PHIB wires of the replica's row.
-    set th [via_h]
-    set e  [via_e]
-    set y_io    [mid [dict get $ports START]]
-    set y_phib  [mid [dict get $ports PHIB]]
-    set y_stop  [mid [dict get $pins STOP]]
-    set y_out   [mid [dict get $pins FREEZE]]
-    set lane    [expr {$y_io + 2 * $th + [r m2_s]}]
-    set band_lo [expr {$y_io + $th + [r m1_s] + $th}]
-    set band_hi [expr {$y_phib - $th - [r m1_s] - $th}]
-    foreach {name yp} [list STOP $y_stop FREEZE $y_out] {
-        if {$yp < $band_lo - 1e-9 || $yp > $band_hi + 1e-9} {
-            error "chains::draw: the driver's $name at y $yp um is outside the channel's free band\
-                ($band_lo to $band_hi um)"
+    set half_width  [via_half_width]
+    set half_length [via_half_length]
+    set start_y     [mid [dict get $ports START]]
+    set phib_y      [mid [dict get $ports PHIB]]
+    set stop_y      [mid [dict get $pins STOP]]
+    set freeze_y    [mid [dict get $pins FREEZE]]
+    set lane        [expr {$start_y + 2 * $half_width + [r m2_s]}]
+    set band_low    [expr {$start_y + $half_width + [r m1_s] + $half_width}]
+    set band_high   [expr {$phib_y - $half_width - [r m1_s] - $half_width}]
+    foreach {name pin_y} [list STOP $stop_y FREEZE $freeze_y] {
+        if {$pin_y < $band_low - 1e-9 || $pin_y > $band_high + 1e-9} {
+            error "chains::draw: the driver's $name at y $pin_y um is outside the channel's free band\
+                ($band_low to $band_high um)"
         }
     }
-    if {$lane + $th + [r m2_s] > [lindex [dict get $ports VIN] 2] + 1e-9} {
+    if {$lane + $half_width + [r m2_s] > [lindex [dict get $ports VIN] 2] + 1e-9} {
         error "chains::draw: STOP's met2 lane at y $lane um does not clear the VIN track"
     }
 
     # ---- tracks to the turns, turns to the columns -----------------------------------------------
-    set xl [expr {$x0 + [lindex [dict get $ports VDD] 1]}]
+    set track_x [expr {$chain_x + [lindex [dict get $ports VDD] 1]}]
     foreach {row spec} $rows {
-        set yr [dict get $y $row]
+        set base [dict get $row_y $row]
         foreach net {PHIB PHI PRE FREEZE} {
-            set yt [expr {$yr + [mid [dict get $ports $net]]}]
+            set track_y [expr {$base + [mid [dict get $ports $net]]}]
             draw::net $net
-            draw::rect m2 [expr {$x_turn - $e}] [expr {$yt - $th}] $xl [expr {$yt + $th}]
-            draw::via1 $x_turn $yt x
-            draw::rect m1 [dict get $xs $net] [expr {$yt - $th}] $x_turn [expr {$yt + $th}]
-            turn [dict get $xs $net] $yt
-            dict lappend joins $net $yt
+            draw::rect m2 [expr {$turn_x - $half_length}] [expr {$track_y - $half_width}] \
+                $track_x [expr {$track_y + $half_width}]
+            draw::via1 $turn_x $track_y x
+            draw::rect m1 [dict get $column_x $net] [expr {$track_y - $half_width}] \
+                $turn_x [expr {$track_y + $half_width}]
+            turn [dict get $column_x $net] $track_y
+            dict lappend joins $net $track_y
         }
 
         # START from the junction of XD2 and X1
-        set ys [expr {$yr + $y_io}]
-        set xj [expr {$x0 + [lindex [dict get $ports START] 1]}]
+        set junction_y [expr {$base + $start_y}]
+        set junction_x [expr {$chain_x + [lindex [dict get $ports START] 1]}]
         draw::net START
-        draw::via1 $xj $ys x
-        draw::rect m2 [expr {$x_turn - $e}] [expr {$ys - $th}] $xj [expr {$ys + $th}]
-        draw::via1 $x_turn $ys x
-        draw::rect m1 [dict get $xs START] [expr {$ys - $th}] $x_turn [expr {$ys + $th}]
-        turn [dict get $xs START] $ys
-        dict lappend joins START $ys
+        draw::via1 $junction_x $junction_y x
+        draw::rect m2 [expr {$turn_x - $half_length}] [expr {$junction_y - $half_width}] \
+            $junction_x [expr {$junction_y + $half_width}]
+        draw::via1 $turn_x $junction_y x
+        draw::rect m1 [dict get $column_x START] [expr {$junction_y - $half_width}] \
+            $turn_x [expr {$junction_y + $half_width}]
+        turn [dict get $column_x START] $junction_y
+        dict lappend joins START $junction_y
 
         # rails to their columns, and the replica's rails on to the driver
         foreach net {VDD VSS} {
             set box [dict get $ports $net]
-            set left [expr {$row eq "R" ? [dict get $driver width] : [dict get $xs $net] - $e}]
+            set left [expr {$row eq "R" ? [dict get $driver width] : [dict get $column_x $net] - $half_length}]
             draw::net $net
-            draw::rect m1 $left [expr {$yr + [lindex $box 2]}] [expr {$x0 + [lindex $box 1]}] \
-                [expr {$yr + [lindex $box 4]}]
-            turn [dict get $xs $net] [expr {$yr + [mid $box]}]
-            dict lappend joins $net [expr {$yr + [mid $box]}]
+            draw::rect m1 $left [expr {$base + [lindex $box 2]}] [expr {$chain_x + [lindex $box 1]}] \
+                [expr {$base + [lindex $box 4]}]
+            turn [dict get $column_x $net] [expr {$base + [mid $box]}]
+            dict lappend joins $net [expr {$base + [mid $box]}]
         }
     }
 
     # ---- driver: FREEZE out to its column, STOP from the replica ---------------------------------
-    set wd [dict get $driver width]
-    set yf [expr {$yR + $y_out}]
+    set driver_width [dict get $driver width]
+    set out_y [expr {$replica_y + $freeze_y}]
     draw::net FREEZE
-    draw::rect m1 $wd [expr {$yf - $th}] [dict get $xs FREEZE] [expr {$yf + $th}]
-    turn [dict get $xs FREEZE] $yf
-    dict lappend joins FREEZE $yf
+    draw::rect m1 $driver_width [expr {$out_y - $half_width}] [dict get $column_x FREEZE] \
+        [expr {$out_y + $half_width}]
+    turn [dict get $column_x FREEZE] $out_y
+    dict lappend joins FREEZE $out_y
 
     # STOP leaves the stop cell's OUT on met2, runs left in the lane above START's, and drops to met1
     # at the turns.
-    set xm [expr {$x0 + [lindex [dict get $ports STOP] 3]}]
-    set ym [expr {$yR + $y_io}]
-    set yl [expr {$yR + $lane}]
-    set yd [expr {$yR + $y_stop}]
+    set stop_out_x [expr {$chain_x + [lindex [dict get $ports STOP] 3]}]
+    set stop_out_y [expr {$replica_y + $start_y}]
+    set lane_y     [expr {$replica_y + $lane}]
+    set drop_y     [expr {$replica_y + $stop_y}]
     draw::net STOP
-    turn $xm $ym
-    path m2 [expr {2 * $th}] [list [list $xm $ym] [list $xm $yl] [list $x_turn $yl] [list $x_turn $yd]]
-    turn $x_turn $yd
-    draw::rect m1 $wd [expr {$yd - $th}] $x_turn [expr {$yd + $th}]
+    turn $stop_out_x $stop_out_y
+    path m2 [expr {2 * $half_width}] [list [list $stop_out_x $stop_out_y] [list $stop_out_x $lane_y] \
+        [list $turn_x $lane_y] [list $turn_x $drop_y]]
+    turn $turn_x $drop_y
+    draw::rect m1 $driver_width [expr {$drop_y - $half_width}] $turn_x [expr {$drop_y + $half_width}]
 
     # ---- columns ---------------------------------------------------------------------------------
     foreach net $columns {
-        set ys [lsort -real [dict get $joins $net]]
-        set xc [dict get $xs $net]
+        set joined [lsort -real [dict get $joins $net]]
+        set x [dict get $column_x $net]
         draw::net $net
-        draw::rect m2 [expr {$xc - $th}] [expr {[lindex $ys 0] - $e}] \
-            [expr {$xc + $th}] [expr {[lindex $ys end] + $e}]
+        draw::rect m2 [expr {$x - $half_width}] [expr {[lindex $joined 0] - $half_length}] \
+            [expr {$x + $half_width}] [expr {[lindex $joined end] + $half_length}]
     }
 
     # ---- labels: ports on metal ------------------------------------------------------------------
-    set yP [dict get $y P]
-    draw::text START {*}[moved [lrange [dict get $ports START] 0 4] $x0 $yP] 1
+    set bottom_y [dict get $row_y P]
+    draw::text START {*}[moved [lrange [dict get $ports START] 0 4] $chain_x $bottom_y] 1
     foreach {row spec} $rows {
-        set yr [dict get $y $row]
-        draw::text [dict get $spec input] {*}[moved [lrange [dict get $ports VIN] 0 4] $x0 $yr] 1
+        set base [dict get $row_y $row]
+        draw::text [dict get $spec input] {*}[moved [lrange [dict get $ports VIN] 0 4] $chain_x $base] 1
         set prefix [dict get $spec taps]
         if {$prefix eq ""} { continue }
         for {set k 1} {$k <= $cells} {incr k} {
-            draw::text $prefix$k {*}[moved [lrange [dict get $ports T$k] 0 4] $x0 $yr] 1
+            draw::text $prefix$k {*}[moved [lrange [dict get $ports T$k] 0 4] $chain_x $base] 1
         }
     }
-    draw::text STOP {*}[moved [lrange [dict get $ports STOP] 0 4] $x0 $yR] 1
-    draw::text CLK {*}[moved [lrange [dict get $pins CLK] 0 4] 0 $yR] 1
-    draw::text FREEZE {*}[moved [lrange [dict get $pins FREEZE] 0 4] 0 $yR] 1
+    draw::text STOP {*}[moved [lrange [dict get $ports STOP] 0 4] $chain_x $replica_y] 1
+    draw::text CLK {*}[moved [lrange [dict get $pins CLK] 0 4] 0 $replica_y] 1
+    draw::text FREEZE {*}[moved [lrange [dict get $pins FREEZE] 0 4] 0 $replica_y] 1
     foreach net {PHI PHIB PRE VDD VSS} {
-        draw::text $net {*}[moved [lrange [dict get $ports $net] 0 4] $x0 $yP] 1
+        draw::text $net {*}[moved [lrange [dict get $ports $net] 0 4] $chain_x $bottom_y] 1
     }
 
     # FREEZE at the far end of each signal chain, where the benches time it
     lassign [dict get $ports FREEZE] layer - y1 - y2
-    set xe [expr {$x0 + [dict get $chain width]}]
+    set end_x [expr {$chain_x + [dict get $chain width]}]
     foreach row {P N} {
-        set yr [dict get $y $row]
-        draw::text FREEZE $layer [expr {$xe - [r m2_w]}] [expr {$yr + $y1}] $xe [expr {$yr + $y2}] 1
+        set base [dict get $row_y $row]
+        draw::text FREEZE $layer [expr {$end_x - [r m2_w]}] [expr {$base + $y1}] $end_x [expr {$base + $y2}] 1
     }
-    set height [expr {[dict get $y N] + [dict get $chain height]}]
-    return [dict create width [format %.3f $xe] height [format %.3f $height] labels $draw::labels]
+    set height [expr {[dict get $row_y N] + [dict get $chain height]}]
+    return [dict create width [format %.3f $end_x] height [format %.3f $height] labels $draw::labels]
 }

@@ -2,11 +2,11 @@
 # domino_cell.tcl  Magic generator of the domino cell
 # ----------------------------------------------------------------------------
 namespace eval domino_cell {
+    namespace import ::rules::r
+
     # device sizes (um), as design/params/domino.tcl names them
     variable sizes {wn wp wmin l lp}
 }
-
-proc domino_cell::r {name} { return [set ::rules::$name] }
 
 # least centre distance from a gate to an li1 strap that runs past that gate's contact pad
 proc domino_cell::strap_clear {} {

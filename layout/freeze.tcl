@@ -4,10 +4,10 @@
 source [file join [file dirname [info script]] domino_cell.tcl]
 
 namespace eval freeze {
+    namespace import ::rules::r
+
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
-
-proc freeze::r {name} { return [set ::rules::$name] }
 
 # the leaf's geometry, computed without painting, for its rails and height
 proc freeze::frame {sizes} {

@@ -2,6 +2,8 @@
 # rules.tcl  sky130 layout rules of the Magic generators
 # ----------------------------------------------------------------------------
 namespace eval rules {
+    namespace export r
+
     # Values are in um, each the kit's periphery rule named beside it.
 
     # Magic's database grid
@@ -17,7 +19,7 @@ namespace eval rules {
     # diffusion and taps
     variable diff_s             0.27   ;# difftap.3          diffusion to diffusion spacing
     variable tap_w              0.29   ;# difftap.2          contacted tap width (the least tap is 0.15)
-    variable tap_diff_s         0.13   ;# difftap.9          tap to diffusion of the other type, not butted
+    variable tap_diff_s         0.27   ;# diff/tap.3         tap to diffusion of the other type, not butted, as Magic checks it
 
     # local interconnect contact (licon)
     variable licon              0.17   ;# licon.1            licon size
@@ -60,7 +62,11 @@ namespace eval rules {
     variable nwell_enc_pdiff    0.18   ;# diff/tap.8         nwell enclosure of p+ diffusion
     variable nwell_ndiff_s      0.34   ;# diff/tap.9         nwell to n+ diffusion spacing
     variable nwell_enc_ntap     0.18   ;# diff/tap.10        nwell enclosure of n tap
+    variable ptap_nwell_s       0.13   ;# diff/tap.11        p tap to nwell spacing
 
     # rails
     variable rail_w             0.48   ;# not a rule, as wide as the kit's cell rails
 }
+
+# rule value by NAME, imported by every generator
+proc rules::r {name} { return [set ::rules::$name] }

@@ -4,11 +4,11 @@
 source [file join [file dirname [info script]] freeze.tcl]
 
 namespace eval therm2bin {
+    namespace import ::rules::r
+
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable netlist [file join design therm2bin.spice]
 }
-
-proc therm2bin::r {name} { return [set ::rules::$name] }
 
 # ---- netlist -----------------------------------------------------------------------------------
 

@@ -10,9 +10,7 @@ namespace eval ::layouttest {
 foreach f {rules.tcl draw.tcl strip.tcl domino_cell.tcl chains.tcl} {
     source [file join $::layouttest::root layout $f]
 }
-foreach f {errors params} {
-    source [file join $::layouttest::root tool boxrip $f.tcl]
-}
+source [file join $::layouttest::root tool boxrip load.tcl]
 
 # |a - b| below a grid step
 proc ::layouttest::near {a b} { expr {abs($a - $b) < 1e-9} }
@@ -185,14 +183,14 @@ test freeze-4 {the pin rows leave room for a via1 pad each and clear both strips
 
 test chains-1 {the row pitch is set by the spacing that binds, here the rails' met1} -body {
     set shapes {{VSS m1 0 0 1 0.48} {VDD m1 0 5.99 1 6.47} {{} nwell 0 3.7 1 6.555} {VSS psd 0 0.095 1 0.385}}
-    set spacings [list [list m1 m1 $::rules::m1_s] [list nwell psd $chains::ptap_nwell_s] [list li li $::rules::li_s]]
+    set spacings [list [list m1 m1 $::rules::m1_s] [list nwell psd $::rules::ptap_nwell_s] [list li li $::rules::li_s]]
     chains::row_pitch $shapes $spacings
 } -result 6.61
 
 test chains-2 {the turns keep met2 spacing from the last column, the chains met1 spacing from the turns} -body {
     lassign [chains::channel 9.08] columns x0 turn
-    set h [chains::via_h]
-    set e [chains::via_e]
+    set h [chains::via_half_width]
+    set e [chains::via_half_length]
     list [::layouttest::near [expr {[dict get $columns FREEZE] - $e - 9.08}] $::rules::m1_s] \
          [::layouttest::near [expr {$turn - $e - [dict get $columns START] - $h}] $::rules::m2_s] \
          [::layouttest::near [expr {$x0 - $turn - $e}] $::rules::m1_s]
