@@ -35,13 +35,11 @@ build/gds/%.gds: layout/%.tcl $(LAYOUT_LIB)
 	@test -s $@ || { echo "make: $@ was not written; see build/gds/$*.magic.log"; exit 1; }
 
 # sizes and device tables, both committed
-# boxrip size domino writes design/params/domino.tcl from the tables in about a minute, and boxrip char
-# rewrites the tables (models/sky130/CORNER.tcl) from ngspice runs at those sizes.
-# STOP to FREEZE on the drawn chains, from the ripple bench at each corner (s)
-DELTA ?= tt=6.50e-10,ss=9.04e-10,ff=4.99e-10,ss_1v62_85c=1.280e-9
-
+# boxrip size domino writes design/params/domino.tcl from the tables in about a minute, keeping the
+# STOP-to-FREEZE delays that file records, and boxrip char rewrites the tables (models/sky130/CORNER.tcl)
+# from ngspice runs at those sizes.
 params:
-	bin/boxrip size domino -bits 6 -fs 20e6 -vdd 1.8 -corner ss -delta $(DELTA)
+	bin/boxrip size domino -bits 6 -fs 20e6 -vdd 1.8 -corner ss
 tables:
 	bin/boxrip char
 

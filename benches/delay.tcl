@@ -4,9 +4,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 
 # boxrip is sourced on every run, so the prediction uses the delay equations as they stand.
-foreach f {errors kit corners params devices geometry ngspice char domino size delaybench} {
-    source [file join $root tool boxrip $f.tcl]
-}
+source [file join $root tool boxrip load.tcl]
 
 # a variable that the sign-off command sets
 proc env_of {name} {

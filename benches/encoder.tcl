@@ -2,9 +2,7 @@
 # encoder.tcl  every thermometer code through therm2bin
 # ----------------------------------------------------------------------------
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach f {errors ngspice encoder} {
-    source [file join $root tool boxrip $f.tcl]
-}
+source [file join $root tool boxrip load.tcl]
 
 namespace eval ::encbench {
     variable bits 6

@@ -2,9 +2,7 @@
 # frozen.tcl  frozen counts of two chains and the replica
 # ----------------------------------------------------------------------------
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach f {errors kit corners params devices geometry ngspice char domino size netlist arrival code} {
-    source [file join $root tool boxrip $f.tcl]
-}
+source [file join $root tool boxrip load.tcl]
 
 set usage "usage: tclsh benches/frozen.tcl CORNER M VCM VD,VD,... \[-jobs N\] \[-leaf PATH\] \[-tstep S\] \[-seed N\] \[-serial\] \[-tag NAME\]
 simulates chains P and N and the replica at each differential input VD (V), FREEZE from the replica's STOP
@@ -19,17 +17,18 @@ through a freeze driver, and prints the counts frozen at FREEZE's crossing besid
 namespace eval ::frozen {
     # FREEZE's track along two chains of 67 leaves, as a lumped capacitance (F)
     variable c_track 40e-15
-    # the short that joins the halves of Cs_r after sampling (s)
-    variable t_short 24.6e-9
 }
 
 # deck of a warm-up conversion at the first of PAIRS, then one conversion at each {VINP VINN} of PAIRS
 proc ::frozen::deck {header leaf chain freeze vdd pairs window cs tstep} {
     variable c_track
-    variable t_short
-    namespace upvar ::boxrip::arrival t_reset t_reset t_edge edge t_gap t_gap t_pre t_pre t_open t_open
-    lassign $t_pre pa pb
-    set period [expr {$t_reset + $window}]
+    namespace upvar ::boxrip::arrival t_edge edge t_open t_open
+    set t_sample [::boxrip::conversion::half_period]
+    set t_gap $::boxrip::conversion::eval_gap
+    set t_short [::boxrip::arrival::short_time]
+    set cells [::boxrip::conversion::cells]
+    lassign $::boxrip::conversion::pre pa pb
+    set period [expr {$t_sample + $window}]
     set pairs [concat [list [lindex $pairs 0]] $pairs]
     set n [llength $pairs]
     set half [expr {$vdd / 2.0}]
@@ -39,12 +38,12 @@ proc ::frozen::deck {header leaf chain freeze vdd pairs window cs tstep} {
         ".include $leaf" ".include $chain" ".include $freeze" "" \
         "* clocks" \
         "Vdd   vdd   0 $vdd" \
-        "Vclk  clk   0 [$pulses $n $period 0 $t_reset $edge $vdd 0]" \
-        "Vphi  phi   0 [$pulses $n $period 0 $t_reset $edge $vdd 0]" \
-        "Vphib phib  0 [$pulses $n $period 0 $t_reset $edge 0 $vdd]" \
-        "Vst   start 0 [$pulses $n $period 0 [expr {$t_reset + $t_gap}] $edge 0 $vdd]" \
+        "Vclk  clk   0 [$pulses $n $period 0 $t_sample $edge $vdd 0]" \
+        "Vphi  phi   0 [$pulses $n $period 0 $t_sample $edge $vdd 0]" \
+        "Vphib phib  0 [$pulses $n $period 0 $t_sample $edge 0 $vdd]" \
+        "Vst   start 0 [$pulses $n $period 0 [expr {$t_sample + $t_gap}] $edge 0 $vdd]" \
         "Vpre  pre   0 [$pulses $n $period $pa $pb $edge $vdd 0]" \
-        "Vsamp samp  0 [$pulses $n $period 0 [expr {$t_reset - $t_open}] $edge $vdd 0]" \
+        "Vsamp samp  0 [$pulses $n $period 0 [expr {$t_sample - $t_open}] $edge $vdd 0]" \
         "Vshrt shrt  0 [$pulses $n $period $t_short [expr {$period - 2 * $edge}] $edge $vdd 0]" ""]
     lappend lines {*}[::boxrip::arrival::sampler $vdd [$steps [lmap pr $pairs {lindex $pr 0}] $period $edge] \
         [$steps [lmap pr $pairs {lindex $pr 1}] $period $edge] $cs]
@@ -52,25 +51,25 @@ proc ::frozen::deck {header leaf chain freeze vdd pairs window cs tstep} {
     lappend lines "Ctrack frz 0 $c_track" "" "* chains"
     foreach c {p n r} in {inp inn inra} {
         set taps {}
-        for {set k 1} {$k <= 63} {incr k} { lappend taps t${c}$k }
+        for {set k 1} {$k <= $cells} {incr k} { lappend taps t${c}$k }
         lappend lines "X$c start [join $taps] stop$c $in phi phib pre frz vdd 0 chain63"
     }
     lappend lines "Vstop stopr stop 0" ""
     set saved {v(start) v(stop) v(frz) v(inra)}
     foreach c {p n} {
-        for {set k 1} {$k <= 63} {incr k} { lappend saved v(t${c}$k) }
+        for {set k 1} {$k <= $cells} {incr k} { lappend saved v(t${c}$k) }
     }
     lappend lines ".control" "set num_threads=1" "option klu" "save [join $saved]" \
         "tran [format %.6g $tstep] [format %.6g [expr {$n * $period}]]"
     for {set j 1} {$j < $n} {incr j} {
-        set t0 [format %.6g [expr {$j * $period + $t_reset - 2 * $edge}]]
+        set t0 [format %.6g [expr {$j * $period + $t_sample - 2 * $edge}]]
         foreach {name what} [list tstart "v(start)=$half rise=1" tstop "v(stop)=$half rise=1" \
-                tfreeze "v(frz)=$half rise=1" tfs "v(tn63)=$half fall=1"] {
+                tfreeze "v(frz)=$half rise=1" tfs "v(tn$cells)=$half fall=1"] {
             lappend lines "meas tran ${name}_$j when $what td=$t0" "echo \"${name}_$j = \$&${name}_$j\""
         }
         lappend lines "meas tran vrep_$j find v(inra) when v(start)=$half rise=1 td=$t0" "echo \"vrep_$j = \$&vrep_$j\""
         foreach c {p n} {
-            for {set k 1} {$k <= 63} {incr k} {
+            for {set k 1} {$k <= $cells} {incr k} {
                 lappend lines "meas tran v${c}${k}_$j find v(t${c}$k) when v(frz)=$half rise=1 td=$t0" \
                     "let l${c}${k}_$j = v${c}${k}_$j lt $half" "echo \"low_${c}${k}_$j = \$&l${c}${k}_$j\""
             }
@@ -112,7 +111,7 @@ proc ::frozen::main {root argv} {
     set leaf [file normalize $leaf]
     set chain [file join [file normalize $dir] chain63.spice]
     set fh [open $chain w]
-    puts $fh [::boxrip::netlist::chain 63 $m]
+    puts $fh [::boxrip::netlist::chain [::boxrip::conversion::cells] $m]
     close $fh
     set header [expr {$seed eq "" ? [::boxrip::char::header [::boxrip::kit::root sky130] $kit $c] \
         : [::boxrip::char::header [::boxrip::kit::root sky130] $kit $c $seed]}]
@@ -120,31 +119,33 @@ proc ::frozen::main {root argv} {
     set fh [open $freeze w]
     puts $fh [::boxrip::netlist::freeze [::boxrip::params::read $root domino freeze]]
     close $fh
-    set table [::boxrip::code::read_file [file join $root [dict get $kit tables] arrival $cn.tcl]]
+    set path [file join $root [dict get $kit tables] arrival $cn.tcl]
+    set table [::boxrip::table::read $path]
+    ::boxrip::table::check $table $path $cn $c [::boxrip::params::leaf [::boxrip::params::read $root domino]]
     if {$tstep eq ""} { set tstep [dict get $table tstep] }
     set vdlist [split $vds ,]
     set pairs [lmap vd $vdlist {list [expr {$vcm + $vd / 2.0}] [expr {$vcm - $vd / 2.0}]}]
     set runs {}
     if {$serial} {
         lappend runs [list [file join $dir serial] frozen [deck $header $leaf $chain $freeze [dict get $c vdd] $pairs \
-            $::boxrip::arrival::t_reset [dict get $table cs] $tstep]]
+            [::boxrip::conversion::half_period] [dict get $table cs] $tstep]]
     } else {
         foreach vd $vdlist pr $pairs {
             lappend runs [list [file join $dir vd$vd] frozen [deck $header $leaf $chain $freeze [dict get $c vdd] [list $pr] \
-                $::boxrip::arrival::t_reset [dict get $table cs] $tstep]]
+                [::boxrip::conversion::half_period] [dict get $table cs] $tstep]]
         }
     }
     set texts [::boxrip::ngspice::batch $runs $jobs]
-    set sizes [::boxrip::params::read $root domino]
-    set width [dict get [::boxrip::size::geometry $root $sizes] width]
-    set delta [dict get [::boxrip::code::deltas $root sky130 [list $cn] [::boxrip::netlist::domino_cell $sizes] $width] $cn]
-    set tstop_model [::boxrip::code::stop_time $table $m $vcm]
+    lassign [::boxrip::freeze::recorded_or_estimate $root sky130 [list $cn]] deltas source
+    set delta [dict get $deltas $cn]
+    set tstop_model [::boxrip::transfer::stop_time $table $m $vcm]
     puts "corner = $cn"
     puts "m = $m"
     puts "vcm = $vcm"
     puts "tstep_ps = [expr {$tstep * 1e12}]"
     puts "seed = [expr {$seed eq "" ? "none" : $seed}]"
-    puts [format "delta_estimate_ps = %.1f" [expr {$delta * 1e12}]]
+    puts "delta_source = $source"
+    puts [format "delta_model_ps = %.1f" [expr {$delta * 1e12}]]
     puts [format "tstop_model_ns = %.3f" [expr {$tstop_model * 1e9}]]
     set j 0
     foreach vd $vdlist pr $pairs {
@@ -157,12 +158,12 @@ proc ::frozen::main {root argv} {
         }
         set tfs [::boxrip::arrival::printed $text tfs_$cv]
         # a fall after this conversion's evaluation belongs to the next one
-        if {$tfs ne "" && $tfs - $tstart > $::boxrip::arrival::t_reset} { set tfs "" }
+        if {$tfs ne "" && $tfs - $tstart > [::boxrip::conversion::half_period]} { set tfs "" }
         set counts {}
         foreach ch {p n} {
             set n 0
             set seen_high 0
-            for {set k 1} {$k <= 63} {incr k} {
+            for {set k 1} {$k <= [::boxrip::conversion::cells]} {incr k} {
                 set low [::boxrip::arrival::printed $text low_$ch${k}_$cv]
                 if {$low ni {0 1}} { ::boxrip::fail "the run at Vd $vd printed low_$ch${k}_$cv = '$low'" }
                 if {$low && $seen_high} { ::boxrip::fail "chain $ch at Vd $vd: tap $k is low after a high one" }
@@ -173,7 +174,7 @@ proc ::frozen::main {root argv} {
         lassign $counts np nn
         lassign $pr vinp vinn
         set tf_sim [expr {$tfreeze - $tstart}]
-        set tf_model [::boxrip::code::freeze_time $tstop_model $delta 24.5e-9]
+        set tf_model [::boxrip::transfer::freeze_time $tstop_model $delta [::boxrip::conversion::clk_rise]]
         set tg [string map {- m . p} $vd]
         puts [format "tstop_sim_ns_%s = %.3f" $tg [expr {($tstop - $tstart) * 1e9}]]
         puts [format "delta_sim_ps_%s = %.1f" $tg [expr {($tfreeze - $tstop) * 1e12}]]
@@ -188,8 +189,8 @@ proc ::frozen::main {root argv} {
                 puts "${ch}_model_simfreeze_$tg = 0"
                 continue
             }
-            puts [format "%s_model_%s = %.2f" $ch $tg [::boxrip::code::count_cont $table $v $tf_model]]
-            puts [format "%s_model_simfreeze_%s = %.2f" $ch $tg [::boxrip::code::count_cont $table $v $tf_sim]]
+            puts [format "%s_model_%s = %.2f" $ch $tg [::boxrip::table::count_cont $table $v $tf_model]]
+            puts [format "%s_model_simfreeze_%s = %.2f" $ch $tg [::boxrip::table::count_cont $table $v $tf_sim]]
         }
     }
     return 0

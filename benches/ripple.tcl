@@ -2,20 +2,15 @@
 # ripple.tcl  full-scale ripple of the chains and the replica
 # ----------------------------------------------------------------------------
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach f {errors kit corners params ngspice arrival} {
-    source [file join $root tool boxrip $f.tcl]
-}
+source [file join $root tool boxrip load.tcl]
 
 namespace eval ::ripple {
-    # evaluation of an ordinary conversion and of a measured one, with CLK held low past 25 ns (s)
-    variable t_eval     25e-9
+    # evaluation of a measured conversion, with CLK held low past its half period (s)
     variable t_measured 40e-9
     # lowest held input of a chain, the end of the range (V)
     variable v_end      0.05
     # side of each signal chain's square MIM Cs (um)
     variable cs 31.5
-    # the halves of Cs_r are shorted this long after reset begins, once both sampling switches are off (s)
-    variable t_short 24.6e-9
     # conversions: what START does (fire or idle), the inputs (fs: full scale, VINN at the range's end;
     # neg: VINP there; mid: both at Vcm; low: both at the end, so every cell fires), and whether it is measured
     variable plan {
@@ -40,14 +35,17 @@ proc ::ripple::env_of {name} {
 
 # the deck: chains as extracted, held inputs on MIM capacitors, the replica's halves shorted after sampling
 proc ::ripple::deck {header netlist vdd vcm} {
-    variable t_eval
     variable t_measured
     variable v_end
     variable cs
-    variable t_short
     variable plan
-    namespace upvar ::boxrip::arrival t_reset t_reset t_edge edge t_gap gap t_pre t_pre t_open t_open
-    lassign $t_pre pa pb
+    namespace upvar ::boxrip::arrival t_edge edge t_open t_open
+    set t_sample [::boxrip::conversion::half_period]
+    set t_eval $t_sample
+    set gap $::boxrip::conversion::eval_gap
+    set t_short [::boxrip::arrival::short_time]
+    set cells [::boxrip::conversion::cells]
+    lassign $::boxrip::conversion::pre pa pb
     set half [expr {$vdd / 2.0}]
     set inputs [dict create fs [list [expr {2 * $vcm - $v_end}] $v_end] neg [list $v_end [expr {2 * $vcm - $v_end}]] \
         mid [list $vcm $vcm] low [list $v_end $v_end]]
@@ -65,12 +63,12 @@ proc ::ripple::deck {header netlist vdd vcm} {
         set eval [expr {$tag eq "0" ? $t_eval : $t_measured}]
         lappend vp [lindex [dict get $inputs $in] 0]
         lappend vn [lindex [dict get $inputs $in] 1]
-        lappend clk_spans [list 0 $t_reset]
-        lappend start_spans [expr {$start eq "fire" ? [list [expr {$t_reset + $gap}] [expr {$t_reset + $eval}]] : {}}]
+        lappend clk_spans [list 0 $t_sample]
+        lappend start_spans [expr {$start eq "fire" ? [list [expr {$t_sample + $gap}] [expr {$t_sample + $eval}]] : {}}]
         lappend pre_spans [list $pa $pb]
-        lappend samp_spans [list 0 [expr {$t_reset - $t_open}]]
-        lappend short_spans [list $t_short [expr {$t_reset + $eval - 2 * $edge}]]
-        set t [expr {$t + $t_reset + $eval}]
+        lappend samp_spans [list 0 [expr {$t_sample - $t_open}]]
+        lappend short_spans [list $t_short [expr {$t_sample + $eval - 2 * $edge}]]
+        set t [expr {$t + $t_sample + $eval}]
     }
     set at ::boxrip::arrival::pwl_at
     set lines [list "* ripple: chains, replica and freeze driver at full scale" ".include $header" ".include $netlist" "" \
@@ -90,7 +88,7 @@ proc ::ripple::deck {header netlist vdd vcm} {
     # parameter vdd, ngspice left the chains' VDD unconnected (no supply current at the operating point).
     set tp {}
     set tn {}
-    for {set k 1} {$k <= 63} {incr k} { lappend tp tp$k; lappend tn tn$k }
+    for {set k 1} {$k <= $cells} {incr k} { lappend tp tp$k; lappend tn tn$k }
     lappend lines "Xch start inp inn inra [join $tp] [join $tn] stop clk freeze clk phib pre vsupply 0 chains" ""
     set saved {v(start) v(stop) v(freeze) v(inra)}
     foreach k [concat $tp $tn] { lappend saved v($k) }
@@ -99,8 +97,8 @@ proc ::ripple::deck {header netlist vdd vcm} {
     foreach {start in tag} $plan t0 $starts {
         incr c
         if {$tag eq "0"} { continue }
-        set clk_fall [format %.6g [expr {$t0 + $t_reset}]]
-        set td [format %.6g [expr {$t0 + $t_reset - 2 * $edge}]]
+        set clk_fall [format %.6g [expr {$t0 + $t_sample}]]
+        set td [format %.6g [expr {$t0 + $t_sample - 2 * $edge}]]
         lappend lines "meas tran stop_$tag when v(stop)=$half rise=1 td=$td" \
             "meas tran frz_$tag when v(freeze)=$half rise=1 td=$td" \
             "let stop_${tag}_ns = (stop_$tag - $clk_fall) * 1e9" \
@@ -112,12 +110,12 @@ proc ::ripple::deck {header netlist vdd vcm} {
             "echo \"delta_${tag}_ps = \$&delta_${tag}_ps\"" \
             "echo \"vrep_${tag} = \$&vrep_${tag}\""
         if {$in eq "fs"} {
-            lappend lines "meas tran fs_$tag when v(tn63)=$half fall=1 td=$td" \
+            lappend lines "meas tran fs_$tag when v(tn$cells)=$half fall=1 td=$td" \
                 "let fs_${tag}_ns = (fs_$tag - $clk_fall) * 1e9" "echo \"fs_${tag}_ns = \$&fs_${tag}_ns\""
         }
         foreach ch {p n} {
             set sum {}
-            for {set k 1} {$k <= 63} {incr k} {
+            for {set k 1} {$k <= $cells} {incr k} {
                 lappend lines "meas tran ${ch}${k}_$tag find v(t${ch}$k) when v(freeze)=$half rise=1 td=$td"
                 lappend sum "(${ch}${k}_$tag lt $half)"
             }

@@ -7,9 +7,7 @@ namespace import ::tcltest::*
 namespace eval ::arrivaltest {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
-foreach f {errors options kit corners params devices ngspice char domino netlist arrival} {
-    source [file join $::arrivaltest::root tool boxrip $f.tcl]
-}
+source [file join $::arrivaltest::root tool boxrip load.tcl]
 
 # printed output of one conversion: tap K falls at 25 + K/10 ns where K <= FIRED, start at 25 ns
 proc ::arrivaltest::text {fired {extra {}}} {
@@ -96,7 +94,7 @@ test options-2 {a step that does not parse is refused} -body {
 
 test options-3 {seeds must be FIRST-LAST} -body {
     ::boxrip::arrival::parse {-seeds 12}
-} -returnCodes error -result {arrival: -seeds '12' is not FIRST-LAST; type boxrip arrival -h}
+} -returnCodes error -result {arrival: -seeds '12' is not FIRST-LAST with 1 <= FIRST <= LAST; type boxrip arrival -h}
 
 test options-4 {jobs must be a whole number from 1} -body {
     ::boxrip::arrival::parse {-jobs 0}

@@ -7,9 +7,7 @@ namespace import ::tcltest::*
 namespace eval ::chartest {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
-foreach f {errors kit corners params devices char netlist} {
-    source [file join $::chartest::root tool boxrip $f.tcl]
-}
+source [file join $::chartest::root tool boxrip load.tcl]
 
 # a scratch repository folder holding FILES (path -> text)
 proc ::chartest::scratch {files} {

@@ -7,9 +7,7 @@ namespace import ::tcltest::*
 namespace eval ::codetest {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
-foreach f {errors options kit corners params devices geometry char domino size netlist code} {
-    source [file join $::codetest::root tool boxrip $f.tcl]
-}
+source [file join $::codetest::root tool boxrip load.tcl]
 
 proc ::codetest::near {a b tol} { expr {abs($a - $b) <= $tol} }
 
@@ -28,14 +26,14 @@ proc ::codetest::square {vc tau {window 200e-9}} {
         }
         lappend rows $row
     }
-    return [::boxrip::code::prepare [dict create corner sq inputs $inputs rows $rows window $window]]
+    return [::boxrip::table::prepare [dict create corner sq inputs $inputs rows $rows window $window]]
 }
 
 # a chain of equal delays T at every input
 proc ::codetest::uniform {t} {
     set row {}
     for {set k 1} {$k <= 63} {incr k} { lappend row [expr {$k * $t}] }
-    return [::boxrip::code::prepare [dict create corner u inputs {0.1 0.9} rows [list $row $row] window 1e-6]]
+    return [::boxrip::table::prepare [dict create corner u inputs {0.1 0.9} rows [list $row $row] window 1e-6]]
 }
 
 # transitions 1..TOP at Vd = c, with the given codes' edges moved: EDGES is a dict c -> Vd
@@ -58,50 +56,66 @@ proc ::codetest::widths {widths} {
 # ---- DNL and missing codes ---------------------------------------------------
 
 test dnl-1 {a code 1.91 LSB wide beside one 0.09 wide: DNL 0.91, past the bound} -body {
-    set r [::boxrip::code::linearity 0 63 [::codetest::trans {11 11.91}]]
-    list [::codetest::near [dict get $r dnl_abs] 0.91 1e-9] [::boxrip::code::dnl_ok $r] [dict get $r missing]
+    set r [::boxrip::linearity::of 0 63 [::codetest::trans {11 11.91}]]
+    list [::codetest::near [dict get $r dnl_abs] 0.91 1e-9] [::boxrip::linearity::dnl_ok $r] [dict get $r missing]
 } -result {1 0 {}}
 
 test dnl-2 {a code 1.89 LSB wide: DNL 0.89, inside the bound} -body {
-    set r [::boxrip::code::linearity 0 63 [::codetest::trans {11 11.89}]]
-    list [::codetest::near [dict get $r dnl_abs] 0.89 1e-9] [::boxrip::code::dnl_ok $r]
+    set r [::boxrip::linearity::of 0 63 [::codetest::trans {11 11.89}]]
+    list [::codetest::near [dict get $r dnl_abs] 0.89 1e-9] [::boxrip::linearity::dnl_ok $r]
 } -result {1 1}
 
 test dnl-3 {a code of no width is missing, DNL -1} -body {
-    set r [::boxrip::code::linearity 0 63 [::codetest::trans {21 20.0}]]
-    list [dict get $r missing] [dict get $r dnl 20] [dict get $r dnl_abs] [::boxrip::code::dnl_ok $r]
+    set r [::boxrip::linearity::of 0 63 [::codetest::trans {21 20.0}]]
+    list [dict get $r missing] [dict get $r dnl 20] [dict get $r dnl_abs] [::boxrip::linearity::dnl_ok $r]
 } -result {20 -1.0 1.0 0}
 
 test dnl-4 {code 63 never reached is missing and counts as DNL -1, though end widths are excluded} -body {
-    set r [::boxrip::code::linearity 0 62 [::codetest::trans {} 62]]
-    list [dict get $r missing] [dict get $r dnl_abs] [dict get $r dnl_min] [::boxrip::code::dnl_ok $r]
+    set r [::boxrip::linearity::of 0 62 [::codetest::trans {} 62]]
+    list [dict get $r missing] [dict get $r dnl_abs] [dict get $r dnl_min] [::boxrip::linearity::dnl_ok $r]
 } -result {63 1.0 -1.0 0}
 
+test dnl-4b {with code 63 missing there is no end-point fit: INL and the offset are not formed, and print as -} -body {
+    set r [::boxrip::linearity::of 0 62 [::codetest::trans {} 62]]
+    set line [::boxrip::code::line tt [dict merge $r {scheme H m 18 vcm 0.657 tstop 6.2e-9}]]
+    list [dict get $r inl] [dict get $r inl_abs] [dict get $r offset] [regexp {\| 1\.000 +\| - +\| 63 +\| - +\| - +\| - +\|$} $line]
+} -result {{} {} {} 1}
+
+test dnl-4c {an interior code of no width leaves INL and the offset unformed too} -body {
+    set r [::boxrip::linearity::of 0 63 [::codetest::trans {21 20.0}]]
+    list [dict get $r missing] [dict get $r inl_abs] [dict get $r offset]
+} -result {20 {} {}}
+
+test dnl-4d {with every code present INL and the offset are numbers} -body {
+    set r [::boxrip::linearity::of 0 63 [::codetest::trans {}]]
+    list [expr {[dict get $r inl_abs] == 0}] [::codetest::near [dict get $r offset] 32.0 1e-9]
+} -result {1 1}
+
 test dnl-5 {code 0 never reached is missing too} -body {
-    set r [::boxrip::code::linearity 1 63 [dict remove [::codetest::trans {}] 1]]
+    set r [::boxrip::linearity::of 1 63 [dict remove [::codetest::trans {}] 1]]
     list [dict get $r missing] [dict get $r dnl_abs]
 } -result {0 1.0}
 
 test dnl-6 {widths 1.5 at code 10 and 0.3 at code 30: the worst is code 30, DNL -0.7} -body {
-    set r [::boxrip::code::linearity 0 63 [::codetest::widths {10 1.5 30 0.3 50 1.2}]]
+    set r [::boxrip::linearity::of 0 63 [::codetest::widths {10 1.5 30 0.3 50 1.2}]]
     list [dict get $r worst_code] [::codetest::near [dict get $r dnl_abs] 0.7 1e-9] \
         [::codetest::near [dict get $r dnl 10] 0.5 1e-9]
 } -result {30 1 1}
 
 test dnl-7 {the same widths in the other order: the worst is code 10} -body {
-    set r [::boxrip::code::linearity 0 63 [::codetest::widths {10 0.3 30 1.5 50 1.2}]]
+    set r [::boxrip::linearity::of 0 63 [::codetest::widths {10 0.3 30 1.5 50 1.2}]]
     list [dict get $r worst_code] [::codetest::near [dict get $r dnl_abs] 0.7 1e-9]
 } -result {10 1}
 
 test inl-1 {INL after an end-point fit: one edge moved by 0.4 LSB} -body {
-    set r [::boxrip::code::linearity 0 63 [::codetest::trans {32 32.4}]]
+    set r [::boxrip::linearity::of 0 63 [::codetest::trans {32 32.4}]]
     list [::codetest::near [dict get $r inl_abs] 0.4 1e-9] [::codetest::near [dict get $r inl 1] 0 1e-12] \
         [::codetest::near [dict get $r inl 63] 0 1e-12]
 } -result {1 1 1}
 
 test offset-1 {mid-scale offset from the transitions either side of code 31} -body {
     # code 31 spans Vd 31 ... 32 with LSB 1; an ideal transfer puts it at -1 ... 0, so the offset is 32 LSB
-    set r [::boxrip::code::linearity 0 63 [::codetest::trans {}]]
+    set r [::boxrip::linearity::of 0 63 [::codetest::trans {}]]
     ::codetest::near [dict get $r offset] 32.0 1e-9
 } -result 1
 
@@ -110,41 +124,41 @@ test offset-1 {mid-scale offset from the transitions either side of code 31} -bo
 test count-1 {a freeze delta later adds delta / t to a count} -body {
     # 200 ps a cell: 5 ns gives 25 cells, 5.1 ns 25.5
     set t [::codetest::uniform 200e-12]
-    list [::codetest::near [::boxrip::code::count_cont $t 0.5 5e-9] 25.0 1e-9] \
-        [::codetest::near [::boxrip::code::count_cont $t 0.5 5.1e-9] 25.5 1e-9] \
-        [::boxrip::code::count $t 0.5 5.1e-9]
+    list [::codetest::near [::boxrip::table::count_cont $t 0.5 5e-9] 25.0 1e-9] \
+        [::codetest::near [::boxrip::table::count_cont $t 0.5 5.1e-9] 25.5 1e-9] \
+        [::boxrip::table::count $t 0.5 5.1e-9]
 } -result {1 1 25}
 
 test count-2 {a chain that stalls counts the cells before the first that never arrives} -body {
     set row [lrepeat 63 none]
     foreach k {0 1 2} { lset row $k [expr {($k + 1) * 1e-9}] }
-    set t [::boxrip::code::prepare [dict create corner x inputs {0.1 0.9} rows [list $row $row] window 40e-9]]
-    list [::boxrip::code::count $t 0.5 20e-9] [::boxrip::code::count_cont $t 0.5 20e-9]
+    set t [::boxrip::table::prepare [dict create corner x inputs {0.1 0.9} rows [list $row $row] window 40e-9]]
+    list [::boxrip::table::count $t 0.5 20e-9] [::boxrip::table::count_cont $t 0.5 20e-9]
 } -result {3 3}
 
 test count-3 {a replica that never reaches its stop cell freezes at CLK rising} -body {
     set row [lrepeat 63 none]
     foreach k {0 1 2} { lset row $k [expr {($k + 1) * 1e-9}] }
-    set t [::boxrip::code::prepare [dict create corner x inputs {0.1 0.9} rows [list $row $row] window 40e-9]]
-    set ts [::boxrip::code::stop_time $t 20 0.5]
-    list $ts [::codetest::near [::boxrip::code::freeze_time $ts 100e-12 24.5e-9] 24.5e-9 1e-18] \
-        [::codetest::near [::boxrip::code::freeze_time 10e-9 100e-12 24.5e-9] 10.1e-9 1e-18]
+    set t [::boxrip::table::prepare [dict create corner x inputs {0.1 0.9} rows [list $row $row] window 40e-9]]
+    set ts [::boxrip::transfer::stop_time $t 20 0.5]
+    list $ts [::codetest::near [::boxrip::transfer::freeze_time $ts 100e-12 24.5e-9] 24.5e-9 1e-18] \
+        [::codetest::near [::boxrip::transfer::freeze_time 10e-9 100e-12 24.5e-9] 10.1e-9 1e-18]
 } -result {none 1 1}
 
 test freeze-1 {the leaf's FREEZE gates are counted from its netlist, comment lines with quotes skipped} -body {
     set net "* a \"quoted\", comment\n.subckt c IN FREEZE VDD VSS\nXa FB FREEZE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15\n"
     append net "Xb FB FREEZE VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15\nXc TB FREEZE X2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15\n"
     append net "Xd FREEZE IN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15\n.ends\n"
-    ::boxrip::code::freeze_gates $net
+    ::boxrip::freeze::gates $net
 } -result {n 1 p 2}
 
 test freeze-2 {a leaf without a gate on FREEZE fails} -body {
-    ::boxrip::code::freeze_gates ".subckt c IN VDD VSS\nXa OUT IN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15\n.ends\n"
+    ::boxrip::freeze::gates ".subckt c IN VDD VSS\nXa OUT IN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15\n.ends\n"
 } -returnCodes error -match glob -result {*no gate on FREEZE*}
 
 test freeze-3 {the drawn leaf has four FREEZE gates, the driver's load is three chains of 67 leaves} -body {
     set sizes [::boxrip::params::read $::codetest::root domino]
-    lassign [::boxrip::code::freeze_net [::boxrip::netlist::domino_cell $sizes] 6.245] gates wire
+    lassign [::boxrip::freeze::net [::boxrip::netlist::domino_cell $sizes] 6.245] gates wire
     list $gates [format %.2f $wire]
 } -result {{n 402 p 402} 1315.25}
 
@@ -165,76 +179,88 @@ proc ::codetest::params_root {lines} {
 
 test delta-1 {measured deltas in the params replace the estimate, corner by corner} -body {
     set dir [::codetest::params_root {{set delta {tt 3.9e-10 ss 4.1e-10}}}]
-    ::boxrip::code::auto_deltas $dir sky130 {ss tt}
-} -cleanup { file delete -force $dir } -result {ss 4.1e-10 tt 3.9e-10}
+    ::boxrip::freeze::recorded_or_estimate $dir sky130 {ss tt}
+} -cleanup { file delete -force $dir } -result {{ss 4.1e-10 tt 3.9e-10} recorded}
 
 test delta-2 {a measured delta missing for a corner fails} -body {
     set dir [::codetest::params_root {{set delta {tt 3.9e-10}}}]
-    ::boxrip::code::auto_deltas $dir sky130 {tt ff}
+    ::boxrip::freeze::recorded_or_estimate $dir sky130 {tt ff}
 } -cleanup { file delete -force $dir } -returnCodes error -match glob -result {*no measured delta of corner ff}
 
 test delta-3 {a garbled measured delta fails} -body {
     set dir [::codetest::params_root {{set delta {tt 390ps}}}]
-    ::boxrip::code::auto_deltas $dir sky130 {tt}
+    ::boxrip::freeze::recorded_or_estimate $dir sky130 {tt}
 } -cleanup { file delete -force $dir } -returnCodes error -match glob -result {*'390ps', is not a positive number}
 
 test edge-1 {a cell's edge lies where its speed meets 1 / TF, interpolated in speed} -body {
     # cell 1 at 1 ns at 0.1 V and 3 ns at 0.9 V: speeds 1 and 1/3 per ns; 1/2 per ns lies at 0.1 + 0.8 * 0.75
     set row1 [list 1e-9 {*}[lrepeat 62 none]]
     set row2 [list 3e-9 {*}[lrepeat 62 none]]
-    set t [::boxrip::code::prepare [dict create corner x inputs {0.1 0.9} rows [list $row1 $row2] window 40e-9]]
-    lassign [::boxrip::code::edges $t 2e-9] e1 e2
-    list [::codetest::near $e1 0.7 1e-12] $e2 [lindex [::boxrip::code::edges $t 5e-9] 0] [lindex [::boxrip::code::edges $t 0.5e-9] 0]
+    set t [::boxrip::table::prepare [dict create corner x inputs {0.1 0.9} rows [list $row1 $row2] window 40e-9]]
+    lassign [::boxrip::table::edges $t 2e-9] e1 e2
+    list [::codetest::near $e1 0.7 1e-12] $e2 [lindex [::boxrip::table::edges $t 5e-9] 0] [lindex [::boxrip::table::edges $t 0.5e-9] 0]
 } -result {1 below above below}
 
 # ---- schemes on an ideal square-law chain --------------------------------------------
 
 test scheme-1 {H on a square-law chain, M 20: every code, |DNL| under the 0.45 floor of integer edges} -body {
     set t [::codetest::square 1.0 0.25e-9]
-    set r [::boxrip::code::transfer H $t $t $t 20 0.5 0.0 1.0]
+    set r [::boxrip::transfer::run H $t $t $t 20 0.5 0.0 1.0]
     list [dict get $r missing] [expr {[dict get $r dnl_abs] < 0.45}]
 } -result {{} 1}
 
 test scheme-2 {H whose slow chain still holds a cell when the fast one reaches 63 fails its top end} -body {
     # M 20 at Vcm 0.5: Np is 1.03 where Nn reaches 63
     set t [::codetest::square 1.0 0.25e-9]
-    set r [::boxrip::code::transfer H $t $t $t 20 0.5 0.0 1.0]
+    set r [::boxrip::transfer::run H $t $t $t 20 0.5 0.0 1.0]
     set top [dict get $r ends top_np]
-    list [expr {$top >= 1}] [::boxrip::code::ends_ok [dict get $r ends]]
+    list [expr {$top >= 1}] [::boxrip::transfer::ends_ok [dict get $r ends]]
 } -result {1 0}
 
 test scheme-3 {H with M 16 at Vcm 0.55 meets both ends, as the ideal square law has it} -body {
     set t [::codetest::square 1.0 0.25e-9]
-    set r [::boxrip::code::transfer H $t $t $t 16 0.55 0.0 1.0]
-    list [expr {[dict get $r ends top_np] < 1}] [expr {[dict get $r ends bottom_nn] < 2}] [::boxrip::code::ends_ok [dict get $r ends]]
+    set r [::boxrip::transfer::run H $t $t $t 16 0.55 0.0 1.0]
+    list [expr {[dict get $r ends top_np] < 1}] [expr {[dict get $r ends bottom_nn] < 2}] [::boxrip::transfer::ends_ok [dict get $r ends]]
 } -result {1 1 1}
 
 test scheme-4 {W with identical chains and no freeze delay: both cell-M edges meet at Vd 0, code 32 is missing} -body {
     set t [::codetest::square 1.0 0.25e-9]
-    dict get [::boxrip::code::transfer W $t $t $t 20 0.5 0.0 1.0] missing
+    dict get [::boxrip::transfer::run W $t $t $t 20 0.5 0.0 1.0] missing
 } -result 32
 
 test scheme-5 {the race compresses toward the ends: its DNL is well past H's} -body {
     set t [::codetest::square 1.0 0.25e-9]
-    set r [::boxrip::code::transfer race $t $t $t 20 0.5 0.0 1.0]
+    set r [::boxrip::transfer::run race $t $t $t 20 0.5 0.0 1.0]
     list [dict get $r missing] [expr {[dict get $r dnl_abs] > 1.5}] [dict get $r backward]
 } -result {{} 1 0}
 
 test window-1 {the widest run of passing common modes, longer run first or last} -body {
-    list [::boxrip::code::widest {0.1 0.2 0.3 0.4 0.5 0.6} {1 1 1 0 1 1}] \
-        [::boxrip::code::widest {0.1 0.2 0.3 0.4 0.5 0.6} {1 1 0 1 1 1}] \
-        [::boxrip::code::widest {0.1 0.2 0.3} {0 0 0}]
+    list [::boxrip::transfer::widest {0.1 0.2 0.3 0.4 0.5 0.6} {1 1 1 0 1 1}] \
+        [::boxrip::transfer::widest {0.1 0.2 0.3 0.4 0.5 0.6} {1 1 0 1 1 1}] \
+        [::boxrip::transfer::widest {0.1 0.2 0.3} {0 0 0}]
 } -result {{0.1 0.3} {0.4 0.6} {}}
+
+test best-1 {the widest window wins, whichever M comes first} -body {
+    list [::boxrip::transfer::best {18 {0.60 0.70} 19 {0.61 0.72}}] [::boxrip::transfer::best {18 {0.61 0.72} 19 {0.60 0.70}}] \
+        [::boxrip::transfer::best {18 {} 19 {}}]
+} -result {{19 0.61 0.72} {18 0.61 0.72} {}}
+
+test columns-1 {the printed table's header and rows come from one column list and line up} -body {
+    set r [::boxrip::transfer::run H [::codetest::square 1.0 0.25e-9] [::codetest::square 1.0 0.25e-9] [::codetest::square 1.0 0.25e-9] 16 0.55 0.0 1.0]
+    lassign [::boxrip::code::header] head rule
+    set row [::boxrip::code::line ss_1v62_85c $r]
+    list [expr {[string length $head] == [string length $row]}] [llength [split $head |]] [llength [split $row |]] [llength [split $rule |]]
+} -result {1 14 14 14}
 
 # ---- garbled tables ---------------------------------------------------------------
 
 test table-1 {a missing table fails} -body {
-    ::boxrip::code::read_file [file join [::tcltest::temporaryDirectory] nokit_tt.tcl]
+    ::boxrip::table::read [file join [::tcltest::temporaryDirectory] nokit_tt.tcl]
 } -returnCodes error -match glob -result {no arrival table *}
 
 test table-2 {a table that does not parse fails} -body {
     set p [makeFile "set arrival \{corner tt" garbled.tcl]
-    ::boxrip::code::read_file $p
+    ::boxrip::table::read $p
 } -returnCodes error -match glob -result {*cannot be read as an arrival table*}
 
 foreach {n what rows inputs} {
@@ -254,7 +280,7 @@ foreach {n what rows inputs} {
             decreasing { lset r1 5 1e-12 }
             gap        { lset r1 5 none }
         }
-        ::boxrip::code::prepare [dict create corner x inputs $inputs rows [list $r1 $good] window 40e-9]
+        ::boxrip::table::prepare [dict create corner x inputs $inputs rows [list $r1 $good] window 40e-9]
     } -returnCodes error -result [dict get {
         3 {the arrival table: 62 arrivals at 0.1 V, not 63}
         4 {the arrival table: arrival 'x' at 0.1 V is not a time}
@@ -265,14 +291,14 @@ foreach {n what rows inputs} {
 }
 
 test table-8 {a table without rows fails} -body {
-    ::boxrip::code::prepare [dict create corner x inputs {0.1 0.9} window 40e-9]
+    ::boxrip::table::prepare [dict create corner x inputs {0.1 0.9} window 40e-9]
 } -returnCodes error -result {the arrival table has no rows}
 
 # ---- the delay model near the cut-off ------------------------------------------------
 
 # the highest input of CORNER's arrival table at which cell 5 arrives within 20 ns, and cell 5's delay there
 proc ::codetest::near_cutoff {corner} {
-    set t [::boxrip::code::read_file [file join $::codetest::root models sky130 arrival $corner.tcl]]
+    set t [::boxrip::table::read [file join $::codetest::root models sky130 arrival $corner.tcl]]
     set pick {}
     foreach v [dict get $t inputs] row [dict get $t rows] {
         set a4 [lindex $row 3]
@@ -287,7 +313,7 @@ foreach corner {tt ss ff ss_1v62_85c} {
         lassign [::codetest::near_cutoff $corner] v measured
         set sizes [::boxrip::params::read $::codetest::root domino]
         set tab [::boxrip::devices::load $::codetest::root sky130 $corner]
-        set geo [::boxrip::size::geometry $::codetest::root $sizes]
+        set geo [::boxrip::geometry::leaf $::codetest::root $sizes]
         set m [::boxrip::domino::model $tab $geo $sizes 8 [dict get $tab mim c] 21e-9]
         set predicted [::boxrip::domino::delay $tab $m $v 5 25e-9]
         set err [expr {$predicted eq "never" ? "never" : abs($predicted - $measured) / $measured * 100}]
@@ -302,31 +328,31 @@ test mm-1 {cell errors against seed 0: a seed with every delay 10 % longer gives
     set t [::codetest::uniform 200e-12]
     set slow [lmap a [lindex [dict get $t rows] 0] {expr {$a * 1.1}}]
     set mm [dict create inputs {0.1 0.9} seeds [dict create 0 [dict get $t rows] 1 [list $slow $slow]]]
-    set pool [::boxrip::code::cell_errors $mm]
+    set pool [::boxrip::mismatch::cell_errors $mm]
     list [llength $pool] [::codetest::near [lindex $pool 0 0] 0.1 1e-9] [::codetest::near [lindex $pool 62 1] 0.1 1e-9]
 } -result {63 1 1}
 
 test mm-2 {a table perturbed by +10 % a cell arrives 10 % later, and by 0 is unchanged} -body {
     set t [::codetest::uniform 200e-12]
     set pool [list {0.1 0.1} {0.0 0.0}]
-    set slow [::boxrip::code::perturb $t $pool {0.1 0.9} [lrepeat 63 0]]
-    set same [::boxrip::code::perturb $t $pool {0.1 0.9} [lrepeat 63 1]]
+    set slow [::boxrip::mismatch::perturb $t $pool {0.1 0.9} [lrepeat 63 0]]
+    set same [::boxrip::mismatch::perturb $t $pool {0.1 0.9} [lrepeat 63 1]]
     list [::codetest::near [lindex [dict get $slow rows] 0 62] [expr {63 * 220e-12}] 1e-18] \
         [::codetest::near [lindex [dict get $same rows] 1 10] [expr {11 * 200e-12}] 1e-18]
 } -result {1 1}
 
 test mm-3 {a cell's error between two inputs is interpolated, held at the nearest outside them} -body {
-    list [::codetest::near [::boxrip::code::error_at {0.1 0.5} {0.02 0.06} 0.3] 0.04 1e-12] \
-        [::boxrip::code::error_at {0.1 0.5} {0.02 0.06} 0.9] [::boxrip::code::error_at {0.1 0.5 0.9} {0.02 none 0.06} 0.05]
+    list [::codetest::near [::boxrip::mismatch::error_at {0.1 0.5} {0.02 0.06} 0.3] 0.04 1e-12] \
+        [::boxrip::mismatch::error_at {0.1 0.5} {0.02 0.06} 0.9] [::boxrip::mismatch::error_at {0.1 0.5 0.9} {0.02 none 0.06} 0.05]
 } -result {1 0.06 0.02}
 
 test mm-4 {mismatch runs without seed 0 fail} -body {
     set p [makeFile "set mismatch \{inputs \{0.1 0.9\} seeds \{1 \{\}\}\}" mm.tcl]
-    ::boxrip::code::read_mismatch $p
+    ::boxrip::mismatch::read $p
 } -returnCodes error -match glob -result {*has no seed 0*}
 
 test mm-5 {missing mismatch runs fail} -body {
-    ::boxrip::code::read_mismatch [file join [::tcltest::temporaryDirectory] nokit_tt_mm.tcl]
+    ::boxrip::mismatch::read [file join [::tcltest::temporaryDirectory] nokit_tt_mm.tcl]
 } -returnCodes error -match glob -result {no mismatch runs *}
 
 # ---- options --------------------------------------------------------------------------

@@ -7,9 +7,7 @@ namespace import ::tcltest::*
 namespace eval ::dominotest {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
-foreach f {errors kit corners params devices geometry char domino size delaybench} {
-    source [file join $::dominotest::root tool boxrip $f.tcl]
-}
+source [file join $::dominotest::root tool boxrip load.tcl]
 
 proc ::dominotest::near {a b tol} { expr {abs($a - $b) <= $tol} }
 

@@ -8,9 +8,7 @@ namespace eval ::encodertest {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable table [file join $root tests fixtures encoder_table1.txt]
 }
-foreach f {errors encoder} {
-    source [file join $::encodertest::root tool boxrip $f.tcl]
-}
+source [file join $::encodertest::root tool boxrip load.tcl]
 
 # thermometer of N bits with the K lowest taps set, T1 first
 proc ::encodertest::therm {k n} {

@@ -9,9 +9,7 @@ namespace eval ::wiringtest {
     # largest deviation of the estimate from the extraction
     variable tolerance 0.25
 }
-foreach f {errors kit corners params devices geometry char domino size} {
-    source [file join $::wiringtest::root tool boxrip $f.tcl]
-}
+source [file join $::wiringtest::root tool boxrip load.tcl]
 
 # the capacitance (F) on every piece of NET in an extracted netlist (pieces are NET__...)
 proc ::wiringtest::extracted {path net} {
@@ -30,22 +28,28 @@ proc ::wiringtest::extracted {path net} {
     return $total
 }
 
+# The leaf is extracted into its own run folder, build/tests/wiring, so that no other extraction meets it.
 proc ::wiringtest::extract {} {
     variable root
     set gds [file join $root build gds domino_cell.gds]
     if {![file exists $gds]} { error "no $gds: type make layout" }
+    set dir [file join $root build tests wiring]
+    file delete -force $dir
+    file mkdir $dir
     set here [pwd]
     cd $root
-    set failed [catch {exec signoff extract signoff/adc6.toml domino_cell 2>@1} out]
+    set failed [catch {exec signoff extract --out [file join $dir signoff] --to $dir signoff/adc6.toml domino_cell 2>@1} out]
     cd $here
     if {$failed} { error "signoff extract failed: $out" }
-    return [file join $root build extracted domino_cell.spice]
+    set netlist [file join $dir domino_cell.spice]
+    if {![file exists $netlist]} { error "signoff extract wrote no $netlist" }
+    return $netlist
 }
 
 test wiring-1 {net G: the estimate lies within 25 % of the extracted wiring capacitance} -body {
     set sizes [::boxrip::params::read $::wiringtest::root domino]
     set tab [::boxrip::devices::load $::wiringtest::root sky130 tt]
-    set geo [::boxrip::size::geometry $::wiringtest::root $sizes]
+    set geo [::boxrip::geometry::leaf $::wiringtest::root $sizes]
     set est [::boxrip::domino::wiring $tab [dict get $geo shapes] G]
     set ext [::wiringtest::extracted [::wiringtest::extract] g]
     set dev [expr {abs($est - $ext) / $ext}]
@@ -66,7 +70,7 @@ proc ::wiringtest::listed {key} {
 test wiring-3 {net OUT: the estimate lies within 25 % of the extraction, or the miss is listed} -body {
     set sizes [::boxrip::params::read $::wiringtest::root domino]
     set tab [::boxrip::devices::load $::wiringtest::root sky130 tt]
-    set geo [::boxrip::size::geometry $::wiringtest::root $sizes]
+    set geo [::boxrip::geometry::leaf $::wiringtest::root $sizes]
     set est [::boxrip::domino::wiring $tab [dict get $geo shapes] OUT]
     set ext [::wiringtest::extracted [::wiringtest::extract] out]
     set dev [expr {abs($est - $ext) / $ext}]

@@ -2,34 +2,30 @@
 # arrival.tcl  arrival tables of the 63-cell chain
 # ----------------------------------------------------------------------------
 namespace eval ::boxrip::arrival {
-    # option, default, description (the usage text)
+    # option, default, kind, description
     variable options {
-        corner  {}       {corners, comma-separated (default: every corner of the specification)}
-        jobs    1        {ngspice runs at a time, one thread each}
-        leaf    {}       {domino_cell netlist to simulate (default: the layout extracted with c parasitics)}
-        step    0.025    {input step (V)}
-        bottom  0.05     {lowest held input (V)}
-        above   0.2      {inputs run to this far above the predicted pass limit (V)}
-        window  40e-9    {measured evaluation after the start edge (s)}
-        cs      31.5     {side of the square MIM sampling capacitor (um)}
-        tstep   50e-12   {transient step (s)}
-        out     {}       {folder of the tables (default: models/KIT/arrival)}
-        kit     sky130   {process kit}
-        seeds   {}       {mismatch seeds FIRST-LAST at tt: one chain a seed through every -mcinput, and seed 0 without mismatch}
-        mcinputs 0.05:1.05:0.1 {held inputs of the mismatch chains LO:HI:STEP (V)}
+        corner   {}            text     {corners, comma-separated (default: every corner of the specification)}
+        jobs     1             count    {ngspice runs at a time, one thread each}
+        leaf     {}            text     {domino_cell netlist to simulate (default: the layout extracted with c parasitics)}
+        step     0.025         positive {input step (V)}
+        bottom   0.05          positive {lowest held input (V)}
+        above    0.2           positive {inputs run to this far above the predicted pass limit (V)}
+        window   40e-9         positive {measured evaluation after the start edge (s)}
+        cs       31.5          positive {side of the square MIM sampling capacitor (um)}
+        tstep    50e-12        positive {transient step (s)}
+        out      {}            text     {folder of the tables (default: models/KIT/arrival)}
+        kit      sky130        text     {process kit}
+        seeds    {}            text     {mismatch seeds FIRST-LAST at tt: one chain a seed through every -mcinputs, and seed 0 without mismatch}
+        mcinputs 0.05:1.05:0.1 text     {held inputs of the mismatch chains LO:HI:STEP (V)}
     }
-    variable cells 63
 
-    # clocks: 25 ns reset and sampling, then evaluation; PRE 1 to 4 ns into reset; the sampling switch opens
-    # 0.5 ns before reset ends
-    variable t_reset 25e-9
+    # Clocks are those of tool/boxrip/conversion.tcl: reset and sampling for CLK's half period, PRE inside
+    # reset, and the start edge (EVAL) after reset ends and FREEZE falls, so that the tap latches are open and
+    # their taps high before the first cell fires. The sampling switch opens t_open before reset ends, and
+    # the halves of Cs_r are shorted t_short after that.
     variable t_edge  100e-12
-    variable t_pre   {1e-9 4e-9}
     variable t_open  0.5e-9
-
-    # The start edge comes this long after reset ends and FREEZE falls, as EVAL will after CLK falls, so that
-    # the tap latches are open and their taps high before the first cell fires.
-    variable t_gap   0.5e-9
+    variable t_short 0.1e-9
 
     # halves of the replica's Cs_r (um): A square, B longer (the sampler proc says why)
     variable cs_half   22.3
@@ -47,21 +43,19 @@ proc ::boxrip::arrival::parse {argv} {
     variable options
     set opts [::boxrip::options::parse arrival $options $argv]
     if {[dict exists $opts help]} { return $opts }
-    foreach name {step bottom above window cs tstep} {
-        set v [dict get $opts $name]
-        if {![string is double -strict $v] || $v <= 0} {
-            ::boxrip::refuse "arrival: -$name '$v' is not a positive number; type boxrip arrival -h"
-        }
-    }
     set seeds [dict get $opts seeds]
-    if {$seeds ne "" && ![regexp {^([0-9]+)-([0-9]+)$} $seeds -> a b]} {
-        ::boxrip::refuse "arrival: -seeds '$seeds' is not FIRST-LAST; type boxrip arrival -h"
+    if {$seeds ne "" && (![regexp {^([0-9]+)-([0-9]+)$} $seeds -> first last] || $first < 1 || $last < $first)} {
+        ::boxrip::options::bad arrival seeds $seeds "FIRST-LAST with 1 <= FIRST <= LAST"
     }
-    set j [dict get $opts jobs]
-    if {![string is integer -strict $j] || $j < 1} {
-        ::boxrip::refuse "arrival: -jobs '$j' is not a whole number from 1; type boxrip arrival -h"
-    }
+    dict set opts mcvalues [::boxrip::options::sweep arrival mcinputs [dict get $opts mcinputs]]
     return $opts
+}
+
+# the time the halves of Cs_r are shorted after reset begins (s)
+proc ::boxrip::arrival::short_time {} {
+    variable t_open
+    variable t_short
+    return [expr {double([format %.6e [expr {[::boxrip::conversion::half_period] - $t_open + $t_short}]])}]
 }
 
 # ---- the deck -----------------------------------------------------------------
@@ -137,27 +131,26 @@ proc ::boxrip::arrival::sampler {vdd vp vn cs} {
 # low_J_K (1 where tap K is below VDD/2 at tend_J, the end of conversion J); a tap that never falls prints
 # empty.
 proc ::boxrip::arrival::deck {header leaf chain vdd inputs window cs tstep} {
-    variable cells
-    variable t_reset
     variable t_edge
-    variable t_pre
     variable t_open
-    variable t_gap
+    set cells [::boxrip::conversion::cells]
+    set t_sample [::boxrip::conversion::half_period]
+    set t_gap $::boxrip::conversion::eval_gap
     set values [concat [lindex $inputs 0] $inputs]
     set n [llength $values]
-    set period [expr {$t_reset + $window}]
+    set period [expr {$t_sample + $window}]
     set half [expr {$vdd / 2.0}]
-    lassign $t_pre pa pb
+    lassign $::boxrip::conversion::pre pa pb
     set lines [list "* arrival: chain63 against the held input" $header ".param vdd=$vdd" \
         ".include $leaf" ".include $chain" "" \
         "* clocks" \
         "Vdd   vdd   0 $vdd" \
-        "Vphi  phi   0 [pwl_pulses $n $period 0 $t_reset $t_edge $vdd 0]" \
-        "Vphib phib  0 [pwl_pulses $n $period 0 $t_reset $t_edge 0 $vdd]" \
-        "Vst   start 0 [pwl_pulses $n $period 0 [expr {$t_reset + $t_gap}] $t_edge 0 $vdd]" \
-        "Vfrz  frz   0 [pwl_pulses $n $period 0 $t_reset $t_edge $vdd 0]" \
+        "Vphi  phi   0 [pwl_pulses $n $period 0 $t_sample $t_edge $vdd 0]" \
+        "Vphib phib  0 [pwl_pulses $n $period 0 $t_sample $t_edge 0 $vdd]" \
+        "Vst   start 0 [pwl_pulses $n $period 0 [expr {$t_sample + $t_gap}] $t_edge 0 $vdd]" \
+        "Vfrz  frz   0 [pwl_pulses $n $period 0 $t_sample $t_edge $vdd 0]" \
         "Vpre  pre   0 [pwl_pulses $n $period $pa $pb $t_edge $vdd 0]" \
-        "Vsamp samp  0 [pwl_pulses $n $period 0 [expr {$t_reset - $t_open}] $t_edge $vdd 0]" \
+        "Vsamp samp  0 [pwl_pulses $n $period 0 [expr {$t_sample - $t_open}] $t_edge $vdd 0]" \
         ".model swsample sw vt=[expr {$vdd / 2.0}] vh=0.05 ron=100 roff=1e12" "" \
         "* held input" \
         "Vs    s     0 [pwl_steps $values $period $t_edge]" \
@@ -170,7 +163,7 @@ proc ::boxrip::arrival::deck {header leaf chain vdd inputs window cs tstep} {
     lappend lines ".control" "set num_threads=1" "option klu" \
         "tran [format %.6g $tstep] [format %.6g [expr {$n * $period}]]"
     for {set j 1} {$j < $n} {incr j} {
-        set t0 [expr {$j * $period + $t_reset - 2 * $t_edge}]
+        set t0 [expr {$j * $period + $t_sample - 2 * $t_edge}]
         set tend [expr {($j + 1) * $period - 2 * $t_edge}]
         lappend lines "meas tran tstart_$j when v(start)=$half rise=1 td=[format %.6g $t0]" \
             "echo \"tstart_$j = \$&tstart_$j\"" "echo \"tend_$j = [format %.6g $tend]\""
@@ -196,7 +189,7 @@ proc ::boxrip::arrival::printed {text name} {
 
 # rows of arrival times (s, or none) of the measured conversions of one run's TEXT
 proc ::boxrip::arrival::rows {text conversions} {
-    variable cells
+    set cells [::boxrip::conversion::cells]
     set late 10e-12
     if {![regexp -line {^arrival_done = 1$} $text]} { ::boxrip::fail "the run did not finish its measures" }
     set out {}
@@ -260,11 +253,12 @@ proc ::boxrip::arrival::extract_leaf {root dir} {
         "\[\[cell\]\]" "name = \"domino_cell\"" "ports = \"IN OUT TB VIN PHI PHIB PRE FREEZE VDD VSS\"" \
         "parasitics = \"c\""] \n]
     close $fh
+    # The leaf is extracted into DIR, not the shared build/extracted, so that no other extraction meets it.
     set here [pwd]
     cd $root
-    set failed [catch {exec signoff extract [file join build arrival leaf.toml] domino_cell 2>@1} out]
+    set failed [catch {exec signoff extract --out [file join $dir signoff] --to $dir $config domino_cell 2>@1} out]
     cd $here
-    set netlist [file join $root build extracted domino_cell.spice]
+    set netlist [file join $dir domino_cell.spice]
     if {$failed || ![file exists $netlist]} {
         set why [lsearch -inline -regexp [split $out \n] {FAIL|rror}]
         ::boxrip::fail "signoff extract failed: [expr {$why eq "" ? [lindex [split $out \n] 0] : [string trim $why]}]"
@@ -282,14 +276,16 @@ proc ::boxrip::arrival::progress {done total} {
 }
 
 proc ::boxrip::arrival::main {root argv} {
-    variable cells
     set opts [parse $argv]
     if {[dict exists $opts help]} { puts [usage]; return 0 }
     set kitname [dict get $opts kit]
     set kit [::boxrip::kit::get $kitname]
     set pdkdir [::boxrip::kit::root $kitname]
-    set corners [::boxrip::corners::read $root]
-    set want [::boxrip::corners::chosen $corners [dict get $opts corner]]
+    set specs [::boxrip::corners::read $root]
+    set want [::boxrip::corners::chosen $specs [dict get $opts corner]]
+    if {[dict get $opts seeds] ne "" && [dict get $opts corner] ni {"" tt}} {
+        ::boxrip::refuse "arrival: -seeds runs at tt only; -corner [dict get $opts corner] is not tt; type boxrip arrival -h"
+    }
     set out [dict get $opts out]
     if {$out eq ""} { set out [file join $root [dict get $kit tables] arrival] }
     set dir [file join $root build arrival]
@@ -305,30 +301,30 @@ proc ::boxrip::arrival::main {root argv} {
     file mkdir $dir
     set chain [file join [file normalize $dir] chain63.spice]
     set fh [open $chain w]
-    puts $fh [::boxrip::netlist::chain $cells 1]
+    puts $fh [::boxrip::netlist::chain [::boxrip::conversion::cells] 1]
     close $fh
     set sizes [::boxrip::params::read $root domino]
     if {[dict get $opts seeds] ne ""} {
-        return [mismatch $root $opts $kit $pdkdir $corners $leaf $leafname $chain $sizes $out $argv]
+        return [mismatch $root $opts $kit $pdkdir $specs $leaf $leafname $chain $sizes $out $argv]
     }
     set step [dict get $opts step]
     set runs {}
     set plan {}
-    foreach cn $want {
-        set c [dict get $corners $cn]
-        set tab [::boxrip::devices::load $root $kitname $cn]
+    foreach corner $want {
+        set spec [dict get $specs $corner]
+        set tab [::boxrip::devices::load $root $kitname $corner]
         set top [expr {[::boxrip::domino::pass_limit $tab] + [dict get $opts above]}]
-        set header [::boxrip::char::header $pdkdir $kit $c]
+        set header [::boxrip::char::header $pdkdir $kit $spec]
         set inputs {}
         for {set i 0} {1} {incr i} {
             set v [expr {[dict get $opts bottom] + $i * $step}]
             if {$v > $top + 1e-9} { break }
             lappend inputs [format %.4f $v]
         }
-        dict set plan $cn $inputs
+        dict set plan $corner $inputs
         foreach v $inputs {
-            lappend runs [list [file join $dir $cn v$v] arrival \
-                [deck $header $leaf $chain [dict get $c vdd] [list $v] [dict get $opts window] [dict get $opts cs] [dict get $opts tstep]]]
+            lappend runs [list [file join $dir $corner v$v] arrival \
+                [deck $header $leaf $chain [dict get $spec vdd] [list $v] [dict get $opts window] [dict get $opts cs] [dict get $opts tstep]]]
         }
     }
     puts "arrival: [llength $runs] runs, [dict get $opts jobs] at a time, in build/arrival"
@@ -336,19 +332,19 @@ proc ::boxrip::arrival::main {root argv} {
     set command "boxrip arrival [join [lrange $argv 0 end]]"
     set k 0
     set short {}
-    foreach cn $want {
-        set c [dict get $corners $cn]
+    foreach corner $want {
+        set spec [dict get $specs $corner]
         set rows {}
-        foreach v [dict get $plan $cn] {
+        foreach v [dict get $plan $corner] {
             lappend rows [lindex [rows [lindex $texts $k] 1] 0]
             incr k
         }
-        set table [dict merge $c [dict create corner $cn leaf $leafname sizes [::boxrip::params::leaf $sizes] cs [dict get $opts cs] \
-            window [dict get $opts window] tstep [dict get $opts tstep] inputs [dict get $plan $cn] rows $rows]]
-        set path [file join $out $cn.tcl]
+        set table [dict merge $spec [dict create corner $corner leaf $leafname sizes [::boxrip::params::leaf $sizes] cs [dict get $opts cs] \
+            window [dict get $opts window] tstep [dict get $opts tstep] inputs [dict get $plan $corner] rows $rows]]
+        set path [file join $out $corner.tcl]
         write $path $table $command
         puts "wrote $path"
-        if {[lindex $rows end 0] ne "none"} { lappend short $cn }
+        if {[lindex $rows end 0] ne "none"} { lappend short $corner }
     }
     if {[llength $short]} {
         ::boxrip::fail "arrival: cell 1 still fires at the top input at [join $short {, }]; raise -above"
@@ -360,39 +356,37 @@ proc ::boxrip::arrival::main {root argv} {
 
 # One chain a seed at tt with the kit's mismatch, and seed 0 without, each through every held input in turn;
 # writes tt_mm.tcl with the rows of every seed.
-proc ::boxrip::arrival::mismatch {root opts kit pdkdir corners leaf leafname chain sizes out argv} {
+proc ::boxrip::arrival::mismatch {root opts kit pdkdir specs leaf leafname chain sizes out argv} {
     regexp {^([0-9]+)-([0-9]+)$} [dict get $opts seeds] -> first last
-    lassign [split [dict get $opts mcinputs] :] lo hi st
-    set inputs {}
-    for {set i 0} {$lo + $i * $st <= $hi + 1e-9} {incr i} { lappend inputs [format %.4f [expr {$lo + $i * $st}]] }
-    set c [::boxrip::corners::get $corners tt]
+    set inputs [dict get $opts mcvalues]
+    set spec [::boxrip::corners::get $specs tt]
     set dir [file join $root build arrival tt_mm]
     set seeds [list 0]
-    for {set s $first} {$s <= $last} {incr s} { lappend seeds $s }
+    for {set seed $first} {$seed <= $last} {incr seed} { lappend seeds $seed }
     set runs {}
-    foreach s $seeds {
-        set header [::boxrip::char::header $pdkdir $kit $c [expr {$s == 0 ? "" : $s}]]
-        lappend runs [list [file join $dir seed$s] arrival \
-            [deck $header $leaf $chain [dict get $c vdd] $inputs [dict get $opts window] [dict get $opts cs] [dict get $opts tstep]]]
+    foreach seed $seeds {
+        set header [::boxrip::char::header $pdkdir $kit $spec [expr {$seed == 0 ? "" : $seed}]]
+        lappend runs [list [file join $dir seed$seed] arrival \
+            [deck $header $leaf $chain [dict get $spec vdd] $inputs [dict get $opts window] [dict get $opts cs] [dict get $opts tstep]]]
     }
     puts "arrival: [llength $runs] mismatch runs of [llength $inputs] conversions, [dict get $opts jobs] at a time"
     set texts [::boxrip::ngspice::batch $runs [dict get $opts jobs] ::boxrip::arrival::progress]
-    set bySeed [dict create]
-    foreach s $seeds text $texts { dict set bySeed $s [rows $text [llength $inputs]] }
+    set by_seed [dict create]
+    foreach seed $seeds text $texts { dict set by_seed $seed [rows $text [llength $inputs]] }
     set path [file join $out tt_mm.tcl]
     set rule "# [string repeat - 76]"
     set lines [list $rule "# tt_mm.tcl  chain63 arrival times under mismatch at tt" $rule \
         "# Generated by tool/boxrip/arrival.tcl (boxrip arrival [join $argv]); do not edit." \
         "# Arrival of each tap after the start edge (s), per seed one row an input (V); seed 0 has no mismatch." \
         "set mismatch \{"]
-    foreach key {process vdd temp res cap} { lappend lines [format "    %-7s %s" $key [list [dict get $c $key]]] }
+    foreach key {process vdd temp res cap} { lappend lines [format "    %-7s %s" $key [list [dict get $spec $key]]] }
     foreach {key v} [list corner tt_mm leaf $leafname sizes [::boxrip::params::leaf $sizes] cs [dict get $opts cs] \
                          window [dict get $opts window] tstep [dict get $opts tstep]] {
         lappend lines [format "    %-7s %s" $key [list $v]]
     }
     lappend lines "    inputs \{$inputs\}" "    seeds \{"
-    dict for {s rows} $bySeed {
-        lappend lines "        $s \{"
+    dict for {seed rows} $by_seed {
+        lappend lines "        $seed \{"
         foreach row $rows { lappend lines "            \{$row\}" }
         lappend lines "        \}"
     }

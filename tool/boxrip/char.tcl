@@ -20,23 +20,25 @@ namespace eval ::boxrip::char {
 
     # wiring layers, as Magic's extraction rules name them
     variable wiring_layers {poly {*poly active} li {allli locali} m1 {allm1 metal1} m2 {allm2 metal2}}
+
+    # option, default, kind, description
+    variable options {
+        kit     sky130   text     {process kit}
+        corner  {}       text     {corners, comma-separated (default: every corner of the specification)}
+    }
 }
 
 proc ::boxrip::char::usage {} {
+    variable options
     variable lp_choices
-    return [join [list \
-        "usage: boxrip char \[-kit sky130\] \[-corner NAME,...\]" \
-        "  writes models/KIT/CORNER.tcl from ngspice runs at the sizes of design/params/domino.tcl" \
-        "  -kit     sky130  process kit" \
-        "  -corner  all     corners, separated by commas (all: every corner of signoff/adc6.limits.toml)" \
-        "  -h               print this" \
-        "" \
+    return [::boxrip::options::usage char \
+        [list "writes models/KIT/CORNER.tcl from ngspice runs at the sizes of design/params/domino.tcl"] $options [list \
         "One ngspice run on one thread a corner, in build/char/CORNER. Each table holds, at the cell's widths" \
         "and lengths (Mp also at L [join $lp_choices {, }] um), the drain current against Vgs and Vds (Mn also" \
         "against Vsb), the model's Vth (Mn against Vsb), the gate capacitance on and off, the overlap" \
         "capacitance, the junction capacitance per area and per perimeter, the switching loads of OUT and G," \
         "the benches' MIM sampling capacitor, and the kit's wiring capacitances and contact resistances from" \
-        "Magic's extraction rules."] \n]
+        "Magic's extraction rules."]]
 }
 
 proc ::boxrip::char::steps {step vmax} {
@@ -369,30 +371,19 @@ proc ::boxrip::char::write {path table} {
 }
 
 proc ::boxrip::char::main {root argv} {
-    set kitname sky130
-    set want {}
-    while {[llength $argv]} {
-        set argv [lassign $argv opt]
-        switch -- $opt {
-            -h - --help { puts [usage]; return 0 }
-            -kit - -corner {
-                if {![llength $argv]} { ::boxrip::refuse "char: $opt needs a value; type boxrip char -h" }
-                set argv [lassign $argv val]
-                if {$opt eq "-kit"} { set kitname $val } else { set want [split $val ,] }
-            }
-            default { ::boxrip::refuse "char: no option '$opt'; type boxrip char -h" }
-        }
-    }
+    variable options
+    set opts [::boxrip::options::parse char $options $argv]
+    if {[dict exists $opts help]} { puts [usage]; return 0 }
+    set kitname [dict get $opts kit]
     set kit [::boxrip::kit::get $kitname]
-    set corners [::boxrip::corners::read $root]
-    if {![llength $want]} { set want [dict keys $corners] }
-    foreach cn $want { ::boxrip::corners::get $corners $cn }
+    set specs [::boxrip::corners::read $root]
+    set want [::boxrip::corners::chosen $specs [dict get $opts corner]]
     set sizes [::boxrip::params::read $root domino]
-    foreach cn $want {
-        set table [corner $root $kitname $cn [dict get $corners $cn] $sizes [file join $root build char $cn]]
-        set path [file join $root [dict get $kit tables] $cn.tcl]
+    foreach corner $want {
+        set table [corner $root $kitname $corner [dict get $specs $corner] $sizes [file join $root build char $corner]]
+        set path [file join $root [dict get $kit tables] $corner.tcl]
         write $path $table
-        puts "wrote [dict get $kit tables]/$cn.tcl"
+        puts "wrote [dict get $kit tables]/$corner.tcl"
     }
     return 0
 }

@@ -5,7 +5,7 @@ namespace eval ::boxrip::cli {
     # verb, arguments, description, in usage order
     variable verbs {
         size    {domino|boot}                    {picks device sizes from a specification by hand equations; writes design/params/NAME.tcl}
-        char    {[-kit sky130] [-corner tt,...]} {writes per-corner device tables models/sky130/CORNER.tcl from ngspice runs}
+        char    {[-corner tt,...]}               {writes per-corner device tables models/sky130/CORNER.tcl from ngspice runs}
         arrival {[-corner tt,...] [-jobs N]}     {writes chain63 arrival tables models/sky130/arrival/CORNER.tcl from ngspice runs}
         code    {[-scheme H] [-m M] [-vcm V]}    {code transfer from the arrival tables: DNL, INL, missing codes, ends}
         bench   {NAME -corner tt,ss,ff}          {renders and runs a bench}
@@ -15,16 +15,9 @@ namespace eval ::boxrip::cli {
 
     variable unbuilt {bench mc signoff}
 
-    # files each built verb sources from tool/boxrip
-    variable built {
-        size {errors kit corners params devices geometry ngspice char domino netlist size code}
-        char {errors kit corners params ngspice char}
-        arrival {errors options kit corners params devices ngspice char domino netlist arrival}
-        code {errors options kit corners params devices geometry ngspice char domino netlist size code}
-    }
-
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 }
+source [file join [file dirname [file normalize [info script]]] load.tcl]
 
 proc ::boxrip::cli::usage {} {
     variable verbs
@@ -40,17 +33,9 @@ proc ::boxrip::cli::usage {} {
         "exit codes" \
         "  0  done, or this text printed" \
         "  1  a run that could not finish, or an error inside boxrip (with its trace)" \
-        "  2  a verb not built yet, an unknown verb or option, or a bad value (nothing written)"
+        "  2  a verb not built yet, an unknown verb or option, a bad value, or an input file that is missing" \
+        "     or cannot be read (nothing written)"
     return [join $lines \n]
-}
-
-# stops with a usage error, printed as 'boxrip: MESSAGE'
-proc ::boxrip::cli::refuse {message} {
-    return -code error -errorcode {BOXRIP USAGE} $message
-}
-
-proc ::boxrip::cli::unbuilt {verb arguments} {
-    refuse "$verb is not built yet"
 }
 
 # runs one verb and returns its exit code
@@ -58,17 +43,15 @@ proc ::boxrip::cli::route {verb arguments} {
     variable verbs
     variable unbuilt
     if {[string match -* $verb]} {
-        refuse "no option '$verb'; type boxrip -h"
+        ::boxrip::refuse "no option '$verb'; type boxrip -h"
     }
     if {$verb ni [lmap {name arguments_typed what} $verbs {set name}]} {
-        refuse "no verb '$verb'; type boxrip -h"
+        ::boxrip::refuse "no verb '$verb'; type boxrip -h"
     }
     if {$verb in $unbuilt} {
-        unbuilt $verb $arguments
+        ::boxrip::refuse "$verb is not built yet"
     }
-    variable built
     variable root
-    foreach f [dict get $built $verb] { source [file join $root tool boxrip $f.tcl] }
     return [::boxrip::${verb}::main $root $arguments]
 }
 

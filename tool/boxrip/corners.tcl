@@ -11,7 +11,7 @@ proc ::boxrip::corners::read {root} {
     variable file
     set path [file join $root $file]
     if {![file readable $path]} {
-        ::boxrip::fail "cannot read the corners: $file is missing (the locked specification)"
+        ::boxrip::refuse "cannot read the corners: $file is missing (the locked specification)"
     }
     set fh [open $path]
     set lines [split [::read $fh] \n]
@@ -36,11 +36,11 @@ proc ::boxrip::corners::read {root} {
         } elseif {[regexp {^(\w+)\s*=\s*(-?[0-9.eE+-]+)$} $t -> key value] && [string is double -strict $value]} {
             dict set cur $key $value
         } else {
-            ::boxrip::fail "$file line $n: cannot read '$t' in a \[\[corner\]\] table"
+            ::boxrip::refuse "$file line $n: cannot read '$t' in a \[\[corner\]\] table"
         }
     }
     set corners [close_corner $corners $cur $incorner]
-    if {[dict size $corners] == 0} { ::boxrip::fail "$file holds no \[\[corner\]\] table" }
+    if {[dict size $corners] == 0} { ::boxrip::refuse "$file holds no \[\[corner\]\] table" }
     return $corners
 }
 
@@ -50,7 +50,7 @@ proc ::boxrip::corners::close_corner {corners cur incorner} {
     if {!$incorner} { return $corners }
     foreach key {name process vdd temp} {
         if {![dict exists $cur $key]} {
-            ::boxrip::fail "$file: a \[\[corner\]\] has no $key"
+            ::boxrip::refuse "$file: a \[\[corner\]\] has no $key"
         }
     }
     set name [dict get $cur name]
@@ -70,9 +70,14 @@ proc ::boxrip::corners::get {corners name} {
     return [dict get $corners $name]
 }
 
-# the corners named in TEXT, comma-separated, or every corner where TEXT is empty; each must exist
+# the corners named in TEXT, comma-separated, or every corner where TEXT is empty; each must exist, once
 proc ::boxrip::corners::chosen {corners text} {
     set want [expr {$text eq "" ? [dict keys $corners] : [split $text ,]}]
-    foreach cn $want { get $corners $cn }
+    set seen {}
+    foreach corner $want {
+        get $corners $corner
+        if {$corner in $seen} { ::boxrip::refuse "corner '$corner' is named twice in '$text'" }
+        lappend seen $corner
+    }
     return $want
 }

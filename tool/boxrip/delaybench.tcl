@@ -2,10 +2,6 @@
 # delaybench.tcl  prediction and report of the delay bench
 # ----------------------------------------------------------------------------
 namespace eval ::boxrip::delaybench {
-    # evaluation window and reset after PRE, as benches/delay.spice drives them (s)
-    variable teval   25e-9
-    variable t_reset 21e-9
-
     # chain of 8 cells on one 2 pF MIM, measured at cell 5
     variable cells   8
     variable cell    5
@@ -57,23 +53,20 @@ proc ::boxrip::delaybench::err_pct {pred sim} {
 
 # prediction in ps, "never" as never_windows evaluation windows
 proc ::boxrip::delaybench::as_ps {t} {
-    variable teval
-    if {$t eq "never"} { return [expr {$::boxrip::domino::never_windows * $teval * 1e12}] }
+    if {$t eq "never"} { return [expr {$::boxrip::domino::never_windows * [::boxrip::conversion::half_period] * 1e12}] }
     return [expr {$t * 1e12}]
 }
 
 # predicted delays (s or never) at VINS for CORNER at the committed sizes
 proc ::boxrip::delaybench::predict {root kitname corner vins} {
-    variable teval
-    variable t_reset
     variable cells
     variable cell
     set sizes [::boxrip::params::read $root domino]
     set tab [::boxrip::devices::load $root $kitname $corner]
-    set geo [::boxrip::size::geometry $root $sizes]
-    set m [::boxrip::domino::model $tab $geo $sizes $cells [dict get $tab mim c] $t_reset]
+    set geo [::boxrip::geometry::leaf $root $sizes]
+    set model [::boxrip::domino::model $tab $geo $sizes $cells [dict get $tab mim c] [::boxrip::conversion::preset_time]]
     set out {}
-    foreach vin $vins { lappend out [::boxrip::domino::delay $tab $m $vin $cell $teval] }
+    foreach vin $vins { lappend out [::boxrip::domino::delay $tab $model $vin $cell [::boxrip::conversion::half_period]] }
     return $out
 }
 

@@ -7,49 +7,81 @@ namespace eval ::boxrip::devices {}
 proc ::boxrip::devices::load {root kitname corner} {
     set kit [::boxrip::kit::get $kitname]
     set path [file join $root [dict get $kit tables] $corner.tcl]
-    if {![file readable $path]} {
-        ::boxrip::fail "no device table for corner $corner ([dict get $kit tables]/$corner.tcl); type boxrip char"
-    }
-    set table [read_table $path]
+    set table [::boxrip::data_file $path table \
+        "no device table for corner $corner ([dict get $kit tables]/$corner.tcl); type boxrip char" "a device table"]
     check $table $path
     return $table
 }
 
-proc ::boxrip::devices::read_table {path} {
-    # The table is Tcl. It is evaluated in a safe interpreter, so that it cannot reach files or run programs.
-    set interp [interp create -safe]
-    set fh [open $path]
-    set text [read $fh]
-    close $fh
-    if {[catch {$interp eval $text} err] || [catch {$interp eval {set table}} table]} {
-        interp delete $interp
-        ::boxrip::fail "$path cannot be read as a device table ($err); type boxrip char"
+# refuses the table at PATH, naming WHAT, unless VALUE is a number (positive where POSITIVE is 1)
+proc ::boxrip::devices::number {path what value {positive 0}} {
+    if {![string is double -strict $value] || ($positive && $value <= 0)} {
+        ::boxrip::refuse "$path: $what is '$value', not a[expr {$positive ? " positive" : ""}] number; type boxrip char"
     }
-    interp delete $interp
-    return $table
 }
 
-# fails unless every part the equations use is there in the grid's shape
+# refuses the table at PATH unless every part the equations use is there in the grid's shape
 proc ::boxrip::devices::check {table path} {
-    foreach key {corner vdd temp grid mim wiring dev} {
-        if {![dict exists $table $key]} { ::boxrip::fail "$path has no $key; type boxrip char" }
+    foreach key {corner vdd temp grid mim wiring loads contacts dev} {
+        if {![dict exists $table $key]} { ::boxrip::refuse "$path has no $key; type boxrip char" }
+    }
+    number $path vdd [dict get $table vdd] 1
+    number $path temp [dict get $table temp]
+
+    # grids: rising in equal steps, as the look-ups assume
+    foreach axis {vg vd} {
+        if {![dict exists $table grid $axis]} { ::boxrip::refuse "$path has no grid $axis; type boxrip char" }
+        set grid [dict get $table grid $axis]
+        if {[llength $grid] < 2} { ::boxrip::refuse "$path: grid $axis holds fewer than two values; type boxrip char" }
+        foreach v $grid { number $path "a value of grid $axis" $v }
+        set step [expr {[lindex $grid 1] - [lindex $grid 0]}]
+        for {set i 1} {$i < [llength $grid]} {incr i} {
+            set d [expr {[lindex $grid $i] - [lindex $grid [expr {$i - 1}]]}]
+            if {$step <= 0 || abs($d - $step) > 1e-6 * abs($step)} {
+                ::boxrip::refuse "$path: grid $axis does not rise in equal steps at '[lindex $grid $i]'; type boxrip char"
+            }
+        }
     }
     set nvg [llength [dict get $table grid vg]]
     set nvd [llength [dict get $table grid vd]]
+
+    # scalars
+    foreach key {w l c} {
+        if {![dict exists $table mim $key]} { ::boxrip::refuse "$path has no mim $key; type boxrip char" }
+        number $path "mim $key" [dict get $table mim $key] 1
+    }
+    dict for {layer d} [dict get $table wiring] {
+        foreach key {area perim} {
+            if {![dict exists $d $key]} { ::boxrip::refuse "$path has no wiring $layer $key; type boxrip char" }
+            number $path "wiring $layer $key" [dict get $d $key] 1
+        }
+    }
+    dict for {name qs} [dict get $table loads] {
+        if {[llength $qs] != 4} { ::boxrip::refuse "$path: load $name holds [llength $qs] charges, not 4; type boxrip char" }
+        foreach q $qs { number $path "a charge of load $name" $q }
+    }
+    dict for {name r} [dict get $table contacts] { number $path "contact $name" $r 1 }
+
+    # devices
     foreach {name d} [dict get $table dev] {
         foreach key {type w l vsb vth cgg_on cgg_off cgdo cj_area cj_perim id} {
-            if {![dict exists $d $key]} { ::boxrip::fail "$path: device $name has no $key; type boxrip char" }
+            if {![dict exists $d $key]} { ::boxrip::refuse "$path: device $name has no $key; type boxrip char" }
+        }
+        foreach key {w l} { number $path "device $name's $key" [dict get $d $key] 1 }
+        foreach key {cgg_on cgg_off cgdo cj_area cj_perim} { number $path "device $name's $key" [dict get $d $key] }
+        foreach key {vsb vth} {
+            foreach v [dict get $d $key] { number $path "a value of device $name's $key" $v }
         }
         if {[llength [dict get $d id]] != [llength [dict get $d vsb]] ||
             [llength [dict get $d vth]] != [llength [dict get $d vsb]]} {
-            ::boxrip::fail "$path: device $name's tables do not match its Vsb list; type boxrip char"
+            ::boxrip::refuse "$path: device $name's tables do not match its Vsb list; type boxrip char"
         }
         foreach slice [dict get $d id] {
-            if {[llength $slice] != $nvd} { ::boxrip::fail "$path: device $name has [llength $slice] Vd rows, not $nvd" }
+            if {[llength $slice] != $nvd} { ::boxrip::refuse "$path: device $name has [llength $slice] Vd rows, not $nvd; type boxrip char" }
             foreach row $slice {
-                if {[llength $row] != $nvg} { ::boxrip::fail "$path: device $name has a row of [llength $row] Vg values, not $nvg" }
+                if {[llength $row] != $nvg} { ::boxrip::refuse "$path: device $name has a row of [llength $row] Vg values, not $nvg; type boxrip char" }
                 foreach v $row {
-                    if {![string is double -strict $v]} { ::boxrip::fail "$path: device $name holds '$v', not a number" }
+                    if {![string is double -strict $v]} { ::boxrip::refuse "$path: device $name holds '$v', not a number; type boxrip char" }
                 }
             }
         }

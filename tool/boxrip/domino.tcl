@@ -279,13 +279,13 @@ proc ::boxrip::domino::mn_current {tab u vg vin} {
 # ---- the preset level ------------------------------------------------------
 
 # G at the start of evaluation. PRE leaves G at 0, then the reset pfet and the diode charge it for the
-# rest of reset (TRESET). The reset pfet is taken as on, so the diode's source sits at VDD.
-proc ::boxrip::domino::preset {tab m treset} {
+# rest of reset (TPRESET). The reset pfet is taken as on, so the diode's source sits at VDD.
+proc ::boxrip::domino::preset {tab m tpreset} {
     variable dt
     set vdd [dict get $tab vdd]
     set v 0.0
     set step [expr {10 * $dt}]
-    set n [expr {int($treset / $step)}]
+    set n [expr {int($tpreset / $step)}]
     for {set i 0} {$i < $n} {incr i} {
         set vsg [expr {$vdd - $v}]
         set v [expr {$v + [::boxrip::devices::id $tab pmin $vsg $vsg] * $step / [cg_at $m $v]}]
@@ -303,7 +303,7 @@ proc ::boxrip::domino::inject {tab pdev vreset} {
 
 # model of one corner, with device currents from its table and capacitances from the table, the layout
 # generator's geometry and the kit's wiring capacitances
-proc ::boxrip::domino::model {tab geo sizes cells cs treset} {
+proc ::boxrip::domino::model {tab geo sizes cells cs tpreset} {
     set pdev [::boxrip::char::p_name [dict get $sizes lp]]
     if {![dict exists $tab dev $pdev]} {
         ::boxrip::fail "the device table of corner [dict get $tab corner] has no Mp at L [dict get $sizes lp] um; type boxrip char"
@@ -312,7 +312,7 @@ proc ::boxrip::domino::model {tab geo sizes cells cs treset} {
     set vdd [dict get $tab vdd]
     dict set c vdd $vdd
     dict set c pdev $pdev
-    set vreset [preset $tab $c $treset]
+    set vreset [preset $tab $c $tpreset]
     dict set c vreset $vreset
     dict set c vpre [expr {$vreset + [inject $tab $pdev $vreset] / [cg_at $c $vreset]}]
     dict set c cg [cg_mean $c]

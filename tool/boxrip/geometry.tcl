@@ -53,3 +53,13 @@ proc ::boxrip::geometry::union {rects} {
     }
     return [list $area $perim]
 }
+
+# The layout generator's geometry of the leaf of SIZES. layout/domino_cell.tcl runs without Magic here and
+# only records its shapes.
+proc ::boxrip::geometry::leaf {root sizes} {
+    if {![namespace exists ::domino_cell]} {
+        foreach f {rules draw strip domino_cell} { uplevel #0 [list source [file join $root layout $f.tcl]] }
+    }
+    set ::draw::paint 0
+    return [::domino_cell::draw {*}$sizes]
+}

@@ -148,15 +148,16 @@ proc ::boxrip::netlist::chains {cells} {
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set here [file dirname [file normalize [info script]]]
     set root [file dirname [file dirname $here]]
-    foreach f {errors params encoder} { source [file join $here $f.tcl] }
+    foreach f {errors conversion params encoder} { source [file join $here $f.tcl] }
+    set cells [::boxrip::conversion::cells]
     set usage "usage: tclsh tool/boxrip/netlist.tcl domino_cell|chain63|freeze|chains|therm2bin"
     if {[catch {
         switch -- $argv {
             domino_cell { puts [::boxrip::netlist::domino_cell [::boxrip::params::read $root domino]] }
-            chain63 { puts [::boxrip::netlist::chain 63 [dict get [::boxrip::params::read $root domino code] m]] }
+            chain63 { puts [::boxrip::netlist::chain $cells [dict get [::boxrip::params::read $root domino code] m]] }
             freeze { puts [::boxrip::netlist::freeze [::boxrip::params::read $root domino freeze]] }
-            chains { puts [::boxrip::netlist::chains 63] }
-            therm2bin { puts [::boxrip::encoder::netlist 6] }
+            chains { puts [::boxrip::netlist::chains $cells] }
+            therm2bin { puts [::boxrip::encoder::netlist $::boxrip::conversion::bits] }
             default { puts stderr $usage; exit 2 }
         }
     } err]} {

@@ -14,28 +14,15 @@ proc ::boxrip::params::path {root name} {
     return [file join $root design params $name.tcl]
 }
 
-# the set VAR (default NAME) of design/params/NAME.tcl as a dict
+# the set VAR (default NAME) of design/params/NAME.tcl as a dict, each of its keys a positive number
 proc ::boxrip::params::read {root name {var ""}} {
     variable keys
     if {$var eq ""} { set var $name }
-    set path [path $root $name]
-    if {![file readable $path]} {
-        ::boxrip::fail "no sizes for $name (design/params/$name.tcl); type boxrip size $name"
-    }
-    # The file is Tcl. It is evaluated in a safe interpreter, so that it cannot reach files or run programs.
-    set interp [interp create -safe]
-    set fh [open $path]
-    set text [::read $fh]
-    close $fh
-    set err ""
-    if {[catch {$interp eval $text} err] || [catch {$interp eval [list set $var]} sizes]} {
-        interp delete $interp
-        ::boxrip::fail "design/params/$name.tcl cannot be read or holds no $var ($err); type boxrip size $name"
-    }
-    interp delete $interp
+    set sizes [::boxrip::data_file [path $root $name] $var \
+        "no sizes for $name (design/params/$name.tcl); type boxrip size $name" "the sizes of $name"]
     foreach key [dict get $keys $var] {
         if {![dict exists $sizes $key] || ![string is double -strict [dict get $sizes $key]] || [dict get $sizes $key] <= 0} {
-            ::boxrip::fail "design/params/$name.tcl has no positive $key[expr {$var eq $name ? "" : " in $var"}]; type boxrip size $name"
+            ::boxrip::refuse "design/params/$name.tcl has no positive $key[expr {$var eq $name ? "" : " in $var"}]; type boxrip size $name"
         }
     }
     return $sizes
@@ -45,13 +32,8 @@ proc ::boxrip::params::read {root name {var ""}} {
 proc ::boxrip::params::holds {root name var} {
     set path [path $root $name]
     if {![file readable $path]} { return 0 }
-    set interp [interp create -safe]
-    set fh [open $path]
-    set text [::read $fh]
-    close $fh
-    set ok [expr {![catch {$interp eval $text}] && [$interp eval [list info exists $var]]}]
-    interp delete $interp
-    return $ok
+    set value [::boxrip::data_file $path $var "" "the sizes of $name" 1]
+    return [expr {$value ne ""}]
 }
 
 # the leaf's own sizes out of SIZES, as the layout generator takes them
@@ -77,4 +59,23 @@ proc ::boxrip::params::write {root name sizes command {extra {}}} {
     puts $fh [join $lines \n]
     close $fh
     file rename -force $tmp $path
+}
+
+# The STOP-to-FREEZE delays measured on the drawn chains that design/params/domino.tcl records, for each of
+# CORNERS, as corner -> seconds; {} where it records none
+proc ::boxrip::params::deltas {root corners} {
+    if {![holds $root domino delta]} { return {} }
+    set recorded [read $root domino delta]
+    set out [dict create]
+    foreach corner $corners {
+        if {![dict exists $recorded $corner]} {
+            ::boxrip::refuse "design/params/domino.tcl holds no measured delta of corner $corner"
+        }
+        set v [dict get $recorded $corner]
+        if {![string is double -strict $v] || $v <= 0} {
+            ::boxrip::refuse "design/params/domino.tcl: the measured delta of corner $corner, '$v', is not a positive number"
+        }
+        dict set out $corner $v
+    }
+    return $out
 }

@@ -1,19 +1,17 @@
 # ----------------------------------------------------------------------------
 # size.tcl  device sizes of the domino cell
 # ----------------------------------------------------------------------------
-package require cmdline
-
 namespace eval ::boxrip::size {
-    # option, default, description
+    # option, default, kind, description
     variable options {
-        bits   6       {resolution: the chain has 2^bits - 1 cells}
-        fs     20e6    {sample rate (Hz); the evaluation window is 1 / (2 fs)}
-        vdd    1.8     {supply (V); must be the sizing corner's}
-        corner ss      {the corner the delays are quoted at}
-        temp   {}      {temperature (C); default and only value: the corner's}
-        kit    sky130  {process kit}
-        vref   0.2     {the replica's held input (V): the fast end of the range}
-        delta  {}      {STOP-to-FREEZE delay measured on the drawn chains, CORNER=SECONDS,... for every corner (default: the freeze driver's estimate)}
+        bits   6        count    {resolution: the chain has 2^bits - 1 cells (6 only, as the arrival tables)}
+        fs     20e6     positive {sample rate (Hz); the evaluation window is 1 / (2 fs) (20e6 only, as the arrival tables)}
+        vdd    1.8      positive {supply (V); must be the sizing corner's}
+        corner ss       text     {the corner the delays are quoted at}
+        temp   {}       number   {temperature (C); default and only value: the corner's}
+        kit    sky130   text     {process kit}
+        vref   0.2      positive {the replica's held input in the delay equations (V): the fast end of the range}
+        delta  recorded text     {STOP-to-FREEZE delay: recorded (as design/params/domino.tcl holds it, measured on the drawn chains), estimate (the freeze driver's), or CORNER=SECONDS,... for every corner}
     }
 
     # Vin points at the low, middle and high end of the range (V)
@@ -22,9 +20,6 @@ namespace eval ::boxrip::size {
     # bench chain, cells on one 2 pF MIM
     variable bench_cells  8
 
-    # reset after the pre-discharge pulse, as the benches drive it (s)
-    variable t_reset      21e-9
-
     # Mp lengths the device tables hold (um)
     variable lp_choices   {0.15 0.25 0.35}
 
@@ -32,137 +27,105 @@ namespace eval ::boxrip::size {
     variable window_share 0.9
 
     # replica stop cells and common modes (V) the code search tries
-    variable m_choices   {10 40}
-    variable vcm_sweep   {0.10 0.90 0.005}
+    variable m_choices    {10 40}
+    variable vcm_sweep    0.10:0.90:0.005
 
-    # CLK rising after the chains' start edge (s): the evaluation half-period less the start edge's
-    # estimated lag behind CLK falling, until clkgen is drawn
-    variable eval_gap    0.5e-9
+    # the count check's inputs about the common mode (V)
+    variable check_offset 0.2
 }
 
 proc ::boxrip::size::usage {} {
     variable options
     variable window_share
-    set lines [list "usage: boxrip size domino \[-option value ...\]"]
-    foreach {name def what} $options {
-        lappend lines [format "  -%-8s %-8s %s" $name [expr {$def eq "" ? "-" : $def}] $what]
-    }
-    lappend lines "  -h                 print this" "" \
+    return [::boxrip::options::usage "size domino" {} $options [list \
         "Picks the sizes by hand equations on the device tables, prints them as a datasheet with the" \
         "predicted delays, the counts at every corner and the input range's upper bound, and writes" \
         "design/params/domino.tcl. Mp takes the shortest L whose replica finishes within" \
-        "[format %g [expr {$window_share * 100}]] % of the window at every corner."
-    return [join $lines \n]
+        "[format %g [expr {$window_share * 100}]] % of the window at every corner. Scheme H's stop cell M and" \
+        "common mode come from the arrival tables with the STOP-to-FREEZE delay of -delta."]]
 }
 
-# options of the command line as a dict
-# -delta CORNER=SECONDS,... as a dict; each a positive number under 5 ns
-proc ::boxrip::size::deltas_option {text} {
-    set out [dict create]
-    if {$text eq ""} { return $out }
-    foreach item [split $text ,] {
-        if {![regexp {^([A-Za-z0-9_]+)=(.+)$} $item -> cn v] || ![string is double -strict $v] || $v <= 0 || $v >= 5e-9} {
-            ::boxrip::refuse "size: -delta '$item' is not CORNER=SECONDS with 0 < SECONDS < 5e-9; type boxrip size domino -h"
+# -delta as {deltas source}: source recorded, estimate or given, deltas a dict corner -> seconds ({} for an
+# estimate, which needs the sizes); CORNERS are the specification's
+proc ::boxrip::size::delta_option {root text corners} {
+    switch -- $text {
+        recorded {
+            set recorded [::boxrip::params::deltas $root $corners]
+            if {![dict size $recorded]} { return [list {} estimate] }
+            return [list $recorded recorded]
         }
-        dict set out $cn $v
+        estimate { return [list {} estimate] }
     }
-    return $out
+    set out [dict create]
+    foreach item [split $text ,] {
+        if {![regexp {^([A-Za-z0-9_]+)=(.+)$} $item -> corner v] || ![string is double -strict $v] || $v <= 0 || $v >= 5e-9} {
+            ::boxrip::refuse "size: -delta '$item' is not recorded, estimate or CORNER=SECONDS with 0 < SECONDS < 5e-9; type boxrip size domino -h"
+        }
+        dict set out $corner $v
+    }
+    foreach corner $corners {
+        if {![dict exists $out $corner]} { ::boxrip::refuse "size: -delta has no value for corner $corner; type boxrip size domino -h" }
+    }
+    foreach corner [dict keys $out] {
+        if {$corner ni $corners} { ::boxrip::refuse "no corner '$corner'; corners: [join $corners {, }]" }
+    }
+    return [list $out given]
 }
 
 proc ::boxrip::size::parse {argv} {
     variable options
-    set opts [dict create]
-    foreach {name def what} $options { dict set opts $name $def }
-    set spec {h}
-    foreach {name def what} $options { lappend spec $name.arg }
-    while {[set r [::cmdline::getopt argv $spec opt val]] != 0} {
-        if {$r < 0} {
-            if {[string match "*requires an argument*" $val] || [string match "*missing*" $val]} {
-                ::boxrip::refuse "size: -$opt needs a value; type boxrip size domino -h"
-            }
-            if {![regexp {"([^"]*)"} $val -> bad]} { set bad [lindex [split $val] end] }
-            ::boxrip::refuse "size: no option '$bad'; type boxrip size domino -h"
-        }
-        if {$opt eq "h"} { return [dict create help 1] }
-        dict set opts $opt $val
-    }
-    if {[llength $argv]} { ::boxrip::refuse "size: unexpected '[lindex $argv 0]'; type boxrip size domino -h" }
-    foreach name {fs vdd vref} {
-        set v [dict get $opts $name]
-        if {![string is double -strict $v] || $v <= 0} {
-            ::boxrip::refuse "size: -$name '$v' is not a positive number; type boxrip size domino -h"
-        }
-    }
-    set b [dict get $opts bits]
-    if {![string is integer -strict $b] || $b < 1 || $b > 10} {
-        ::boxrip::refuse "size: -bits '$b' is not a whole number from 1 to 10; type boxrip size domino -h"
-    }
-    dict set opts deltas [deltas_option [dict get $opts delta]]
-    set t [dict get $opts temp]
-    if {$t ne "" && ![string is double -strict $t]} {
-        ::boxrip::refuse "size: -temp '$t' is not a number; type boxrip size domino -h"
-    }
+    set opts [::boxrip::options::parse "size domino" $options $argv]
+    if {[dict exists $opts help]} { return $opts }
+    ::boxrip::conversion::check "size domino" [dict get $opts bits] [dict get $opts fs]
     return $opts
 }
 
 # least width and just under twice it, one 10 nm step under on the grid
 proc ::boxrip::size::widths {kit} {
     set wmin [dict get $kit wmin]
-    set g [dict get $kit grid]
-    return [list $wmin [expr {double([format %.3f [expr {round((2 * $wmin - 0.01) / $g) * $g}]])}]]
-}
-
-# Layout generator's geometry for SIZES. layout/domino_cell.tcl runs without Magic here and only records
-# its shapes.
-proc ::boxrip::size::geometry {root sizes} {
-    if {![namespace exists ::domino_cell]} {
-        foreach f {rules draw strip domino_cell} { uplevel #0 [list source [file join $root layout $f.tcl]] }
-    }
-    set draw::paint 0
-    return [domino_cell::draw {*}$sizes]
+    set grid [dict get $kit grid]
+    return [list $wmin [expr {double([format %.3f [expr {round((2 * $wmin - 0.01) / $grid) * $grid}]])}]]
 }
 
 # figures of one corner
-proc ::boxrip::size::corner_figures {root kitname cname sizes cells teval vref} {
+proc ::boxrip::size::corner_figures {root kitname corner sizes cells teval vref} {
     variable vin_points
     variable bench_cells
-    variable t_reset
-    set tab [::boxrip::devices::load $root $kitname $cname]
-    set geo [geometry $root $sizes]
-    set cs [dict get $tab mim c]
-    set m [::boxrip::domino::model $tab $geo $sizes $bench_cells $cs $t_reset]
-    set d {}
-    foreach vin $vin_points { lappend d [::boxrip::domino::delay $tab $m $vin 5 $teval] }
-    set tref [::boxrip::domino::delay $tab $m $vref 5 $teval]
+    set tab [::boxrip::devices::load $root $kitname $corner]
+    set geo [::boxrip::geometry::leaf $root $sizes]
+    set model [::boxrip::domino::model $tab $geo $sizes $bench_cells [dict get $tab mim c] [::boxrip::conversion::preset_time]]
+    set delays {}
+    foreach vin $vin_points { lappend delays [::boxrip::domino::delay $tab $model $vin 5 $teval] }
+    set tref [::boxrip::domino::delay $tab $model $vref 5 $teval]
     set counts {}
-    foreach t $d {
+    foreach t $delays {
         lappend counts [expr {$tref eq "never" ? "never" : [::boxrip::domino::count_replica $cells $tref $t]}]
     }
 
     # count in a bare window, no replica
     set window {}
     foreach vin $vin_points {
-        lappend window [window_count $tab $m $vin $cells $teval]
+        lappend window [window_count $tab $model $vin $cells $teval]
     }
-    return [dict create delays $d tref $tref counts $counts window $window \
-                pass [::boxrip::domino::pass_limit $tab] vpre [dict get $m vpre] cg [dict get $m cg] \
-                cin [dict get $m cin] treplica [expr {$tref eq "never" ? "never" : $cells * $tref}]]
+    return [dict create delays $delays tref $tref counts $counts window $window \
+                pass [::boxrip::domino::pass_limit $tab] vpre [dict get $model vpre] cg [dict get $model cg] \
+                cin [dict get $model cin] treplica [expr {$tref eq "never" ? "never" : $cells * $tref}]]
 }
 
 # cells that fire in TEVAL from VIN, each at the input its predecessors' kickback left
-proc ::boxrip::size::window_count {tab m vin cells teval} {
-    set cg [dict get $m cg]
-    set cin [dict get $m cin]
-    set vpre [dict get $m vpre]
+proc ::boxrip::size::window_count {tab model vin cells teval} {
+    set cg [dict get $model cg]
+    set cin [dict get $model cin]
+    set vpre [dict get $model vpre]
     # delays at three inputs along the kickback, interpolated in between
     set top [expr {$vin + [::boxrip::domino::kickback $cells $cg $vpre $cin $vin]}]
     set grid [list $vin [expr {($vin + $top) / 2.0}] $top]
-    set ts {}
-    foreach v $grid { lappend ts [::boxrip::domino::delay $tab $m $v 5 $teval] }
+    set times {}
+    foreach v $grid { lappend times [::boxrip::domino::delay $tab $model $v 5 $teval] }
     set delays {}
     for {set k 0} {$k < $cells} {incr k} {
         set v [expr {$vin + [::boxrip::domino::kickback $k $cg $vpre $cin $vin]}]
-        lappend delays [interp3 $grid $ts $v]
+        lappend delays [interp3 $grid $times $v]
     }
     return [::boxrip::domino::count_window $delays $teval]
 }
@@ -188,8 +151,8 @@ proc ::boxrip::size::interp3 {xs ys x} {
 proc ::boxrip::size::fits {treplicas teval} {
     variable window_share
     if {![llength $treplicas]} { ::boxrip::fail "size: no replica time to judge" }
-    foreach tr $treplicas {
-        if {$tr eq "never" || $tr > $window_share * $teval} { return 0 }
+    foreach t $treplicas {
+        if {$t eq "never" || $t > $window_share * $teval} { return 0 }
     }
     return 1
 }
@@ -198,10 +161,20 @@ proc ::boxrip::size::ps {t} {
     return [expr {$t eq "never" ? "never" : [format %.1f [expr {$t * 1e12}]]}]
 }
 
+# Refuses a VREF at or above Mn's pass limit at any of CORNERS, where the replica of the delay equations
+# would never fire
+proc ::boxrip::size::vref_check {root kitname corners vref} {
+    foreach corner $corners {
+        set limit [::boxrip::domino::pass_limit [::boxrip::devices::load $root $kitname $corner]]
+        if {$vref >= $limit} {
+            ::boxrip::refuse [format "size: -vref %s lies at or above Mn's pass limit at %s (%.3f V), where no cell fires; type boxrip size domino -h" $vref $corner $limit]
+        }
+    }
+}
+
 proc ::boxrip::size::main {root argv} {
     variable lp_choices
     variable window_share
-    variable vin_points
     set what [lindex $argv 0]
     if {$what in {-h --help}} { puts [usage]; return 0 }
     if {$what eq "boot"} { ::boxrip::refuse "size boot is not built yet" }
@@ -210,19 +183,22 @@ proc ::boxrip::size::main {root argv} {
     if {[dict exists $opts help]} { puts [usage]; return 0 }
     set kitname [dict get $opts kit]
     set kit [::boxrip::kit::get $kitname]
-    set corners [::boxrip::corners::read $root]
-    set cname [dict get $opts corner]
-    set c [::boxrip::corners::get $corners $cname]
-    if {abs([dict get $opts vdd] - [dict get $c vdd]) > 1e-9} {
-        ::boxrip::refuse "size: corner $cname is at [dict get $c vdd] V, not [dict get $opts vdd] V; type boxrip size domino -h"
+    set specs [::boxrip::corners::read $root]
+    set corner [dict get $opts corner]
+    set spec [::boxrip::corners::get $specs $corner]
+    if {abs([dict get $opts vdd] - [dict get $spec vdd]) > 1e-9} {
+        ::boxrip::refuse "size: corner $corner is at [dict get $spec vdd] V, not [dict get $opts vdd] V; type boxrip size domino -h"
     }
     set temp [dict get $opts temp]
-    if {$temp ne "" && abs($temp - [dict get $c temp]) > 1e-9} {
-        ::boxrip::refuse "size: corner $cname is at [dict get $c temp] C, not $temp C; type boxrip size domino -h"
+    if {$temp ne "" && abs($temp - [dict get $spec temp]) > 1e-9} {
+        ::boxrip::refuse "size: corner $corner is at [dict get $spec temp] C, not $temp C; type boxrip size domino -h"
     }
-    set cells [expr {(1 << [dict get $opts bits]) - 1}]
-    set teval [expr {1.0 / (2.0 * [dict get $opts fs])}]
+    set corners [dict keys $specs]
+    lassign [delta_option $root [dict get $opts delta] $corners] measured source
     set vref [dict get $opts vref]
+    vref_check $root $kitname $corners $vref
+    set cells [::boxrip::conversion::cells]
+    set teval [::boxrip::conversion::half_period]
     lassign [widths $kit] wmin w2
     set l [dict get $kit lmin]
 
@@ -230,176 +206,158 @@ proc ::boxrip::size::main {root argv} {
     set pick {}
     foreach lp $lp_choices {
         set sizes [dict create wn $w2 wp $w2 wmin $wmin l $l lp $lp]
-        set figs [dict create]
-        foreach cn [dict keys $corners] {
-            dict set figs $cn [corner_figures $root $kitname $cn $sizes $cells $teval $vref]
+        set figures [dict create]
+        foreach each $corners {
+            dict set figures $each [corner_figures $root $kitname $each $sizes $cells $teval $vref]
         }
-        set ok [fits [lmap cn [dict keys $figs] {dict get $figs $cn treplica}] $teval]
-        if {$ok} { set pick $sizes; break }
+        if {[fits [lmap each $corners {dict get $figures $each treplica}] $teval]} { set pick $sizes; break }
     }
     if {$pick eq ""} {
         ::boxrip::fail "size: no Mp length in {$lp_choices} lets the replica finish $cells cells in [expr {$window_share * 100}] % of [expr {$teval * 1e9}] ns at every corner"
     }
-    set command "boxrip size domino -bits [dict get $opts bits] -fs [dict get $opts fs] -vdd [dict get $opts vdd] -corner $cname -kit $kitname -vref $vref"
-    set measured [dict get $opts deltas]
-    if {[dict size $measured]} {
-        foreach cn [dict keys $corners] {
-            if {![dict exists $measured $cn]} { ::boxrip::refuse "size: -delta has no value for corner $cn; type boxrip size domino -h" }
-        }
-        foreach cn [dict keys $measured] { ::boxrip::corners::get $corners $cn }
-        append command " -delta [dict get $opts delta]"
-    }
+    set command "boxrip size domino -bits [dict get $opts bits] -fs [dict get $opts fs] -vdd [dict get $opts vdd] -corner $corner -kit $kitname -vref $vref -delta [dict get $opts delta]"
     set previous {}
-    catch {set previous [::boxrip::params::read $root domino code]}
-    set freeze [freeze_params $root $kitname $pick]
-    set code [code_search $root $kitname [dict keys $corners] $pick $teval $measured]
+    if {[::boxrip::params::holds $root domino code]} { set previous [::boxrip::params::read $root domino code] }
+    set freeze [::boxrip::freeze::params $root $kitname $pick]
+    set code [code_search $root $kitname $corners $pick $measured $source]
+    set extra [dict create]
     if {[dict exists $code stale] || [dict exists $code none]} {
-        set extra [expr {$previous eq "" ? {} : [dict create code $previous]}]
-        dict set extra freeze $freeze
-        ::boxrip::params::write $root domino $pick $command $extra
-        puts [datasheet $opts $pick $figs $cname $cells $teval $vref]
-        if {[dict exists $code stale]} {
-            ::boxrip::fail "size: wrote the sizes, but [dict get $code stale]; type make arrival, then boxrip size again"
-        }
-        puts ""
-        puts [code_sheet $code]
-        ::boxrip::fail "size: wrote the sizes, but no code formation meets the dnl rows; the code set is kept as it was"
+        if {$previous ne ""} { dict set extra code $previous }
+    } else {
+        dict set extra code [dict get $code params]
     }
-    set extra [dict create code [dict get $code params] freeze $freeze]
-    if {[dict size $measured]} { dict set extra delta $measured }
+    dict set extra freeze $freeze
+    if {$source ne "estimate"} { dict set extra delta $measured }
     ::boxrip::params::write $root domino $pick $command $extra
-    dict set code counts [count_check $root $kitname $pick $code]
-    puts [datasheet $opts $pick $figs $cname $cells $teval $vref]
+    if {![dict exists $code stale] && ![dict exists $code none]} {
+        dict set code counts [count_check $root $kitname $pick $code]
+    }
+    puts [datasheet $opts $pick $figures $corner $cells $teval $vref]
+    if {[dict exists $code stale]} {
+        ::boxrip::fail "size: wrote the sizes, but [dict get $code stale]; type make arrival, then boxrip size again"
+    }
     puts ""
     puts [code_sheet $code]
+    if {[dict exists $code none]} {
+        ::boxrip::fail "size: wrote the sizes, but no code formation meets the dnl rows; the code set is kept as it was"
+    }
     return 0
 }
 
-# Freeze driver sizes at tt for FREEZE's gates and track in the three chains, flattened as
-# design/params/domino.tcl holds them
-proc ::boxrip::size::freeze_params {root kitname sizes} {
-    set width [dict get [geometry $root [::boxrip::params::leaf $sizes]] width]
-    lassign [::boxrip::code::freeze_net [::boxrip::netlist::domino_cell $sizes] $width] gates wire
-    set tab [::boxrip::devices::load $root $kitname tt]
-    set cload [::boxrip::code::freeze_load $tab $gates $wire]
-    set out {}
-    dict for {stage d} [dict get [::boxrip::code::freeze_sizes $tab $cload] sizes] {
-        dict for {k v} $d { lappend out ${stage}_$k $v }
-    }
-    return $out
-}
-
 # Scheme H's stop cell M and common mode from the arrival tables: the M with the widest common-mode window,
-# Vcm at its centre. A result with key stale says why the tables cannot serve SIZES.
-proc ::boxrip::size::code_search {root kitname corners sizes teval {measured {}}} {
+# Vcm at its centre, with the STOP-to-FREEZE delays MEASURED (recorded or given) or, where SOURCE is estimate,
+# the freeze driver's estimate. A result with key stale says why the tables cannot serve SIZES.
+proc ::boxrip::size::code_search {root kitname corners sizes measured source} {
     variable m_choices
     variable vcm_sweep
-    variable eval_gap
     set kit [::boxrip::kit::get $kitname]
     set dir [file join $root [dict get $kit tables] arrival]
-    foreach cn $corners {
-        set path [file join $dir $cn.tcl]
-        if {![file exists $path]} { return [dict create stale "there is no arrival table of corner $cn"] }
+    foreach corner $corners {
+        if {![file exists [file join $dir $corner.tcl]]} { return [dict create stale "there is no arrival table of corner $corner"] }
     }
-    set tabs [::boxrip::code::tables $dir $corners]
-    dict for {cn t} $tabs {
-        if {![dict exists $t sizes] || [dict get $t sizes] ne [::boxrip::params::leaf $sizes]} {
-            return [dict create stale "the arrival table of corner $cn is of other sizes"]
+    set specs [::boxrip::corners::read $root]
+    set tables [::boxrip::table::read_set $dir $corners $specs]
+    dict for {corner table} $tables {
+        if {![dict exists $table sizes] || [dict get $table sizes] ne [::boxrip::params::leaf $sizes]} {
+            return [dict create stale "the arrival table of corner $corner is of other sizes"]
         }
     }
-    if {[dict size $measured]} {
-        set deltas $measured
-    } else {
-        set width [dict get [geometry $root [::boxrip::params::leaf $sizes]] width]
-        set deltas [::boxrip::code::deltas $root $kitname $corners [::boxrip::netlist::domino_cell $sizes] $width]
-    }
-    set tclk [expr {$teval - $eval_gap}]
-    set dnl_corners [lmap c $::boxrip::code::dnl_corners {expr {$c in $corners ? $c : [continue]}}]
-    lassign $vcm_sweep lo hi st
-    set vcms {}
-    for {set i 0} {$lo + $i * $st <= $hi + 1e-9} {incr i} { lappend vcms [format %.3f [expr {$lo + $i * $st}]] }
-    lassign $m_choices m0 m1
-    set best [::boxrip::code::best [::boxrip::code::search $tabs $deltas $tclk $m0 $m1 $vcms $dnl_corners]]
+    set deltas [expr {$source eq "estimate" ? [::boxrip::freeze::estimate $root $kitname $corners $sizes] : $measured}]
+    set clk [::boxrip::conversion::clk_rise]
+    set dnl_corners [lmap c $::boxrip::transfer::dnl_corners {expr {$c in $corners ? $c : [continue]}}]
+    set vcms [::boxrip::options::sweep size vcm_sweep $vcm_sweep %.3f]
+    lassign $m_choices first last
+    set searched [list $m_choices [lrange [split $vcm_sweep :] 0 1]]
+    set best [::boxrip::transfer::best [::boxrip::transfer::search $tables $deltas $clk $first $last $vcms $dnl_corners]]
     if {$best eq ""} {
-        return [dict create params {} window {} tabs $tabs deltas $deltas tclk $tclk none 1 \
-            searched [list $m_choices $vcm_sweep]]
+        return [dict create params {} window {} tables $tables deltas $deltas source $source clk $clk none 1 searched $searched]
     }
-    lassign $best m wlo whi
-    set vcm [format %.3f [expr {($wlo + $whi) / 2.0}]]
-    set at [::boxrip::code::point $tabs $deltas $m $vcm $tclk $dnl_corners]
+    lassign $best m low high
+    set vcm [format %.3f [expr {($low + $high) / 2.0}]]
+    set at [::boxrip::transfer::point $tables $deltas $m $vcm $clk $dnl_corners]
     set others [dict create]
     foreach scheme {W race} {
-        dict set others $scheme [::boxrip::code::point $tabs $deltas $m $vcm $tclk $dnl_corners $scheme]
+        dict set others $scheme [::boxrip::transfer::point $tables $deltas $m $vcm $clk $dnl_corners $scheme]
     }
-    return [dict create params [dict create scheme H m $m vcm $vcm] window [list $wlo $whi] at $at \
-        others $others deltas $deltas measured [expr {[dict size $measured] > 0}] tclk $tclk tabs $tabs \
-        searched [list $m_choices $vcm_sweep]]
+    return [dict create params [dict create scheme H m $m vcm $vcm] window [list $low $high] at $at \
+        others $others deltas $deltas source $source clk $clk tables $tables searched $searched]
 }
 
 # Counts from the delay equations, M t(Vcm) / t(Vin) plus delta / t(Vin), against the arrival tables at the
-# common mode and 0.2 V either side of it, per corner
+# common mode and check_offset either side of it, per corner
 proc ::boxrip::size::count_check {root kitname sizes code} {
     variable bench_cells
-    variable t_reset
+    variable check_offset
+    set cells [::boxrip::conversion::cells]
+    set teval [::boxrip::conversion::half_period]
     set p [dict get $code params]
     set m [dict get $p m]
     set vcm [dict get $p vcm]
-    set geo [geometry $root [::boxrip::params::leaf $sizes]]
+    set geo [::boxrip::geometry::leaf $root [::boxrip::params::leaf $sizes]]
     set rows {}
-    dict for {cn d} [dict get $code deltas] {
-        set tab [::boxrip::devices::load $root $kitname $cn]
-        set model [::boxrip::domino::model $tab $geo $sizes $bench_cells [dict get $tab mim c] $t_reset]
-        set teval 25e-9
+    dict for {corner delta} [dict get $code deltas] {
+        set tab [::boxrip::devices::load $root $kitname $corner]
+        set model [::boxrip::domino::model $tab $geo $sizes $bench_cells [dict get $tab mim c] [::boxrip::conversion::preset_time]]
         set tcm [::boxrip::domino::delay $tab $model $vcm 5 $teval]
-        set table [dict get $code tabs $cn]
-        set tf [::boxrip::code::freeze_time [::boxrip::code::stop_time $table $m $vcm] $d [dict get $code tclk]]
-        foreach vin [list [expr {$vcm - 0.2}] $vcm [expr {$vcm + 0.2}]] {
+        set table [dict get $code tables $corner]
+        set tf [::boxrip::transfer::freeze_time [::boxrip::transfer::stop_time $table $m $vcm] $delta [dict get $code clk]]
+        foreach vin [list [expr {$vcm - $check_offset}] $vcm [expr {$vcm + $check_offset}]] {
             set t [::boxrip::domino::delay $tab $model $vin 5 $teval]
-            set pred [expr {$t eq "never" || $tcm eq "never" ? "never" : min(63.0, $m * $tcm / $t + $d / $t)}]
-            set meas [::boxrip::code::count_cont $table $vin $tf]
-            lappend rows [list $cn $vin $pred $meas]
+            set predicted [expr {$t eq "never" || $tcm eq "never" ? "never" : min(double($cells), $m * $tcm / $t + $delta / $t)}]
+            lappend rows [list $corner $vin $predicted [::boxrip::table::count_cont $table $vin $tf]]
         }
     }
     return $rows
 }
 
+# the STOP-to-FREEZE line of the datasheet, naming where the delays came from
+proc ::boxrip::size::delta_line {deltas source} {
+    set where [dict get {
+        recorded {recorded in design/params/domino.tcl, measured on the drawn chains}
+        given    {given with -delta}
+        estimate {the freeze driver's estimate}
+    } $source]
+    return "STOP to FREEZE ($where): [join [lmap {corner d} $deltas {format "%s %.0f ps" $corner [expr {$d * 1e12}]}] {, }]."
+}
+
 # the code section of the datasheet
 proc ::boxrip::size::code_sheet {code} {
     lassign [dict get $code searched] ms sweep
+    set cells [::boxrip::conversion::cells]
     if {[dict exists $code none]} {
-        return "No stop cell M in [join $ms { to }] and no common mode in [join [lrange $sweep 0 1] { to }] V meets |DNL| <= 0.9 with every code at tt, ss and ff and a replica that freezes the chains by CLK rising at every corner. No code formation is chosen."
+        return [join [list "No stop cell M in [join $ms { to }] and no common mode in [join $sweep { to }] V meets |DNL| <= 0.9 with every code at tt, ss and ff and a replica that freezes the chains by CLK rising at every corner. No code formation is chosen." \
+            "" [delta_line [dict get $code deltas] [dict get $code source]]] \n]
     }
     set p [dict get $code params]
-    lassign [dict get $code window] lo hi
-    set lines [list "Code formation: scheme H, code floor((Nn - Np + 63) / 2), replica at the common mode stopping at cell [dict get $p m]; wrote the code set of design/params/domino.tcl" "" \
+    lassign [dict get $code window] low high
+    set lines [list "Code formation: scheme H, code floor((Nn - Np + $cells) / 2), replica at the common mode stopping at cell [dict get $p m]; wrote the code set of design/params/domino.tcl" "" \
         [format "Common mode %.3f V, window %.3f to %.3f V (tolerance +-%.0f mV): inside it |DNL| <= 0.9 with no code missing at tt, ss and ff, and every replica freezes the chains by CLK rising (%.1f ns after the start edge)." \
-            [dict get $p vcm] $lo $hi [expr {($hi - $lo) / 2.0 * 1e3}] [expr {[dict get $code tclk] * 1e9}]] ""]
-    lappend lines "| corner      | code | M  | Vcm   | STOP ns| LSB mV| DNL   | INL   | missing codes  | top Np | bot Nn | offset |" \
-        "|---|---|---|---|---|---|---|---|---|---|---|---|"
+            [dict get $p vcm] $low $high [expr {($high - $low) / 2.0 * 1e3}] [expr {[dict get $code clk] * 1e9}]] ""]
+    lappend lines {*}[::boxrip::code::header]
     set at [dict get $code at]
-    foreach cn [dict keys [dict get $code deltas]] { lappend lines [::boxrip::code::line $cn [dict get $at $cn]] }
-    dict for {scheme pt} [dict get $code others] {
-        foreach cn [dict keys [dict get $code deltas]] { lappend lines [::boxrip::code::line $cn [dict get $pt $cn]] }
+    foreach corner [dict keys [dict get $code deltas]] { lappend lines [::boxrip::code::line $corner [dict get $at $corner]] }
+    dict for {scheme point} [dict get $code others] {
+        foreach corner [dict keys [dict get $code deltas]] { lappend lines [::boxrip::code::line $corner [dict get $point $corner]] }
     }
     if {[dict exists $code counts]} {
         lappend lines "" "Counts from the delay equations against the arrival tables, replica at the common mode:" "" \
             "| corner | Vin (V) | equations | tables | difference |" "|---|---|---|---|---|"
         foreach r [dict get $code counts] {
-            lassign $r cn vin pred meas
-            lappend lines [format "| %s | %.3f | %s | %.2f | %s |" $cn $vin [::boxrip::code::fmt $pred %.2f] $meas \
-                [expr {$pred eq "never" ? "-" : [format %+.2f [expr {$pred - $meas}]]}]]
+            lassign $r corner vin predicted table
+            set difference [expr {$predicted eq "never" ? "never" : $predicted - $table}]
+            lappend lines [format "| %s | %.3f | %s | %.2f | %s |" $corner $vin [::boxrip::code::fmt $predicted %.2f] $table \
+                [::boxrip::code::fmt $difference %+.2f]]
         }
     }
-    set source [expr {[dict exists $code measured] && [dict get $code measured] ? "measured on the drawn chains, -delta" : "estimate of the freeze driver"}]
-    lappend lines "" "STOP to FREEZE ($source): [join [lmap {cn d} [dict get $code deltas] {format "%s %.0f ps" $cn [expr {$d * 1e12}]}] {, }]." \
-        "Predicted by tool/boxrip/code.tcl from the arrival tables models/sky130/arrival/CORNER.tcl (boxrip arrival)."
+    lappend lines "" [delta_line [dict get $code deltas] [dict get $code source]] \
+        "Predicted by tool/boxrip/transfer.tcl from the arrival tables models/sky130/arrival/CORNER.tcl (boxrip arrival)."
     return [join $lines \n]
 }
 
-proc ::boxrip::size::datasheet {opts sizes figs cname cells teval vref} {
+proc ::boxrip::size::datasheet {opts sizes figures corner cells teval vref} {
     variable vin_points
     variable bench_cells
-    set f [dict get $figs $cname]
+    set f [dict get $figures $corner]
     set lines [list "boxrip size domino: [dict get $opts bits] bits ($cells cells), [expr {[dict get $opts fs] / 1e6}] MS/s (window [format %.1f [expr {$teval * 1e9}]] ns), [dict get $opts vdd] V, kit [dict get $opts kit]; wrote design/params/domino.tcl" "" \
         "| device | W (um) | L (um) | rule |" "|---|---|---|---|" \
         "| Mn | [dict get $sizes wn] | [dict get $sizes l] | just under twice the least width |" \
@@ -407,19 +365,19 @@ proc ::boxrip::size::datasheet {opts sizes figs cname cells teval vref} {
         "| Mrst, Mpr, Mdio, Mpre and the twelve devices of the tap latch | [dict get $sizes wmin] | [dict get $sizes l] | least size |" \
         "| load on OUT | - | - | none: the window is met without |" "" \
         "| figure | Vin [join $vin_points { V | Vin }] V | unit | corner |" "|---|---|---|---|---|---|"]
-    lappend lines "| predicted delay (cell 5 of $bench_cells on 2 pF) | [join [lmap t [dict get $f delays] {ps $t}] { | }] | ps | $cname |"
-    foreach cn [dict keys $figs] {
-        set g [dict get $figs $cn]
-        lappend lines "| count, replica at VREF $vref V | [join [lmap n [dict get $g counts] {expr {$n eq "never" ? "never" : [format %.1f $n]}}] { | }] | cells | $cn |"
+    lappend lines "| predicted delay (cell 5 of $bench_cells on 2 pF) | [join [lmap t [dict get $f delays] {ps $t}] { | }] | ps | $corner |"
+    foreach each [dict keys $figures] {
+        set g [dict get $figures $each]
+        lappend lines "| count, replica at VREF $vref V | [join [lmap n [dict get $g counts] {expr {$n eq "never" ? "never" : [format %.1f $n]}}] { | }] | cells | $each |"
     }
-    foreach cn [dict keys $figs] {
-        set g [dict get $figs $cn]
-        lappend lines "| count in the window, no replica | [join [dict get $g window] { | }] | cells | $cn |"
+    foreach each [dict keys $figures] {
+        set g [dict get $figures $each]
+        lappend lines "| count in the window, no replica | [join [dict get $g window] { | }] | cells | $each |"
     }
-    lappend lines "" "| figure | [join [dict keys $figs] { | }] | unit |" "|---|[string repeat {---|} [dict size $figs]]---|"
-    lappend lines "| input range's upper bound (Mn's pass limit) | [join [lmap cn [dict keys $figs] {format %.3f [dict get $figs $cn pass]}] { | }] | V |"
-    lappend lines "| replica ripple, $cells x t(VREF) | [join [lmap cn [dict keys $figs] {expr {[dict get $figs $cn treplica] eq "never" ? "never" : [format %.2f [expr {[dict get $figs $cn treplica] * 1e9}]]}}] { | }] | ns |"
-    lappend lines "| Mp's gate at the start of evaluation | [join [lmap cn [dict keys $figs] {format %.3f [dict get $figs $cn vpre]}] { | }] | V |"
+    lappend lines "" "| figure | [join [dict keys $figures] { | }] | unit |" "|---|[string repeat {---|} [dict size $figures]]---|"
+    lappend lines "| input range's upper bound (Mn's pass limit) | [join [lmap each [dict keys $figures] {format %.3f [dict get $figures $each pass]}] { | }] | V |"
+    lappend lines "| replica ripple, $cells x t(VREF) | [join [lmap each [dict keys $figures] {expr {[dict get $figures $each treplica] eq "never" ? "never" : [format %.2f [expr {[dict get $figures $each treplica] * 1e9}]]}}] { | }] | ns |"
+    lappend lines "| Mp's gate at the start of evaluation | [join [lmap each [dict keys $figures] {format %.3f [dict get $figures $each vpre]}] { | }] | V |"
     lappend lines "" "Predicted by tool/boxrip/domino.tcl from models/[dict get $opts kit]/CORNER.tcl and layout/domino_cell.tcl's geometry; no ngspice run here (the delay bench compares)."
     return [join $lines \n]
 }

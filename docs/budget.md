@@ -92,7 +92,7 @@ misses by a factor of twelve. The benches that would have to change, and how:
 - mc: end each conversion's transient about 1 ns after FREEZE crosses, and drop the warm-up once the first
   conversion is shown equal to a later one. From the run above this leaves about three short conversions, an
   estimated 120 to 200 CPU-s a sample, still three to five times the line. A leaf that stops rippling at the freeze would cut it
-  further, but the first leaf did so with a window of 5 mV (`docs/study.md` section 10.3).
+  further, but the first leaf did so with a window of 5 mV (`docs/study.md` section 10.5).
 - the Mn fault: caught by a row that needs no second set of 30 samples, if one catches it. As planned it doubles
   mc.
 - ramp and sine: the same shortened conversions, and the ramp with five inputs per transient.

@@ -306,13 +306,75 @@ at which cell 5 arrives within 20 ns, the predicted delay of cell 5 against the 
 
 ## 10. Code formation
 
-### 10.1 The model
+Scheme H forms the codes from the arrival tables of the latched leaf (section 9), and `boxrip size domino` chose
+the point given in the table below (run Z10).
 
-`tool/boxrip/code.tcl` forms the codes from arrival tables. The replica at the common mode Vcm stops at cell M,
-and the chains freeze a delay δ after STOP (or at CLK rising, 24.5 ns after the start edge, where STOP comes
-later). A cell counts where its arrival at its own held input lies before the freeze. Between two table inputs an
-arrival is interpolated in speed (1/arrival). The inputs are VINP = Vcm + Vd/2 and VINN = Vcm − Vd/2, each kept
-inside 0.05 V and the table's top.
+| figure | value | run |
+|---|---|---|
+| scheme | H, code ⌊(Nn − Np + 63)/2⌋ | Z10 |
+| stop cell M | 18 | Z10 |
+| common mode Vcm | 0.657 V, the centre of the model's window | Z10 |
+| common-mode window | about 0.605 to 0.705 V on the drawn chains (section 10.2) | Z10, Z13, Z14, RQ1–RQ4 |
+| common-mode tolerance | ±52 mV about Vcm in the model, narrower at the top edge on the drawn chains (section 10.2) | Z10 |
+| STOP to FREEZE δ used by the search | 650 / 904 / 499 / 1280 ps at tt / ss / ff / ss_1v62_85c, measured on the drawn chains at M 20 | RP1–RP4 |
+
+Every STOP, freeze and arrival time in sections 10 to 13 is timed from the start edge (the EVAL edge, START on the
+drawn chains), which comes 0.5 ns after CLK falls. In a normal conversion CLK rises 24.5 ns after the start edge.
+Only `t_fs_ns` of row `ripple_fs` is timed from CLK↓, as the specification defines it. Section 10.5 gives the
+attempts and the earlier point at M 20 that led to this choice.
+
+### 10.1 Codes at the chosen point
+
+The table below gives scheme H at the chosen point at every corner (run Z10). STOP is the replica's, from the start
+edge, as the code model takes it from the tables. Section 10.3 defines the columns.
+
+| corner | STOP from the start edge | LSB | DNL | INL | top Np | bottom Nn | offset |
+|---|---|---|---|---|---|---|---|
+| tt | 6.20 ns | 28.0 mV | 0.41 | 1.43 | 0.28 | 0.28 | 0.26 LSB |
+| ss | 8.62 ns | 24.0 mV | 0.43 | 1.14 | 0.57 | 0.57 | 0.25 LSB |
+| ff | 4.60 ns | 32.8 mV | 0.45 | 1.84 | 0.04 | 0.04 | 0.20 LSB |
+| ss_1v62_85c | 15.09 ns | 18.5 mV | 0.43 | 1.34 | 0.59 | 0.59 | 0.41 LSB |
+
+Every code is present at every corner, and |DNL| is 0.41 to 0.45 LSB, the floor of H's integer edges. Three figures
+are not met or are a concern. INL is 1.14 to 1.84 LSB, over the stretch row's 1 LSB at every corner, because the
+count is not a parabola in Vin near the fast end. The offset is 0.20 to 0.41 LSB with identical chains, since H's
+code 0 holds two levels of Nn − Np and code 63 one. The LSB follows the corner, from 18.5 to 32.8 mV, as H's range
+follows each corner's cut-off.
+
+### 10.2 The common-mode window
+
+The common-mode window is the widest run of Vcm, in 5 mV steps, in which |DNL| ≤ 0.9 with no code missing and both
+ends met at tt, ss and ff, and in which every corner's replica freezes the chains before CLK rises. Its width is
+the common-mode tolerance. In the code model the window is 0.605 to 0.710 V at M 18 (runs Z10 and Z13), and the
+drawn replica lowers its top edge (below). Section 7 requires the ramp and mc benches to run at both edges.
+
+The next table gives scheme H in the code model at the edges and 5 mV outside each (run Z13), as DNL / STOP, with
+STOP from the start edge.
+
+| Vcm | tt | ss | ff | ss_1v62_85c | what fails |
+|---|---|---|---|---|---|
+| 0.600 V | 0.50 / 4.96 ns | 0.45 / 6.69 ns | code 63 missing / 3.78 ns | 0.39 / 10.78 ns | ff |
+| 0.605 V | 0.54 / 5.06 ns | 0.46 / 6.83 ns | 0.51 / 3.84 ns | 0.38 / 11.07 ns | none |
+| 0.710 V | 0.36 / 7.87 ns | 0.39 / 11.32 ns | 0.38 / 5.64 ns | 0.40 / 22.33 ns | none |
+| 0.715 V | 0.37 / 8.07 ns | 0.37 / 11.64 ns | 0.36 / 5.75 ns | 0.43 / 23.29 ns | ss_1v62_85c freezes 24.57 ns after the start edge |
+
+Below the window the fast chain at ff no longer reaches cell 63 before the freeze, because VINN cannot go below
+0.05 V, so code 63 goes missing. Above it the replica at ss_1v62_85c freezes the chains after CLK rises. At 0.710 V
+it freezes them 0.89 ns before CLK rises.
+
+The drawn replica stops 8 to 11 % later than the tables, and 7.8 % later at ss_1v62_85c (section 13.1, runs RQ1 to
+RQ4). With STOP that late, the chains at 0.710 V would freeze about 25.4 ns after the start edge, after CLK rises.
+The top edge therefore moves to about 0.705 V, where STOP of the tables is 21.44 ns from the start edge at
+ss_1v62_85c (run Z14). On the drawn chains the window is about 0.605 to 0.705 V.
+
+### 10.3 The code model
+
+`tool/boxrip/transfer.tcl` forms the codes from the arrival tables, which `tool/boxrip/table.tcl` reads and
+checks against the specification's corner and the leaf's sizes. The replica at the common mode Vcm stops at cell M, and
+the chains freeze a delay δ after STOP, or when CLK rises (24.5 ns after the start edge) if that comes first. A
+cell counts where its arrival at its own held input lies before the freeze. Between two table inputs an arrival is
+interpolated in speed (1/arrival). The inputs are VINP = Vcm + Vd/2 and VINN = Vcm − Vd/2, each kept inside 0.05 V
+and the table's top. The model holds the three schemes of the table below.
 
 | scheme | code | freeze |
 |---|---|---|
@@ -320,111 +382,17 @@ inside 0.05 V and the table's top.
 | W | Nn − Np + 32, inside 0…63 | δ after the replica's STOP |
 | race | Nn | δ after the 63rd firing of both chains together |
 
-The code set is 0…63, fixed. A code never reached counts as DNL −1 and is printed as missing. The widths of codes
-0 and 63 are excluded, the LSB is the average width, and INL follows an end-point fit. For H the two ends are
-reported apart: at the top, Np where Nn reaches 63 (must be below 1), and at the bottom, Nn where Np reaches 63
-(must be below 2). The offset is the centre of code 31 against an ideal transfer, in LSB.
+The code set is 0…63, fixed. A code never reached counts as DNL −1 and is printed as missing. The widths of codes 0
+and 63 are excluded, the LSB is the average width, and INL follows an end-point fit. For H the two ends are
+reported apart. At the top, Np where Nn reaches 63 must be below 1 (top Np), and at the bottom, Nn where Np reaches
+63 must be below 2 (bottom Nn). The offset is the centre of code 31 against an ideal transfer, in LSB.
 
-δ is estimated from the freeze driver: a NOR of STOP and CLK and three inverters tapered by one fanout into the
-FREEZE gates of the three chains (four least-size gates a leaf, 201 leaves, counted from the leaf's netlist) and
-their met2 track. The estimate is 159 / 200 / 130 / 238 ps at tt / ss / ff / ss_1v62_85c (run Z7). Section 12
-holds it against the second simulation, and the figures measured on the drawn chains replace it (section 10.4).
-
-The common-mode window is the widest run of Vcm, in 5 mV steps, in which |DNL| ≤ 0.9 with no code missing and
-both ends met at tt, ss and ff, and every corner's replica freezes the chains before CLK rises. Its width is the
-common-mode tolerance.
-
-### 10.2 The three schemes
-
-The three schemes were formed on the same tables. The table below gives them on the latched leaf's tables at
-M 20 and Vcm 0.652 V, H's chosen point with δ's estimate (run Z7). At the final point, M 18 and 0.657 V with the
-measured δ (run Z10, section 10.4), W gives 0.94 to 0.98 LSB and the race 3.1 to 4.1 LSB.
-
-| scheme | tt DNL / INL | ss DNL / INL | ff DNL / INL | ss_1v62_85c DNL / INL |
-|---|---|---|---|---|
-| H | 0.44 / 1.30 | 0.38 / 0.96 | 0.46 / 1.73 | 0.41 / 1.21 |
-| W | 0.98 / 1.01 | 0.87 / 0.80 | 0.97 / 0.85 | 0.89 / 1.09 |
-| race | 2.97 / 6.81 | 3.21 / 7.47 | 2.85 / 6.26 | 3.43 / 7.07 |
-
-W was swept over M 16, 20, 24, 28, 32 and 40 and Vcm 0.40 to 0.70 V in 50 mV steps at tt, ss and ff (run Z9).
-At 41 of the 42 points the worst |DNL| of the three corners lies between 0.90 and 1.07 LSB, and at M 16 and
-0.40 V codes go missing. The one point inside 0.9 is M 40 at 0.55 V, with 0.898 LSB, which is no window. W's
-code edges are single edges of either chain, and their phase wanders against each other. The race compresses its
-codes toward the ends, 2.9 to 3.4 LSB. Only H meets the bound, so the study goes on with H.
-
-### 10.3 Attempts
-
-Each attempt re-measured the arrival tables at all four corners with one knob changed, in 50 mV steps, and searched
-M from 10 to 34 and Vcm from 0.30 to 0.90 V in 5 mV steps (runs K0 to K7). The table below gives each window and
-what closes it.
-
-| attempt | change | best M | window | what closes it |
-|---|---|---|---|---|
-| K0 | first leaf as drawn (freeze pfet in Mp's path), Cs 2 pF | 23 | 0.605–0.610 V (5 mV) | below, the fast chain misses cell 63 at ff; above, the replica at ss_1v62_85c is late |
-| K1 | no freeze device, Mp's source on VDD | 20 | 0.615–0.710 V (95 mV) | the same two ends |
-| K2 | Cs 4 pF | 22 | 0.600–0.630 V (30 mV) | the same two ends |
-| K3 | Mn's L 0.25 µm | none | none | Mn's pass limit falls, the chains lose range at every corner |
-| K4 | latched leaf, the tap latch's input stage (Mc1n, Mc2n, Mc1p, Mc2p) at W 0.84 µm | 19 | 0.610–0.695 V (85 mV) | the same two ends |
-| K5 | latched leaf, a load on OUT: an nfet gate of 0.42 × 0.5 µm | 19 | 0.605–0.685 V (80 mV) | the same two ends |
-| K6 | latched leaf, Mp's L 0.25 µm | 18 | 0.540–0.575 V (35 mV) | the same two ends, both lower: the slower chain stalls the replica at ss_1v62_85c sooner |
-| K7 | latched leaf, drawn and extracted (Cs 2 pF, 25 mV steps) | 20 | 0.600–0.705 V (105 mV) | below, the fast chain misses cell 63 at ff; above, the replica at ss_1v62_85c is late |
-
-K1 and K3 edited the first leaf's extracted netlist (device removed, length changed). K2 and K7 use the drawn
-leaf. K4 to K6 edit the latched leaf's extracted netlist (the leaf of run AR1). K0 to K3 ran before the start edge
-was moved 0.5 ns after the end of reset, K4 to K7 with it. The first leaf's runs of the last three knobs (freeze
-pfet W 0.84 µm, the same OUT load, Mp's L 0.25 µm drawn) finished, but their tables were lost with a scratch folder
-before they were searched, so those knobs were run again on the latched leaf, where the freeze devices are the tap
-latch's. K7's window is the 5 mV search of run Z7 over its 25 mV tables. The same search over every other row of those tables (50 mV, as the attempts, run K7s) gives the same window, M 20 and 0.600–0.705 V. The freeze device's place is the knob
-that matters: without it in Mp's path the window grows from 5 to about 100 mV. Cs of 4 pF widens the first leaf's
-window a little. On the latched leaf every knob tried narrows the window: each slows the chain, so the replica at ss_1v62_85c runs late at a lower common mode, while the bottom edge, set by VINN's floor of 0.05 V at ff, stays near 0.60 V. The latched leaf as drawn (K7) is kept.
-
-### 10.4 The choice
-
-The latched leaf (section 9) carries the choice, made by `boxrip size domino` on its tables. With δ's estimate
-(159 to 238 ps) the search chose M 20 and Vcm 0.652 V, window 0.600 to 0.705 V (run Z7). The drawn chains then
-measured δ at 650, 904, 499 and 1280 ps at tt, ss, ff and ss_1v62_85c (runs RP1 to RP4, section 13), and the
-search with those figures (`-delta`) chose M 18 (run Z10). In run Z11 M 20 no longer has a window, and M 17 and 19
-have 95 mV.
-The table below gives the choice.
-
-| figure | value |
-|---|---|
-| scheme | H, code ⌊(Nn − Np + 63)/2⌋ |
-| stop cell M | 18 |
-| common mode Vcm | 0.657 V, the window's centre |
-| window | 0.605 to 0.710 V |
-| common-mode tolerance | ±52 mV |
-| STOP to FREEZE δ | measured on the drawn chains: 650 / 904 / 499 / 1280 ps |
-
-Below the window the fast chain at ff no longer reaches cell 63 before the freeze, because VINN cannot go below
-0.05 V, so code 63 goes missing. Above it the replica at ss_1v62_85c freezes the chains later than 24.5 ns. The
-next table gives scheme H at the chosen point (run Z10).
-
-| corner | STOP | LSB | DNL | INL | top Np | bottom Nn | offset |
-|---|---|---|---|---|---|---|---|
-| tt | 6.20 ns | 28.0 mV | 0.41 | 1.43 | 0.28 | 0.28 | 0.26 LSB |
-| ss | 8.62 ns | 24.0 mV | 0.43 | 1.14 | 0.57 | 0.57 | 0.25 LSB |
-| ff | 4.60 ns | 32.8 mV | 0.45 | 1.84 | 0.04 | 0.04 | 0.20 LSB |
-| ss_1v62_85c | 15.09 ns | 18.5 mV | 0.43 | 1.34 | 0.59 | 0.59 | 0.41 LSB |
-
-Every code is present at every corner, and |DNL| is 0.41 to 0.45 LSB, the floor of H's integer edges. Three
-figures are not met or are a concern. INL is 1.14 to 1.84 LSB, over the stretch row's 1 LSB at every corner,
-because the count is not a parabola in Vin near the fast end. The offset is 0.20 to 0.41 LSB with identical
-chains, since H's code 0 holds two levels of Nn − Np and code 63 one. The LSB follows the corner, from 18.5 to
-32.8 mV, as H's range follows each corner's cut-off. With M 20 and the estimated δ (run Z7) the figures were
-alike: DNL 0.38 to 0.46 LSB, INL 0.96 to 1.73 LSB.
-
-The next table gives scheme H at the window's two edges and 5 mV outside each (run Z13), as DNL / STOP.
-
-| Vcm | tt | ss | ff | ss_1v62_85c | what fails |
-|---|---|---|---|---|---|
-| 0.600 V | 0.50 / 4.96 ns | 0.45 / 6.69 ns | code 63 missing / 3.78 ns | 0.39 / 10.78 ns | ff |
-| 0.605 V | 0.54 / 5.06 ns | 0.46 / 6.83 ns | 0.51 / 3.84 ns | 0.38 / 11.07 ns | none |
-| 0.710 V | 0.36 / 7.87 ns | 0.39 / 11.32 ns | 0.38 / 5.64 ns | 0.40 / 22.33 ns | none |
-| 0.715 V | 0.37 / 8.07 ns | 0.37 / 11.64 ns | 0.36 / 5.75 ns | 0.43 / 23.29 ns | ss_1v62_85c freezes at 24.57 ns |
-
-At 0.710 V the replica at ss_1v62_85c freezes the chains 0.89 ns before CLK rises. The drawn replica runs behind
-the tables (section 13), so that margin is smaller on the drawn chains than here.
+`boxrip size domino` and `boxrip code` take δ as `design/params/domino.tcl` records it. Where no δ is recorded, or
+with `-delta estimate`, they estimate it from the freeze driver: a NOR of STOP and CLK and three
+inverters tapered by one fanout into the FREEZE gates of the three chains (four least-size gates a leaf, 201
+leaves, counted from the leaf's netlist) and their met2 track. The estimate is 159 / 200 / 130 / 238 ps at
+tt / ss / ff / ss_1v62_85c (run Z7). Section 12 holds it against the second simulation. The chosen point uses the
+figures measured on the drawn chains instead (runs RP1 to RP4), which the params file records.
 
 The counts that the delay equations give, M·t(Vcm)/t(Vin) + δ/t(Vin) with t the model's cell delay, were held
 against the tables at Vcm and 0.2 V either side (run Z10). The next table gives the figures.
@@ -437,23 +405,67 @@ against the tables at Vcm and 0.2 V either side (run Z10). The next table gives 
 | ss_1v62_85c | 51.44 / 47.66 | 19.77 / 19.41 | never / 2.59 |
 
 The equations count 2.0 to 3.8 cells high 0.2 V below Vcm and 0.2 to 0.3 low 0.2 V above. At ss_1v62_85c and
-0.857 V they predict no firing, where the chain still counts 2.6, because the model's pass limit there (0.826 V)
-is conservative.
+0.857 V they predict no firing, where the chain still counts 2.6, because the model's pass limit there (0.826 V) is
+conservative.
+
+### 10.4 The three schemes
+
+The three schemes were formed on the same tables. The table below gives them on the latched leaf's tables at M 20
+and Vcm 0.652 V with δ's estimate, the point of run Z7 (section 10.5). At the chosen point, M 18 and 0.657 V with
+the measured δ (run Z10), W gives 0.94 to 0.98 LSB and the race 3.1 to 4.1 LSB.
+
+| scheme | tt DNL / INL | ss DNL / INL | ff DNL / INL | ss_1v62_85c DNL / INL |
+|---|---|---|---|---|
+| H | 0.44 / 1.30 | 0.38 / 0.96 | 0.46 / 1.73 | 0.41 / 1.21 |
+| W | 0.98 / 1.01 | 0.87 / 0.80 | 0.97 / 0.85 | 0.89 / 1.09 |
+| race | 2.97 / 6.81 | 3.21 / 7.47 | 2.85 / 6.26 | 3.43 / 7.07 |
+
+W was swept over M 16, 20, 24, 28, 32 and 40 and Vcm 0.40 to 0.70 V in 50 mV steps at tt, ss and ff (run Z9). At 41
+of the 42 points the worst |DNL| of the three corners lies between 0.90 and 1.07 LSB, and at M 16 and 0.40 V codes
+go missing. The one point inside 0.9 is M 40 at 0.55 V, with 0.898 LSB, which is no window. W's code edges are
+single edges of either chain, and their phase wanders against each other. The race compresses its codes toward the
+ends, 2.9 to 3.4 LSB. Only H meets the bound, and H is used.
+
+### 10.5 History
+
+Each attempt re-measured the arrival tables at all four corners with one knob changed, in 50 mV steps, and searched
+M from 10 to 34 and Vcm from 0.30 to 0.90 V in 5 mV steps (runs K0 to K7). The table below gives each window and
+what closes it.
+
+| attempt | change | best M | window | what closes it |
+|---|---|---|---|---|
+| K0 | first leaf as drawn (freeze pfet in Mp's path), Cs 2 pF | 23 | 0.605–0.610 V (5 mV) | the fast chain at ff misses cell 63 below, and the replica at ss_1v62_85c is late above |
+| K1 | no freeze device, Mp's source on VDD | 20 | 0.615–0.710 V (95 mV) | the same two ends |
+| K2 | Cs 4 pF | 22 | 0.600–0.630 V (30 mV) | the same two ends |
+| K3 | Mn's L 0.25 µm | none | none | Mn's pass limit falls, and the chains lose range at every corner |
+| K4 | latched leaf, the tap latch's input stage (Mc1n, Mc2n, Mc1p, Mc2p) at W 0.84 µm | 19 | 0.610–0.695 V (85 mV) | the same two ends |
+| K5 | latched leaf, a load on OUT (an nfet gate of 0.42 × 0.5 µm) | 19 | 0.605–0.685 V (80 mV) | the same two ends |
+| K6 | latched leaf, Mp's L 0.25 µm | 18 | 0.540–0.575 V (35 mV) | the same two ends, both lower, because the slower chain stalls the replica at ss_1v62_85c sooner |
+| K7 | latched leaf, drawn and extracted (Cs 2 pF, 25 mV steps) | 20 | 0.600–0.705 V (105 mV) | the fast chain at ff misses cell 63 below, and the replica at ss_1v62_85c is late above |
+
+K1 and K3 edited the first leaf's extracted netlist (device removed, length changed). K2 and K7 use the drawn leaf.
+K4 to K6 edit the latched leaf's extracted netlist (the leaf of run AR1). K0 to K3 ran before the start edge was
+moved 0.5 ns after the end of reset, K4 to K7 with it. The first leaf's runs of the last three knobs (freeze pfet W
+0.84 µm, the same OUT load, Mp's L 0.25 µm drawn) finished, but their tables were lost with a scratch folder before
+they were searched, so those knobs were run again on the latched leaf, where the freeze devices are the tap
+latch's. K7's window is the 5 mV search of run Z7 over its 25 mV tables. The same search over every other row of
+those tables (50 mV, as the attempts, run K7s) gives the same window, M 20 and 0.600–0.705 V.
+
+The freeze device's place is the knob that matters. Without it in Mp's path the window grows from 5 to about
+100 mV. Cs of 4 pF widens the first leaf's window a little. On the latched leaf every knob tried narrows the
+window. Each slows the chain, so the replica at ss_1v62_85c runs late at a lower common mode, while the bottom
+edge, set by VINN's floor of 0.05 V at ff, stays near 0.60 V. The latched leaf as drawn (K7) is kept.
+
+The first choice on the latched leaf used δ's estimate (159 to 238 ps) and gave M 20 and Vcm 0.652 V, window 0.600
+to 0.705 V (run Z7), with DNL 0.38 to 0.46 LSB and INL 0.96 to 1.73 LSB. The drawn chains at M 20 then measured δ
+at 650, 904, 499 and 1280 ps at tt, ss, ff and ss_1v62_85c (runs RP1 to RP4, section 13), and the search with those
+figures (`-delta`) chose M 18 (run Z10). With the measured δ, M 20 no longer has a window, and M 17 and 19 have
+95 mV (run Z11). The window of runs Z7 and K7 no longer applies, and section 10.2 gives the window.
 
 ## 11. Mismatch through the model
 
-Runs AR2 simulated one latched chain63 at tt with the kit's mismatch (`tt_mm`, seeds 1 to 12) and one without
-(seed 0), each through eleven held inputs from 0.05 V to 1.05 V in one transient. Each cell's relative delay
-error against seed 0 was taken at every input. The table below gives its spread over the 756 cells.
-
-| input | 0.05 V | 0.25 V | 0.45 V | 0.65 V | 0.85 V | 0.95 V | 1.05 V |
-|---|---|---|---|---|---|---|---|
-| mean | +0.4 % | +0.1 % | +0.1 % | +0.4 % | +2.9 % | +6.4 % | +7.0 % |
-| sigma | 12.5 % | 9.0 % | 7.6 % | 7.5 % | 12.4 % | 24.2 % | 60.7 % |
-
-Thirty model samples (seed 11) drew the cells of chains P, N and the replica independently from those 756 measured
-cells, each cell keeping its errors at every input, and formed scheme H at M 18 and Vcm 0.657 V with the measured δ (run Z12). The
-next table gives the counts.
+Thirty model samples of scheme H at the chosen point (M 18, Vcm 0.657 V, the measured δ, section 10) give the
+figures in the table below (run Z12). Each sample draws its cells from the mismatch runs of section 11.1.
 
 | figure | value |
 |---|---|
@@ -467,23 +479,37 @@ next table gives the counts.
 
 This is an estimate that steers the design. The rows `dnl_mc` and `offset_mc` stay with the mc bench. The largest
 offset leaves 0.24 LSB to the bound of 1 LSB, and about 0.26 LSB of the tt offset is H's own systematic offset
-(section 10.4). With a sigma of 0.23 LSB about a mean of 0.33 LSB, a sample beyond 1 LSB is about 2.9 sigma out,
-about one in 500. At M 20 and 0.652 V with the estimated δ (run Z8) the same draw gave 30 of 30 on both counts,
-an offset of 0.37 ± 0.29 LSB and a largest |offset| of 0.85 LSB.
-The per-cell spread is two to three times the 3–4 % the kit facts give for the probe cell, which had a
-slower leaf.
+(section 10.1). With a sigma of 0.23 LSB about a mean of 0.33 LSB, a sample beyond 1 LSB is about 2.9 sigma out,
+about one in 500.
+
+### 11.1 The per-cell spread
+
+Runs AR2 simulated one latched chain63 at tt with the kit's mismatch (`tt_mm`, seeds 1 to 12) and one without
+(seed 0), each through eleven held inputs from 0.05 V to 1.05 V in one transient. Each cell's relative delay error
+against seed 0 was taken at every input. The table below gives its spread over the 756 cells.
+
+| input | 0.05 V | 0.25 V | 0.45 V | 0.65 V | 0.85 V | 0.95 V | 1.05 V |
+|---|---|---|---|---|---|---|---|
+| mean | +0.4 % | +0.1 % | +0.1 % | +0.4 % | +2.9 % | +6.4 % | +7.0 % |
+| sigma | 12.5 % | 9.0 % | 7.6 % | 7.5 % | 12.4 % | 24.2 % | 60.7 % |
+
+The samples (seed 11) drew the cells of chains P, N and the replica independently from those 756 measured cells,
+each cell keeping its errors at every input. The per-cell spread is two to three times the 3–4 % the kit facts give
+for the probe cell, which had a slower leaf.
+
+### 11.2 History
+
+At M 20 and 0.652 V with the estimated δ (run Z8, the point of run Z7 in section 10.5) the same draw gave 30 of 30
+on both counts, an offset of 0.37 ± 0.29 LSB and a largest |offset| of 0.85 LSB.
 
 ## 12. Second simulation
 
-`benches/frozen.tcl` simulates, at tt, chains P and N and the replica (chain63 of the extracted leaf), the
-replica's halves of Cs_r shorted 0.1 ns after both sampling switches open and 0.9 ns before the start edge, and
-FREEZE from STOP through the freeze driver of `design/freeze.spice` with a lumped 40 fF for its track. The counts
-are the taps low at FREEZE's crossing. The code model's counts are given twice: with its own freeze time (STOP of
-the tables plus δ's estimate) and at the simulated freeze time, which tests the arrival tables alone. The table
-below holds them at five differential inputs, M 20 and Vcm 0.652 V (run FR3, half B of Cs_r 24.5 µm long, see
-below).
+The second simulation freezes chains P and N and the replica together at tt (section 12.1). At the simulated freeze
+every frozen count equals the code model's count rounded down. The table below gives the counts at five
+differential inputs, M 20 and Vcm 0.652 V (run FR3, tt, half B of Cs_r 24.5 µm long), with STOP from the start
+edge.
 
-| Vd | STOP | δ | Np sim | Np model at sim freeze | Np model | Nn sim | Nn model at sim freeze | Nn model |
+| Vd | STOP from the start edge | δ | Np sim | Np model at sim freeze | Np model | Nn sim | Nn model at sim freeze | Nn model |
 |---|---|---|---|---|---|---|---|---|
 | −0.8 V | 6.766 ns | 389.0 ps | 61 | 61.45 | 59.99 | 0 | 0.76 | 0.74 |
 | −0.4 V | 6.757 ns | 390.5 ps | 39 | 39.48 | 38.54 | 7 | 7.41 | 7.23 |
@@ -491,28 +517,49 @@ below).
 | +0.4 V | 6.719 ns | 389.2 ps | 7 | 7.37 | 7.23 | 39 | 39.28 | 38.54 |
 | +0.8 V | 6.687 ns | 390.8 ps | 0 | 0.76 | 0.74 | 60 | 60.88 | 59.99 |
 
-At the simulated freeze every frozen count equals the model's count rounded down, so the arrival tables of one
-chain predict the counts of three chains on their own capacitors. With the model's own freeze time the counts
-differ by up to 1.0 cell at the ends (59.99 against 61), because δ's estimate is 159 ps against the 389 to 391 ps
-simulated. The replica's STOP lies within 0.12 ns of the tables' 6.803 ns. δ's estimate misses by a factor of 2.4:
-it charges each stage's next gates only, while the simulated driver also charges its own drains and sees STOP's
-slow edge from a domino OUT. The ripple bench measures δ on the drawn chains (step 3b), and `boxrip size domino
--delta` puts those figures in place of the estimate.
+The arrival tables of one chain therefore predict the counts of three chains on their own capacitors. With the
+model's own freeze time the counts differ by up to 1.0 cell at the ends (59.99 against 61), because δ's estimate is
+159 ps against the 389 to 391 ps simulated. The replica's STOP lies within 0.12 ns of the tables' 6.803 ns. The run
+is at the point of run Z7 (section 10.5), not at the chosen point of section 10.
 
-Three runs led to this one. Run FR1 (Vcm 0.655 V, the freeze driver sized for an earlier count of FREEZE's gates,
-halves of Cs_r equal) gave counts within one of the model's at the simulated freeze, and δ of 457 to 469 ps
-against an estimate of 117 ps. The estimate had counted one FREEZE gate a leaf in two chains, where the latched
-leaf has four and FREEZE drives three chains. With the count corrected the driver grew about 2.5 times (run Z7),
-and run FR2 measured δ of 387 to 390 ps against the new estimate of 159 ps. Run FR2 lost its two positive inputs
-to the machine's memory (each run of three chains holds about 3 GB).
+### 12.1 The bench
 
-FR1 and FR2 also showed STOP moving with the differential input: 6.30, 6.53 and 6.77 ns at Vd −0.8, −0.4 and 0 V
-(FR2), and 6.38 to 7.37 ns from −0.8 to +0.8 V (FR1), odd in Vd. The replica's input at the start edge moved with
-it, by 23.6 mV per volt of Vd (FR2: −9.8, −0.2 and +9.1 mV from Vcm). The replica chain's own VIN capacitance (its
-wiring, 55.5 fF extracted on chain63, and Mn's source junctions) sits on half A of Cs_r and samples VINP, so after
-the short it pulls the node toward VINP by C_vin / (C_r + C_vin) · Vd / 2, about 5 % of Vd / 2 with C_r of 2 pF.
-Replica-only runs at tt (runs R1 to R3, the FR2 deck without chains P and N) lengthened half B to carry the same
-capacitance. The next table gives the replica's input at the start edge and its STOP at Vd = ±0.8 V.
+`benches/frozen.tcl` simulates, at tt, chains P and N and the replica (chain63 of the extracted leaf). The
+replica's halves of Cs_r are shorted 0.1 ns after both sampling switches open and 0.9 ns before the start edge.
+FREEZE comes from STOP through the freeze driver of `design/freeze.spice`, with a lumped 40 fF for its track. The
+counts are the taps low at FREEZE's crossing. The code model's counts are given twice: with its own freeze time
+(STOP of the tables plus δ's estimate) and at the simulated freeze time, which tests the arrival tables alone.
+
+### 12.2 The freeze delay and the replica's input
+
+δ's estimate misses by a factor of 2.4. It charges each stage's next gates only, while the simulated driver also
+charges its own drains and sees STOP's slow edge from a domino OUT. The ripple bench measures δ on the drawn chains
+(section 13.1), and `boxrip size domino -delta` puts those figures in place of the estimate.
+
+The replica chain's own VIN capacitance (its wiring, 55.5 fF extracted on chain63, and Mn's source junctions) sits
+on half A of Cs_r and samples VINP. After the short it pulls the node toward VINP by C_vin / (C_r + C_vin) ·
+Vd / 2, about 5 % of Vd / 2 with C_r of 2 pF. Half B is therefore lengthened to 24.5 × 22.3 µm, against
+22.3 × 22.3 µm for half A, so that it carries the same capacitance. With it the node's Vd term is gone (0.2 mV
+between the ends of Vd, run R3), and STOP still differs by 79 ps (1.2 %) between the two ends, a part that the
+input at the start edge does not show. An offset of about +8 mV common to every Vd stays. It moves the replica like
+a common-mode shift of 8 mV, inside the common-mode window (section 10.2). The benches hold this asymmetry, and the
+sampler draws Cs_r with it.
+
+### 12.3 History
+
+Three runs led to run FR3. Run FR1 (Vcm 0.655 V, the freeze driver sized for an earlier count of FREEZE's gates,
+halves of Cs_r equal) gave counts within one of the model's at the simulated freeze, and δ of 457 to 469 ps against
+an estimate of 117 ps. The estimate had counted one FREEZE gate a leaf in two chains, where the latched leaf has
+four and FREEZE drives three chains. With the count corrected the driver grew about 2.5 times (run Z7), and run FR2
+measured δ of 387 to 390 ps against the new estimate of 159 ps. Run FR2 lost its two positive inputs to the
+machine's memory (each run of three chains holds about 3 GB).
+
+FR1 and FR2 also showed STOP moving with the differential input, odd in Vd. From the start edge it came at 6.30,
+6.53 and 6.77 ns at Vd −0.8, −0.4 and 0 V (FR2), and at 6.38 to 7.37 ns from −0.8 to +0.8 V (FR1). The replica's
+input at the start edge moved with it, by 23.6 mV per volt of Vd (FR2: −9.8, −0.2 and +9.1 mV from Vcm).
+Section 12.2 gives the cause. Replica-only runs at tt (runs R1 to R3, the FR2 deck without chains P and N)
+lengthened half B to carry the same capacitance. The next table gives the replica's input at the start edge and its
+STOP from the start edge at Vd = ±0.8 V.
 
 | half B (µm) | Vd −0.8 V: input − Vcm | STOP | Vd +0.8 V: input − Vcm | STOP | run |
 |---|---|---|---|---|---|
@@ -520,87 +567,68 @@ capacitance. The next table gives the replica's input at the start edge and its 
 | 23.4 × 22.3 | −0.7 mV | 6.531 ns | +17.3 mV | 6.962 ns | R2 |
 | 24.5 × 22.3 | +8.2 mV | 6.765 ns | +8.0 mV | 6.686 ns | R3 |
 
-With half B at 24.5 µm the node's Vd term is gone (0.2 mV between the ends), and STOP still differs by 79 ps
-(1.2 %) between the two ends, a part that the input at the start edge does not show. An offset of about +8 mV
-common to every Vd stays. It moves the replica like a common-mode shift of 8 mV, inside the window's ±52 mV. The
-sampler (step 5) draws Cs_r with this asymmetry, and the benches hold it now.
-
 ## 13. The drawn chains
 
-`layout/chain63.tcl` tiles 67 leaves in one orientation: two dummies, cells 1 to 63, a gap of one met1 width and
-spacing, and two more dummies, with VIN, PHI, PHIB, PRE, FREEZE and the supplies running through the leaves. T1
-to T63, START and STOP are labelled on metal, and STOP is the OUT of cell M of `design/params/domino.tcl` (18, and 20 in runs RP1 to RP4). `layout/freeze.tcl` draws the
-freeze driver of `design/freeze.spice` with its inverters split into fingers. `layout/chains.tcl` stacks chains
-P, R (the replica) and N in rows at the least pitch the rails allow, with the driver at the start edge and
-FREEZE, the clocks and the supplies joined by met2 columns beside it. FREEZE is labelled at the far end of P and
-N as well. The next table gives the cells as `signoff run --only drc,lvs,pex` measured them (run L3).
-
-| cell | size | area | devices |
-|---|---|---|---|
-| chain63 | 418.8 × 6.6 µm | 2758 µm² | 1206 |
-| freeze | 17.7 × 6.6 µm | 116.4 µm² | 10 (70 fingers) |
-| chains | 439.9 × 19.8 µm | 8713 µm² | 3628 (3688 fingers) |
-
-Each is clean in drc, lvs (pins and device sizes) and pex, extracted with `parasitics = "c"`.
-
-### 13.1 The ripple bench
-
-`benches/ripple.tcl` runs the extracted `chains` cell (parasitics `c`) with the sampler held as MIM devices
-(section 12) through eight conversions in one transient: two in which no cell fires, a measured one at full
-scale, two in which every cell fires (both inputs at 0.05 V), a measured one at full scale, one at the other end
-of the range and one at mid-scale. Full scale holds VINN at 0.05 V and VINP at 2 Vcm − 0.05 V, where P does not
-fire, so N's cell 63 is the full-scale cell. CLK is held low for 40 ns in the measured conversions. The bench
-prints `t_fs_ns`, the later of STOP and cell 63's tap from CLK↓, the worse of the two full-scale conversions, and
-fails when either never comes. It also prints STOP and FREEZE in every measured conversion, δ between them, the
-replica's input at the start edge and the counts at FREEZE's crossing. The next table gives it at M 18 and Vcm
-0.657 V (runs RQ1 to RQ4), with the code model's figures from the tables beside it.
+The drawn chains meet row `ripple_fs` at every corner at M 18 and Vcm 0.657 V. The table below gives the ripple
+bench on the extracted `chains` cell (runs RQ1 to RQ4) with the code model's figures from the tables beside it.
+`t_fs_ns` is timed from CLK↓, as row `ripple_fs` defines it, and every other time from the start edge.
 
 | figure | tt | ss | ff | ss_1v62_85c |
 |---|---|---|---|---|
-| `t_fs_ns`, worse of after idle and after full | 7.42 ns | 10.00 ns | 5.67 ns | 16.60 ns |
+| `t_fs_ns` from CLK↓, worse of after idle and after full | 7.42 ns | 10.00 ns | 5.67 ns | 16.60 ns |
 | STOP at mid-scale, from the start edge | 6.87 ns | 9.53 ns | 5.08 ns | 16.27 ns |
-| STOP, tables (code model) | 6.20 ns | 8.62 ns | 4.60 ns | 15.09 ns |
+| STOP, tables (code model), from the start edge | 6.20 ns | 8.62 ns | 4.60 ns | 15.09 ns |
 | cell 63 of N at full scale, from the start edge | 5.12–5.20 ns | 6.00–6.08 ns | 4.37–4.44 ns | 7.44–7.52 ns |
-| cell 63 at 0.05 V, tables | 5.05 ns | 5.95 ns | 4.32 ns | 7.39 ns |
+| cell 63 at 0.05 V, tables, from the start edge | 5.05 ns | 5.95 ns | 4.32 ns | 7.39 ns |
 | δ, STOP to FREEZE | 641 ps | 887–892 ps | 493–495 ps | 1250–1258 ps |
 | STOP spread over full scale, the other end and mid | 68 ps | 250 ps | 24 ps | 520 ps |
 | counts at mid-scale, Np / Nn | 21 / 21 | 21 / 21 | 21 / 21 | 20 / 20 |
 | counts at mid-scale, model with the measured δ | 19.75 | 19.76 | 19.83 | 19.41 |
 | counts at full scale and the other end | 0 / 63, 63 / 0 | 0 / 63, 63 / 0 | 0 / 63, 63 / 0 | 0 / 63, 63 / 0 |
 
-Row `ripple_fs` is met: 16.60 ns at ss_1v62_85c against 25 ns (run RQ4). The full-scale cell arrives 0.05 to
-0.15 ns after the tables' figure, and STOP is the later of the two at every corner.
+Row `ripple_fs` is met with 16.60 ns at ss_1v62_85c against 25 ns (run RQ4).
 
-The drawn replica stops 8 to 11 % later than the tables say, while the signal chains' cell 63 lies within 3 % of
-them. Two differences from the tables' runs may account for it, neither measured apart: the replica's STOP cell
-drives the freeze driver's NOR through a wire along the row, a load that chain63's own taps do not carry, and the
-replica's input sits 2 to 12 mV above Vcm at the start edge (section 12). The counts at mid-scale are one cell
-above the model's, as a replica lagging the signal chains makes them. They are common to both chains and cancel
-in H's code at mid-scale, but the replica's lag eats into the window's top edge at ss_1v62_85c (section 10.4):
-with STOP 7.8 % late there, the chains would freeze at about 25.4 ns at 0.710 V, and the top edge moves to about
-0.705 V (STOP of the tables 21.44 ns there, run Z14), a window of 0.605 to 0.705 V.
+### 13.1 The ripple bench
+
+`benches/ripple.tcl` runs the extracted `chains` cell (parasitics `c`, section 13.3) with the sampler held as MIM
+devices (section 12) through eight conversions in one transient: two in which no cell fires, a measured one at full
+scale, two in which every cell fires (both inputs at 0.05 V), a measured one at full scale, one at the other end of
+the range and one at mid-scale. Full scale holds VINN at 0.05 V and VINP at 2 Vcm − 0.05 V, where P does not fire,
+so N's cell 63 is the full-scale cell. CLK is held low for 40 ns in the measured conversions. The bench prints
+`t_fs_ns`, the later of STOP and cell 63's tap from CLK↓, the worse of the two full-scale conversions, and fails
+when either never comes. It also prints STOP and FREEZE in every measured conversion, δ between them, the replica's
+input at the start edge and the counts at FREEZE's crossing.
+
+The full-scale cell arrives 0.05 to 0.15 ns after the tables' figure, and STOP is the later of the two at every
+corner. The drawn replica stops 8 to 11 % later than the tables say, while the signal chains' cell 63 lies within
+3 % of them. Two differences from the tables' runs may account for it, neither measured apart. The replica's STOP
+cell drives the freeze driver's NOR through a wire along the row, a load that chain63's own taps do not carry, and
+the replica's input sits 2 to 12 mV above Vcm at the start edge (section 12). The counts at mid-scale are one cell
+above the model's, as a replica lagging the signal chains makes them. They are common to both chains and cancel in
+H's code at mid-scale, but the replica's lag lowers the common-mode window's top edge at ss_1v62_85c
+(section 10.2).
 
 STOP's spread mixes two effects, because the three conversions have different histories (after two firing
-conversions, after full scale, after the other end). At ss_1v62_85c the same full-scale input stopped 250 ps
-later after two idle conversions than after two full ones, while the replica's input at the start edge differed
-by 0.01 mV. The differential input moves the replica's input by 1.8 to 6.2 mV between the two ends (vrep), where
-equal halves would move it by about 57 mV over this span of 2.4 V (24 mV per volt at tt, section 12).
+conversions, after full scale, after the other end). At ss_1v62_85c the same full-scale input stopped 250 ps later
+after two idle conversions than after two full ones, while the replica's input at the start edge differed by
+0.01 mV. The differential input moves the replica's input by 1.8 to 6.2 mV between the two ends (vrep), where equal
+halves would move it by about 57 mV over this span of 2.4 V (24 mV per volt at tt, section 12.3).
 
-δ on the drawn chains at tt is 1.65 times the second simulation's 389 ps (section 12), whose lumped 40 fF
-stood for FREEZE's track. The drawn FREEZE net runs along three rows and up the driver's column.
-
+δ on the drawn chains at tt is 1.65 times the second simulation's 389 ps (section 12), whose lumped 40 fF stood for
+FREEZE's track. The drawn FREEZE net runs along three rows and up the driver's column.
 
 ### 13.2 The crossings
 
 The ripple bench ran once more at four corners outside the specification's, added to a copy's configuration only:
 fast and hot at low supply (ff, 1.62 V, 85 °C, res and cap low), slow and cold (ss, 1.8 V, −40 °C, res and cap
 high), slow with fast passives (ss, res and cap low) and fast with slow passives (ff, res and cap high). The next
-table gives them at M 18 and Vcm 0.657 V (runs XC1 to XC4).
+table gives them at M 18 and Vcm 0.657 V (runs XC1 to XC4). The start edge comes 0.5 ns after CLK falls, so STOP in
+the table is the bench's printed figure, which is timed from CLK↓, less 0.5 ns.
 
 | figure | ff_1v62_85c | ss_m40c | ss_rclow | ff_rchigh |
 |---|---|---|---|---|
-| `t_fs_ns` | 8.67 ns | 15.92 ns | 10.55 ns | 5.45 ns |
-| STOP at mid-scale, from CLK↓ | 8.54 ns | 16.10 ns | 10.29 ns | 5.47 ns |
+| `t_fs_ns` from CLK↓ | 8.67 ns | 15.92 ns | 10.55 ns | 5.45 ns |
+| STOP at mid-scale, from the start edge | 8.04 ns | 15.60 ns | 9.79 ns | 4.97 ns |
 | δ, STOP to FREEZE | 645–649 ps | 1120–1130 ps | 893–910 ps | 488–492 ps |
 | STOP spread over full scale, the other end and mid | 104 ps | 582 ps | 362 ps | 196 ps |
 | replica's input, full scale against the other end | +6.6 mV | −2.8 mV | +11.1 mV | −6.4 mV |
@@ -609,12 +637,31 @@ table gives them at M 18 and Vcm 0.657 V (runs XC1 to XC4).
 
 The chains work and `ripple_fs` holds at every crossing, so no row of the project's own was added. Two figures are
 concerns for the ramp and mc benches. The replica's input follows the differential input with the sign of the
-capacitor corner: half B's extra MIM stands in for the replica chain's junction and wiring capacitance, so it is
+capacitor corner. Half B's extra MIM stands in for the replica chain's junction and wiring capacitance, so it is
 short when MIM runs low (ss_rclow, +11.1 mV, STOP 3.5 % apart between the ends) and long when MIM runs high
-(ff_rchigh, −6.4 mV). A compensation built of the same kind of capacitance as the chain's VIN load would track
-it. At ss_m40c the two signal chains count 21 and 20 at mid-scale, one cell apart with identical inputs, a
-systematic offset of half an LSB in H's code. No mismatch is simulated there, and the two chains differ only in their
-place in the layout.
+(ff_rchigh, −6.4 mV). A compensation built of the same kind of capacitance as the chain's VIN load would track it.
+At ss_m40c the two signal chains count 21 and 20 at mid-scale, one cell apart with identical inputs, a systematic
+offset of half an LSB in H's code. No mismatch is simulated there, and the two chains differ only in their place in
+the layout.
+
+### 13.3 The layout
+
+`layout/chain63.tcl` tiles 67 leaves in one orientation: two dummies, cells 1 to 63, a gap of one met1 width and
+spacing, and two more dummies, with VIN, PHI, PHIB, PRE, FREEZE and the supplies running through the leaves. T1 to
+T63, START and STOP are labelled on metal, and STOP is the OUT of cell M of `design/params/domino.tcl` (18, and 20
+in runs RP1 to RP4). `layout/freeze.tcl` draws the freeze driver of `design/freeze.spice` with its inverters split
+into fingers. `layout/chains.tcl` stacks chains P, R (the replica) and N in rows at the least pitch the rails
+allow, with the driver at the end where the chains start and FREEZE, the clocks and the supplies joined by met2
+columns beside it. FREEZE is labelled at the far end of P and N as well. The next table gives the cells as `signoff
+run --only drc,lvs,pex` measured them (run L3).
+
+| cell | size | area | devices |
+|---|---|---|---|
+| chain63 | 418.8 × 6.6 µm | 2758 µm² | 1206 |
+| freeze | 17.7 × 6.6 µm | 116.4 µm² | 10 (70 fingers) |
+| chains | 439.9 × 19.8 µm | 8713 µm² | 3628 (3688 fingers) |
+
+Each is clean in drc, lvs (pins and device sizes) and pex, extracted with `parasitics = "c"`.
 
 ## 14. The encoder
 
