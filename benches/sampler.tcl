@@ -37,6 +37,9 @@ namespace eval ::sampbench {
     variable solver  {sparse reltol=1e-4}
     variable largest 100e-12
 
+    # the bench's nodes on the sampler's ports, in their order
+    variable nodes {vinp vinn inp inn inra inrb samp sampb shrt vsupply 0}
+
     # Step periods, ahead of the sine: the level VINP takes at the period's start (VINN mirrored about Vcm)
     # and the figure read in it. Each pedestal is read a period after its level arrived.
     variable steps {
@@ -150,8 +153,9 @@ proc ::sampbench::stop {} {
 }
 
 # The deck: the sampler on the supply node vsupply, SAMP at 50 % duty with SAMPB its complement and SHRT low,
-# the step periods, then Vcm with the sine added from the start of the period after them.
-proc ::sampbench::deck {header netlist vdd vcm} {
+# the step periods, then Vcm with the sine added from the start of the period after them. OXIDE holds the
+# control lines of the gate-oxide pairs and SAVED the nodes they read.
+proc ::sampbench::deck {header netlist vdd vcm {oxide {}} {saved {}}} {
     variable steps
     variable amplitude
     variable t_first
@@ -175,13 +179,41 @@ proc ::sampbench::deck {header netlist vdd vcm} {
         "Vnsine vinn    vns sin(0 -$amplitude $fin [t $t_sine])" "" \
         "Xs     vinp vinn inp inn inra inrb samp sampb shrt vsupply 0 sampler" "" \
         ".control" {*}[::boxrip::ngspice::control] {*}[lmap option $solver {string cat "option " $option}] \
-        "save v(inp) v(inn) v(vinp)" [::boxrip::ngspice::tran 10e-12 [stop] $largest]]
+        "save v(inp) v(inn) v(vinp) [join [lmap n $saved {string cat v( $n )}]]" [::boxrip::ngspice::tran 10e-12 [stop] $largest]]
     foreach m [measures] {
         lassign $m name at node
         lappend lines "meas tran $name find v($node) at=[t $at]"
     }
+    lappend lines {*}$oxide
     lappend lines ".endc" ".end"
     return [join $lines \n]
+}
+
+# ---- gate oxide ----------------------------------------------------------------
+
+# The gate-oxide pairs of every MOSFET of the sampler netlist at PATH (see ::boxrip::boot::oxide_pairs)
+proc ::sampbench::oxide_pairs {path} {
+    variable nodes
+    if {![file readable $path]} { ::boxrip::fail "sampler bench: cannot read the netlist '$path'" }
+    set fh [open $path]
+    set text [read $fh]
+    close $fh
+    return [::boxrip::boot::oxide_pairs [::boxrip::boot::fets $text sampler xs $nodes]]
+}
+
+# every node that PAIRS read, but ground
+proc ::sampbench::oxide_nodes {pairs} {
+    set out {}
+    foreach p $pairs {
+        foreach n [lrange $p 3 4] { if {$n ne "0" && $n ni $out} { lappend out $n } }
+    }
+    return $out
+}
+
+# The lines of the largest gate-oxide voltage of FIGURES over PAIRS, in volts, and the pair that holds it
+proc ::sampbench::oxide_report {figures pairs} {
+    lassign [::boxrip::boot::oxide $figures $pairs] name value
+    return [list [format "oxide_v = %.4f" $value] "largest gate oxide: [::boxrip::boot::describe $pairs $name]"]
 }
 
 # ---- the figures ---------------------------------------------------------------
@@ -279,12 +311,15 @@ proc ::sampbench::run {root argv} {
     set vcm [dict get [::boxrip::params::read $root domino code] vcm]
     set corners [dict keys [::boxrip::corners::read $root]]
     set lsb [lindex [::boxrip::boot::smallest [::boxrip::boot::lsbs $root sky130 $corners]] 1]
-    set text [::boxrip::ngspice::run $dir sampler [deck $header $netlist $vdd $vcm]]
+    set pairs [oxide_pairs $netlist]
+    set oxide [::boxrip::boot::oxide_lines $pairs]
+    set text [::boxrip::ngspice::run $dir sampler [deck $header $netlist $vdd $vcm $oxide [oxide_nodes $pairs]]]
     puts "vcm = $vcm"
     puts [format "fin_mhz = %.6g" [expr {[fin] / 1e6}]]
     puts "samples = $samples"
     puts "cycles = $cycles"
     puts [report [figures $text] $lsb]
+    puts [join [oxide_report [::boxrip::ngspice::figures $text [lmap p $pairs {lindex $p 0}]] $pairs] \n]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

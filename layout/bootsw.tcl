@@ -7,11 +7,12 @@ namespace eval bootsw {
     namespace import ::rules::r
 
     # device sizes (um), as design/params/boot.tcl names them
-    variable sizes {wsw wbot l wmin cb diffusion}
+    variable sizes {wsw wbot l wmin lslow cb diffusion}
 
     # met1 rows between the n and p strips, bottom to top, each a list of nets
-    # The nets that a p device reaches lie in the top rows, so that the p columns stay short.
-    variable rows {{VIN CKB} {VOUT B} {CK VDD} {X} {G}}
+    # The nets that T's well reaches lie at least two rows above those that rise under it, so that neither
+    # column meets the other. G lies on top beside B, which moves with it while tracking.
+    variable rows {{VIN CKB} {VOUT D} {CK} {X} {B} {G}}
 
     # ports on a row, each drawn to the cell's left or right edge
     variable edges {VIN left VOUT left CK left CKB right}
@@ -33,6 +34,42 @@ proc bootsw::finger_items {first other gate n l} {
         lappend items [list g $gate] [list c [expr {$k % 2 ? $other : $first}] [expr {$k == $n ? $end : $strap}]]
     }
     return $items
+}
+
+# strip::plan, where a gate item {g NET LEN} has a length of its own and moves the items after it along
+proc bootsw::plan {x0 l items} {
+    set out {}
+    set shift 0.0
+    foreach r [strip::plan $x0 $l $items] item $items {
+        lassign $r kind net xc x1 x2
+        set grow 0.0
+        if {$kind eq "g" && [llength $item] > 2} { set grow [expr {[lindex $item 2] - $l}] }
+        lappend out [list $kind $net [expr {$xc + $shift + $grow / 2.0}] [expr {$x1 + $shift}] \
+                         [expr {$x2 + $shift + $grow}]]
+        set shift [expr {$shift + $grow}]
+    }
+    return $out
+}
+
+# a strip drawn as strip::draw draws it, from the items as bootsw::plan places them
+proc bootsw::strip {dtype ctype x0 y0 w l items} {
+    set plan [plan $x0 $l $items]
+    draw::net ""
+    draw::rect $dtype $x0 $y0 [lindex $plan end 4] [expr {$y0 + $w}]
+    set out {}
+    foreach r $plan {
+        lassign $r kind net xc x1 x2
+        set ys {}
+        if {$kind eq "g"} {
+            draw::rect poly $x1 [expr {$y0 - [r poly_endcap]}] $x2 [expr {$y0 + $w + [r poly_endcap]}]
+        } elseif {$kind eq "c"} {
+            draw::net $net
+            set ys [draw::diff_contacts $ctype $xc $y0 $w]
+            draw::net ""
+        }
+        lappend out [list $kind $net $xc $x1 $x2 $ys]
+    }
+    return $out
 }
 
 # every terminal of a strip's RESULT as {net side x kind x1 x2 ys}, gates included
@@ -111,6 +148,37 @@ proc bootsw::clashes {rise fall} {
     return $out
 }
 
+# terminals of an n strip's RESULT that rise to their rows, as {net x top}; gates only when GATES is 1
+# Mcas's gate rises to Y_VDD, every other terminal to its row in ROW_Y. The rails and the columns and gates
+# shared with the p strips are left out.
+proc bootsw::rising {result gates row_y y_vdd li_pad} {
+    set out {}
+    foreach t [terminals $result n] {
+        lassign $t net side xc kind
+        if {$net in {VSS X CK E} || ($net eq "D" && $kind eq "c") || ($kind eq "g" && !$gates)} { continue }
+        set y [expr {$net eq "VDD" ? $y_vdd : [dict get $row_y $net]}]
+        lappend out [list $net $xc [expr {$y + $li_pad}]]
+    }
+    return $out
+}
+
+# terminals of T's strip RESULT that fall to their rows in ROW_Y, as {net x bottom}
+# VDD and T rise, and Mtop's gate is Msw's.
+proc bootsw::falling {result row_y li_pad} {
+    set out {}
+    foreach t [terminals $result p] {
+        lassign $t net side xc kind
+        if {$net in {VDD T} || ($net eq "G" && $kind eq "g")} { continue }
+        lappend out [list $net $xc [expr {[dict get $row_y $net] - $li_pad}]]
+    }
+    return $out
+}
+
+# the x of the left end of gate NET (the Nth such) in ITEMS planned from 0 with gate length L
+proc bootsw::gate_at {items l net {nth 0}} {
+    return [lindex [strip::find [strip::plan 0.0 $l $items] g $net $nth] 3]
+}
+
 proc bootsw::draw {args} {
     variable sizes
     variable rows
@@ -130,26 +198,33 @@ proc bootsw::draw {args} {
     set strap_end [domino_cell::strap_end_len $l]
     set pad_half  [expr {$half_c + [r poly_enc_licon]}]
     set pad_gap   [expr {[r poly_s] + 2 * max(0.0, $pad_half - $l / 2.0)}]
+    set enc       [r nwell_enc_pdiff]
+    # Mbot shares the buffer's strip, which is of the least width.
+    if {abs($wbot - $wmin) > 1e-9} {
+        error "bootsw::draw: Mbot ($wbot um) shares the buffer's strip and must be of the least width ($wmin um)"
+    }
 
-    # ---- n row: Msw, then Min Mxn Mxg Moff Mcas on one strip, then Mbot --------------------------------
+    # ---- n row: Msw, then Min Moff Mcas, then Mxg Mxn Mbot and the CKB buffer on one strip ---------------
+    # Mxg and Mxn sit under the VDD well with Mxp, Mbot and the buffer at the far end, away from G and T.
+    # Mb2n is two fingers of the least width that share D.
     lassign [fingers $wsw] nsw fsw
-    lassign [fingers $wbot] nbot fbot
     set sw_items  [finger_items VOUT VIN G $nsw $l]
-    set mid_items [list [list c VIN $strap_end] {g G} [list c B $strap] {g CK} [list c X $strap] {g G} \
-                       [list c B $strap] {g CKB} [list n N $pad_gap] {g VDD} [list c G $strap_end]]
-    set bot_items [finger_items B VSS CKB $nbot $l]
+    set mid_items [list [list c VIN $strap_end] {g G} [list c B $strap] {g D} [list n N $pad_gap] {g VDD} \
+                       [list c G $strap_end]]
+    set buf_items [list [list c B $strap_end] {g G} [list c X $strap] {g CK} [list c B $strap] {g D} \
+                       [list c VSS $strap] {g E} [list c D $strap] {g E} [list c VSS $strap] {g CKB} \
+                       [list c E $strap_end]]
+    # p strips: Mtop, Mslow and Mon in T's well, and Mxp, Mb2p and Mb1p in the VDD well
+    set tp_items  [list [list c VDD $strap_end] {g G} [list c T $strap] [list g B $lslow] [list n M $pad_gap] \
+                       {g X} [list c G $strap_end]]
+    set xp_items  [list [list c X $strap_end] {g CK} [list c VDD $strap_end]]
+    set bp_items  [list [list c VDD $strap_end] {g E} [list c D $strap] {g E} [list c VDD $strap] {g CKB} \
+                       [list c E $strap_end]]
 
     set rail_c [expr {[r rail_w] / 2.0}]
     set n_floor [expr {max($rail_c + $tap_h / 2.0 + [r tap_diff_s],
                            $rail_c + $li_rail_h / 2.0 + [r li_s] + [freeze::li_overhang])}]
-    set n_top [$snap [expr {$n_floor + max($fsw, $fbot, $wmin)}]]
-    set x [expr {[r diff_s] / 2.0}]
-    set SW [strip::draw ndiff ndc $x [expr {$n_top - $fsw}] $fsw $l $sw_items]
-    set x [expr {[lindex $SW end 4] + [r diff_s]}]
-    set MID [strip::draw ndiff ndc $x [expr {$n_top - $wmin}] $wmin $l $mid_items]
-    set x [expr {[lindex $MID end 4] + [r diff_s]}]
-    set BOT [strip::draw ndiff ndc $x [expr {$n_top - $fbot}] $fbot $l $bot_items]
-    set n_end [expr {[lindex $BOT end 4] + [r diff_s] / 2.0}]
+    set n_top [$snap [expr {$n_floor + max($fsw, $wmin)}]]
 
     # ---- rows ------------------------------------------------------------------------------------------
     set low  [expr {max([r pc_diff_s] + $pad_h, [freeze::li_overhang] + [r li_s] + $li_pad)}]
@@ -163,65 +238,80 @@ proc bootsw::draw {args} {
     set y_top [$snap [expr {$n_top + $low + ($k - 1) * $pitch}]]
     set p_bot [$snap [expr {$y_top + $high}]]
     set p_top [expr {$p_bot + $wmin}]
+    # Mcas's gate meets VDD one row above G's, between the wells.
+    set y_vdd [$snap [expr {[dict get $row_y G] + $pitch}]]
 
-    # ---- p row: Mxp over Mxn in the VDD well, Mtop and Mon in the well of T ------------------------------
-    # Mxp shares Mxn's gate and X column, so its strip starts one end region left of that gate.
-    set ck [strip::find $MID g CK]
-    set xp_items [list [list c VDD $strap_end] {g CK} [list c X $strap_end]]
-    set XP [strip::draw pdiff pdc [expr {[lindex $ck 3] - $strap_end}] $p_bot $wmin $l $xp_items]
-    set vdd_well [expr {[lindex $XP end 4] + [r nwell_enc_pdiff]}]
+    # ---- x: Msw, T's strip over it, then Min Moff Mcas clear of T's strip, then the buffer's strip --------
+    # Msw starts one well enclosure in, so that T's well over it stays within the cell. Mtop shares Msw's
+    # first gate, so T's strip starts one end region left of it, and its tap lies right of Mon.
+    set x [expr {max([r diff_s] / 2.0, $enc)}]
+    set SW [strip::draw ndiff ndc $x [expr {$n_top - $fsw}] $fsw $l $sw_items]
+    set x_tp [expr {[lindex [strip::find $SW g G] 3] - $strap_end}]
+    set tp_plan [plan $x_tp $l $tp_items]
+    set tap_x1 [expr {[lindex $tp_plan end 4] + [r tap_diff_s]}]
+    set tap_x2 [expr {$tap_x1 + [r tap_w]}]
+    set well_x1 [expr {$x_tp - $enc}]
+    set well_x2 [expr {$tap_x2 + [r nwell_enc_ntap]}]
 
-    # rising n terminals, each to its row; the shared X column and CK gate rise to the p strip
-    set rise {}
-    foreach t [concat [terminals $SW n] [terminals $MID n] [terminals $BOT n]] {
-        lassign $t net side xc kind
-        if {$net in {VSS X CK}} { continue }
-        lappend rise [list $net $xc [expr {[dict get $row_y $net] + $li_pad}]]
-    }
+    # T's stack sits over T's column and B's stack right of it. The bottom plate's met3 reaches B's stack
+    # and keeps the wide-metal spacing from T's stack.
+    lassign [stack_sides] m1_side m2_side m3_side
+    set tx [lindex [strip::find $tp_plan c T] 2]
+    set bx [$snap [expr {$tx + $m3_side + [r m3_wide_s]}]]
 
-    # Mtop and Mon start one well spacing right of the VDD well, moved right past any rising column.
-    set tp_items [list [list c VDD $strap_end] {g G} [list c T $strap] {g X} [list c G $strap_end]]
-    set x_tp [$snap [expr {$vdd_well + [r nwell_s] + [r nwell_enc_pdiff]}]]
+    # Terminals of T's strip fall to their rows. Min Moff Mcas move right from Msw until no rising terminal
+    # meets them and Mcas's gate contact, level with the p strips, lies right of T's tap.
+    set fall [falling $tp_plan $row_y $li_pad]
+    set x [expr {[lindex $SW end 4] + [r diff_s]}]
     set step [expr {2 * [r grid]}]
     for {set tries 0} {1} {incr tries} {
-        set fall {}
-        foreach r [strip::plan $x_tp $l $tp_items] {
-            lassign $r kind net xc
-            if {$kind in {c g} && $net ne "T"} { lappend fall [list $net $xc [expr {[dict get $row_y $net] - $li_pad}]] }
-        }
-        if {![llength [clashes $rise $fall]]} { break }
-        if {$tries > 1000} { error "bootsw::draw: Mtop and Mon find no place clear of the n columns" }
-        set x_tp [$snap [expr {$x_tp + $step}]]
+        set plan [strip::plan $x $l $mid_items]
+        set rise [concat [rising $SW 0 $row_y $y_vdd $li_pad] [rising $plan 1 $row_y $y_vdd $li_pad]]
+        set clear [expr {[lindex [strip::find $plan g VDD] 2] - $pad_half >= $tap_x2 + [r pc_diff_s] - 1e-9}]
+        if {$clear && ![llength [clashes $rise $fall]]} { break }
+        if {$tries > 1000} { error "bootsw::draw: Min, Moff and Mcas find no place clear of T's strip" }
+        set x [$snap [expr {$x + $step}]]
     }
-    set TP [strip::draw pdiff pdc $x_tp $p_bot $wmin $l $tp_items]
+    set MID [strip::draw ndiff ndc $x [expr {$n_top - $wmin}] $wmin $l $mid_items]
 
-    # T's tap right of Mon, in T's well
-    set tap_x1 [expr {[lindex $TP end 4] + [r tap_diff_s]}]
-    set tap_x2 [expr {$tap_x1 + [r tap_w]}]
+    # The buffer's strip starts where Mxp, over Mxn, keeps the well spacing from T's well.
+    set x [$snap [expr {max([lindex $MID end 4] + [r diff_s],
+                            $well_x2 + [r nwell_s] + $enc + $strap_end - [gate_at $buf_items $l CK])}]]
+    set BUF [strip::draw ndiff ndc $x [expr {$n_top - $wmin}] $wmin $l $buf_items]
+    set n_end [expr {[lindex $BUF end 4] + [r diff_s] / 2.0}]
+    set rise [rising $SW 0 $row_y $y_vdd $li_pad]
+    foreach strip [list $MID $BUF] { lappend rise {*}[rising $strip 1 $row_y $y_vdd $li_pad] }
+    if {[llength [clashes $rise $fall]]} { error "bootsw::draw: T's strip meets the n columns: [clashes $rise $fall]" }
+
+    # ---- p row: Mtop Mslow Mon and T's tap, Mxp over Mxn, Mb2p and Mb1p over Mb2n and Mb1n ---------------
+    set TP [strip pdiff pdc $x_tp $p_bot $wmin $l $tp_items]
+    set ck [strip::find $BUF g CK]
+    set XP [strip::draw pdiff pdc [expr {[lindex $ck 3] - $strap_end}] $p_bot $wmin $l $xp_items]
+    set e1 [strip::find $BUF g E]
+    set x_bp [expr {[lindex $e1 3] - $strap_end}]
+    if {$x_bp < [lindex $XP end 4] + [r diff_s] - 1e-9} { error "bootsw::draw: Mxp and the buffer's p strip overlap" }
+    set BP [strip::draw pdiff pdc $x_bp $p_bot $wmin $l $bp_items]
+    set vdd_well [expr {[lindex $XP 0 3] - $enc}]
+    set width [$snap [expr {max($n_end, [lindex $BP end 4] + $enc)}]]
+
     set tap_hy [expr {max($wmin, [r licon] + 2 * [r tap_enc_licon])}]
     set tap_xc [expr {($tap_x1 + $tap_x2) / 2.0}]
     set tap_yc [expr {$p_bot + $tap_hy / 2.0}]
     draw::rect nsd $tap_x1 $p_bot $tap_x2 [expr {$p_bot + $tap_hy}]
-    set well_x1 [expr {$x_tp - [r nwell_enc_pdiff]}]
-    set well_x2 [expr {$tap_x2 + [r nwell_enc_ntap]}]
-    set well_y1 [expr {$p_bot - [r nwell_enc_pdiff]}]
+    set well_y1 [expr {$p_bot - $enc}]
     set well_y2 [expr {max($p_bot + $tap_hy + [r nwell_enc_ntap], $well_y1 + [r nwell_w])}]
     draw::rect nwell $well_x1 $well_y1 $well_x2 $well_y2
 
-
-    # ---- x: the cap's plate, left of it B's stack, right of it T's stack ---------------------------------
-    lassign [stack_sides] m1_side m2_side m3_side
+    # ---- x: the cap right of T's and B's stacks ---------------------------------------------------------
+    # T's met3 keeps the spacing from capm to another plate's met3.
+    set tcol [strip::find $TP c T]
     set yB [dict get $row_y B]
-    set vout_end [expr {[lindex [strip::find $SW c VOUT [expr {$nsw / 2}]] 2] + $mh}]
-    set bx [$snap [expr {max($vout_end + [r m1_s] + $m1_side / 2.0, [lindex [strip::find $MID c B] 2] - $m1_side / 2.0 - $mh)}]]
-    set cap_x1 [$snap [expr {max([r m3_enc_capm], $bx + [r via2] / 2.0 + [r capm_via2_s])}]]
+    set cap_x1 [$snap [expr {max([r m3_enc_capm], $tx + $m3_side / 2.0 + [r capm_m3_s],
+                                 $bx + [r via2] / 2.0 + [r capm_via2_s])}]]
     set cap_x2 [expr {$cap_x1 + $cb}]
-    set tap_xc [expr {($tap_x1 + $tap_x2) / 2.0}]
-    set tx [$snap [expr {max($tap_xc + $mh + [r m1_s] + $m1_side / 2.0, $cap_x2 + [r capm_m3_s] + $m3_side / 2.0)}]]
-    set width [$snap [expr {max($n_end, $well_x2, $tx + $m3_side / 2.0)}]]
+    set width [$snap [expr {max($width, $cap_x2 + [r m3_enc_capm])}]]
 
     # ---- y: T's link over the p strip, the VDD rail, the cap centred --------------------------------------
-    set tcol [strip::find $TP c T]
     set y_link [$snap [expr {[lindex $tcol 5 end] + $li_pad + [r li_s] + $lih}]]
     # The VDD rail's tap sits low in the rail so that the well, ending at the cell's top, encloses it.
     set tap_off [expr {[r rail_w] - [r nwell_enc_ntap] - $tap_h / 2.0}]
@@ -238,15 +328,13 @@ proc bootsw::draw {args} {
         error "bootsw::draw: B's row (y $yB um) lies outside the bottom plate ($cap_y1 to $cap_y2 um)"
     }
 
-    # ---- T: its column and tap joined over the strip, then up to the top plate ----------------------------
+    # ---- T: its column and tap joined over the strip, the stack on the column up to the top plate --------
     draw::net T
     draw::cut nsc $tap_xc $tap_yc [r licon]
-    set xt [lindex $tcol 2]
-    draw::rect li [expr {$xt - $lih}] [lindex $tcol 5 end] [expr {$xt + $lih}] [expr {$y_link + $lih}]
+    draw::rect li [expr {$tx - $lih}] [lindex $tcol 5 end] [expr {$tx + $lih}] [expr {$y_link + $lih}]
     draw::rect li [expr {$tap_xc - $lih}] [expr {$tap_yc - $li_pad}] [expr {$tap_xc + $lih}] [expr {$y_link + $lih}]
-    draw::rect li [expr {$xt - $lih}] [expr {$y_link - $lih}] [expr {$tap_xc + $lih}] [expr {$y_link + $lih}]
-    draw::mcon $tap_xc $y_link x
-    draw::rect m1 $tap_xc [expr {$y_link - $wh}] $tx [expr {$y_link + $wh}]
+    draw::rect li [expr {$tx - $lih}] [expr {$y_link - $lih}] [expr {$tap_xc + $lih}] [expr {$y_link + $lih}]
+    draw::mcon $tx $y_link x
     stack $tx $y_link m4
 
     # ---- C_b: bottom plate on met3 over B's stack, capm, its contact and the top plate on met4 -------------
@@ -264,16 +352,18 @@ proc bootsw::draw {args} {
     # The top plate's met4 runs to T's stack over the capm border. The wire reaches into the plate's met4
     # so that no notch narrower than the wide-metal spacing opens between them.
     set h4 [expr {$m3_side / 2.0}]
-    set xm [expr {$cap_x2 - $e - [r m4_w]}]
-    draw::rect m4 $xm [expr {min($y_link - $h4, $cap_y2 - $e)}] [expr {$tx + $h4}] [expr {max($y_link + $h4, $cap_y1 + $e)}]
+    set xm [expr {$cap_x1 + $e + [r m4_w]}]
+    draw::rect m4 [expr {$tx - $h4}] [expr {min($y_link - $h4, $cap_y2 - $e)}] $xm [expr {max($y_link + $h4, $cap_y1 + $e)}]
 
     # ---- rows: every terminal to its net's row --------------------------------------------------------
     set xs [dict create B [list $bx]]
-    foreach {result side} [list $SW n $MID n $BOT n $TP p] {
+    foreach {name result side} [list sw $SW n mid $MID n buf $BUF n t $TP p] {
         foreach t [terminals $result $side] {
             lassign $t net side xc kind x1 x2 ys
-            # VSS goes to its rail, T over its strip, and X's column and CK's gate are drawn below.
-            if {$net in {VSS T CK} || ($net eq "X" && $kind eq "c")} { continue }
+            # Drawn apart below: the rails, T, Msw's and Mtop's gates on G's bar, the columns and gates
+            # shared from strip to strip, E and Mcas's gate.
+            if {$net in {VSS VDD T CK E} || ($net eq "G" && $kind eq "g" && $name in {sw t})
+                    || ($net in {X D} && $kind eq "c")} { continue }
             set y [dict get $row_y $net]
             draw::net $net
             if {$kind eq "c"} {
@@ -295,9 +385,17 @@ proc bootsw::draw {args} {
         }
     }
 
+    # G: Msw's gates and Min's on one poly bar clear of the n strips, Msw's first gate up into Mtop's
+    draw::net G
+    set g1 [strip::find $SW g G]
+    set gin [strip::find $MID g G]
+    set y_bar [expr {$n_top + [r poly_diff_s]}]
+    draw::rect poly [lindex $g1 3] $y_bar [lindex $gin 4] [expr {$y_bar + [r poly_w]}]
+    draw::rect poly [lindex $g1 3] $n_top [lindex $g1 4] $p_bot
+
     # X: Mxn and Mxg's drain joined to Mxp's, and to its row; CK: one gate from n to p
     draw::net X
-    set xn [strip::find $MID c X]
+    set xn [strip::find $BUF c X]
     set xp [strip::find $XP c X]
     set xc [lindex $xn 2]
     draw::rect li [expr {$xc - $lih}] [lindex $xn 5 end] [expr {$xc + $lih}] [lindex $xp 5 0]
@@ -308,6 +406,44 @@ proc bootsw::draw {args} {
     draw::rect poly $x1 $n_top $x2 $p_bot
     freeze::gate_contact $ck $xc [dict get $row_y CK]
     dict lappend xs CK $xc
+
+    # VDD on Mcas's gate: its contact and li1 up to the rail
+    draw::net VDD
+    lassign [strip::find $MID g VDD] kind net xc x1 x2
+    set y $y_vdd
+    draw::rect poly $x1 $n_top $x2 [expr {$y + $pad_h}]
+    draw::rect poly [expr {min($xc - $pad_half, $x1)}] [expr {$y - $pad_h}] [expr {max($xc + $pad_half, $x2)}] \
+        [expr {$y + $pad_h}]
+    draw::poly_contact $xc $y
+    draw::rect li [expr {$xc - $lih}] $y [expr {$xc + $lih}] $vdd_c
+
+    # ---- buffer: gates from n to p, D's and E's columns, E's gates on a bar onto E's column ---------------
+    foreach {net nth} {E 0 E 1 CKB 0} {
+        lassign [strip::find $BUF g $net $nth] kind name xc x1 x2
+        draw::net $net
+        draw::rect poly $x1 $n_top $x2 $p_bot
+    }
+    foreach net {D E} {
+        draw::net $net
+        set cn [strip::find $BUF c $net]
+        set cp [strip::find $BP c $net]
+        set xc [lindex $cn 2]
+        draw::rect li [expr {$xc - $lih}] [lindex $cn 5 end] [expr {$xc + $lih}] [lindex $cp 5 0]
+    }
+    draw::net D
+    set xc [lindex [strip::find $BUF c D] 2]
+    draw::mcon $xc [dict get $row_y D] x
+    dict lappend xs D $xc
+    # E's bar and wire lie on CK's row, which ends before the buffer. E has no met1.
+    draw::net E
+    set y [dict get $row_y CK]
+    set e2 [strip::find $BUF g E 1]
+    set xe [lindex $e2 2]
+    draw::rect poly [lindex $e1 3] [expr {$y - [r poly_w] / 2.0}] [lindex $e2 4] [expr {$y + [r poly_w] / 2.0}]
+    draw::rect poly [expr {min($xe - $pad_half, [lindex $e2 3])}] [expr {$y - $pad_h}] \
+        [expr {max($xe + $pad_half, [lindex $e2 4])}] [expr {$y + $pad_h}]
+    draw::poly_contact $xe $y
+    draw::rect li $xe [expr {$y - $lih}] [expr {[lindex [strip::find $BUF c E] 2] + $lih}] [expr {$y + $lih}]
 
     # row wires, ports to their edges, each row's wires kept apart
     foreach row $rows {
@@ -334,13 +470,12 @@ proc bootsw::draw {args} {
     # ---- rails, taps, VDD well ---------------------------------------------------------------------------
     draw::net VSS
     domino_cell::rail_and_tap vss psd psc 0 $rail_c $width $tap_h $li_rail_h
-    freeze::to_rail $BOT VSS $rail_c
+    freeze::to_rail $BUF VSS $rail_c
     draw::net VDD
-    vdd_rail $vdd_lo $vdd_c $width $tap_h $li_rail_h 0 $vdd_well
-    freeze::to_rail $XP VDD $vdd_c
-    freeze::to_rail $TP VDD $vdd_c
+    vdd_rail $vdd_lo $vdd_c $width $tap_h $li_rail_h $vdd_well $width
+    foreach strip [list $TP $XP $BP] { freeze::to_rail $strip VDD $vdd_c }
     draw::net ""
-    draw::rect nwell 0 [expr {$p_bot - [r nwell_enc_pdiff]}] $vdd_well $height
+    draw::rect nwell $vdd_well [expr {$p_bot - $enc}] $width $height
 
     # ---- labels: ports on metal ---------------------------------------------------------------------------
     set lw [r m1_w]
@@ -351,6 +486,6 @@ proc bootsw::draw {args} {
     }
     draw::text VDD m1 0 $vdd_lo $lw $height 1
     draw::text VSS m1 0 0 $lw [r rail_w] 1
-    set fingers [dict create Msw [list $nsw $fsw] Mbot [list $nbot $fbot]]
+    set fingers [dict create Msw [list $nsw $fsw] Mbot [list 1 $wbot]]
     return [dict create width $width height $height labels $draw::labels fingers $fingers]
 }

@@ -81,6 +81,7 @@ namespace eval rules {
     variable m3_enc_via2        0.025  ;# met3.4             met3 past the drawn via2
     variable m3_w               0.30   ;# met3.1
     variable m3_s               0.30   ;# met3.2
+    variable m3_wide_s          0.40   ;# met3.3d            met3 wider than 3 um to other met3
     variable m3_area            0.24   ;# met3.6             least area (um2)
     variable via3               0.32   ;# via3.1 + via3.4    cut 0.2 and the met3 enclosure, Magic's drawn via3
     variable via3_enc_end       0.03   ;# via3.5             met3 past the drawn via3 on one of two adjacent sides

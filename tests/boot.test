@@ -79,9 +79,9 @@ test settle-2 {the time-constant limit, and an error at or above the step fails}
         [catch {::boxrip::boot::tau_limit 1.2 1.2 23.4e-9}] [catch {::boxrip::boot::tau_limit 1.2 0 23.4e-9}]
 } -result {1 1 1}
 
-test timing-1 {20 MS/s tracks 25 ns less 0.5 ns before reset ends and one 0.1 ns edge, 1 ns of it for the boost} -body {
+test timing-1 {20 MS/s tracks 25 ns less 0.5 ns before reset ends and one 0.1 ns edge, 5 ns of it for the boost} -body {
     list [format %.4g [expr {[::boxrip::boot::track_time 20e6] * 1e9}]] [format %.4g [expr {[::boxrip::boot::settle_time 20e6] * 1e9}]]
-} -result {24.4 23.4}
+} -result {24.4 19.4}
 
 test range-1 {the range runs from 0.05 V to 2 Vcm - 0.05 V, and the quoted inputs include the sine's peaks} -body {
     list [::boxrip::boot::range 0.652] [::boxrip::boot::points 0.652 0.6]
@@ -132,19 +132,20 @@ test netlist-1 {the committed bootsw equals a fresh render of design/params/boot
         [expr {$committed eq [string trimright $fresh \n]}]
 } -result {1 1}
 
-test netlist-2 {C_b's bottom plate (met3, the second terminal) is on B, its top plate on T, and only kit devices are used} -body {
+test netlist-2 {C_b's bottom plate (met3, the second terminal) is on B, its top plate on T, Mon fed through Mslow, and only kit devices are used} -body {
     set text [::boottest::read_text [file join $::boottest::root design bootsw.spice]]
     set devices [lsearch -all -inline -regexp [split $text \n] {^X}]
     list [regexp -line {^XCb\s+T\s+B\s+sky130_fd_pr__cap_mim_m3_1\s} $text] [llength $devices] \
         [llength [lsearch -all -regexp $devices {sky130_fd_pr__(nfet_01v8|pfet_01v8|cap_mim_m3_1)\s}]] \
-        [regexp -line {^XMtop\s+T\s+G\s+VDD\s+T\s} $text] [regexp -line {^XMon\s+G\s+X\s+T\s+T\s} $text]
-} -result {1 11 11 1 1}
+        [regexp -line {^XMtop\s+T\s+G\s+VDD\s+T\s} $text] [regexp -line {^XMon\s+G\s+X\s+M\s+T\s} $text] \
+        [regexp -line {^XMslow\s+M\s+B\s+T\s+T\s.* L=1\.0 } $text]
+} -result {1 16 16 1 1 1}
 
 test pairs-1 {five pairs of every MOSFET, ports as the bench names them and inner nets under the instance} -body {
     set text [::boottest::read_text [file join $::boottest::root design bootsw.spice]]
     set pairs [::boxrip::boot::pairs $text xsw {vin vout ck ckb vsupply 0}]
     list [llength $pairs] [lsearch -inline -index 0 $pairs msw_gs] [lsearch -inline -index 0 $pairs mtop_db]
-} -result {50 {msw_gs xsw.g vin} {mtop_db xsw.t xsw.t}}
+} -result {75 {msw_gs xsw.g vin} {mtop_db xsw.t xsw.t}}
 
 test pairs-2 {a device line that does not read, or no subcircuit, fails} -body {
     list [catch {::boxrip::boot::pairs ".subckt bootsw VIN VOUT CK CKB VDD VSS\nXMsw VOUT G VIN sky130_fd_pr__nfet_01v8 W=1\n.ends" x {a b c d e f}} m1] $m1 \
@@ -169,8 +170,8 @@ foreach {name args line} {
     option-unknown  {-speed 3}           {size: no option '-speed'; type boxrip size boot -h}
     value-missing   {-fs}                {size: -fs needs a value; type boxrip size boot -h}
     fs-garbled      {-fs 20M}            {size: -fs '20M' is not a positive number; type boxrip size boot -h}
-    fs-no-phase     {-fs 1e9}            {size: -fs 1e9 leaves no sampling phase: -0.1 ns tracking less 1 ns for the boost; type boxrip size boot -h}
-    fs-just-past    {-fs 3.126e8}        {size: -fs 3.126e8 leaves no sampling phase: 0.9995 ns tracking less 1 ns for the boost; type boxrip size boot -h}
+    fs-no-phase     {-fs 1e9}            {size: -fs 1e9 leaves no sampling phase: -0.1 ns tracking less 5 ns for the boost; type boxrip size boot -h}
+    fs-just-past    {-fs 8.93e7}         {size: -fs 8.93e7 leaves no sampling phase: 4.999 ns tracking less 5 ns for the boost; type boxrip size boot -h}
     swing-zero      {-vin_pp 0}          {size: -vin_pp '0' is not a positive number; type boxrip size boot -h}
     swing-past      {-vin_pp 1.3}        {size: -vin_pp 1.3 lies outside the input range 0.050 to 1.254 V (at most 1.204 V about Vcm 0.652 V); type boxrip size boot -h}
     swing-just-past {-vin_pp 1.205}      {size: -vin_pp 1.205 lies outside the input range 0.050 to 1.254 V (at most 1.204 V about Vcm 0.652 V); type boxrip size boot -h}
@@ -187,8 +188,8 @@ foreach {name args line} {
 }
 
 test size-boot-limits {the last -fs with a sampling phase and the widest sine that fits pass their checks} -body {
-    list [dict get [::boxrip::boot::parse $::boottest::root {-fs 3.12e8}] fs] [::boxrip::boot::swing_check 1.204 0.652]
-} -result {3.12e8 {}}
+    list [dict get [::boxrip::boot::parse $::boottest::root {-fs 8.92e7}] fs] [::boxrip::boot::swing_check 1.204 0.652]
+} -result {8.92e7 {}}
 
 test size-boot-exit {bin/boxrip's dispatch prints one line and exits 2 on a refusal} -setup {
     set launcher [makeFile "source [list [file join $::boottest::root tool boxrip cli.tcl]]\nsource [list [file join $::boottest::root tool boxrip boot.tcl]]\nexit \[::boxrip::cli::dispatch \$argv\]\n" boot_launcher.tcl]
@@ -250,11 +251,11 @@ test bench-1 {tt, VIN 1.254 V: the boosted Vgs while tracking agrees with the pr
     set lsb [lindex [::boxrip::boot::smallest [::boxrip::boot::lsbs $::boottest::root sky130 $corners]] 1]
     set run [::boxrip::boot::largest [dict filter $figures script {k v} {expr {[lsearch -index 0 $pairs $k] >= 0}}]]
     set steady [::boxrip::boot::largest [dict filter $figures script {k v} {string match *_steady $k}]]
-    set oxide [::boxrip::boot::largest [dict filter $figures script {k v} {regexp {_(gs|gd|ds)_steady$} $k}]]
+    set oxide [::boxrip::boot::largest [dict filter $figures script {k v} {regexp {_(gs|gd)_steady$} $k}]]
     puts [format "bench tt VIN 1.254 V: Vgs predicted %.4f V, simulated %.4f V (%+.2f %%), first tracking phase %.4f V; G boosted in %.3f ns; held error after the step %.3g mV" \
         $predicted [dict get $figures vgs_track] [expr {([dict get $figures vgs_track] / $predicted - 1.0) * 100}] \
         [dict get $figures vgs_first] [dict get $figures boost_ns] [expr {[dict get $figures settle_error] * 1e3}]]
-    puts [format "largest terminal voltage: %s %.3f V over the run, %s %.3f V once the input stops stepping, %s %.3f V of gate and channel pairs then" {*}$run {*}$steady {*}$oxide]
+    puts [format "largest terminal voltage: %s %.3f V over the run, %s %.3f V once the input stops stepping, %s %.3f V of gate-to-source and gate-to-drain pairs then" {*}$run {*}$steady {*}$oxide]
     list [::boottest::near [dict get $figures vgs_track] $predicted 0.05] \
         [expr {[dict get $figures boost_ns] > 0 && [dict get $figures boost_ns] * 1e-9 < $::boxrip::boot::boost_time}] \
         [expr {abs([dict get $figures settle_error]) < $::boxrip::boot::lsb_share * $lsb}]

@@ -22,17 +22,17 @@ namespace eval ::boxrip::boot {
     # held error allowed, as a share of the LSB
     variable lsb_share  0.25
 
-    # Time allowed for G to reach its boosted level after CK rises, taken off the settling time. The
-    # bench measures the real rise.
-    variable boost_time 1e-9
+    # Time allowed for G to reach its boosted level after CK rises, taken off the settling time. Mslow
+    # slows the rise so that the held side follows a full-range step; the bench measures the real rise.
+    variable boost_time 5e-9
 
     # Wiring of the drawn bootsw on its boosted nodes (F), from its extraction with c parasitics inside the
     # sampler: G to every node but T, and T to every node but G and C_b's own bottom plate. Both are taken
     # as to VSS, where most of each goes.
-    variable drawn {G 3.5e-15 T 1.5e-15}
+    variable drawn {G 3.4e-15 T 1.8e-15}
 
     # Margins of the sizing: C_b must hold the settling's need plus vgs_margin (V, for the tables' error)
-    # with C_par raised by cpar_allowance, for the n-well of Mtop and Mon and the tables' error.
+    # with C_par raised by cpar_allowance, for the n-well of Mtop, Mslow and Mon and the tables' error.
     variable vgs_margin     0.1
     variable cpar_allowance 0.5
 
@@ -51,12 +51,17 @@ namespace eval ::boxrip::boot {
     variable w_step     0.05
     variable w_max      20.0
 
-    # Mbot holds the bottom plate at VSS while X discharges into it as CK rises; at the least width the
-    # plate rose enough in the bench to put 2.0 V across Mtop, so it is this many least widths.
-    variable bot_widths 4
+    # Mbot and Moff take CKB through a buffer, so that the bottom plate and G stay held while X discharges
+    # into the plate as CK rises and the plate falls after G as CK falls. Mbot is of the least width, so
+    # that the plate falls no faster than G follows it through the cascode.
+    variable bot_widths 1
+
+    # Mslow, in series with Mon and gated by the bottom plate, sets G's rise: at this length (um) the held
+    # side follows a full-range step closely enough that no gate sees more than VDD + 10 %.
+    variable slow_length 1.0
 
     # the sizes design/params/boot.tcl holds
-    variable keys       {wsw wbot l wmin cb diffusion}
+    variable keys       {wsw wbot l wmin lslow cb diffusion}
 }
 
 # ---- timing and range -----------------------------------------------------------
@@ -112,14 +117,15 @@ proc ::boxrip::boot::n_level {tab} {
 # Capacitances on the boosted nodes as {part capacitance node kind level}. NODE is T (C_b's top plate, at
 # VDD in hold) or G (the switch's gate, at VSS in hold). KIND names the other side, in hold and while
 # tracking: vin a channel that forms at the input (none, then VIN), diffusion a source or drain at the
-# input (VIN, VIN), x Mon's gate (VDD, then the bottom plate at VIN), vdd and vss fixed nodes, released
-# Mtop's channel (at VDD in hold, gone while tracking), and charged N, which G charges to LEVEL. WIRING 0
-# leaves the drawn wiring out, as the schematic has none.
+# input (VIN, VIN), plate the bottom plate (VSS, then VIN), x Mon's gate (VDD, then the bottom plate at
+# VIN), vdd and vss fixed nodes, released Mtop's channel (at VDD in hold, gone while tracking), and charged
+# N, which G charges to LEVEL. WIRING 0 leaves the drawn wiring out, as the schematic has none.
 proc ::boxrip::boot::parts {tab sizes {wiring 1}} {
     variable drawn
     set wsw [dict get $sizes wsw]
     set wmin [dict get $sizes wmin]
     set scale [expr {$wsw / [::boxrip::devices::get $tab n w]}]
+    set long [expr {[dict get $sizes lslow] / [dict get $sizes l]}]
     foreach dev {n nmin pmin} {
         set on($dev) [::boxrip::devices::get $tab $dev cgg_on]
         set ov($dev) [::boxrip::devices::get $tab $dev cgdo]
@@ -134,6 +140,7 @@ proc ::boxrip::boot::parts {tab sizes {wiring 1}} {
         [list {Mxg overlaps}      [expr {2.0 * $ov(nmin)}]                  G diffusion 0] \
         [list {Mon gate}          [expr {$on(pmin) - $ov(pmin)}]            T x        0] \
         [list {Mon drain overlap} $ov(pmin)                                 G x        0] \
+        [list {Mslow gate}        [expr {($on(pmin) - 2.0 * $ov(pmin)) * $long + 2.0 * $ov(pmin)}] T plate 0] \
         [list {Mtop channel}      [expr {$on(pmin) - 2.0 * $ov(pmin)}]      G released 0] \
         [list {Mtop overlap}      $ov(pmin)                                 G vdd      0] \
         [list {Mtop junction}     [junction $tab pmin $wmin]                T vdd      0] \
@@ -168,7 +175,7 @@ proc ::boxrip::boot::vgs {parts cb vdd vin {scale 1.0}} {
         set c [expr {$c * $scale}]
         set held [expr {$node eq "T" ? $vdd : 0.0}]
         switch -- $kind {
-            vin       { set before 0.0;  set after $vin }
+            vin - plate { set before 0.0;  set after $vin }
             diffusion { set before $vin; set after $vin }
             x         { set before $vdd; set after $vin }
             vdd       { set before $vdd; set after $vdd }
@@ -239,12 +246,15 @@ proc ::boxrip::boot::vgs_need {tab w vin rmax} {
 
 # ---- the design -----------------------------------------------------------------
 
-# the sizes of switch width WSW and C_b side CB (um), Mbot of bot_widths least widths, the rest at the least size
+# the sizes of switch width WSW and C_b side CB (um), Mbot of bot_widths least widths, Mslow slow_length long,
+# the rest at the least size
 proc ::boxrip::boot::sizes {kit wsw cb} {
     variable diffusion
     variable bot_widths
     set wmin [dict get $kit wmin]
-    return [dict create wsw $wsw wbot [format %.2f [expr {$bot_widths * $wmin}]] l [dict get $kit lmin] wmin $wmin cb $cb diffusion $diffusion]
+    variable slow_length
+    return [dict create wsw $wsw wbot [format %.2f [expr {$bot_widths * $wmin}]] l [dict get $kit lmin] wmin $wmin \
+        lslow $slow_length cb $cb diffusion $diffusion]
 }
 
 # Figures of SIZES at the corner of TAB (supply VDD) over inputs VINS: C_par's parts, ratio, Vgs, R_on,
@@ -507,8 +517,10 @@ proc ::boxrip::boot::datasheet {opts sizes figures needs vins lsb lsb_corner err
             [dict get $opts vin_pp] $vcm [dict get $opts kit]] "" \
         "| device | W (um) | L (um) | rule |" "|---|---|---|---|" \
         "| Msw | [dict get $sizes wsw] | [dict get $sizes l] | the width that needs the smallest C_b at [dict get $opts corner] |" \
-        "| Mbot | [dict get $sizes wbot] | [dict get $sizes l] | $::boxrip::boot::bot_widths least widths, to hold the bottom plate as CK rises |" \
-        "| Min, Mtop, Mon, Mxp, Mxn, Mxg, Mcas, Moff | [dict get $sizes wmin] | [dict get $sizes l] | least size |" \
+        "| Mbot | [dict get $sizes wbot] | [dict get $sizes l] | $::boxrip::boot::bot_widths least width, so that the bottom plate falls no faster than G as CK falls |" \
+        "| Mslow | [dict get $sizes wmin] | [dict get $sizes lslow] | long, so that G rises slowly enough for the held side to follow a full-range step |" \
+        "| Min, Mtop, Mon, Mxp, Mxn, Mxg, Mcas, Moff, Mb1p, Mb1n | [dict get $sizes wmin] | [dict get $sizes l] | least size |" \
+        "| Mb2p, Mb2n | [format %.2f [expr {2 * [dict get $sizes wmin]}]] | [dict get $sizes l] | two least widths, to drive Mbot and Moff |" \
         "| Cb (cap_mim_m3_1, square side) | [dict get $sizes cb] | [dict get $sizes cb] | the smallest side that holds the needed Vgs plus [format %g $vgs_margin] V at every corner, C_par raised by [format %g [expr {$cpar_allowance * 100}]] % |" "" \
         [format "Held error target %.2f mV, a quarter of the LSB of %.1f mV (%s), after a full-range step of %.3f V settling for %.2f ns. The load is Cs (%g um MIM), %.0f fF of chain wiring and Msw's junction." \
             [expr {$err * 1e3}] [expr {$lsb * 1e3}] $from $step [expr {$t * 1e9}] $cs_side [expr {$wiring * 1e15}]] "" \
@@ -533,7 +545,7 @@ proc ::boxrip::boot::datasheet {opts sizes figures needs vins lsb lsb_corner err
         [row $figures "time constant" tau %.3f 1e9 ns] [row $figures "error at the end of tracking" error %.3g 1e3 mV] "" \
         "Predicted by tool/boxrip/boot.tcl from models/[dict get $opts kit]/CORNER.tcl. R_on is the table nfet's chord to Vds 0.1 V scaled by width;\
  the tables hold Vsb up to [dict get $figures [lindex $corners 0] vsb_top] V only, so the body effect above it is extrapolated." \
-        "C_par takes the drawn wiring of G and T from the extracted bootsw, as to VSS, and leaves out the n-well of Mtop and Mon, which the 50 % allowance stands for."
+        "C_par takes the drawn wiring of G and T from the extracted bootsw, as to VSS, and leaves out the n-well of Mtop, Mslow and Mon, which the 50 % allowance stands for."
     return [join $lines \n]
 }
 
@@ -640,9 +652,121 @@ proc ::boxrip::boot::deck {header netlist vdd vin fs level pairs} {
 proc ::boxrip::boot::largest {figures} {
     set pick {}
     dict for {name v} $figures {
-        if {![string is double -strict $v]} { ::boxrip::fail "boot: $name is '$v', not a number" }
+        if {![string is double -strict $v] || [regexp -nocase {nan|inf} $v]} { ::boxrip::fail "boot: $name is '$v', not a number" }
         if {$pick eq "" || $v > [lindex $pick 1]} { set pick [list $name $v] }
     }
     if {$pick eq ""} { ::boxrip::fail "boot: no terminal voltage to pick from" }
     return $pick
+}
+
+# ---- gate oxide -----------------------------------------------------------------
+
+# The lines of TEXT with every continuation line joined to the one it continues
+proc ::boxrip::boot::joined_lines {text} {
+    set out {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[string index $line 0] eq "+" && [llength $out]} {
+            lset out end "[lindex $out end] [string range $line 1 end]"
+        } else {
+            lappend out $line
+        }
+    }
+    return $out
+}
+
+# Every 1.8 V MOSFET of subcircuit SUBCKT in netlist TEXT as {device kind d g s b}, KIND n or p, each net
+# as the bench names it: a port by NODES, in the subcircuit's port order, and an inner net as
+# INSTANCE.net. A line that names such a model but does not read as 'X... d g s b model' fails, as do a
+# missing subcircuit, a port count unlike NODES' and a subcircuit without a MOSFET.
+proc ::boxrip::boot::fets {text subckt instance nodes} {
+    set ports {}
+    set inside 0
+    set found 0
+    set out {}
+    foreach line [joined_lines $text] {
+        if {$line eq "" || [string index $line 0] eq "*"} { continue }
+        if {[regexp -nocase "^\\.subckt\\s+$subckt\\s+(.*)\$" $line -> names]} {
+            set ports [lmap p [split [string trim $names]] {expr {$p eq "" || [string match *=* $p] ? [continue] : $p}}]
+            if {[llength $ports] != [llength $nodes]} {
+                ::boxrip::fail "boot: $subckt has [llength $ports] ports in the netlist, not [llength $nodes]"
+            }
+            set inside 1
+            set found 1
+            continue
+        }
+        if {[regexp -nocase {^\.ends} $line]} { set inside 0; continue }
+        if {!$inside || ![regexp {sky130_fd_pr__[np]fet_01v8\M} $line]} { continue }
+        if {![regexp {^([Xx]\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__([np])fet_01v8\s} "$line " -> dev d g s b kind]} {
+            ::boxrip::fail "boot: cannot read the device line '$line'"
+        }
+        set net {}
+        foreach {key node} [list d $d g $g s $s b $b] {
+            set k [lsearch -exact $ports $node]
+            dict set net $key [expr {$k >= 0 ? [lindex $nodes $k] : "$instance.[string tolower $node]"}]
+        }
+        lappend out [list $dev $kind {*}[dict values $net]]
+    }
+    if {!$found} { ::boxrip::fail "boot: the netlist holds no .subckt $subckt" }
+    if {![llength $out]} { ::boxrip::fail "boot: $subckt holds no MOSFET" }
+    return $out
+}
+
+# The gate-oxide pairs of FETS as {name kind device a b}: gate to source and gate to drain (kind pair, A the
+# gate), and gate to bulk (kind n or p) where the bulk is neither source nor drain. A pair of one net and a
+# repeat of a pair are left out.
+proc ::boxrip::boot::oxide_pairs {fets} {
+    set seen {}
+    set out {}
+    set k 0
+    foreach f $fets {
+        lassign $f dev kind d g s b
+        foreach {other as} [list $s pair $d pair $b $kind] {
+            if {$other eq $g || ($as ne "pair" && $other in [list $s $d])} { continue }
+            set key [list $as {*}[expr {$as eq "pair" ? [lsort [list $g $other]] : [list $g $other]}]]
+            if {$key in $seen} { continue }
+            lappend seen $key
+            lappend out [list ox[incr k] $as $dev $g $other]
+        }
+    }
+    return $out
+}
+
+# Control lines that print, for each pair of PAIRS, the largest voltage across it over the run as NAME =
+# value. Gate to bulk counts only in accumulation, an nfet's gate below its bulk or a pfet's above it,
+# where no channel forms and the surface sits at the bulk. Otherwise the depletion layer or the channel
+# takes the bulk's side, and the oxide sees gate to source or drain, which the other pairs hold.
+proc ::boxrip::boot::oxide_lines {pairs} {
+    set lines {}
+    foreach p $pairs {
+        lassign $p name kind dev a b
+        switch -- $kind {
+            pair { lappend lines "let $name = vecmax(abs([voltage $a] - [voltage $b]))" }
+            n    { lappend lines "let $name = vecmax(([voltage $b] - [voltage $a]) * (([voltage $b] - [voltage $a]) gt 0))" }
+            p    { lappend lines "let $name = vecmax(([voltage $a] - [voltage $b]) * (([voltage $a] - [voltage $b]) gt 0))" }
+            default { ::boxrip::fail "boot: oxide pair $name is of kind '$kind'" }
+        }
+        lappend lines "print $name"
+    }
+    return $lines
+}
+
+# {name value} of the largest voltage of FIGURES (name -> volts) over PAIRS; a pair without a number fails
+proc ::boxrip::boot::oxide {figures pairs} {
+    set values [dict create]
+    foreach p $pairs {
+        set name [lindex $p 0]
+        if {![dict exists $figures $name]} { ::boxrip::fail "boot: no figure $name for the oxide pair [lrange $p 2 4]" }
+        dict set values $name [dict get $figures $name]
+    }
+    return [largest $values]
+}
+
+# the pair of PAIRS named NAME in words
+proc ::boxrip::boot::describe {pairs name} {
+    set p [lsearch -inline -index 0 $pairs $name]
+    if {$p eq ""} { ::boxrip::fail "boot: no oxide pair $name" }
+    lassign $p name kind dev a b
+    set to [dict get {pair {} n { (bulk)} p { (bulk)}} $kind]
+    return "$dev gate $a to $b$to"
 }

@@ -965,97 +965,133 @@ A mismatch sample therefore needs about 13 conversions for its least DNL and one
 The sampler holds each conversion's inputs for the chains. Four bootstrapped switches `bootsw` sample VINP onto
 Cs_p and half A of Cs_r, and VINN onto Cs_n and half B, and an nfet joins the halves of Cs_r after sampling. All
 eight MIM capacitors (the four sampling capacitors and the four switches' C_b) lie in one p-tap guard ring on VSS.
-The table below gives the sampler on its extracted layout (runs SM1 and SM2, bench `sampler`) with the switch
-that `boxrip size boot -vin_pp 0.6 -fs 20e6` chose (run B1).
+The table below gives the sampler on its extracted layout at the four corners (run SM6, bench `sampler`) with the
+switch that `boxrip size boot -vin_pp 0.6 -fs 20e6` chose (run B2). The former figures, of the switch before
+Mslow and the buffer (runs SM1 and SM2), follow each value in parentheses.
 
 | figure | tt | ss | ff | ss_1v62_85c |
 |---|---|---|---|---|
-| THD of INP, 0.6 Vpp at 9.6875 MHz (row thd at tt, at most −50 dB) | −56.47 dB | −53.88 dB | −59.05 dB | −49.05 dB |
-| HD2 / HD3 of INP | −56.47 / −83.70 dBc | −53.90 / −79.88 dBc | −59.06 / −87.02 dBc | −49.06 / −75.13 dBc |
-| THD of INP − INN | −83.69 dB | −79.88 dB | −87.01 dB | −75.13 dB |
+| THD of INP, 0.6 Vpp at 9.6875 MHz (row thd at tt, at most −50 dB) | −56.05 (−56.47) dB | −49.97 (−53.88) dB | −60.60 (−59.05) dB | −41.79 (−49.05) dB |
+| HD2 / HD3 of INP | −56.55 / −65.84 dBc | −50.50 / −59.59 dBc | −61.07 / −70.61 dBc | −42.45 / −50.58 dBc |
+| THD of INP − INN | −65.82 (−83.69) dB | −59.57 (−79.88) dB | −70.59 (−87.01) dB | −50.55 (−75.13) dB |
 | settling error after a full-range step (row sampler_settle, at most 0.25 LSB) | 0.0000 LSB | 0.0000 LSB | 0.0000 LSB | 0.0000 LSB |
-| pedestal, worst of 0.05 V, Vcm and 1.254 V | 2.405 mV | 2.141 mV | 2.712 mV | 1.951 mV |
-| predicted Vgs at VIN 0.05 / 1.254 V | 1.559 / 1.434 V | 1.581 / 1.469 V | 1.533 / 1.393 V | 1.424 / 1.311 V |
-| predicted R_on at VIN 0.05 / 1.254 V | 282 / 401 Ω | 323 / 464 Ω | 246 / 348 Ω | 445 / 728 Ω |
+| pedestal, worst of 0.05 V, Vcm and 1.254 V | 2.278 (2.405) mV | 1.990 (2.141) mV | 2.599 (2.712) mV | 1.664 (1.951) mV |
+| largest gate-oxide voltage (row sampler_oxide, at most 1.98 V) | 1.972 V | 1.999 V | 1.948 V | 1.825 V |
 
-Row thd is met at tt with 6.5 dB to spare, and row sampler_settle at tt and ss_1v62_85c. At ss_1v62_85c THD is
-−49.05 dB, over −50 dB, a corner the row does not name. The second harmonic dominates, as the switch's R_on rises
-with VIN, and it cancels between the two sides (−75 dB or better on INP − INN). The settling error prints as zero
-to the bench's resolution of about 1 µV, because the time constant of 0.64 to 1.68 ns leaves about 14 or more
-time constants of tracking. The pedestal changes by less than 0.5 mV over the input range at tt, so most of it is
-common to both sides.
+Row thd is met at tt with 6.1 dB to spare, and row sampler_settle at every corner. Row sampler_oxide is met at tt,
+ff and ss_1v62_85c and missed at ss by 19 mV (section 16.1). The old switch gave 2.077 V at tt (run SM5), across
+Mtop's gate and drain as CK rose. THD at the slow corners is worse than before, because the bottom plate now falls
+slowly as CK falls and the switch opens later at a high input than at a low one. At ss_1v62_85c it is −41.79 dB
+against −49.05 dB, a corner the row does not name. The third harmonic now stands beside the second and no longer
+cancels between the two sides. The settling error prints as zero to the bench's resolution of about 1 µV, and the
+pedestal changes by less than 1.8 mV over the input range.
 
 ### 16.1 The bootstrapped switch
 
 `design/bootsw.spice` is generated from `design/params/boot.tcl` by `tool/boxrip/netlist.tcl`. In hold (CK low)
 Mbot holds C_b's bottom plate B at VSS, Mtop charges its top plate T to VDD, and Moff through the cascode Mcas
 holds the switch's gate G at B. While tracking, Min puts B on VIN and Mon, whose gate X Mxn and then Mxg pull to
-B, puts T on G, so G rides about VDD · C_b / (C_b + C_par) above VIN. Mtop and Mon sit in an n-well tied to T,
-because T rises above VDD. Moff returns to B rather than VSS, so G never falls below B. The table below gives the
-sizes (run B1).
+B, puts T on G through Mslow, so G rides about VDD · C_b / (C_b + C_par) above VIN. Mtop, Mslow and Mon sit in an
+n-well tied to T, because T rises above VDD. Moff returns to B rather than VSS, so G never falls below B. Mbot and
+Moff take CKB through a buffer of two inverters (Mb1p, Mb1n, Mb2p, Mb2n). The table below gives the sizes (run
+B2).
 
 | device | W × L or side | rule |
 |---|---|---|
-| Msw, the sampling switch | 3.92 × 0.15 µm | the width that needs the smallest C_b at ss_1v62_85c |
-| Mbot | 1.68 × 0.15 µm | four least widths, to hold the bottom plate as CK rises |
-| Min, Mtop, Mon, Mxp, Mxn, Mxg, Mcas, Moff | 0.42 × 0.15 µm | least size |
-| C_b (cap_mim_m3_1) | 5.55 × 5.55 µm, 65.0 fF at tt | the smallest square that holds the needed Vgs plus 0.1 V at every corner, with C_par raised by 50 % |
+| Msw, the sampling switch | 4.22 × 0.15 µm (drawn 4 × 1.05 µm) | the width that needs the smallest C_b at ss_1v62_85c |
+| Mbot | 0.42 × 0.15 µm | least width, so that B falls no faster than G follows it as CK falls |
+| Mslow | 0.42 × 1.0 µm | long, so that G rises slowly enough for the held side to follow a full-range step |
+| Min, Mtop, Mon, Mxp, Mxn, Mxg, Mcas, Moff, Mb1p, Mb1n | 0.42 × 0.15 µm | least size |
+| Mb2p, Mb2n | 0.84 × 0.15 µm | two least widths, to drive Mbot and Moff |
+| C_b (cap_mim_m3_1) | 5.6 × 5.6 µm | the smallest square that holds the needed Vgs plus 0.1 V at every corner, with C_par raised by 50 % |
 
 The held value must settle to 4.67 mV, a quarter of the smallest corner's LSB (18.7 mV at ss_1v62_85c), after a
-full-range step of 1.204 V within 23.4 ns of tracking. C_par, the capacitance on T and G, is 11.8 to 12.0 fF. Of
-it, 6.8 to 7.0 fF are the devices' gate, overlap and junction capacitances from the device tables and 5.0 fF the
-drawn wiring of G and T, extracted from the drawn bootsw. The ratio is 0.829 to 0.859. The device tables give the
-body effect up to a source-to-bulk voltage of 1.0 V, and the model extrapolates it linearly above.
+full-range step of 1.204 V within 19.4 ns, the 24.4 ns of tracking less 5 ns for G's rise. C_par takes the drawn
+wiring of G (3.4 fF) and T (1.8 fF) from the sampler's extraction, and Mslow's gate, which lies between T and B,
+is counted with C_b. The device tables give the body effect up to a source-to-bulk voltage of 1.0 V, and the
+model extrapolates it linearly above.
 
-A first sizing left the drawn wiring out, with 50 % on C_par for all it did not count. It chose Msw 2.77 µm and
-C_b 4.0 µm, and the extracted sampler gave −49.35 dB at tt (run SM0). Its extraction put 3.5 fF of wiring on G
-and 1.5 fF on T, which the allowance of 2.9 fF did not cover, so Vgs fell and R_on rose. With the drawn wiring in
-C_par the sizer chose the present sizes, and THD at tt improved by 7.1 dB.
+The prediction was held against a simulation of the schematic on Cs at VIN 1.254 V (test `bench-1` of
+`tests/boot.test`, tt). It gives 1.588 V against 1.587 V simulated (−0.09 %), and G reaches 90 % of its boosted
+level 2.3 ns after CK rises, inside the 5 ns the sizer allows. At ss_1v62_85c the rise takes up to 3.8 ns (run OX2).
 
-The prediction was held against a simulation of the schematic `design/bootsw.spice` on Cs at VIN 1.254 V (test
-`bench-1` of `tests/boot.test`, tt). The schematic has no wiring, so the prediction there leaves the drawn wiring
-out. It gives 1.585 V against 1.559 V simulated (−1.7 %), and G reaches its boosted level 0.50 ns after CK rises,
-inside the 1 ns the sizer allows. The prediction is the charge balance of T and G with C_b, which counts the
-overlap capacitance to the input.
+**Gate oxide.** Every gate oxide must stay within VDD + 10 % (1.98 V) at every corner. The bench prints the
+largest voltage of any MOSFET of the extracted sampler over the whole run (`oxide_v`) from gate to source, gate to
+drain, and gate to bulk in accumulation, where an nfet's gate lies below its bulk or a pfet's above it. There no
+channel forms and the surface sits at the bulk. In depletion and inversion the depletion layer or the channel takes
+the bulk's side, so the oxide sees the gate-to-source or gate-to-drain voltage, which the other pairs hold. A first
+form of the check counted gate to bulk wherever the gate lay less than the zero-bias threshold above the lower
+diffusion (run SM5). It flagged Msw at 2.02 to 2.08 V as CK fell, with G 0.76 V above a source at 1.254 V, where the
+surface is depleted to about the source's potential. Test `hand-1` of `tests/oxide.test` holds every pair against
+a hand figure on driven nodes, with gate to bulk counted only in accumulation.
 
-The same simulation puts more than VDD + 10 % (1.98 V) across two devices. Mcas's drain sits on the boosted gate,
-so its junction to the substrate sees 2.85 V. With only nfet_01v8 in the p-substrate and no deep n-well, some nfet
-drain must sit on G to pull it to VSS. Min's gate to drain reaches 2.15 V once the input has stopped stepping.
-Both are listed in `signoff/pending` (`miss:bootsw_stress`).
+The old switch put up to 2.34 V across gate oxides in the schematic bench (run OX1). There were three causes. Msw's
+gate rose to its boosted level in 0.45 ns while the held side still lay up to 1.2 V below the input. Mbot pulled B
+down faster than G followed through the cascode as CK fell (G to B 2.15 V at tt). And B dipped below VSS as CK
+rose, while T shared its charge with G and neither Mbot nor Min held B (VDD to X 2.09 V). Three changes were tried,
+and the table below gives each one's worst figure over tt, ss and ff at VIN 0.05 and 1.254 V on the schematic
+(runs OX1 to OX3) and THD at ss_1v62_85c on the schematic sampler (run SB1).
+
+| attempt | largest gate oxide | THD at ss_1v62_85c | what it showed |
+|---|---|---|---|
+| the old switch | 2.34 V (Msw gate to drain) | −54.07 dB | |
+| 1. widths only: Mcas and Moff 4 and 8 least widths, Mbot half as wide, Mon 0.6 µm long | 1.98 to 2.23 V | not run | each change moved the stress to another pair |
+| 2. Mslow in series with Mon, Mbot and Moff on the buffered CKB, Mbot of least width (as built) | 1.936 V | −39.50 dB | every pair within the limit on the schematic, the extracted sampler 1.999 V at ss |
+| 3. as 2 with Mcas's gate on T and Moff's gate on CKB, X, or a node Y like X | 1.92 to 2.30 V | −43.1 to −56.3 dB | a fast turn-off and a low stress did not come together |
+
+Attempt 3 shows the limit of this topology. While B is at a high VIN, no nfet whose gate is at most VDD conducts
+from G towards B, because its source sits at VIN and its threshold rises with the body effect. Mcas with its gate
+at VDD and Moff both meet this, so G can only follow B once B has fallen below about 0.6 V. A fast bottom plate
+then leaves G up to 0.6 V further above B than while tracking (2.16 to 2.30 V with THD −53 to −56 dB), and a slow
+one opens the switch at a time that depends on the input (THD −39 to −44 dB). With Mcas's gate on T the cascode
+conducts, but Moff then meets the same bound, and with Moff's gate on X the hold state latched with G high (X low
+keeps Moff off, G high keeps Mxg on). The switch as built is attempt 2. On the extracted sampler it misses the row
+at ss by 19 mV, across Mon's gate X and drain G as SAMP rises with the input's full-range fall. X is kicked 0.16 V
+above VDD by the clock's edge through Mxp and Mxn, and G 0.04 V below VSS through Msw's overlap with the falling
+input. `adc6:spec:sampler_oxide` stays in `signoff/pending` with this figure.
+
+Mcas's drain sits on the boosted gate, so its junction to the substrate sees 2.90 V (test `bench-1`). That is a
+reverse bias of a junction, not an oxide stress, and the kit's documentation on this machine gives no limit for it.
+With only nfet_01v8 in the p-substrate and no deep n-well, some nfet drain must sit on G to pull it to VSS. It stays
+listed in `signoff/pending` (`miss:bootsw_stress`).
 
 ### 16.2 The layout
 
-`layout/bootsw.tcl` draws the switch from `design/params/boot.tcl`, with Msw and Mbot split into fingers, Mtop and
-Mon in an n-well of their own tied to T, and C_b over the devices, its bottom plate (met3) on B and its top plate
-on T. `layout/sampler.tcl` places the four capacitors in one row on a shared met3 bottom plate tied to the ring, a
-bootsw under each, and one closed p-tap ring around all of them, contacted through licon and mcon every 0.51 µm.
-Half B of Cs_r is the size of half A (22.3 µm), and INRB carries a load of the same kind as the replica chain's
-own VIN load: 67 dummy nfets held off, whose sources extract as chain63's 67 Mn sources do, and met2 wiring that
-extracts 55.45 fF more on INRB than on INRA, against 55.5 fF on chain63's VIN. That wiring couples to VSS, where
-chain63's VIN couples mostly to PRE and PHIB. The short switch is an nfet of 20 µm, drawn symmetric so that INRA
-and INRB carry the same junctions. It settled two 22.3 µm MIMs from 1.25 and 0.05 V to within 0.6 mV 0.9 ns after
-the short at ss_1v62_85c, but its gate lifts the shorted node by about +9 mV there and +13 mV at tt, a common-mode
-shift of the replica that is not compensated (`miss:sampler_short_lift`). The benches of the chains still sample
-on ideal switches with half B at 24.5 µm; the sampler joins them with the whole block.
+`layout/bootsw.tcl` draws the switch from `design/params/boot.tcl`, with Msw and Mb2n and Mb2p split into fingers,
+Mtop, Mslow and Mon on one strip in an n-well of their own tied to T, the buffer at the far side from G and T, and
+C_b over the devices, its bottom plate (met3) on B and its top plate on T. `layout/sampler.tcl` places the four
+capacitors in one row on a shared met3 bottom plate tied to the ring, a bootsw under each, and one closed p-tap
+ring around all of them, contacted through licon and mcon every 0.51 µm. Half B of Cs_r is the size of half A (22.3
+µm), and INRB carries a load of the same kind as the replica chain's own VIN load: 67 dummy nfets held off, whose
+sources extract as chain63's 67 Mn sources do, and met2 wiring that extracts 55.45 fF more on INRB than on INRA,
+against 55.5 fF on chain63's VIN. That wiring couples to VSS, where chain63's VIN couples mostly to PRE and PHIB.
+The short switch is an nfet of 20 µm, drawn symmetric so that INRA and INRB carry the same junctions. It settled
+two 22.3 µm MIMs from 1.25 and 0.05 V to within 0.6 mV 0.9 ns after the short at ss_1v62_85c, but its gate lifts
+the shorted node by about +9 mV there and +13 mV at tt, a common-mode shift of the replica that is not compensated
+(`miss:sampler_short_lift`). The benches of the chains still sample on ideal switches with half B at 24.5 µm; the
+sampler joins them with the whole block.
 
-`bootsw` is 10.9 × 5.9 µm (64.2 µm²) and `sampler` 117.0 × 65.9 µm (7715 µm²). Both cells are clean in drc, lvs (pins and
-device sizes) and pex with `parasitics = "c"` under `signoff run` (run C9). `make check-guard` runs `tool/check/guard.py` on the sampler, which passes with 8 capacitors in one
-closed ring, and `tests/sampler_layout.test` applies `tests/faults/guard_ring_removed.patch` to a copy, whose
-sampler the check fails naming the guard ring.
+`bootsw` is 10.41 × 6.04 µm (62.9 µm²) and `sampler` 117.04 × 66.10 µm (7736 µm²). Both cells are clean in drc, lvs
+(pins and device sizes) and pex with `parasitics = "c"` under `signoff run` (run C11). `make check-guard` runs
+`tool/check/guard.py` on the sampler, which passes with 8 capacitors in one closed ring, and
+`tests/sampler_layout.test` applies `tests/faults/guard_ring_removed.patch` to a copy, whose sampler the check
+fails naming the guard ring.
 
 ### 16.3 The crossings
 
 The bench ran once at four corners outside the specification's, added to a configuration in `build/` only
-(runs SX1 to SX4). The table below gives them.
+(runs SX1 to SX4 with the old switch, run SX6 with the switch as built). The table below gives run SX6, with run
+SX1 to SX4's THD in parentheses.
 
 | figure | ff_1v62_85c | ss_m40c | ss_rclow | ff_rchigh |
 |---|---|---|---|---|
-| THD of INP | −54.22 dB | −55.55 dB | −53.51 dB | −59.39 dB |
-| THD of INP − INN | −83.35 dB | −82.50 dB | −82.61 dB | −84.58 dB |
+| THD of INP | −55.81 (−54.22) dB | −50.68 (−55.55) dB | −52.34 (−53.51) dB | −58.57 (−59.39) dB |
 | settling error | 0.0000 LSB | 0.0000 LSB | 0.0000 LSB | 0.0000 LSB |
-| pedestal | 2.481 mV | 2.110 mV | 2.549 mV | 2.277 mV |
+| pedestal | 2.340 mV | 1.954 mV | 2.384 mV | 2.160 mV |
+| largest gate-oxide voltage | 1.772 V | 2.010 V | 1.999 V | 1.948 V |
 
-Nothing breaks at the crossings. THD stays under −50 dB at every one, and the held value settles at all.
+THD stays under −50 dB at every crossing, and the held value settles at all. The gate oxide exceeds 1.98 V at the
+slow process corners at 1.8 V (ss_m40c and ss_rclow), by the same edge as at ss (section 16.1).
 
 ### 16.4 The bench
 
@@ -1070,7 +1106,10 @@ other bin is above −70 dBc (not coherent), or one with a missing or garbled va
 of 100 ps after the project's control lines. With KLU the switch needed about 40 Newton iterations a time point
 while tracking a high input, 141 CPU-s for the run against 1.5 CPU-s with the sparse solver and pedestals equal
 within 1 µV, and at the default reltol the spare bins rose to −71 dBc. Against a run at 20 ps and `chgtol=1e-17` on
-the schematic THD agreed within 0.01 dB. A run at one corner takes 33.5 CPU-s with `signoff`'s extraction (run SM4).
+the schematic THD agreed within 0.01 dB. A run at one corner took 33.5 CPU-s with `signoff`'s extraction with the
+old switch (run SM4). The bench also reads every MOSFET of the netlist it is given and prints the largest
+gate-oxide voltage over the run (`oxide_v`) and the pair that holds it, as section 16.1 defines. It runs at the
+four corners, for row sampler_oxide.
 
 ## 17. Runs
 
@@ -1143,5 +1182,13 @@ The runs named above are listed in the table below, each with its command from t
 | SM1 | as SM0 with the sizes of run B1 | extracted, c | 2026-12-23 |
 | SM2 | as SM1 with `--corner ss,ff` | extracted, c | 2026-12-23 |
 | SM4 | `/usr/bin/time taskset -c 6 signoff sim -j 1 --corner tt signoff/adc6.toml sampler` | extracted, c | 2026-12-23 |
+| B2 | `bin/boxrip size boot -vin_pp 0.6 -fs 20e6 -vdd 1.62 -corner ss_1v62_85c -lsb auto`, with Mslow, the buffer and the drawn wiring of G 3.4 fF and T 1.8 fF | model on tables | 2026-12-23 |
+| OX1 | the deck of test `bench-1` at tt, ss and ff and VIN 0.05 and 1.254 V with the old switch and with the width changes of attempt 1, plain `ngspice -b` | schematic | 2026-12-23 |
+| OX2 | as OX1 with the switch as built, at the four corners and VIN 0.05, 0.352, 0.652, 0.952 and 1.254 V | schematic | 2026-12-23 |
+| OX3 | as OX1 with the variants of attempt 3 | schematic | 2026-12-23 |
+| SB1 | the sampler bench's deck on `design/sampler.spice` with each variant of `design/bootsw.spice`, at tt and ss_1v62_85c | schematic | 2026-12-23 |
+| SM5 | `signoff sim --out F -j 1 --corner tt signoff/adc6.toml sampler` on the old switch (the oxide figure), then with `-j 4 --corner tt,ss,ff,ss_1v62_85c` on the switch as built, gate to bulk counted below the zero-bias threshold | extracted, c | 2026-12-23 |
+| SM6 | as SM5 at the four corners, gate to bulk counted in accumulation | extracted, c | 2026-12-23 |
+| SX6 | as SX1–SX4 with the switch as built | extracted, c | 2026-12-23 |
 | SX1–SX4 | `signoff sim --corner ff_1v62_85c,ss_m40c,ss_rclow,ff_rchigh build/crossings/x.toml sampler`, a configuration that includes `signoff/adc6.toml` and adds the four corners | extracted, c | 2026-12-23 |
 | C9 | `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` in a clean clone of commit 1626a87 | extracted | 2026-12-23 |
