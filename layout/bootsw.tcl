@@ -36,42 +36,6 @@ proc bootsw::finger_items {first other gate n l} {
     return $items
 }
 
-# strip::plan, where a gate item {g NET LEN} has a length of its own and moves the items after it along
-proc bootsw::plan {x0 l items} {
-    set out {}
-    set shift 0.0
-    foreach r [strip::plan $x0 $l $items] item $items {
-        lassign $r kind net xc x1 x2
-        set grow 0.0
-        if {$kind eq "g" && [llength $item] > 2} { set grow [expr {[lindex $item 2] - $l}] }
-        lappend out [list $kind $net [expr {$xc + $shift + $grow / 2.0}] [expr {$x1 + $shift}] \
-                         [expr {$x2 + $shift + $grow}]]
-        set shift [expr {$shift + $grow}]
-    }
-    return $out
-}
-
-# a strip drawn as strip::draw draws it, from the items as bootsw::plan places them
-proc bootsw::strip {dtype ctype x0 y0 w l items} {
-    set plan [plan $x0 $l $items]
-    draw::net ""
-    draw::rect $dtype $x0 $y0 [lindex $plan end 4] [expr {$y0 + $w}]
-    set out {}
-    foreach r $plan {
-        lassign $r kind net xc x1 x2
-        set ys {}
-        if {$kind eq "g"} {
-            draw::rect poly $x1 [expr {$y0 - [r poly_endcap]}] $x2 [expr {$y0 + $w + [r poly_endcap]}]
-        } elseif {$kind eq "c"} {
-            draw::net $net
-            set ys [draw::diff_contacts $ctype $xc $y0 $w]
-            draw::net ""
-        }
-        lappend out [list $kind $net $xc $x1 $x2 $ys]
-    }
-    return $out
-}
-
 # every terminal of a strip's RESULT as {net side x kind x1 x2 ys}, gates included
 proc bootsw::terminals {result side} {
     set out {}
@@ -247,7 +211,7 @@ proc bootsw::draw {args} {
     set x [expr {max([r diff_s] / 2.0, $enc)}]
     set SW [strip::draw ndiff ndc $x [expr {$n_top - $fsw}] $fsw $l $sw_items]
     set x_tp [expr {[lindex [strip::find $SW g G] 3] - $strap_end}]
-    set tp_plan [plan $x_tp $l $tp_items]
+    set tp_plan [strip::plan $x_tp $l $tp_items]
     set tap_x1 [expr {[lindex $tp_plan end 4] + [r tap_diff_s]}]
     set tap_x2 [expr {$tap_x1 + [r tap_w]}]
     set well_x1 [expr {$x_tp - $enc}]
@@ -284,7 +248,7 @@ proc bootsw::draw {args} {
     if {[llength [clashes $rise $fall]]} { error "bootsw::draw: T's strip meets the n columns: [clashes $rise $fall]" }
 
     # ---- p row: Mtop Mslow Mon and T's tap, Mxp over Mxn, Mb2p and Mb1p over Mb2n and Mb1n ---------------
-    set TP [strip pdiff pdc $x_tp $p_bot $wmin $l $tp_items]
+    set TP [strip::draw pdiff pdc $x_tp $p_bot $wmin $l $tp_items]
     set ck [strip::find $BUF g CK]
     set XP [strip::draw pdiff pdc [expr {[lindex $ck 3] - $strap_end}] $p_bot $wmin $l $xp_items]
     set e1 [strip::find $BUF g E]

@@ -24,7 +24,7 @@ proc strip::length {items l} {
 # ITEMS alternates source/drain regions and gates, left to right:
 #   {c NET ?LEN?}  contacted region (licons and an li1 strip), the least length by default
 #   {n NET ?LEN?}  region without contact between two gates, the poly spacing by default
-#   {g NET}        gate of length L (poly over the diffusion, end caps included)
+#   {g NET ?LEN?}  gate of length L by default (poly over the diffusion, end caps included)
 proc strip::plan {x0 l items} {
     set out {}
     set x $x0
@@ -50,8 +50,8 @@ proc strip::plan {x0 l items} {
                 set xc [expr {$x + $len / 2.0}]
             }
             g {
-                set len $l
-                set xc [expr {$x + $l / 2.0}]
+                if {$len eq ""} { set len $l }
+                set xc [expr {$x + $len / 2.0}]
             }
             default { error "strip: unknown item kind '$kind' in {$item}; use c, n or g" }
         }
