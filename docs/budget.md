@@ -28,6 +28,7 @@ The table below gives the CPU and wall time of whole sign-off and CI runs on 2 c
 | `.ci/run`, commit 958cf9a, the settings of `docs/study.md` section 15.1, on 2 cores beside four runs | 23.5 CPU-min | 14.3 min | `376 passed, 0 failed` | C8 |
 | `.ci/run`, commit 1626a87, with the sampler, its bench and the guard-ring check, on 2 cores beside small runs | 19.8 CPU-min | 12.8 min | `492 passed, 0 failed` | C9 |
 | `.ci/run`, commit 9a633a8, on 2 cores of a quiet machine | 19.0 CPU-min | 12.4 min | `492 passed, 0 failed` | C10 |
+| `.ci/run`, commit 0af071d, the sampler bench at four corners and the guard-ring fault, on 2 cores beside a sign-off run of the faults on two other cores | 38.2 CPU-min | 23.6 min | `503 passed, 0 failed` | C11 |
 
 In run C2 the sign-off run spent 704 s wall on spec and 394 s on faults. The fault re-runs the delay bench at the
 four corners (about 12.6 CPU-min, the deck as in M2 and the never-tripping prediction).
@@ -55,6 +56,7 @@ The table below gives the measured CPU of each bench, one run at a time on one c
 | `tclsh tests/all.tcl` (375 tests) | | | 51.1 s | U3 |
 | bench `sampler` (a step, the pedestal, 64 held values of a sine), with `signoff`'s extraction | tt | extracted, c | 33.5 s | SM4 |
 | `tclsh tests/all.tcl` (491 tests, with the guard-ring cases and the sampler's layout copies) | | | 92.5 s | U4 |
+| bench `sampler` with the switch of Mslow and the buffer and the gate-oxide pairs, with `signoff`'s extraction | tt / ss_1v62_85c | extracted, c | 70.7 / 68.9 s | SM7 |
 
 The sum of the M1 extracted runs is 19.8 CPU-min. Run S1 adds lock, drc, lvs and pex and runs two simulations at
 a time. The SC4 and EC1 rows are plain `ngspice -b` runs (SC4) and `signoff sim` (EC1) on one core beside other
@@ -239,3 +241,5 @@ The runs named above are listed in the table below.
 | U3 | `time tclsh tests/all.tcl` (375 tests) | 2026-12-23 |
 | U4 | `time taskset -c 0,1 tclsh tests/all.tcl` (491 tests) | 2026-12-23 |
 | SM4 | the run SM4 of `docs/study.md` | 2026-12-23 |
+| C11 | as C1, while `taskset -c 4,5 signoff run signoff/adc6.toml --only faults -j 2` ran on two other cores | 0af071d |
+| SM7 | `taskset -c N /usr/bin/time signoff sim -j 1 --out F --corner C signoff/adc6.toml sampler`, tt and ss_1v62_85c side by side on two cores | 0af071d |
