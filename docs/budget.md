@@ -29,6 +29,7 @@ The table below gives the CPU and wall time of whole sign-off and CI runs on 2 c
 | `.ci/run`, commit 1626a87, with the sampler, its bench and the guard-ring check, on 2 cores beside small runs | 19.8 CPU-min | 12.8 min | `492 passed, 0 failed` | C9 |
 | `.ci/run`, commit 9a633a8, on 2 cores of a quiet machine | 19.0 CPU-min | 12.4 min | `492 passed, 0 failed` | C10 |
 | `.ci/run`, commit 0af071d, the sampler bench at four corners and the guard-ring fault, on 2 cores beside a sign-off run of the faults on two other cores | 38.2 CPU-min | 23.6 min | `503 passed, 0 failed` | C11 |
+| `.ci/run`, commit ac55397, on 2 cores of a quiet machine (spec 1000 s, faults 194 s of the sign-off run's wall time) | 37.5 CPU-min | 22.9 min | `503 passed, 0 failed` | C12 |
 
 In run C2 the sign-off run spent 704 s wall on spec and 394 s on faults. The fault re-runs the delay bench at the
 four corners (about 12.6 CPU-min, the deck as in M2 and the never-tripping prediction).
@@ -241,5 +242,6 @@ The runs named above are listed in the table below.
 | U3 | `time tclsh tests/all.tcl` (375 tests) | 2026-12-23 |
 | U4 | `time taskset -c 0,1 tclsh tests/all.tcl` (491 tests) | 2026-12-23 |
 | SM4 | the run SM4 of `docs/study.md` | 2026-12-23 |
+| C12 | as C1 | ac55397 |
 | C11 | as C1, while `taskset -c 4,5 signoff run signoff/adc6.toml --only faults -j 2` ran on two other cores | 0af071d |
 | SM7 | `taskset -c N /usr/bin/time signoff sim -j 1 --out F --corner C signoff/adc6.toml sampler`, tt and ss_1v62_85c side by side on two cores | 0af071d |
