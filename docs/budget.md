@@ -31,6 +31,11 @@ The table below gives the CPU and wall time of whole sign-off and CI runs on 2 c
 | `.ci/run`, commit 0af071d, the sampler bench at four corners and the guard-ring fault, on 2 cores beside a sign-off run of the faults on two other cores | 38.2 CPU-min | 23.6 min | `503 passed, 0 failed` | C11 |
 | `.ci/run`, commit ac55397, on 2 cores of a quiet machine (spec 1000 s, faults 194 s of the sign-off run's wall time) | 37.5 CPU-min | 22.9 min | `503 passed, 0 failed` | C12 |
 
+In run C12 each bench run's wall time, from its deck's creation to its log's last write, was 32 to 46 s for delay,
+25 to 34 s for encoder, 243 and 251 s for preset, 786 s for ripple and 70 to 72 s for sampler at each of four
+corners, 30.6 min in all at two runs a time. Against run C10 the sampler bench added 3.6 min (two more corners and
+twice the CPU a run), and ripple took 786 s against 555 to 643 s in runs C8 and C9.
+
 In run C2 the sign-off run spent 704 s wall on spec and 394 s on faults. The fault re-runs the delay bench at the
 four corners (about 12.6 CPU-min, the deck as in M2 and the never-tripping prediction).
 
