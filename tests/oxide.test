@@ -56,6 +56,15 @@ test fets-5 {a subcircuit with no MOSFET, and one whose ports differ from the be
         [::oxidetest::refused { ::boxrip::boot::fets ".subckt probe A VSS\n.ends" probe xs {a b 0} }]
 } -result {{{BOXRIP FAIL} {boot: probe holds no MOSFET}} {{BOXRIP FAIL} {boot: probe has 2 ports in the netlist, not 3}}}
 
+test fets-6 {an instance of another subcircuit of the netlist is opened in place, as ngspice names its nets} -body {
+    ::boxrip::boot::fets ".subckt inner A B VSS\nXM1 A Mid B VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15\n.ends\n.subckt probe P Q VSS\nXI1 P Q VSS inner\nXM2 P Q VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15\n.ends" probe xs {p q 0}
+} -result {{XI1.XM1 n p xs.xi1.mid q 0} {XM2 n p q 0 0}}
+
+test fets-7 {an instance of a subcircuit that is neither in the netlist nor the kit's fails, and so does a device outside every subcircuit} -body {
+    list [::oxidetest::refused { ::boxrip::boot::fets ".subckt probe P VSS\nXI1 P VSS absent\n.ends" probe xs {p 0} }] \
+        [::oxidetest::refused { ::boxrip::boot::fets "XM1 P P VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15\n.subckt probe P VSS\n.ends" probe xs {p 0} }]
+} -result {{{BOXRIP FAIL} {boot: 'XI1 P VSS absent' places absent, which is neither in the netlist nor the kit's}} {{BOXRIP FAIL} {boot: device line before .subckt probe: 'XM1 P P VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15'}}}
+
 test pairs-1 {gate to source, gate to drain, gate to bulk where the bulk is apart; repeats and one-net pairs left out} -body {
     ::boxrip::boot::oxide_pairs [::oxidetest::fets]
 } -result {{ox1 pair XMn g s} {ox2 pair XMn g d} {ox3 n XMn g b} {ox4 pair XMp g2 s2} {ox5 pair XMp g2 d2} {ox6 p XMp g2 b2} {ox7 pair XMt g 0}}

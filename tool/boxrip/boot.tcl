@@ -553,37 +553,16 @@ proc ::boxrip::boot::datasheet {opts sizes figures needs vins lsb lsb_corner err
 
 # Terminal pairs of every MOSFET of the bootsw netlist TEXT as {name a b}: gate to source, gate to drain,
 # drain to source and each diffusion to bulk, with the nets named as the bench sees them, the ports as PORTS
-# (VIN VOUT CK CKB VDD VSS in order) and every inner net as INSTANCE.net. A device line that does not read
-# as 'XM... d g s b model' fails.
+# (VIN VOUT CK CKB VDD VSS in order) and every inner net as INSTANCE.net (see fets).
 proc ::boxrip::boot::pairs {text instance ports} {
-    set subckt {}
     set out {}
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} { continue }
-        if {[regexp -nocase {^\.subckt\s+bootsw\s+(.*)$} $line -> names]} {
-            set subckt $names
-            if {[llength $subckt] != [llength $ports]} { ::boxrip::fail "boot: bootsw has ports {$subckt}, not [llength $ports]" }
-            continue
-        }
-        if {[string match -nocase XM* $line]} {
-            if {$subckt eq ""} { ::boxrip::fail "boot: device line before .subckt bootsw: '$line'" }
-            if {![regexp {^(XM\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__[np]fet_01v8\s} $line -> name d g s b]} {
-                ::boxrip::fail "boot: cannot read the device line '$line'"
-            }
-            set net {}
-            foreach {key node} [list d $d g $g s $s b $b] {
-                set k [lsearch -exact $subckt $node]
-                dict set net $key [expr {$k >= 0 ? [lindex $ports $k] : "$instance.[string tolower $node]"}]
-            }
-            set dev [string range $name 1 end]
-            foreach {pair a b} {gs g s gd g d ds d s db d b sb s b} {
-                lappend out [list [string tolower $dev]_$pair [dict get $net $a] [dict get $net $b]]
-            }
+    foreach f [fets $text bootsw $instance $ports] {
+        lassign $f dev kind d g s b
+        set net [dict create d $d g $g s $s b $b]
+        foreach {pair a b} {gs g s gd g d ds d s db d b sb s b} {
+            lappend out [list [string tolower [string range $dev 1 end]]_$pair [dict get $net $a] [dict get $net $b]]
         }
     }
-    if {$subckt eq ""} { ::boxrip::fail "boot: the netlist holds no .subckt bootsw" }
-    if {![llength $out]} { ::boxrip::fail "boot: bootsw holds no device" }
     return $out
 }
 
@@ -675,40 +654,81 @@ proc ::boxrip::boot::joined_lines {text} {
     return $out
 }
 
-# Every 1.8 V MOSFET of subcircuit SUBCKT in netlist TEXT as {device kind d g s b}, KIND n or p, each net
-# as the bench names it: a port by NODES, in the subcircuit's port order, and an inner net as
-# INSTANCE.net. A line that names such a model but does not read as 'X... d g s b model' fails, as do a
-# missing subcircuit, a port count unlike NODES' and a subcircuit without a MOSFET.
-proc ::boxrip::boot::fets {text subckt instance nodes} {
-    set ports {}
-    set inside 0
-    set found 0
-    set out {}
+# The subcircuits of netlist TEXT as name -> {ports lines}, names in lower case. A MOSFET line outside
+# every subcircuit fails, naming TOP, the subcircuit wanted.
+proc ::boxrip::boot::subckts {text top} {
+    set out [dict create]
+    set name ""
     foreach line [joined_lines $text] {
         if {$line eq "" || [string index $line 0] eq "*"} { continue }
-        if {[regexp -nocase "^\\.subckt\\s+$subckt\\s+(.*)\$" $line -> names]} {
+        if {[regexp -nocase {^\.subckt\s+(\S+)\s*(.*)$} $line -> name names]} {
+            set name [string tolower $name]
             set ports [lmap p [split [string trim $names]] {expr {$p eq "" || [string match *=* $p] ? [continue] : $p}}]
-            if {[llength $ports] != [llength $nodes]} {
-                ::boxrip::fail "boot: $subckt has [llength $ports] ports in the netlist, not [llength $nodes]"
-            }
-            set inside 1
-            set found 1
+            dict set out $name [list $ports {}]
             continue
         }
-        if {[regexp -nocase {^\.ends} $line]} { set inside 0; continue }
-        if {!$inside || ![regexp {sky130_fd_pr__[np]fet_01v8\M} $line]} { continue }
-        if {![regexp {^([Xx]\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__([np])fet_01v8\s} "$line " -> dev d g s b kind]} {
-            ::boxrip::fail "boot: cannot read the device line '$line'"
+        if {[regexp -nocase {^\.ends} $line]} { set name ""; continue }
+        if {$name eq ""} {
+            if {[regexp {sky130_fd_pr__[np]fet_01v8\M} $line]} {
+                ::boxrip::fail "boot: device line before .subckt $top: '$line'"
+            }
+            continue
         }
-        set net {}
-        foreach {key node} [list d $d g $g s $s b $b] {
-            set k [lsearch -exact $ports $node]
-            dict set net $key [expr {$k >= 0 ? [lindex $nodes $k] : "$instance.[string tolower $node]"}]
-        }
-        lappend out [list $dev $kind {*}[dict values $net]]
+        set entry [dict get $out $name]
+        dict set out $name [list [lindex $entry 0] [concat [lindex $entry 1] [list $line]]]
     }
-    if {!$found} { ::boxrip::fail "boot: the netlist holds no .subckt $subckt" }
+    return $out
+}
+
+# Every 1.8 V MOSFET of subcircuit SUBCKT in netlist TEXT as {device kind d g s b}, KIND n or p, each net
+# as the bench names it: a port by NODES, in the subcircuit's port order, and an inner net as
+# INSTANCE.net. An instance of another subcircuit of TEXT is opened in place, its devices named
+# INSTANCE.device and its inner nets INSTANCE.instance.net, as ngspice names them. A line that names such
+# a model but does not read as 'X... d g s b model' fails, as do an instance of a subcircuit that is neither
+# in TEXT nor the kit's, a missing subcircuit, a port count unlike NODES' and no MOSFET at all.
+proc ::boxrip::boot::fets {text subckt instance nodes} {
+    set all [subckts $text $subckt]
+    set top [string tolower $subckt]
+    if {![dict exists $all $top]} { ::boxrip::fail "boot: the netlist holds no .subckt $subckt" }
+    set ports [lindex [dict get $all $top] 0]
+    if {[llength $ports] != [llength $nodes]} {
+        ::boxrip::fail "boot: $subckt has [llength $ports] ports in the netlist, not [llength $nodes]"
+    }
+    set out [open_subckt $all $top $instance "" [lmap p $ports n $nodes {list $p $n}]]
     if {![llength $out]} { ::boxrip::fail "boot: $subckt holds no MOSFET" }
+    return $out
+}
+
+# The MOSFETs of subcircuit NAME of ALL (see subckts), its ports bound to nets by BOUND ({port net} pairs),
+# its inner nets under PATH, its devices named with PREFIX
+proc ::boxrip::boot::open_subckt {all name path prefix bound} {
+    set map [dict create]
+    foreach pn $bound { dict set map [lindex $pn 0] [lindex $pn 1] }
+    set out {}
+    foreach line [lindex [dict get $all $name] 1] {
+        if {![string match -nocase x* $line]} { continue }
+        set words [lmap w [split $line] {expr {$w eq "" || [string match *=* $w] ? [continue] : $w}}]
+        set model [string tolower [lindex $words end]]
+        set net {}
+        foreach node [lrange $words 1 end-1] {
+            lappend net [expr {[dict exists $map $node] ? [dict get $map $node] : "$path.[string tolower $node]"}]
+        }
+        if {[regexp {^sky130_fd_pr__([np])fet_01v8$} $model -> kind]} {
+            if {![regexp {^([Xx]\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__[np]fet_01v8\s} "$line " -> dev]} {
+                ::boxrip::fail "boot: cannot read the device line '$line'"
+            }
+            lappend out [list $prefix$dev $kind {*}$net]
+        } elseif {[dict exists $all $model]} {
+            set inner [lindex [dict get $all $model] 0]
+            if {[llength $inner] != [llength $net]} { ::boxrip::fail "boot: '$line' does not match the ports of $model" }
+            set dev [lindex $words 0]
+            lappend out {*}[open_subckt $all $model "$path.[string tolower $dev]" "$prefix$dev." [lmap p $inner n $net {list $p $n}]]
+        } elseif {[regexp {sky130_fd_pr__[np]fet_01v8} $line]} {
+            ::boxrip::fail "boot: cannot read the device line '$line'"
+        } elseif {![string match sky130_fd_pr__* $model]} {
+            ::boxrip::fail "boot: '$line' places $model, which is neither in the netlist nor the kit's"
+        }
+    }
     return $out
 }
 
