@@ -30,6 +30,7 @@ The table below gives the CPU and wall time of whole sign-off and CI runs on 2 c
 | `.ci/run`, commit 9a633a8, on 2 cores of a quiet machine | 19.0 CPU-min | 12.4 min | `492 passed, 0 failed` | C10 |
 | `.ci/run`, commit 0af071d, the sampler bench at four corners and the guard-ring fault, on 2 cores beside a sign-off run of the faults on two other cores | 38.2 CPU-min | 23.6 min | `503 passed, 0 failed` | C11 |
 | `.ci/run`, commit ac55397, on 2 cores of a quiet machine (spec 1000 s, faults 194 s of the sign-off run's wall time) | 37.5 CPU-min | 22.9 min | `503 passed, 0 failed` | C12 |
+| `.ci/run`, commit 65e244c, one netlist reader for the oxide pairs, on 2 cores of a quiet machine (faults 243 s) | 43.0 CPU-min | 25.8 min | `505 passed, 0 failed` | C13 |
 
 In run C12 each bench run's wall time, from its deck's creation to its log's last write, was 32 to 46 s for delay,
 25 to 34 s for encoder, 243 and 251 s for preset, 786 s for ripple and 70 to 72 s for sampler at each of four
@@ -247,6 +248,7 @@ The runs named above are listed in the table below.
 | U3 | `time tclsh tests/all.tcl` (375 tests) | 2026-12-23 |
 | U4 | `time taskset -c 0,1 tclsh tests/all.tcl` (491 tests) | 2026-12-23 |
 | SM4 | the run SM4 of `docs/study.md` | 2026-12-23 |
+| C13 | as C1 | 65e244c |
 | C12 | as C1 | ac55397 |
 | C11 | as C1, while `taskset -c 4,5 signoff run signoff/adc6.toml --only faults -j 2` ran on two other cores | 0af071d |
 | SM7 | `taskset -c N /usr/bin/time signoff sim -j 1 --out F --corner C signoff/adc6.toml sampler`, tt and ss_1v62_85c side by side on two cores | 0af071d |
