@@ -9,7 +9,7 @@ KLAYOUT ?= klayout
 JOBS    ?= 2
 # simulations the sign-off run starts at a time (.ci/run bounds it by cores and memory; empty: signoff's own)
 SIGNOFF_JOBS ?=
-CELLS   := domino_cell domino_row3 chain63 freeze chains therm2bin bootsw sampler
+CELLS   := domino_cell domino_row3 chain63 replica freeze chains therm2bin bootsw bootsw_r sampler
 
 ifndef PDK_ROOT
 $(error PDK_ROOT is not set: export PDK_ROOT to the folder that holds sky130A)
@@ -27,17 +27,26 @@ layout: $(CELLS:%=build/gds/%.gds)
 LAYOUT_LIB := layout/rules.tcl layout/draw.tcl layout/strip.tcl layout/build.tcl design/params/domino.tcl
 build/gds/domino_row3.gds: layout/domino_cell.tcl
 build/gds/chain63.gds:     layout/domino_cell.tcl
+build/gds/replica.gds:     layout/domino_cell.tcl layout/chain63.tcl
 build/gds/freeze.gds:      layout/domino_cell.tcl
-build/gds/chains.gds:      layout/domino_cell.tcl layout/chain63.tcl layout/freeze.tcl
+build/gds/chains.gds:      layout/domino_cell.tcl layout/chain63.tcl layout/replica.tcl layout/freeze.tcl
 build/gds/therm2bin.gds:   layout/domino_cell.tcl layout/freeze.tcl design/therm2bin.spice
 build/gds/bootsw.gds:      design/params/boot.tcl tool/boxrip/boot.tcl
-build/gds/sampler.gds:     layout/bootsw.tcl design/params/boot.tcl tool/boxrip/boot.tcl
+build/gds/sampler.gds:     layout/domino_cell.tcl layout/freeze.tcl layout/bootsw.tcl design/params/boot.tcl tool/boxrip/boot.tcl
 
 build/gds/%.gds: layout/%.tcl $(LAYOUT_LIB)
 	@mkdir -p build/gds build/mag
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl $* < /dev/null > build/gds/$*.magic.log 2>&1 \
 	  || { tail -n 20 build/gds/$*.magic.log; exit 1; }
 	@test -s $@ || { echo "make: $@ was not written; see build/gds/$*.magic.log"; exit 1; }
+
+# The sampler's build draws bootsw_r, the replica's switch, with layout/bootsw.tcl, and Magic writes its GDS
+# from the sampler's folder.
+build/gds/bootsw_r.gds: build/gds/sampler.gds
+	cd build/mag/sampler && printf 'load bootsw_r\ngds write ../../gds/bootsw_r.gds\nquit -noprompt\n' \
+	  | $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) > ../../gds/bootsw_r.magic.log 2>&1 \
+	  || { tail -n 20 build/gds/bootsw_r.magic.log; exit 1; }
+	@test -s $@ -a $@ -nt $< || { echo "make: $@ was not written; see build/gds/bootsw_r.magic.log"; exit 1; }
 
 # sizes and device tables, both committed
 # boxrip size domino writes design/params/domino.tcl from the tables in about a minute, keeping the
@@ -56,13 +65,15 @@ arrival: build/gds/domino_cell.gds
 
 # schematic netlist from design/params/domino.tcl
 # The netlist is committed, and a test checks that it equals a fresh render.
-netlist: design/domino_cell.spice design/chain63.spice design/freeze.spice design/chains.spice design/therm2bin.spice design/bootsw.spice
-design/domino_cell.spice design/chain63.spice design/freeze.spice design/chains.spice: design/%.spice: design/params/domino.tcl tool/boxrip/netlist.tcl
+netlist: design/domino_cell.spice design/chain63.spice design/replica.spice design/freeze.spice design/chains.spice design/therm2bin.spice design/bootsw.spice design/bootsw_r.spice
+design/domino_cell.spice design/chain63.spice design/replica.spice design/freeze.spice design/chains.spice: design/%.spice: design/params/domino.tcl tool/boxrip/netlist.tcl
 	$(TCLSH) tool/boxrip/netlist.tcl $* > $@.tmp && mv $@.tmp $@
 design/therm2bin.spice: tool/boxrip/encoder.tcl tool/boxrip/netlist.tcl
 	$(TCLSH) tool/boxrip/netlist.tcl therm2bin > $@.tmp && mv $@.tmp $@
 design/bootsw.spice: design/params/boot.tcl tool/boxrip/netlist.tcl
 	$(TCLSH) tool/boxrip/netlist.tcl bootsw > $@.tmp && mv $@.tmp $@
+design/bootsw_r.spice: design/params/boot.tcl tool/boxrip/netlist.tcl tool/boxrip/boot.tcl
+	$(TCLSH) tool/boxrip/netlist.tcl bootsw_r > $@.tmp && mv $@.tmp $@
 
 # every MIM capacitor of the sampler in a closed p-tap guard ring on VSS (KLayout, tool/check/guard.py)
 check-guard: build/gds/sampler.gds

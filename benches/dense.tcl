@@ -21,8 +21,11 @@ conversions would, and prints the least DNL, the largest |DNL| and the offset of
 }
 
 # the measured conversions' figures of one run's TEXT: tag -> {stop freeze p ROW n ROW r ROW}, times from the
-# start edge (s), none where a cell's OUT did not rise within its conversion's evaluation
-proc ::dense::rows {text tags eval} {
+# start edge (s), none where a cell's OUT did not rise within its conversion's evaluation. The replica's row
+# is read to its stop cell M (default: every cell) and none beyond it.
+proc ::dense::rows {text tags eval {m ""}} {
+    set cells [::boxrip::conversion::cells]
+    if {$m eq ""} { set m $cells }
     set gap $::boxrip::conversion::eval_gap
     set out [dict create]
     foreach tag $tags {
@@ -36,7 +39,8 @@ proc ::dense::rows {text tags eval} {
         }
         foreach ch {p n r} {
             set row {}
-            for {set k 1} {$k <= [::boxrip::conversion::cells]} {incr k} {
+            for {set k 1} {$k <= $cells} {incr k} {
+                if {$ch eq "r" && $k > $m} { lappend row none; continue }
                 set t [::boxrip::arrival::printed $text out_${tag}_$ch$k]
                 # a rise after this conversion's evaluation belongs to the next one
                 lappend row [expr {$t eq "" || $t - $start > $eval - $gap ? "none" : [format %.5g [expr {$t - $start}]]}]
@@ -154,7 +158,7 @@ proc ::dense::main {root argv} {
     set data {}
     foreach chunk $chunks text $texts {
         lassign $chunk vdlist tags
-        set figures [rows $text $tags $eval]
+        set figures [rows $text $tags $eval $m]
         foreach vd $vdlist tag $tags { lappend data [list $vd [dict get $figures $tag]] }
     }
 

@@ -6,8 +6,8 @@ source [file join $root benches ripple.tcl]
 
 namespace eval ::frozen {
     variable usage "usage: tclsh benches/frozen.tcl CORNER VCM VD,VD,... \[-jobs N\] \[-netlist PATH\] \[-seed N\] \[-serial\] \[-tag NAME\]
-simulates the extracted chains cell (chains P and N, the replica and the freeze driver with FREEZE's drawn track)
-at each differential input VD (V), and prints the counts frozen at FREEZE's crossing beside the code model's
+simulates the extracted chains cell (chains P and N, the replica and the freeze driver with its drawn tracks)
+at each differential input VD (V), and prints the counts frozen at FREEZEB's fall beside the code model's
   -jobs N        runs at a time (one a VD)
   -netlist PATH  the chains cell's netlist (default: the layout extracted with c parasitics)
   -seed N        the kit's mismatch with seed N (tt only)
@@ -73,15 +73,15 @@ proc ::frozen::extract {root dir} {
     return $netlist
 }
 
-# the counts of chain CH at conversion TAG: taps low at FREEZE's crossing, which must be a run from tap 1
+# the counts of chain CH at conversion TAG: taps high at the freeze, which must be a run from tap 1
 proc ::frozen::count {text tag ch} {
     set n 0
-    set high 0
+    set unfired 0
     for {set k 1} {$k <= [::boxrip::conversion::cells]} {incr k} {
-        set low [::boxrip::arrival::printed $text low_${tag}_$ch$k]
-        if {$low ni {0 1}} { ::boxrip::fail "conversion $tag printed low_${tag}_$ch$k = '$low'" }
-        if {$low && $high} { ::boxrip::fail "chain $ch at conversion $tag: tap $k is low after a high one" }
-        if {$low} { incr n } else { set high 1 }
+        set fired [::boxrip::arrival::printed $text fired_${tag}_$ch$k]
+        if {$fired ni {0 1}} { ::boxrip::fail "conversion $tag printed fired_${tag}_$ch$k = '$fired'" }
+        if {$fired && $unfired} { ::boxrip::fail "chain $ch at conversion $tag: tap $k is high after a low one" }
+        if {$fired} { incr n } else { set unfired 1 }
     }
     return $n
 }

@@ -7,13 +7,15 @@
 
 * clocks: 20 MS/s, 50 % duty, reset with PHI high
 * The sampling switch opens 0.5 ns before PHI falls, as the bootstrapped sampler will.
-* FREEZE is high through reset and low through evaluation, so Mp never fights the reset device.
+* FREEZE is high through reset and low through evaluation, as the freeze driver makes it; FREEZEB is its
+* complement.
 Vdd   vdd 0 {vdd}
 Vphi  phi  0 pulse(0 {vdd} 0 100p 100p 24.9n 50n)
 Vphib phib 0 pulse({vdd} 0 0 100p 100p 24.9n 50n)
 Vpre  pre  0 pulse(0 {vdd} 1n 100p 100p 2.9n 50n)
 Vsamp samp 0 pulse(0 {vdd} 0 100p 100p 24.4n 50n)
 Vfrz  frz  0 pulse(0 {vdd} 0 100p 100p 24.9n 50n)
+Vfrzb frzb 0 pulse({vdd} 0 0 100p 100p 24.9n 50n)
 
 * TRIG: conversions 1, 2 and 6 fire, 3, 4 and 5 stay idle
 * TRIG drives each chain's first cell in place of PHIB and follows PHIB only in the conversions that fire.
@@ -31,45 +33,45 @@ Vnopre nopre 0 0
 Vsa   sa 0 {vlo}
 Sa    ina sa samp 0 swsample
 XCsa  ina 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-Xa1 trig a1  ta1 ina phi phib pre frz vdd 0 domino_cell
-Xa2 a1   a2  ta2 ina phi phib pre frz vdd 0 domino_cell
-Xa3 a2   a3  ta3 ina phi phib pre frz vdd 0 domino_cell
-Xa4 a3   a4  ta4 ina phi phib pre frz vdd 0 domino_cell
-Xa5 a4   a5  ta5 ina phi phib pre frz vdd 0 domino_cell
-Xa6 a5   a6  ta6 ina phi phib pre frz vdd 0 domino_cell
+Xa1 trig a1  ta1 ina phi phib pre frz frzb vdd 0 domino_cell
+Xa2 a1   a2  ta2 ina phi phib pre frz frzb vdd 0 domino_cell
+Xa3 a2   a3  ta3 ina phi phib pre frz frzb vdd 0 domino_cell
+Xa4 a3   a4  ta4 ina phi phib pre frz frzb vdd 0 domino_cell
+Xa5 a4   a5  ta5 ina phi phib pre frz frzb vdd 0 domino_cell
+Xa6 a5   a6  ta6 ina phi phib pre frz frzb vdd 0 domino_cell
 
 * chain b: Vin 0.8 V, PRE
 Vsb   sb 0 {vhi}
 Sb    inb sb samp 0 swsample
 XCsb  inb 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-Xb1 trig b1  tb1 inb phi phib pre frz vdd 0 domino_cell
-Xb2 b1   b2  tb2 inb phi phib pre frz vdd 0 domino_cell
-Xb3 b2   b3  tb3 inb phi phib pre frz vdd 0 domino_cell
-Xb4 b3   b4  tb4 inb phi phib pre frz vdd 0 domino_cell
-Xb5 b4   b5  tb5 inb phi phib pre frz vdd 0 domino_cell
-Xb6 b5   b6  tb6 inb phi phib pre frz vdd 0 domino_cell
+Xb1 trig b1  tb1 inb phi phib pre frz frzb vdd 0 domino_cell
+Xb2 b1   b2  tb2 inb phi phib pre frz frzb vdd 0 domino_cell
+Xb3 b2   b3  tb3 inb phi phib pre frz frzb vdd 0 domino_cell
+Xb4 b3   b4  tb4 inb phi phib pre frz frzb vdd 0 domino_cell
+Xb5 b4   b5  tb5 inb phi phib pre frz frzb vdd 0 domino_cell
+Xb6 b5   b6  tb6 inb phi phib pre frz frzb vdd 0 domino_cell
 
 * chain c: Vin 0.5 V, no PRE
 Vsc   sc 0 {vlo}
 Sc    inc sc samp 0 swsample
 XCsc  inc 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-Xc1 trig c1  tc1 inc phi phib nopre frz vdd 0 domino_cell
-Xc2 c1   c2  tc2 inc phi phib nopre frz vdd 0 domino_cell
-Xc3 c2   c3  tc3 inc phi phib nopre frz vdd 0 domino_cell
-Xc4 c3   c4  tc4 inc phi phib nopre frz vdd 0 domino_cell
-Xc5 c4   c5  tc5 inc phi phib nopre frz vdd 0 domino_cell
-Xc6 c5   c6  tc6 inc phi phib nopre frz vdd 0 domino_cell
+Xc1 trig c1  tc1 inc phi phib nopre frz frzb vdd 0 domino_cell
+Xc2 c1   c2  tc2 inc phi phib nopre frz frzb vdd 0 domino_cell
+Xc3 c2   c3  tc3 inc phi phib nopre frz frzb vdd 0 domino_cell
+Xc4 c3   c4  tc4 inc phi phib nopre frz frzb vdd 0 domino_cell
+Xc5 c4   c5  tc5 inc phi phib nopre frz frzb vdd 0 domino_cell
+Xc6 c5   c6  tc6 inc phi phib nopre frz frzb vdd 0 domino_cell
 
 * chain d: Vin 0.8 V, no PRE
 Vsd   sd 0 {vhi}
 Sd    ind sd samp 0 swsample
 XCsd  ind 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-Xd1 trig d1  td1 ind phi phib nopre frz vdd 0 domino_cell
-Xd2 d1   d2  td2 ind phi phib nopre frz vdd 0 domino_cell
-Xd3 d2   d3  td3 ind phi phib nopre frz vdd 0 domino_cell
-Xd4 d3   d4  td4 ind phi phib nopre frz vdd 0 domino_cell
-Xd5 d4   d5  td5 ind phi phib nopre frz vdd 0 domino_cell
-Xd6 d5   d6  td6 ind phi phib nopre frz vdd 0 domino_cell
+Xd1 trig d1  td1 ind phi phib nopre frz frzb vdd 0 domino_cell
+Xd2 d1   d2  td2 ind phi phib nopre frz frzb vdd 0 domino_cell
+Xd3 d2   d3  td3 ind phi phib nopre frz frzb vdd 0 domino_cell
+Xd4 d3   d4  td4 ind phi phib nopre frz frzb vdd 0 domino_cell
+Xd5 d4   d5  td5 ind phi phib nopre frz frzb vdd 0 domino_cell
+Xd6 d5   d6  td6 ind phi phib nopre frz frzb vdd 0 domino_cell
 
 * largest step 20 ps: dt_pct is a difference of two delays of about 1 %
 .control

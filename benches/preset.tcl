@@ -13,15 +13,10 @@ namespace eval ::preset {
     }
 }
 
-proc ::preset::env_of {name} { ::boxrip::ngspice::signoff_env $name preset }
-
 # simulate and print every figure as name = value
 proc ::preset::run {root} {
     variable names
-    set body [::boxrip::text_of [file join $root benches preset.spice] "the preset deck"]
-    set deck [join [list "* preset bench at [env_of SIGNOFF_CORNER] (benches/preset.tcl)" ".include [env_of SIGNOFF_HEADER]" \
-        ".include [env_of SIGNOFF_NETLIST]" [::boxrip::ngspice::stepped $body benches/preset.spice]] \n]
-    set text [::boxrip::ngspice::run [env_of SIGNOFF_DIR] preset $deck]
+    set text [::boxrip::ngspice::leaf_bench $root preset]
     set figures [::boxrip::ngspice::figures $text $names]
     foreach name $names { puts "$name = [dict get $figures $name]" }
 }

@@ -24,6 +24,9 @@ namespace eval ::ripple {
         fire mid  mid
     }
     variable measured {after_idle after_full neg mid}
+    # The taps are read this long after the freeze (s): a held H reaches TB through the tap's buffer, so a
+    # cell whose H fell just before FREEZEB's fall shows on TB only after it.
+    variable t_settle 1e-9
 }
 
 proc ::ripple::env_of {name} { ::boxrip::ngspice::signoff_env $name ripple }
@@ -60,13 +63,15 @@ proc ::ripple::out_node {chain k m} {
 }
 
 # The deck of PLAN: chains as extracted, held inputs on MIM capacitors, the replica's halves shorted after
-# sampling. Each measured conversion prints STOP and FREEZE from CLK falling, the replica's input at the
-# start edge, the taps low at FREEZE's crossing (np_TAG, nn_TAG, and each tap as low_TAG_pK, low_TAG_nK), and
-# the full-scale cell's arrival where VINN is the lowest input of the plan. With stop cell M given, it also
+# sampling. Each measured conversion prints STOP and the freeze (FREEZEB's fall) from CLK falling, FREEZE's
+# rise against FREEZEB's fall (skew_TAG_ps), the replica's input at the start edge, the taps high t_settle
+# after the freeze (np_TAG, nn_TAG, and each tap as fired_TAG_pK, fired_TAG_nK), and the full-scale cell's arrival
+# where VINN is the lowest input of the plan. With stop cell M given, it also
 # prints the start edge (start_TAG) and the first rise of every cell's OUT after it (out_TAG_CHAINK), as
-# absolute times, empty where none came.
+# absolute times, empty where none came; the replica's cells run to M.
 proc ::ripple::deck {header netlist vdd plan {m ""}} {
     variable cs
+    variable t_settle
     namespace upvar ::boxrip::arrival t_edge edge t_open t_open
     set t_sample [::boxrip::conversion::half_period]
     set gap $::boxrip::conversion::eval_gap
@@ -115,12 +120,12 @@ proc ::ripple::deck {header netlist vdd plan {m ""}} {
     set tp {}
     set tn {}
     for {set k 1} {$k <= $cells} {incr k} { lappend tp tp$k; lappend tn tn$k }
-    lappend lines "Xch start inp inn inra [join $tp] [join $tn] stop clk freeze clk phib pre vsupply 0 chains" ""
-    set saved {v(start) v(stop) v(freeze) v(inra)}
+    lappend lines "Xch start inp inn inra [join $tp] [join $tn] stop clk freeze freezeb clk phib pre vsupply 0 chains" ""
+    set saved {v(start) v(stop) v(freeze) v(freezeb) v(inra)}
     foreach k [concat $tp $tn] { lappend saved v($k) }
     if {$m ne ""} {
         foreach ch {p n r} {
-            for {set k 1} {$k <= $cells} {incr k} { lappend saved v([out_node $ch $k $m]) }
+            for {set k 1} {$k <= ($ch eq "r" ? $m : $cells)} {incr k} { lappend saved v([out_node $ch $k $m]) }
         }
     }
     lappend lines ".control" {*}[::boxrip::ngspice::control] "save [join $saved]" [::boxrip::ngspice::tran 50e-12 $t]
@@ -130,32 +135,37 @@ proc ::ripple::deck {header netlist vdd plan {m ""}} {
         set clk_fall [format %.6g [expr {$t0 + $t_sample}]]
         set td [format %.6g [expr {$t0 + $t_sample - 2 * $edge}]]
         lappend lines "meas tran stop_$tag when v(stop)=$half rise=1 td=$td" \
-            "meas tran frz_$tag when v(freeze)=$half rise=1 td=$td" \
+            "meas tran frz_$tag when v(freezeb)=$half fall=1 td=$td" \
+            "meas tran frzr_$tag when v(freeze)=$half rise=1 td=$td" \
             "let stop_${tag}_ns = (stop_$tag - $clk_fall) * 1e9" \
             "let freeze_${tag}_ns = (frz_$tag - $clk_fall) * 1e9" \
             "let delta_${tag}_ps = (frz_$tag - stop_$tag) * 1e12" \
+            "let skew_${tag}_ps = (frzr_$tag - frz_$tag) * 1e12" \
+            "let tset_$tag = frz_$tag + $t_settle" \
             "meas tran vrep_$tag find v(inra) when v(start)=$half rise=1 td=$td" \
             "echo \"stop_${tag}_ns = \$&stop_${tag}_ns\"" \
             "echo \"freeze_${tag}_ns = \$&freeze_${tag}_ns\"" \
             "echo \"delta_${tag}_ps = \$&delta_${tag}_ps\"" \
+            "echo \"skew_${tag}_ps = \$&skew_${tag}_ps\"" \
             "echo \"vrep_${tag} = \$&vrep_${tag}\""
         if {$vinn == $lowest} {
-            lappend lines "meas tran fs_$tag when v(tn$cells)=$half fall=1 td=$td" \
+            lappend lines "meas tran fs_$tag when v(tn$cells)=$half rise=1 td=$td" \
                 "let fs_${tag}_ns = (fs_$tag - $clk_fall) * 1e9" "echo \"fs_${tag}_ns = \$&fs_${tag}_ns\""
         }
         foreach ch {p n} {
             set sum {}
             for {set k 1} {$k <= $cells} {incr k} {
-                lappend lines "meas tran ${ch}${k}_$tag find v(t${ch}$k) when v(freeze)=$half rise=1 td=$td" \
-                    "let low_${tag}_${ch}$k = ${ch}${k}_$tag lt $half" "echo \"low_${tag}_${ch}$k = \$&low_${tag}_${ch}$k\""
-                lappend sum "low_${tag}_${ch}$k"
+                lappend lines "meas tran ${ch}${k}_$tag find v(t${ch}$k) at=\$&tset_$tag" \
+                    "let fired_${tag}_${ch}$k = ${ch}${k}_$tag gt $half" "echo \"fired_${tag}_${ch}$k = \$&fired_${tag}_${ch}$k\""
+                lappend sum "fired_${tag}_${ch}$k"
             }
             lappend lines "let n${ch}_$tag = [join $sum +]" "echo \"n${ch}_$tag = \$&n${ch}_$tag\""
         }
         if {$m ne ""} {
-            lappend lines "meas tran start_$tag when v(start)=$half rise=1 td=$td" "echo \"start_$tag = \$&start_$tag\""
+            lappend lines "meas tran start_$tag when v(start)=$half rise=1 td=$td" "echo \"start_$tag = \$&start_$tag\"" \
+                "echo \"freeze_at_$tag = \$&frz_$tag\""
             foreach ch {p n r} {
-                for {set k 1} {$k <= $cells} {incr k} {
+                for {set k 1} {$k <= ($ch eq "r" ? $m : $cells)} {incr k} {
                     lappend lines "meas tran out_${tag}_$ch$k when v([out_node $ch $k $m])=$half rise=1 td=$td" \
                         "echo \"out_${tag}_$ch$k = \$&out_${tag}_$ch$k\""
                 }
@@ -166,18 +176,20 @@ proc ::ripple::deck {header netlist vdd plan {m ""}} {
     return [join $lines \n]
 }
 
-# The figures of the run: every measured conversion's STOP, FREEZE, full-scale arrival and counts, and
-# t_fs_ns, the later of FREEZE's crossing and the full-scale cell, because the taps are captured at FREEZE
-proc ::ripple::report {text} {
+# The figures of the run: every measured conversion's STOP, freeze, skew, full-scale arrival and counts,
+# t_fs_ns, the later of the freeze and the full-scale cell, because the taps are captured at the freeze, and
+# skew_ps, the largest skew of FREEZE's rise from FREEZEB's fall either way. With VCM given, the replica's
+# input at the start edge against it, in mV.
+proc ::ripple::report {text {vcm ""}} {
     variable measured
     set out {}
     set fig [dict create]
     foreach tag $measured {
-        set names [list stop_${tag}_ns freeze_${tag}_ns delta_${tag}_ps vrep_$tag np_$tag nn_$tag]
+        set names [list stop_${tag}_ns freeze_${tag}_ns delta_${tag}_ps skew_${tag}_ps vrep_$tag np_$tag nn_$tag]
         if {$tag in {after_idle after_full}} { lappend names fs_${tag}_ns }
         foreach name $names {
             if {![regexp -line "^$name = (.*)\$" $text -> v] || ![string is double -strict [string trim $v]]} {
-                ::boxrip::fail "the simulation printed no number for $name: STOP, FREEZE or the full-scale cell never came"
+                ::boxrip::fail "the simulation printed no number for $name: STOP, FREEZE, FREEZEB or the full-scale cell never came"
             }
             dict set fig $name [string trim $v]
             lappend out "$name = [string trim $v]"
@@ -191,7 +203,46 @@ proc ::ripple::report {text} {
     }
     set stops [lmap tag {after_full neg mid} {dict get $fig stop_${tag}_ns}]
     lappend out [format "stop_spread_ps = %.2f" [expr {([tcl::mathfunc::max {*}$stops] - [tcl::mathfunc::min {*}$stops]) * 1e3}]]
+    set skew 0.0
+    foreach tag $measured { set skew [expr {max($skew, abs([dict get $fig skew_${tag}_ps]))}] }
+    lappend out [format "skew_ps = %.2f" $skew]
+    if {$vcm ne ""} {
+        foreach tag $measured { lappend out [format "vrep_%s_mv = %.2f" $tag [expr {([dict get $fig vrep_$tag] - $vcm) * 1e3}]] }
+    }
     lappend out [format "t_fs_ns = %.4f" $worst]
+    return [join $out \n]
+}
+
+# The fractional count of chain CH (p or n) at conversion TAG of a run with OUT times: the cells whose OUT
+# rose by the freeze, a run from cell 1, plus the share of the next cell's delay gone by at the freeze
+proc ::ripple::fractional {text tag ch} {
+    set cells [::boxrip::conversion::cells]
+    set tf [::boxrip::arrival::printed $text freeze_at_$tag]
+    set last [::boxrip::arrival::printed $text start_$tag]
+    if {$tf eq "" || $last eq ""} { ::boxrip::fail "conversion $tag has no freeze or no start edge" }
+    for {set k 1} {$k <= $cells} {incr k} {
+        set t [::boxrip::arrival::printed $text out_${tag}_$ch$k]
+        if {$t ne "" && $t <= $tf} {
+            if {$t < $last} { ::boxrip::fail "chain $ch at conversion $tag: cell $k rose before cell [expr {$k - 1}]" }
+            set last $t
+            continue
+        }
+        # the next cell never rose: the count is whole
+        if {$t eq ""} { return [expr {double($k - 1)}] }
+        return [expr {$k - 1 + ($tf - $last) / ($t - $last)}]
+    }
+    return [expr {double($cells)}]
+}
+
+# every measured conversion's fractional counts of P and N, and the difference between them at equal inputs
+# (mid-scale)
+proc ::ripple::fractional_report {text} {
+    variable measured
+    set out {}
+    foreach tag $measured {
+        foreach ch {p n} { lappend out [format "frac_%s_%s = %.3f" $ch $tag [fractional $text $tag $ch]] }
+    }
+    lappend out [format "frac_diff_mid = %.3f" [expr {[fractional $text mid p] - [fractional $text mid n]}]]
     return [join $out \n]
 }
 
@@ -217,23 +268,26 @@ proc ::ripple::usage_of {text} {
 }
 
 # The bench. ARGV may hold, for study runs, -vcm V (a common mode other than design/params/domino.tcl's),
-# and -conversions N with -cut NS (N conversions at mid-scale, the last ending NS after CLK falls) for the
-# cost of a conversion.
+# -conversions N with -cut NS (N conversions at mid-scale, the last ending NS after CLK falls) for the
+# cost of a conversion, and -fractional 1 for the fractional counts of P and N, from every cell's OUT.
 proc ::ripple::run {root argv} {
     set vdd [env_of SIGNOFF_VDD]
     set opts [::boxrip::options::parse "ripple bench" {
         vcm         {} positive {common mode (V)}
         conversions {} count    {conversions of a cost run}
         cut         {} positive {evaluation of the cost run's last conversion (ns)}
+        fractional  0  bit      {1: the fractional counts of P and N from every cell's OUT}
     } $argv]
     set vcm [dict get $opts vcm]
     if {$vcm eq ""} { set vcm [dict get [::boxrip::params::read $root domino code] vcm] }
     puts "vcm = $vcm"
     set n [dict get $opts conversions]
     if {$n eq ""} {
-        set deck [deck [env_of SIGNOFF_HEADER] [env_of SIGNOFF_NETLIST] $vdd [plan $vcm]]
+        set m [expr {[dict get $opts fractional] ? [dict get [::boxrip::params::read $root domino code] m] : ""}]
+        set deck [deck [env_of SIGNOFF_HEADER] [env_of SIGNOFF_NETLIST] $vdd [plan $vcm] $m]
         set text [::boxrip::ngspice::run [env_of SIGNOFF_DIR] ripple $deck]
-        puts [report $text]
+        puts [report $text $vcm]
+        if {$m ne ""} { puts [fractional_report $text] }
         puts [usage_of $text]
         return
     }

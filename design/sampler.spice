@@ -10,10 +10,10 @@
 * VDD        supply
 * VSS        ground, substrate and the guard ring
 .subckt sampler VINP VINN INP INN INRA INRB SAMP SAMPB SHRT VDD VSS
-* sampling switches (design/bootsw.spice)
+* sampling switches (design/bootsw.spice, and design/bootsw_r.spice for the halves of Cs_r)
 XSp   VINP  INP   SAMP  SAMPB VDD VSS bootsw
-XSra  VINP  INRA  SAMP  SAMPB VDD VSS bootsw
-XSrb  VINN  INRB  SAMP  SAMPB VDD VSS bootsw
+XSra  VINP  INRA  SAMP  SAMPB VDD VSS bootsw_r
+XSrb  VINN  INRB  SAMP  SAMPB VDD VSS bootsw_r
 XSn   VINN  INN   SAMP  SAMPB VDD VSS bootsw
 * sampling capacitors, bottom plates on VSS
 XCsp  INP   VSS   sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
@@ -24,7 +24,7 @@ XCsn  INN   VSS   sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 * An nfet alone: the shorted node settles near Vcm (0.65 V), where a pfet has little overdrive, and no
 * complement of SHRT is at hand. At 20 um the halves settle within 0.6 mV by the start edge at ss, 1.62 V, 85 C.
 XMs   INRA  SHRT  INRB  VSS   sky130_fd_pr__nfet_01v8 W=20 L=0.15
-* the replica chain's own VIN junctions on INRB: one off nfet a leaf of chain63, Mn's width
+* the replica chain's own VIN junctions on INRB: one off nfet a leaf of the replica, Mn's width
 XMd1   VSS   VSS   INRB  VSS   sky130_fd_pr__nfet_01v8 W=0.83 L=0.15
 XMd2   VSS   VSS   INRB  VSS   sky130_fd_pr__nfet_01v8 W=0.83 L=0.15
 XMd3   VSS   VSS   INRB  VSS   sky130_fd_pr__nfet_01v8 W=0.83 L=0.15
@@ -47,49 +47,4 @@ XMd19  VSS   VSS   INRB  VSS   sky130_fd_pr__nfet_01v8 W=0.83 L=0.15
 XMd20  VSS   VSS   INRB  VSS   sky130_fd_pr__nfet_01v8 W=0.83 L=0.15
 XMd21  VSS   VSS   INRB  VSS   sky130_fd_pr__nfet_01v8 W=0.83 L=0.15
 XMd22  VSS   VSS   INRB  VSS   sky130_fd_pr__nfet_01v8 W=0.83 L=0.15
-XMd23  VSS   VSS   INRB  VSS   sky130_fd_pr__nfet_01v8 W=0.83 L=0.15
-XMd24  VSS   VSS   INRB  VSS   sky130_fd_pr__nfet_01v8 W=0.83 L=0.15
-XMd25  VSS   VSS   INRB  VSS   sky130_fd_pr__nfet_01v8 W=0.83 L=0.15
-XMd26  VSS   VSS   INRB  VSS   sky130_fd_pr__nfet_01v8 W=0.83 L=0.15
-XMd27  VSS   VSS   INRB  VSS   sky130_fd_pr__nfet_01v8 W=0.83 L=0.15
-XMd28  VSS   VSS   INRB  VSS   sky130_fd_pr__nfet_01v8 W=0.83 L=0.15
-XMd29  VSS   VSS   INRB  VSS   sky130_fd_pr__nfet_01v8 W=0.83 L=0.15
-XMd30  VSS   VSS   INRB  VSS   sky130_fd_pr__nfet_01v8 W=0.83 L=0.15
-XMd31  VSS   VSS   INRB  VSS   sky130_fd_pr__nfet_01v8 W=0.83 L=0.15
-XMd32  VSS   VSS   INRB  VSS   sky130_fd_pr__nfet_01v8 W=0.83 L=0.15
-XMd33  VSS   VSS   INRB  VSS   sky130_fd_pr__nfet_01v8 W=0.83 L=0.15
-XMd34  VSS   VSS   INRB  VSS   sky130_fd_pr__nfet_01v8 W=0.83 L=0.15
-XMd35  VSS   VSS   INRB  VSS   sky130_fd_pr__nfet_01v8 W=0.83 L=0.15
-XMd36  VSS   VSS   INRB  VSS   sky130_fd_pr__nfet_01v8 W=0.83 L=0.15
-XMd37  VSS   VSS   INRB  VSS   sky130_fd_pr__nfet_01v8 W=0.83 L=0.15
-XMd38  VSS   VSS   INRB  VSS   sky130_fd_pr__nfet_01v8 W=0.83 L=0.15
-XMd39  VSS   VSS   INRB  VSS   sky130_fd_pr__nfet_01v8 W=0.83 L=0.15
-XMd40  VSS   VSS   INRB  VSS   sky130_fd_pr__nfet_01v8 W=0.83 L=0.15
-XMd41  VSS   VSS   INRB  VSS   sky130_fd_pr__nfet_01v8 W=0.83 L=0.15
-XMd42  VSS   VSS   INRB  VSS   sky130_fd_pr__nfet_01v8 W=0.83 L=0.15
-XMd43  VSS   VSS   INRB  VSS   sky130_fd_pr__nfet_01v8 W=0.83 L=0.15
-XMd44  VSS   VSS   INRB  VSS   sky130_fd_pr__nfet_01v8 W=0.83 L=0.15
-XMd45  VSS   VSS   INRB  VSS   sky130_fd_pr__nfet_01v8 W=0.83 L=0.15
-XMd46  VSS   VSS   INRB  VSS   sky130_fd_pr__nfet_01v8 W=0.83 L=0.15
-XMd47  VSS   VSS   INRB  VSS   sky130_fd_pr__nfet_01v8 W=0.83 L=0.15
-XMd48  VSS   VSS   INRB  VSS   sky130_fd_pr__nfet_01v8 W=0.83 L=0.15
-XMd49  VSS   VSS   INRB  VSS   sky130_fd_pr__nfet_01v8 W=0.83 L=0.15
-XMd50  VSS   VSS   INRB  VSS   sky130_fd_pr__nfet_01v8 W=0.83 L=0.15
-XMd51  VSS   VSS   INRB  VSS   sky130_fd_pr__nfet_01v8 W=0.83 L=0.15
-XMd52  VSS   VSS   INRB  VSS   sky130_fd_pr__nfet_01v8 W=0.83 L=0.15
-XMd53  VSS   VSS   INRB  VSS   sky130_fd_pr__nfet_01v8 W=0.83 L=0.15
-XMd54  VSS   VSS   INRB  VSS   sky130_fd_pr__nfet_01v8 W=0.83 L=0.15
-XMd55  VSS   VSS   INRB  VSS   sky130_fd_pr__nfet_01v8 W=0.83 L=0.15
-XMd56  VSS   VSS   INRB  VSS   sky130_fd_pr__nfet_01v8 W=0.83 L=0.15
-XMd57  VSS   VSS   INRB  VSS   sky130_fd_pr__nfet_01v8 W=0.83 L=0.15
-XMd58  VSS   VSS   INRB  VSS   sky130_fd_pr__nfet_01v8 W=0.83 L=0.15
-XMd59  VSS   VSS   INRB  VSS   sky130_fd_pr__nfet_01v8 W=0.83 L=0.15
-XMd60  VSS   VSS   INRB  VSS   sky130_fd_pr__nfet_01v8 W=0.83 L=0.15
-XMd61  VSS   VSS   INRB  VSS   sky130_fd_pr__nfet_01v8 W=0.83 L=0.15
-XMd62  VSS   VSS   INRB  VSS   sky130_fd_pr__nfet_01v8 W=0.83 L=0.15
-XMd63  VSS   VSS   INRB  VSS   sky130_fd_pr__nfet_01v8 W=0.83 L=0.15
-XMd64  VSS   VSS   INRB  VSS   sky130_fd_pr__nfet_01v8 W=0.83 L=0.15
-XMd65  VSS   VSS   INRB  VSS   sky130_fd_pr__nfet_01v8 W=0.83 L=0.15
-XMd66  VSS   VSS   INRB  VSS   sky130_fd_pr__nfet_01v8 W=0.83 L=0.15
-XMd67  VSS   VSS   INRB  VSS   sky130_fd_pr__nfet_01v8 W=0.83 L=0.15
 .ends sampler

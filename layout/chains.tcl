@@ -2,20 +2,29 @@
 # chains.tcl  Magic generator of the three chains and freeze driver
 # ----------------------------------------------------------------------------
 source [file join [file dirname [info script]] chain63.tcl]
+source [file join [file dirname [info script]] replica.tcl]
 source [file join [file dirname [info script]] freeze.tcl]
 
 namespace eval chains {
     namespace import ::rules::r
 
-    # rows from the bottom, with the instance and input names of each
+    # rows from the bottom, with the instance, cell, input and tap names of each and whether it is mirrored
+    # N is mirrored, so that P and N both turn their VDD side to the middle row, which holds the replica
+    # and the driver. Each signal chain then has the same neighbour on the same side, and none on the other.
     variable rows {
-        P {instance XP input VINP taps TP}
-        R {instance XR input VINR taps ""}
-        N {instance XN input VINN taps TN}
+        P {instance XP cell chain63 input VINP taps TP mirrored 0}
+        R {instance XR cell replica input VINR taps ""  mirrored 0}
+        N {instance XN cell chain63 input VINN taps TN mirrored 1}
     }
 
     # nets joined by a met2 column left of the chains, from the driver's side
-    variable columns {FREEZE VDD VSS PHIB PHI PRE START}
+    variable columns {FREEZE FREEZEB VDD VSS PHIB PHI PRE START}
+
+    # driver outputs that reach the axis between P and N on a met2 jog beside the driver, from its side
+    variable jogs {FREEZEB FREEZE}
+
+    # the leaf's met2 tracks that run to the columns
+    variable tracks {PHIB PHI PRE FREEZE FREEZEB}
 
     # spacings between a row's top and the next row's bottom, as {lower upper spacing}
     variable spacings [list \
@@ -44,18 +53,49 @@ proc chains::row_pitch {shapes spacings} {
     return [draw::snap [expr {ceil($pitch / [r grid] - 1e-9) * [r grid]}]]
 }
 
+# Bottom of each row, row -> y, for rows PITCH apart, cells HEIGHT tall whose VDD rail's top is at VDD_TOP
+# N, mirrored, faces the middle row's VDD rail across the gap that P's VDD rail keeps to its VSS rail.
+proc chains::bases {pitch height vdd_top} {
+    return [dict create P 0.0 R $pitch N [draw::snap [expr {2 * $pitch - $height + $vdd_top}]]]
+}
+
+# the axis between P and N, which the mirrored N makes their line of symmetry, for BASES and HEIGHT
+proc chains::axis {bases height} {
+    return [expr {([dict get $bases P] + [dict get $bases N] + $height) / 2.0}]
+}
+
+# a row's y for a cell's own Y
+proc chains::at {base height mirrored y} {
+    return [expr {$mirrored ? $base + $height - $y : $base + $y}]
+}
+
+# a cell's label box placed in a row at (X, BASE), as {layer x1 y1 x2 y2}
+proc chains::placed {box x base height mirrored} {
+    lassign $box layer x1 y1 x2 y2
+    set a [at $base $height $mirrored $y1]
+    set b [at $base $height $mirrored $y2]
+    return [list $layer [expr {$x1 + $x}] [expr {min($a, $b)}] [expr {$x2 + $x}] [expr {max($a, $b)}]]
+}
+
 # half the width and half the length of a via1 pad as Magic draws it, the length with the end enclosure
 proc chains::via_half_width {}  { return [expr {[r via1] / 2.0 + [r via1_enc]}] }
 proc chains::via_half_length {} { return [expr {[r via1] / 2.0 + [r via1_enc_end]}] }
 
-# x of the columns, of the chains' left edge and of the turns from the tracks, for a driver WIDTH wide
-# Returns {columns chain_x turn_x}, with columns as net -> x. The first column keeps met1 spacing from the
-# driver for its vias' pads. The turns keep met2 spacing from the last column, and the chains start one
-# via pad and one met1 spacing right of the turns.
+# x of the columns, of the chains' left edge, of the turns from the tracks and of the jogs, for a driver
+# WIDTH wide
+# Returns {columns chain_x turn_x jogs}, with columns and jogs as net -> x. The first jog keeps met1 spacing
+# from the driver for its vias' pads, and the columns follow the jogs at one pitch. The turns keep met2
+# spacing from the last column, and the chains start one via pad and one met1 spacing right of the turns.
 proc chains::channel {width} {
     variable columns
+    variable jogs
     set pitch [expr {2 * [via_half_width] + [r m2_s]}]
     set x [expr {$width + [r m1_s] + [via_half_length]}]
+    set jog_x {}
+    foreach net $jogs {
+        dict set jog_x $net $x
+        set x [expr {$x + $pitch}]
+    }
     set column_x {}
     foreach net $columns {
         dict set column_x $net $x
@@ -63,7 +103,7 @@ proc chains::channel {width} {
     }
     set last [dict get $column_x [lindex $columns end]]
     set turn [expr {$last + [via_half_width] + [r m2_s] + [via_half_length]}]
-    return [list $column_x [draw::snap [expr {$turn + [via_half_length] + [r m1_s]}]] [draw::snap $turn]]
+    return [list $column_x [draw::snap [expr {$turn + [via_half_length] + [r m1_s]}]] [draw::snap $turn] $jog_x]
 }
 
 # via1 from a horizontal met1 wire to a vertical met2 wire at (x, y)
@@ -88,131 +128,178 @@ proc chains::path {layer width points} {
     }
 }
 
-# centre of a label box's y, and the box moved by (dx, dy) as {layer x1 y1 x2 y2}
+# centre of a label box's y
 proc chains::mid {box} { return [expr {([lindex $box 2] + [lindex $box 4]) / 2.0}] }
-proc chains::moved {box dx dy} {
-    lassign $box layer x1 y1 x2 y2
-    return [list $layer [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+
+# Met1 wires of the channel, each {net x1 y1 x2 y2}, of different nets that overlap in x must keep met1
+# spacing in y; the first pair that does not is an error naming both.
+proc chains::check_legs {legs} {
+    foreach a $legs {
+        lassign $a net_a ax1 ay1 ax2 ay2
+        foreach b $legs {
+            lassign $b net_b bx1 by1 bx2 by2
+            if {$net_a eq $net_b || $ax1 >= $bx2 || $bx1 >= $ax2} { continue }
+            if {$by1 < $ay2 + [r m1_s] - 1e-9 && $ay1 < $by2 + [r m1_s] - 1e-9} {
+                error "chains::draw: the channel's met1 wires of $net_a (y $ay1 to $ay2 um) and $net_b\
+                    (y $by1 to $by2 um) are closer than the met1 spacing"
+            }
+        }
+    }
+}
+
+# a met1 leg from X1 to X2 at Y, a via pad wide, drawn and returned as {net x1 y1 x2 y2}
+proc chains::leg {net x1 x2 y} {
+    set h [via_half_width]
+    draw::net $net
+    draw::rect m1 $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+    return [list $net $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]]
 }
 
 proc chains::draw {args} {
     variable rows
     variable columns
+    variable tracks
     variable spacings
 
-    # The chain and the driver are drawn first, in this session, so that their sizes and ports are known.
-    set chain [chain63::draw {*}$args]
+    # The leaf, both chains and the driver are drawn first, in this session, so that their sizes and
+    # ports are known.
+    set leaf [domino_cell::leaf {*}$args]
+    set cell(chain63) [chain63::tiled $leaf]
     save chain63
+    set cell(replica) [replica::tiled $leaf]
+    save replica
     load freeze -silent
     set driver [freeze::draw {*}$args]
     save freeze
     load chains -silent
     draw::reset
-    set cells $chain63::cells
-    set ports [dict get $chain labels]
-    set pins  [dict get $driver labels]
-    set leaf  [dict get $chain leaf]
+    set cells   $chain63::cells
+    set pins    [dict get $driver labels]
+    set height  [dict get $leaf height]
+    set ports   [dict get $leaf labels]
+    foreach pin {STOP CLK FREEZE FREEZEB} {
+        if {![dict exists $pins $pin]} { error "chains::draw: the freeze driver has no $pin pin" }
+    }
 
     # ---- placement -------------------------------------------------------------------------------
-    # Rows are stacked without mirroring, the driver in the replica's row at the start end.
+    # The driver sits in the replica's row at the start end, left of the columns.
     set pitch [row_pitch [dict get $leaf shapes] $spacings]
-    lassign [channel [dict get $driver width]] column_x chain_x turn_x
-    set k 0
+    set base  [bases $pitch $height [lindex [dict get $ports VDD] 4]]
+    set driver_width [dict get $driver width]
+    lassign [channel $driver_width] column_x chain_x turn_x jog_x
     foreach {row spec} $rows {
-        dict set row_y $row [draw::snap [expr {$k * $pitch}]]
-        draw::setbox $chain_x [dict get $row_y $row] $chain_x [dict get $row_y $row]
-        getcell chain63
+        set y [dict get $base $row]
+        draw::setbox $chain_x $y $chain_x $y
+        getcell [dict get $spec cell] {*}[expr {[dict get $spec mirrored] ? "v" : ""}]
         identify [dict get $spec instance]
-        incr k
     }
-    set replica_y [dict get $row_y R]
+    set replica_y [dict get $base R]
     draw::setbox 0 $replica_y 0 $replica_y
     getcell freeze
     identify Xfrz
 
-    # ---- driver pins in the channel's free band --------------------------------------------------
-    # STOP and FREEZE leave the driver between the START and PHIB wires of the replica's row.
     set half_width  [via_half_width]
     set half_length [via_half_length]
-    set start_y     [mid [dict get $ports START]]
-    set phib_y      [mid [dict get $ports PHIB]]
-    set stop_y      [mid [dict get $pins STOP]]
-    set freeze_y    [mid [dict get $pins FREEZE]]
-    set lane        [expr {$start_y + 2 * $half_width + [r m2_s]}]
-    set band_low    [expr {$start_y + $half_width + [r m1_s] + $half_width}]
-    set band_high   [expr {$phib_y - $half_width - [r m1_s] - $half_width}]
-    foreach {name pin_y} [list STOP $stop_y FREEZE $freeze_y] {
-        if {$pin_y < $band_low - 1e-9 || $pin_y > $band_high + 1e-9} {
-            error "chains::draw: the driver's $name at y $pin_y um is outside the channel's free band\
-                ($band_low to $band_high um)"
-        }
-    }
-    if {$lane + $half_width + [r m2_s] > [lindex [dict get $ports VIN] 2] + 1e-9} {
-        error "chains::draw: STOP's met2 lane at y $lane um does not clear the VIN track"
-    }
+    set legs {}
+    set turns {}
 
     # ---- tracks to the turns, turns to the columns -----------------------------------------------
-    set track_x [expr {$chain_x + [lindex [dict get $ports VDD] 1]}]
     foreach {row spec} $rows {
-        set base [dict get $row_y $row]
-        foreach net {PHIB PHI PRE FREEZE} {
-            set track_y [expr {$base + [mid [dict get $ports $net]]}]
+        set y0 [dict get $base $row]
+        set mirrored [dict get $spec mirrored]
+        set labels [dict get $cell([dict get $spec cell]) labels]
+        foreach net $tracks {
+            set box [placed [dict get $labels $net] $chain_x $y0 $height $mirrored]
+            set track_y [mid $box]
             draw::net $net
             draw::rect m2 [expr {$turn_x - $half_length}] [expr {$track_y - $half_width}] \
-                $track_x [expr {$track_y + $half_width}]
+                [lindex $box 1] [expr {$track_y + $half_width}]
             draw::via1 $turn_x $track_y x
-            draw::rect m1 [dict get $column_x $net] [expr {$track_y - $half_width}] \
-                $turn_x [expr {$track_y + $half_width}]
+            lappend legs [leg $net [expr {[dict get $column_x $net] - $half_length}] \
+                              [expr {$turn_x + $half_length}] $track_y]
             turn [dict get $column_x $net] $track_y
             dict lappend joins $net $track_y
+            lappend turns $net $track_y
         }
 
         # START from the junction of XD2 and X1
-        set junction_y [expr {$base + $start_y}]
-        set junction_x [expr {$chain_x + [lindex [dict get $ports START] 1]}]
+        set box [placed [dict get $labels START] $chain_x $y0 $height $mirrored]
+        set junction_y [mid $box]
+        set junction_x [lindex $box 1]
         draw::net START
         draw::via1 $junction_x $junction_y x
         draw::rect m2 [expr {$turn_x - $half_length}] [expr {$junction_y - $half_width}] \
             $junction_x [expr {$junction_y + $half_width}]
         draw::via1 $turn_x $junction_y x
-        draw::rect m1 [dict get $column_x START] [expr {$junction_y - $half_width}] \
-            $turn_x [expr {$junction_y + $half_width}]
+        lappend legs [leg START [expr {[dict get $column_x START] - $half_length}] \
+                          [expr {$turn_x + $half_length}] $junction_y]
         turn [dict get $column_x START] $junction_y
         dict lappend joins START $junction_y
+        lappend turns START $junction_y
 
         # rails to their columns, and the replica's rails on to the driver
         foreach net {VDD VSS} {
-            set box [dict get $ports $net]
-            set left [expr {$row eq "R" ? [dict get $driver width] : [dict get $column_x $net] - $half_length}]
+            set box [placed [dict get $labels $net] $chain_x $y0 $height $mirrored]
+            set left [expr {$row eq "R" ? $driver_width : [dict get $column_x $net] - $half_length}]
             draw::net $net
-            draw::rect m1 $left [expr {$base + [lindex $box 2]}] [expr {$chain_x + [lindex $box 1]}] \
-                [expr {$base + [lindex $box 4]}]
-            turn [dict get $column_x $net] [expr {$base + [mid $box]}]
-            dict lappend joins $net [expr {$base + [mid $box]}]
+            draw::rect m1 $left [lindex $box 2] [lindex $box 1] [lindex $box 4]
+            lappend legs [list $net $left [lindex $box 2] [lindex $box 1] [lindex $box 4]]
+            turn [dict get $column_x $net] [mid $box]
+            dict lappend joins $net [mid $box]
         }
     }
 
-    # ---- driver: FREEZE out to its column, STOP from the replica ---------------------------------
-    set driver_width [dict get $driver width]
-    set out_y [expr {$replica_y + $freeze_y}]
-    draw::net FREEZE
-    draw::rect m1 $driver_width [expr {$out_y - $half_width}] [dict get $column_x FREEZE] \
-        [expr {$out_y + $half_width}]
-    turn [dict get $column_x FREEZE] $out_y
-    dict lappend joins FREEZE $out_y
+    # ---- driver: FREEZE and FREEZEB to their columns at the axis, STOP from the replica -----------
+    # Both outputs join their columns at the axis between P and N, so that each reaches P's and N's
+    # tracks over one length. Each leaves its pin on met1 and rises or falls to the axis on its own met2
+    # jog. FREEZEB crosses FREEZE's column at the axis on met1, beneath FREEZE, which reaches its column
+    # on met2.
+    set axis [axis $base $height]
+    foreach net {FREEZEB FREEZE} layer {m1 m2} {
+        set pin_y [expr {$replica_y + [mid [dict get $pins $net]]}]
+        set x [dict get $jog_x $net]
+        set column [dict get $column_x $net]
+        lappend legs [leg $net $driver_width [expr {$x + $half_length}] $pin_y]
+        turn $x $pin_y
+        draw::net $net
+        path m2 [expr {2 * $half_width}] [list [list $x $pin_y] [list $x $axis]]
+        if {$layer eq "m1"} {
+            turn $x $axis
+            lappend legs [leg $net [expr {$x - $half_length}] [expr {$column + $half_length}] $axis]
+            turn $column $axis
+        } else {
+            draw::rect m2 $x [expr {$axis - $half_width}] $column [expr {$axis + $half_width}]
+        }
+        dict lappend joins $net $axis
+    }
 
-    # STOP leaves the stop cell's OUT on met2, runs left in the lane above START's, and drops to met1
-    # at the turns.
-    set stop_out_x [expr {$chain_x + [lindex [dict get $ports STOP] 3]}]
+    # STOP leaves the stop cell's OUT on met2 just inside that cell, runs left in a lane between START's
+    # track and VIN's, and drops to met1 at the turns.
+    set start_y    [mid [dict get $ports IN]]
+    set lane       [expr {$start_y + 2 * $half_width + [r m2_s]}]
+    set vin_bottom [lindex [dict get $ports VIN] 2]
+    if {$lane + $half_width + [r m2_s] > $vin_bottom + 1e-9} {
+        error "chains::draw: STOP's met2 lane at y $lane um does not clear the VIN track"
+    }
+    set stop_box   [dict get $cell(replica) labels STOP]
+    set stop_out_x [expr {$chain_x + [lindex $stop_box 3] - $half_length}]
     set stop_out_y [expr {$replica_y + $start_y}]
     set lane_y     [expr {$replica_y + $lane}]
-    set drop_y     [expr {$replica_y + $stop_y}]
+    set drop_y     [expr {$replica_y + [mid [dict get $pins STOP]]}]
+    # The drop at the turns passes no other turn between the lane and the driver's STOP.
+    foreach {net y} $turns {
+        if {$y > min($lane_y, $drop_y) - 2 * $half_width - [r m2_s] + 1e-9 &&
+            $y < max($lane_y, $drop_y) + 2 * $half_width + [r m2_s] - 1e-9} {
+            error "chains::draw: STOP's drop from y $lane_y to $drop_y um meets $net's turn at y $y um"
+        }
+    }
     draw::net STOP
     turn $stop_out_x $stop_out_y
     path m2 [expr {2 * $half_width}] [list [list $stop_out_x $stop_out_y] [list $stop_out_x $lane_y] \
         [list $turn_x $lane_y] [list $turn_x $drop_y]]
     turn $turn_x $drop_y
-    draw::rect m1 $driver_width [expr {$drop_y - $half_width}] $turn_x [expr {$drop_y + $half_width}]
+    lappend legs [leg STOP $driver_width $turn_x $drop_y]
+    check_legs $legs
 
     # ---- columns ---------------------------------------------------------------------------------
     foreach net $columns {
@@ -224,31 +311,36 @@ proc chains::draw {args} {
     }
 
     # ---- labels: ports on metal ------------------------------------------------------------------
-    set bottom_y [dict get $row_y P]
-    draw::text START {*}[moved [lrange [dict get $ports START] 0 4] $chain_x $bottom_y] 1
+    # The shared inputs are labelled on their columns at the axis between P and N, as far from either.
+    foreach net {START PHI PHIB PRE VDD VSS} {
+        set x [dict get $column_x $net]
+        draw::text $net m2 [expr {$x - $half_width}] [expr {$axis - $half_width}] \
+            [expr {$x + $half_width}] [expr {$axis + $half_width}] 1
+    }
     foreach {row spec} $rows {
-        set base [dict get $row_y $row]
-        draw::text [dict get $spec input] {*}[moved [lrange [dict get $ports VIN] 0 4] $chain_x $base] 1
+        set y0 [dict get $base $row]
+        set mirrored [dict get $spec mirrored]
+        set labels [dict get $cell([dict get $spec cell]) labels]
+        draw::text [dict get $spec input] {*}[placed [dict get $labels VIN] $chain_x $y0 $height $mirrored] 1
         set prefix [dict get $spec taps]
         if {$prefix eq ""} { continue }
         for {set k 1} {$k <= $cells} {incr k} {
-            draw::text $prefix$k {*}[moved [lrange [dict get $ports T$k] 0 4] $chain_x $base] 1
+            draw::text $prefix$k {*}[placed [dict get $labels T$k] $chain_x $y0 $height $mirrored] 1
         }
     }
-    draw::text STOP {*}[moved [lrange [dict get $ports STOP] 0 4] $chain_x $replica_y] 1
-    draw::text CLK {*}[moved [lrange [dict get $pins CLK] 0 4] 0 $replica_y] 1
-    draw::text FREEZE {*}[moved [lrange [dict get $pins FREEZE] 0 4] 0 $replica_y] 1
-    foreach net {PHI PHIB PRE VDD VSS} {
-        draw::text $net {*}[moved [lrange [dict get $ports $net] 0 4] $chain_x $bottom_y] 1
-    }
+    draw::text STOP {*}[placed $stop_box $chain_x $replica_y $height 0] 1
+    draw::text CLK {*}[placed [dict get $pins CLK] 0 $replica_y $height 0] 1
 
-    # FREEZE at the far end of each signal chain, where the benches time it
-    lassign [dict get $ports FREEZE] layer - y1 - y2
-    set end_x [expr {$chain_x + [dict get $chain width]}]
+    # FREEZE and FREEZEB at the far end of each signal chain, where the benches time them
+    set labels [dict get $cell(chain63) labels]
+    set end_x [expr {$chain_x + [dict get $cell(chain63) width]}]
     foreach row {P N} {
-        set base [dict get $row_y $row]
-        draw::text FREEZE $layer [expr {$end_x - [r m2_w]}] [expr {$base + $y1}] $end_x [expr {$base + $y2}] 1
+        set mirrored [dict get $rows $row mirrored]
+        foreach net {FREEZE FREEZEB} {
+            lassign [placed [dict get $labels $net] 0 [dict get $base $row] $height $mirrored] layer - y1 - y2
+            draw::text $net $layer [expr {$end_x - [r m2_w]}] $y1 $end_x $y2 1
+        }
     }
-    set height [expr {[dict get $row_y N] + [dict get $chain height]}]
-    return [dict create width [format %.3f $end_x] height [format %.3f $height] labels $draw::labels]
+    set top [expr {[dict get $base N] + $height}]
+    return [dict create width [format %.3f $end_x] height [format %.3f $top] labels $draw::labels]
 }

@@ -77,12 +77,13 @@ proc domino_cell::draw {args} {
     set na_items [list {c VIN} {g IN} {c G}]                                               ;# Mn
     set nb_items [list {c G} {g PRE} [list c VSS $strap] {g PHI} {c OUT}]                  ;# Mpre, Mrst
 
-    # tap latch, left to right: FB's inverter, the clocked inverter, the clocked feedback inverter and
-    # the keeper
-    set nc_items [list {c FB} {g FREEZE} [list c VSS $strap] {g OUT} [list n X1 $pad_gap] {g FB} {c TB} \
-                      {g FREEZE} [list n X3 $pad_gap] {g TK} {c VSS} {g TB} [list c TK $strap_end]]
-    set pc_items [list {c FB} {g FREEZE} [list c VDD $strap] {g OUT} [list n X2 $pad_gap] {g FREEZE} {c TB} \
-                      {g FB} [list n X4 $pad_gap] {g TK} {c VDD} {g TB} [list c TK $strap_end]]
+    # tap, left to right: H's buffer onto TB, then the clocked inverter, its clocked pair next to H
+    # VSS's li1 runs down past OUT's gate contact and H's column up past FREEZEB's, so both regions are
+    # strap lengths. The p strip has the same lengths, so that H's and OUT's gates share one poly each.
+    set nc_items [list {c TB} {g H} [list c VSS $strap] {g OUT} [list n X1 $pad_gap] {g FREEZEB} \
+                      [list c H $strap_end]]
+    set pc_items [list {c TB} {g H} [list c VDD $strap] {g OUT} [list n X2 $pad_gap] {g FREEZE} \
+                      [list c H $strap_end]]
 
     # NB and PB end in one column to put both OUT contacts on one li1 line, and the other strip of each
     # row sits against them.
@@ -94,12 +95,12 @@ proc domino_cell::draw {args} {
     set xPB [expr {$x_out - [strip::length $pb_items $lp]}]
     set xPA [expr {$xPB - [r diff_s] - [strip::length $pa_items $l]}]
 
-    # latch strips, and the cell's edge, which encloses them in n-well and keeps diffusion spacing to
+    # tap strips, and the cell's edge, which encloses them in n-well and keeps diffusion spacing to
     # the next cell's strips
     set xNC [expr {$x_out + [r diff_s]}]
     set xPC $xNC
-    set latch_len [expr {max([strip::length $nc_items $l], [strip::length $pc_items $l])}]
-    set width [$snap [expr {$xNC + $latch_len + max([r diff_s] - $xL, [r nwell_enc_pdiff])}]]
+    set tap_len [expr {max([strip::length $nc_items $l], [strip::length $pc_items $l])}]
+    set width [$snap [expr {$xNC + $tap_len + max([r diff_s] - $xL, [r nwell_enc_pdiff])}]]
 
     # ---- y: rows, bottom to top ------------------------------------------------------------------
     set rail_c [expr {[r rail_w] / 2.0}]
@@ -161,13 +162,11 @@ proc domino_cell::draw {args} {
     draw::net PHIB
     poly_down $gPHIB $p_top $y_phib
     gate_to_track [lindex $gPHIB 2] $y_phib
-    # the latch's two p gates on FREEZE
+    # the tap's p gate on FREEZE
+    set gC2p [strip::find $PC g FREEZE]
     draw::net FREEZE
-    foreach nth {0 1} {
-        set g [strip::find $PC g FREEZE $nth]
-        poly_down $g $p_top $y_frz
-        gate_to_track [lindex $g 2] $y_frz
-    }
+    poly_down $gC2p $p_top $y_frz
+    gate_to_track [lindex $gC2p 2] $y_frz
     # IN, on met1 from the left edge
     draw::net IN
     poly_down $gIN $y_io $y_nb
@@ -206,7 +205,7 @@ proc domino_cell::draw {args} {
     }
 
     # ---- OUT: down to the IO row, on met1 to the right edge --------------------------------------
-    # OUT leaves on met1 in the IO row, at IN's height, so that cells abut. The latch's OUT gates take
+    # OUT leaves on met1 in the IO row, at IN's height, so that cells abut. The tap's OUT gates take
     # it from the same met1.
     set cNBO [strip::find $NB c OUT]
     set cPBO [strip::find $PB c OUT]
@@ -220,86 +219,59 @@ proc domino_cell::draw {args} {
     draw::poly_contact [lindex $gOUT 2] $y_io
     draw::mcon [lindex $gOUT 2] $y_io x
 
-    # ---- latch: gate columns across the channel --------------------------------------------------
-    # Gate contacts in the latch's channel sit on two rows: the low row clears the n strip and its
-    # contacts' li1, the high row the p strip and its contacts' li1.
+    # ---- tap: gate columns across the channel ----------------------------------------------------
+    # H's li1 row clears the tap's n strip and its contacts' li1. FREEZEB's gate contact and track sit as
+    # high as the p strip, its contacts' li1 and FREEZE's gate end allow, away from VIN's track.
+    set cVIN [strip::find $NA c VIN]
+    set y_vin [lindex $cVIN 5 end]
     set nc_top [expr {$y_nb + $wmin}]
     set pc_bot [expr {$p_top - $wmin}]
     set nc_li  [expr {[lindex [strip::find $NC c TB] 5 end] + $li_pad}]
     set pc_li  [expr {[lindex [strip::find $PC c TB] 5 0] - $li_pad}]
-    set y_lo [$snap [expr {max($nc_top + [r pc_diff_s] + $half_c, $nc_li + [r li_s] + $li_pad)}]]
-    set y_hi [$snap [expr {min($pc_bot - [r pc_pdiff_s] - $half_c, $pc_li - [r li_s] - $li_pad)}]]
+    set y_h    [$snap [expr {max($nc_top + [r pc_diff_s] + $half_c, $nc_li + [r li_s] + $li_pad)}]]
+    set y_frzb [$snap [expr {min($pc_bot - [r pc_pdiff_s] - $half_c, $pc_li - [r li_s] - $li_pad,
+                                 $pc_bot - [r poly_endcap] - [r poly_s] - $pad_h)}]]
+    set frzb_min [expr {max($y_h + [r li_w] / 2.0 + [r li_s] + $li_pad, $y_vin + [track_h] + [r m2_s])}]
+    if {$y_frzb < $frzb_min - 1e-9} {
+        error "domino_cell::draw: the tap's channel is too short for FREEZEB's row ($y_frzb < $frzb_min um)"
+    }
 
-    # n and p gates on one poly: FREEZE into FB, OUT, TK and TB
-    foreach {net nth} {FREEZE 0 OUT 0 TK 0 TB 0} {
+    # n and p gates on one poly: H and OUT
+    foreach net {H OUT} {
         draw::net $net
-        poly_down [strip::find $NC g $net $nth] $nc_top $pc_bot
+        poly_down [strip::find $NC g $net] $nc_top $pc_bot
     }
 
-    # FREEZE crosses from Mh2n's gate to Mc2p's on a poly jog between the two FB gate contacts.
-    set gC2n [strip::find $NC g FB]
-    set gH2p [strip::find $PC g FB]
-    set gH2n [strip::find $NC g FREEZE 1]
-    set gC2p [strip::find $PC g FREEZE 1]
-    set jog_lo [expr {$y_lo + $pad_h + [r poly_s] + [r poly_w] / 2.0}]
-    set jog_hi [expr {$y_hi - $pad_h - [r poly_s] - [r poly_w] / 2.0}]
-    if {$jog_lo > $jog_hi + 1e-9} {
-        error "domino_cell::draw: the latch's channel is too short for the FREEZE jog ($jog_lo > $jog_hi um)"
-    }
-    # The jog sits as high as it may, to keep FREEZE's poly beside OUT's gate short.
-    set y_jog [$snap $jog_hi]
-    set jh [expr {[r poly_w] / 2.0}]
-    draw::net FREEZE
-    draw::rect poly [lindex $gH2n 3] $nc_top [lindex $gH2n 4] [expr {$y_jog + $jh}]
-    draw::rect poly [lindex $gC2p 3] [expr {$y_jog - $jh}] [lindex $gH2n 4] [expr {$y_jog + $jh}]
-    draw::rect poly [lindex $gC2p 3] [expr {$y_jog - $jh}] [lindex $gC2p 4] $pc_bot
+    # FREEZEB: Mc2n's gate up to its track
+    set gC2n [strip::find $NC g FREEZEB]
+    draw::net FREEZEB
+    poly_down $gC2n $nc_top $y_frzb
+    gate_to_track [lindex $gC2n 2] $y_frzb
 
-    # FB: both drains at the left end, Mc2n's gate on the low row, Mh2p's on the high row
-    set cNCF [strip::find $NC c FB]
-    set cPCF [strip::find $PC c FB]
-    set xfb [lindex $cNCF 2]
-    set xc2 [lindex $gC2n 2]
-    set xh2 [lindex $gH2p 2]
-    draw::net FB
-    poly_down $gC2n $nc_top $y_lo
-    draw::poly_contact $xc2 $y_lo
-    poly_down $gH2p $y_hi $pc_bot
-    draw::poly_contact $xh2 $y_hi
-    draw::rect li [expr {$xfb - $lih}] [lindex $cNCF 5 end] [expr {$xfb + $lih}] $y_lo
-    draw::rect li [expr {$xfb - $lih}] $y_hi [expr {$xfb + $lih}] [lindex $cPCF 5 0]
-    draw::rect li [expr {$xfb - $lih}] [expr {$y_lo - $lih}] [expr {$xh2 + $lih}] [expr {$y_lo + $lih}]
-    draw::rect li [expr {$xfb - $lih}] [expr {$y_hi - $lih}] [expr {$xh2 + $lih}] [expr {$y_hi + $lih}]
-    draw::rect li [expr {$xh2 - $lih}] $y_lo [expr {$xh2 + $lih}] $y_hi
+    # H: both drains at the right end, the buffer's gates on H's row
+    set cNCH [strip::find $NC c H]
+    set cPCH [strip::find $PC c H]
+    set xh  [lindex $cNCH 2]
+    set xtg [lindex [strip::find $NC g H] 2]
+    draw::net H
+    draw::poly_contact $xtg $y_h
+    draw::rect li [expr {$xh - $lih}] [lindex $cNCH 5 end] [expr {$xh + $lih}] [lindex $cPCH 5 0]
+    draw::rect li [expr {$xtg - $lih}] [expr {$y_h - $lih}] [expr {$xh + $lih}] [expr {$y_h + $lih}]
 
-    # TK: both drains at the right end, the feedback gates on the low row
-    set cNCK [strip::find $NC c TK]
-    set cPCK [strip::find $PC c TK]
-    set xtk [lindex $cNCK 2]
-    set xh1 [lindex [strip::find $NC g TK] 2]
-    draw::net TK
-    draw::poly_contact $xh1 $y_lo
-    draw::rect li [expr {$xtk - $lih}] [lindex $cNCK 5 end] [expr {$xtk + $lih}] [lindex $cPCK 5 0]
-    draw::rect li [expr {$xh1 - $lih}] [expr {$y_lo - $lih}] [expr {$xtk + $lih}] [expr {$y_lo + $lih}]
-
-    # ---- TB: met1 strap between the two TB contacts, on to the keeper's gate ---------------------
+    # ---- TB: met1 strap between the two TB contacts ----------------------------------------------
+    # The strap is on met1 because li1 at TB's column would not clear H's gate contact.
     set cNCT [strip::find $NC c TB]
     set cPCT [strip::find $PC c TB]
     set tb_x [lindex $cNCT 2]
     set ytb0 [lindex $cNCT 5 end]
     set ytb1 [lindex $cPCT 5 0]
-    set xk [lindex [strip::find $NC g TB] 2]
     draw::net TB
     draw::mcon $tb_x $ytb0 y
     draw::mcon $tb_x $ytb1 y
     set m1w [expr {[r mcon] / 2.0 + [r m1_enc_mcon]}]
     draw::rect m1 [expr {$tb_x - $m1w}] $ytb0 [expr {$tb_x + $m1w}] $ytb1
-    draw::poly_contact $xk $y_hi
-    draw::mcon $xk $y_hi x
-    draw::rect m1 $tb_x [expr {$y_hi - $m1h}] $xk [expr {$y_hi + $m1h}]
 
     # ---- VIN: mcon and via1 on Mn's source, met2 track -------------------------------------------
-    set cVIN [strip::find $NA c VIN]
-    set y_vin [lindex $cVIN 5 end]
     draw::net VIN
     draw::mcon [lindex $cVIN 2] $y_vin y
     draw::via1 [lindex $cVIN 2] $y_vin x
@@ -330,7 +302,7 @@ proc domino_cell::draw {args} {
 
     # ---- met2 tracks, running through ------------------------------------------------------------
     set th [expr {[track_h] / 2.0}]
-    foreach {net y} [list VIN $y_vin PRE $y_pre PHI $y_phi PHIB $y_phib FREEZE $y_frz] {
+    foreach {net y} [list VIN $y_vin PRE $y_pre PHI $y_phi PHIB $y_phib FREEZE $y_frz FREEZEB $y_frzb] {
         draw::net $net
         draw::rect m2 0 [expr {$y - $th}] $width [expr {$y + $th}]
     }
@@ -340,7 +312,7 @@ proc domino_cell::draw {args} {
     draw::text IN m1 0 [expr {$y_io - $m1h}] $lw [expr {$y_io + $m1h}] 1
     draw::text OUT m1 [expr {$width - $lw}] [expr {$y_io - $m1h}] $width [expr {$y_io + $m1h}] 1
     draw::text TB m1 [expr {$tb_x - $m1w}] $ytb0 [expr {$tb_x + $m1w}] $ytb1 1
-    foreach {net y} [list VIN $y_vin PRE $y_pre PHI $y_phi PHIB $y_phib FREEZE $y_frz] {
+    foreach {net y} [list VIN $y_vin PRE $y_pre PHI $y_phi PHIB $y_phib FREEZE $y_frz FREEZEB $y_frzb] {
         draw::text $net m2 0 [expr {$y - $th}] $lw [expr {$y + $th}] 1
     }
     draw::text VSS m1 0 0 $lw [r rail_w] 1

@@ -16,26 +16,28 @@ namespace eval sampler {
         Csn  INN   31.5
     }
 
-    # switches under the capacitors: name, input, held node
+    # switches under the capacitors: name, input, held node, cell
+    # The replica's halves of Cs_r take bootsw_r, whose Msw is scaled to their capacitance.
     variable switches {
-        XSp   VINP  INP
-        XSra  VINP  INRA
-        XSrb  VINN  INRB
-        XSn   VINN  INN
+        XSp   VINP  INP   bootsw
+        XSra  VINP  INRA  bootsw_r
+        XSrb  VINN  INRB  bootsw_r
+        XSn   VINN  INN   bootsw
     }
 
     # Ms shorts INRA to INRB: two strips of two 5 um fingers each, one strip starting on each net, so that
     # both nets carry the same junctions.
     variable short_finger 5.0
 
-    # One dummy a leaf of chain63 stands for the replica chain's own Mn sources on INRB.
-    variable dummies      67
-    variable dummy_row    17
+    # One dummy a leaf of the replica chain, its M cells and end_dummies, stands for the chain's own Mn
+    # sources on INRB.
+    variable end_dummies  4
+    variable dummy_row    11
 
     # INRB's met2 comb between VSS lines. Its lines and their length are set so that INRB's extracted
-    # wiring exceeds INRA's by the 55.5 fF of chain63's VIN line (55.45 fF with c parasitics).
-    variable comb_lines   8
-    variable comb_len     18.8
+    # wiring exceeds INRA's by the 16.8 fF of the replica's VIN wiring (16.78 fF with c parasitics).
+    variable comb_lines   4
+    variable comb_len     10.45
 }
 
 # ---- shapes -------------------------------------------------------------------------------------
@@ -135,18 +137,18 @@ proc sampler::rail {dtype ctype x1 x2 y} {
 
 # ---- the switch cell ----------------------------------------------------------------------------
 
-# bootsw drawn and saved in this session from the boot sizes BOOT; returns its width, height and port
-# boxes in its own frame
-proc sampler::switch_cell {boot} {
-    load bootsw -silent
+# switch cell CELL drawn and saved in this session from the boot sizes BOOT; returns its width, height and
+# port boxes in its own frame
+proc sampler::switch_cell {cell boot} {
+    load $cell -silent
     set info [bootsw::draw {*}$boot]
-    save bootsw
+    save $cell
     set ports {}
     foreach net {VIN VOUT CK CKB VDD VSS} {
-        if {![dict exists $info labels $net]} { error "sampler: bootsw has no port $net" }
+        if {![dict exists $info labels $net]} { error "sampler: $cell has no port $net" }
         dict set ports $net [lrange [dict get $info labels $net] 0 4]
     }
-    return [dict create width [dict get $info width] height [dict get $info height] ports $ports]
+    return [dict create name $cell width [dict get $info width] height [dict get $info height] ports $ports]
 }
 
 # a port box of the switch as {layer x1 y1 x2 y2}, refused unless it touches the edge SIDE (left or right)
@@ -155,7 +157,7 @@ proc sampler::edge_port {sw net side} {
     lassign $box layer x1 y1 x2 y2
     set tol [expr {[r grid] / 2.0}]
     set at [expr {$side eq "left" ? abs($x1) < $tol : abs($x2 - [dict get $sw width]) < $tol}]
-    if {!$at} { error "sampler: bootsw's $net port does not reach its $side edge ($box)" }
+    if {!$at} { error "sampler: [dict get $sw name]'s $net port does not reach its $side edge ($box)" }
     return $box
 }
 
@@ -165,20 +167,23 @@ proc sampler::draw {args} {
     variable caps
     variable switches
     variable short_finger
-    variable dummies
+    variable end_dummies
     variable dummy_row
     variable comb_lines
     variable comb_len
-    # The dummies take the leaf's Mn size from design/params/domino.tcl; the switch takes the boot sizes.
+    # The dummies take the leaf's Mn size and the replica's length from design/params/domino.tcl; the
+    # switches take the boot sizes, bootsw_r those of the replica's set.
     variable root
     set leaf [::boxrip::params::read $root domino]
     set wn [dict get $leaf wn]
     set l  [dict get $leaf l]
+    set dummies [expr {[dict get [::boxrip::params::read $root domino code] m] + $end_dummies}]
     set snap draw::snap
 
-    set sw [switch_cell $args]
-    set swW [dict get $sw width]
-    set swH [dict get $sw height]
+    set cells [dict create bootsw [switch_cell bootsw $args] bootsw_r [switch_cell bootsw_r [::boxrip::boot::read_replica $root]]]
+    set swH 0.0
+    dict for {cell info} $cells { set swH [expr {max($swH, [dict get $info height])}] }
+    foreach {name in out cell} $switches { dict set sw $name [dict get $cells $cell] }
     load sampler -silent
     draw::reset
 
@@ -201,12 +206,13 @@ proc sampler::draw {args} {
     set x_ring2 [expr {$x - [r cap_s] + [r ring_cap_s] + [r ring_m1] / 2.0}]
     set width [$snap [expr {$x_ring2 + [r ring_m1]}]]
     set swx {}
-    foreach {name in out} $switches {cname cnet s} $caps {
-        dict set swx $name [$snap [expr {[dict get $capx $cname] + ($s - $swW) / 2.0}]]
+    foreach {name in out cell} $switches {cname cnet s} $caps {
+        dict set swx $name [$snap [expr {[dict get $capx $cname] + ($s - [dict get $sw $name width]) / 2.0}]]
     }
     set col [r column_off]
     set reach [expr {$col + 2 * [r column_pitch] + [r m3_w]}]
     foreach {name x} $swx {
+        set swW [dict get $sw $name width]
         if {$x - $reach < $x_ring + [r ring_m1] || $x + $swW + $reach > $x_ring2 - [r ring_m1]} {
             error "sampler: switch $name ([format %.2f $swW] um wide) and its columns do not fit inside the ring"
         }
@@ -248,7 +254,7 @@ proc sampler::draw {args} {
 
     # ---- capacitors and their leads to the held nodes --------------------------------------------
     set y_cap0 [$snap $y_cap]
-    foreach {name net s} $caps {name2 in out} $switches {
+    foreach {name net s} $caps {name2 in out cell} $switches {
         draw::net $net
         set xc [dict get $capx $name]
         mim $xc $y_cap0 $s
@@ -260,36 +266,48 @@ proc sampler::draw {args} {
     }
 
     # ---- switches ---------------------------------------------------------------------------------
-    foreach {name in out} $switches {
+    foreach {name in out cell} $switches {
         draw::setbox [dict get $swx $name] $y_row [dict get $swx $name] $y_row
-        getcell bootsw child 0 0
+        getcell $cell child 0 0
         identify $name
     }
     draw::reset
     draw::net ""
 
-    # supply rails bridged from switch to switch; bootsw's rails run across its whole width
+    # Supply rails bridged from switch to switch; a switch's rails run across its whole width. Msw's
+    # finger sets a switch's n row, so the VDD rails of bootsw and bootsw_r lie a grid step or two apart,
+    # and each bridge takes the band that both rails cover.
     set names [dict keys $swx]
     foreach net {VDD VSS} {
-        lassign [edge_port $sw $net left] layer x1 y1 x2 y2
         draw::net $net
         for {set k 1} {$k < [llength $names]} {incr k} {
-            set xa [expr {[dict get $swx [lindex $names [expr {$k - 1}]]] + $swW}]
-            set xb [dict get $swx [lindex $names $k]]
+            set a [lindex $names [expr {$k - 1}]]
+            set b [lindex $names $k]
+            lassign [edge_port [dict get $sw $a] $net left] layer a1 a2 a3 a4
+            lassign [edge_port [dict get $sw $b] $net left] - b1 b2 b3 b4
+            set y1 [expr {max($a2, $b2)}]
+            set y2 [expr {min($a4, $b4)}]
+            if {$y2 - $y1 < [r m1_w] - 1e-9} {
+                error "sampler: the $net rails of $a and $b share no band of met1 width ($a2 to $a4 against $b2 to $b4 um)"
+            }
+            set xa [expr {[dict get $swx $a] + [dict get $sw $a width]}]
+            set xb [dict get $swx $b]
             draw::rect $layer $xa [expr {$y_row + $y1}] $xb [expr {$y_row + $y2}]
+            if {$k == 1} { dict set bridge $net [list $layer $xa $y1] }
         }
     }
 
     # Every other port leaves its edge on a stub of its own layer to a met3 column, the nearest column
     # first, and the column runs up to a lead or down to a bus.
     set buses {}
-    foreach {name in out} $switches {
+    foreach {name in out cell} $switches {
         set x0 [dict get $swx $name]
+        set swW [dict get $sw $name width]
         set next {left 0 right 0}
         foreach {port net} [list VOUT $out VIN $in CK SAMP CKB SAMPB] {
-            lassign [dict get $sw ports $port] layer x1 y1 x2 y2
+            lassign [dict get $sw $name ports $port] layer x1 y1 x2 y2
             set side [expr {abs($x1) < [r grid] / 2.0 ? "left" : "right"}]
-            edge_port $sw $port $side
+            edge_port [dict get $sw $name] $port $side
             set k [dict get $next $side]
             dict incr next $side
             set off [expr {$col + $k * [r column_pitch]}]
@@ -465,7 +483,7 @@ proc sampler::draw {args} {
     set y_tap [expr {$y_short - [r rail_w] / 2.0}]
     rail psd psc $x_rail [expr {$x_hi + [r short_margin]}] $y_tap
     draw::via1 $x_vss $y_short x
-    lassign [edge_port $sw VSS left] layer x1 y1 x2 y2
+    lassign [edge_port [dict get $sw XSp] VSS left] layer x1 y1 x2 y2
     draw::rect $layer $x_rail [expr {$y_row + $y1}] [dict get $swx XSp] [expr {$y_row + $y2}]
     draw::via1 $x_vss [expr {$y_row + ($y1 + $y2) / 2.0}] x
     draw::via1 $x_vss $y_ring x
@@ -473,16 +491,14 @@ proc sampler::draw {args} {
         [expr {$x_ring + [r ring_m1] / 2.0}] [expr {$y_ring + [r ring_m1] / 2.0}] 1
 
     # ---- labels: ports on metal ----------------------------------------------------------------------
-    foreach {name in out} $switches {
+    foreach {name in out cell} $switches {
         set xo [dict get $column $name VOUT]
         set yo [dict get $column $name VOUT_y]
         draw::text $out m3 [expr {$xo - $m3w / 2.0}] [expr {$yo - $m3w / 2.0}] [expr {$xo + $m3w / 2.0}] \
             [expr {$yo + $m3w / 2.0}] 1
     }
-    foreach {net port} {VDD VDD} {
-        lassign [dict get $sw ports $port] layer x1 y1 x2 y2
-        set xa [expr {[dict get $swx XSp] + $swW}]
-        draw::text $net $layer $xa [expr {$y_row + $y1}] [expr {$xa + [r m1_w]}] [expr {$y_row + $y2}] 1
-    }
+    # VDD on the first bridge, right of XSp
+    lassign [dict get $bridge VDD] layer xa y1
+    draw::text VDD $layer $xa [expr {$y_row + $y1}] [expr {$xa + [r m1_w]}] [expr {$y_row + $y1 + [r m1_w]}] 1
     return [dict create width $width height $height labels $draw::labels]
 }

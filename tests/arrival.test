@@ -9,14 +9,14 @@ namespace eval ::arrivaltest {
 }
 source [file join $::arrivaltest::root tool boxrip load.tcl]
 
-# printed output of one conversion: tap K falls at 25 + K/10 ns where K <= FIRED, start at 25 ns
+# printed output of one conversion: tap K rises at 25 + K/10 ns where K <= FIRED, start at 25 ns
 proc ::arrivaltest::text {fired {extra {}}} {
     set lines [list "tstart_1 = 2.5e-08" "tend_1 = 6.48e-08"]
     for {set k 1} {$k <= 63} {incr k} {
         if {$k <= $fired} {
-            lappend lines [format "tap_1_%d = %.6g" $k [expr {25e-9 + $k * 1e-10}]] "low_1_$k = 1"
+            lappend lines [format "tap_1_%d = %.6g" $k [expr {25e-9 + $k * 1e-10}]] "fired_1_$k = 1"
         } else {
-            lappend lines "tap_1_$k = " "low_1_$k = 0"
+            lappend lines "tap_1_$k = " "fired_1_$k = 0"
         }
     }
     lappend lines "arrival_done = 1"
@@ -25,32 +25,32 @@ proc ::arrivaltest::text {fired {extra {}}} {
 
 # ---- reading a run ----------------------------------------------------------------
 
-test rows-1 {arrivals are taken from the start edge; taps that never fell are none} -body {
+test rows-1 {arrivals are taken from the start edge; taps that never rose are none} -body {
     set row [lindex [::boxrip::arrival::rows [::arrivaltest::text 3] 1] 0]
     list [lrange $row 0 3] [llength $row]
 } -result {{1e-10 2e-10 3e-10 none} 63}
 
-test rows-2 {a tap that is low but never fell fails} -body {
-    ::boxrip::arrival::rows [::arrivaltest::text 3 {"low_1_4 = 0" "low_1_4 = 1"}] 1
-} -returnCodes error -result {tap 4 of conversion 1 is low but never fell}
+test rows-2 {a tap that is high but never rose fails} -body {
+    ::boxrip::arrival::rows [::arrivaltest::text 3 {"fired_1_4 = 0" "fired_1_4 = 1"}] 1
+} -returnCodes error -result {tap 4 of conversion 1 is high but never rose}
 
-test rows-3 {a tap that fell but is high at the end fails} -body {
-    ::boxrip::arrival::rows [::arrivaltest::text 3 {"low_1_2 = 1" "low_1_2 = 0"}] 1
-} -returnCodes error -result {tap 2 of conversion 1 fell but is high at the end}
+test rows-3 {a tap that rose but is low at the end fails} -body {
+    ::boxrip::arrival::rows [::arrivaltest::text 3 {"fired_1_2 = 1" "fired_1_2 = 0"}] 1
+} -returnCodes error -result {tap 2 of conversion 1 rose but is low at the end}
 
-test rows-8 {a tap that falls after the end of the window counts as never} -body {
+test rows-8 {a tap that rises after the end of the window counts as never} -body {
     set row [lindex [::boxrip::arrival::rows [::arrivaltest::text 3 {"tap_1_4 = " "tap_1_4 = 6.49e-08"}] 1] 0]
     lrange $row 2 4
 } -result {3e-10 none none}
 
-test rows-9 {a tap that falls at the end, within the printed digits, counts as never} -body {
-    set row [lindex [::boxrip::arrival::rows [::arrivaltest::text 3 {"tap_1_3 = 2.53e-08" "tap_1_3 = 6.48e-08" "low_1_3 = 1" "low_1_3 = 0"}] 1] 0]
+test rows-9 {a tap that rises at the end, within the printed digits, counts as never} -body {
+    set row [lindex [::boxrip::arrival::rows [::arrivaltest::text 3 {"tap_1_3 = 2.53e-08" "tap_1_3 = 6.48e-08" "fired_1_3 = 1" "fired_1_3 = 0"}] 1] 0]
     lrange $row 1 3
 } -result {2e-10 none none}
 
-test rows-10 {a tap that fell well before the end and is high again fails} -body {
-    ::boxrip::arrival::rows [::arrivaltest::text 3 {"tap_1_3 = 2.53e-08" "tap_1_3 = 6.4e-08" "low_1_3 = 1" "low_1_3 = 0"}] 1
-} -returnCodes error -result {tap 3 of conversion 1 fell but is high at the end}
+test rows-10 {a tap that rose well before the end and is low again fails} -body {
+    ::boxrip::arrival::rows [::arrivaltest::text 3 {"tap_1_3 = 2.53e-08" "tap_1_3 = 6.4e-08" "fired_1_3 = 1" "fired_1_3 = 0"}] 1
+} -returnCodes error -result {tap 3 of conversion 1 rose but is low at the end}
 
 test rows-4 {a run that did not finish its measures fails} -body {
     ::boxrip::arrival::rows [::arrivaltest::text 3 {"arrival_done = 1" ""}] 1
@@ -61,8 +61,8 @@ test rows-5 {a garbled figure fails} -body {
 } -returnCodes error -result {the run printed tap_1_2 = '2.52e-0x', not a number}
 
 test rows-6 {a missing figure fails} -body {
-    ::boxrip::arrival::rows [::arrivaltest::text 3 {"low_1_9 = 0" ""}] 1
-} -returnCodes error -result {the run printed no low_1_9}
+    ::boxrip::arrival::rows [::arrivaltest::text 3 {"fired_1_9 = 0" ""}] 1
+} -returnCodes error -result {the run printed no fired_1_9}
 
 test rows-7 {a conversion without a start edge fails} -body {
     ::boxrip::arrival::rows [::arrivaltest::text 3 {"tstart_1 = 2.5e-08" "tstart_1 = "}] 1

@@ -164,6 +164,78 @@ test params-1 {missing sizes are refused, and a size that is not positive too} -
     list {*}$m1 [catch {::boxrip::boot::read_params $dir} m] $m
 } -cleanup { file delete -force $dir } -result {1 {no sizes for boot (design/params/boot.tcl); type boxrip size boot} 1 {design/params/boot.tcl has no positive wsw; type boxrip size boot}}
 
+# ---- the replica's switch -----------------------------------------------------------
+
+# 1 where G of the switch of SIZES with C_b side SIDE and WIRING stands at least as high above VIN as in
+# the full switch of design/params/boot.tcl, at every corner and at the inputs the sizer quotes
+proc ::boottest::as_high {sizes wiring} {
+    variable root
+    set full [::boxrip::boot::read_params $root]
+    set vcm [dict get [::boxrip::params::read $root domino code] vcm]
+    set specs [::boxrip::corners::read $root]
+    dict for {corner c} $specs {
+        set tab [::boxrip::devices::load $root sky130 $corner]
+        set vdd [dict get $c vdd]
+        foreach vin [::boxrip::boot::points $vcm 0.6] {
+            set level [::boxrip::boot::vgs [::boxrip::boot::parts $tab $full] [::boxrip::boot::mim $tab [dict get $full cb]] $vdd $vin]
+            set own [::boxrip::boot::vgs [::boxrip::boot::parts $tab $sizes $wiring] [::boxrip::boot::mim $tab [dict get $sizes cb]] $vdd $vin]
+            if {$own < $level} { return 0 }
+        }
+    }
+    return 1
+}
+
+test replica-1 {bootsw_r's Msw is bootsw's times the capacitance of a half of Cs_r against Cs (0.5031, the MIM model's), on the grid of widths tried} -body {
+    set full [::boxrip::boot::read_params $::boottest::root]
+    set own [::boxrip::boot::read_replica $::boottest::root]
+    set tab [::boxrip::devices::load $::boottest::root sky130 tt]
+    set ratio [::boxrip::boot::replica_ratio]
+    set step $::boxrip::boot::w_step
+    set k [expr {([dict get $own wsw] - [dict get $full wmin]) / $step}]
+    list [format %.4f $ratio] [::boottest::near $ratio [expr {[::boxrip::boot::mim $tab 22.3] / [::boxrip::boot::mim $tab 31.5]}] 1e-9] \
+        [expr {abs([dict get $own wsw] - $ratio * [dict get $full wsw]) <= $step / 2.0 + 1e-9}] [expr {abs($k - round($k)) < 1e-6}] \
+        [dict get $own wsw] [expr {[dict get $own wsw] >= [dict get $full wmin]}]
+} -result {0.5031 1 1 1 2.12 1}
+
+test replica-2 {bootsw_r's C_b is the smallest side on the grid at which G stands as high as in bootsw; C_b scaled by the ratio would leave it lower} -body {
+    set full [::boxrip::boot::read_params $::boottest::root]
+    set own [::boxrip::boot::read_replica $::boottest::root]
+    set wiring $::boxrip::boot::drawn_replica
+    set side [dict get $own cb]
+    set scaled [format %.2f [expr {([dict get $full cb] + $::boxrip::boot::mim_dw) * sqrt([::boxrip::boot::replica_ratio]) - $::boxrip::boot::mim_dw}]]
+    list $side [::boottest::as_high $own $wiring] \
+        [::boottest::as_high [dict replace $own cb [expr {$side - $::boxrip::boot::mim_step}]] $wiring] \
+        $scaled [::boottest::as_high [dict replace $own cb $scaled] $wiring] [expr {$side < [dict get $full cb]}]
+} -result {4.95 1 0 3.93 0 1}
+
+test replica-3 {bootsw_r equals bootsw but for its name, Msw and C_b, and the committed one a fresh render, in process and from the command line} -body {
+    set committed [string trimright [::boottest::read_text [file join $::boottest::root design bootsw_r.spice]] \n]
+    set fresh [exec [info nameofexecutable] [file join $::boottest::root tool boxrip netlist.tcl] bootsw_r]
+    set own [::boxrip::boot::read_replica $::boottest::root]
+    set full [split [::boottest::read_text [file join $::boottest::root design bootsw.spice]] \n]
+    set diff {}
+    foreach a $full b [split $committed \n] { if {$a ne $b} { lappend diff [lindex $b 0] } }
+    list [expr {$committed eq [::boxrip::netlist::bootsw $own bootsw_r]}] [expr {$committed eq [string trimright $fresh \n]}] \
+        $diff [regexp -line "^XMsw .* W=[dict get $own wsw] L=" $committed] \
+        [regexp -line "^XCb .* w=[dict get $own cb] l=[dict get $own cb]\$" $committed]
+} -result {1 1 {* * .subckt XMsw XCb .ends} 1 1}
+
+test replica-4 {a params file without the replica's set, or with a size that is not positive, is refused; an unknown cell fails} -setup {
+    set dir [file join [temporaryDirectory] boot_replica]
+    file delete -force $dir
+    file mkdir [file join $dir design params]
+} -body {
+    set path [file join $dir design params boot.tcl]
+    set fh [open $path w]
+    puts $fh "set boot {wsw 4.22 wbot 0.42 l 0.15 wmin 0.42 lslow 1.0 cb 5.6 diffusion 0.29}"
+    close $fh
+    set m1 [list [catch {::boxrip::boot::read_replica $dir} m] $m]
+    set fh [open $path a]
+    puts $fh "set replica {wsw 2.12 cb 0}"
+    close $fh
+    list {*}$m1 [catch {::boxrip::boot::read_replica $dir} m] $m [catch {::boxrip::netlist::bootsw [::boxrip::boot::read_params $dir] bootsw_x} m] $m
+} -cleanup { file delete -force $dir } -match glob -result {1 {*design/params/boot.tcl cannot be read as the sizes of boot (it sets no replica)} 1 {design/params/boot.tcl has no positive cb in replica; type boxrip size boot} 1 {netlist: no switch cell 'bootsw_x'; cells: bootsw, bootsw_r}}
+
 # ---- refusals of size boot ------------------------------------------------------------
 
 foreach {name args line} {

@@ -118,9 +118,9 @@ test netlist-2 {the committed chain63 equals a fresh render with the stop cell o
     expr {[string trimright $committed \n] eq [::boxrip::netlist::chain 63 $m]}
 } -result 1
 
-test netlist-4 {the committed freeze driver and chains equal fresh renders} -body {
+test netlist-4 {the committed replica, freeze driver and chains equal fresh renders} -body {
     set out {}
-    foreach cell {freeze chains} {
+    foreach cell {replica freeze chains} {
         set fh [open [file join $::chartest::root design $cell.spice]]
         set committed [read $fh]
         close $fh
@@ -128,11 +128,35 @@ test netlist-4 {the committed freeze driver and chains equal fresh renders} -bod
         lappend out [expr {[string trimright $committed \n] eq [string trimright $fresh \n]}]
     }
     set out
-} -result {1 1}
+} -result {1 1 1}
 
 test netlist-3 {a stop cell outside the chain fails} -body {
     ::boxrip::netlist::chain 63 63
 } -returnCodes error -result {the stop cell M '63' is not a cell from 1 to 62}
+
+test netlist-5 {the leaf: 12 devices, the clocked pair's drains on H, its gates on FREEZE and FREEZEB, TB buffered from H} -body {
+    set lines [lsearch -all -inline -regexp [split [::boxrip::netlist::domino_cell [::boxrip::params::read $::chartest::root domino]] \n] {^XM}]
+    set by [dict create]
+    foreach line $lines { dict set by [lindex $line 0] [lrange $line 1 3] }
+    list [llength $lines] [dict get $by XMc2n] [dict get $by XMc2p] [dict get $by XMtn] [dict get $by XMtp] \
+        [llength [lsearch -all -regexp $lines {^XM\S+\s+\S+\s+OUT\s}]]
+} -result {12 {H FREEZEB X1} {H FREEZE X2} {TB H VSS} {TB H VDD} 2}
+
+test netlist-6 {the replica: M signal cells and two dummies at each end, STOP the last signal cell's OUT, no input tied to STOP} -body {
+    set lines [lsearch -all -inline -regexp [split [::boxrip::netlist::replica 18] \n] {^X}]
+    list [llength $lines] [lrange [lindex $lines end-2] 0 2] [lrange [lindex $lines end-1] 0 1] \
+        [llength [lsearch -all -regexp $lines {^\S+\s+STOP\s}]]
+} -result {22 {X18 o17 STOP} {XD3 VSS} 0}
+
+test netlist-7 {a replica without a whole stop cell fails} -body {
+    ::boxrip::netlist::replica 0
+} -returnCodes error -result {the stop cell M '0' is not a whole number from 1}
+
+test params-3 {a freeze driver without its FREEZEB stage fails} -setup {
+    set d [::chartest::scratch [list design/params/domino.tcl "set freeze \{nor_wn 0.42 nor_wp 1.26 inv1_wn 2.08 inv1_wp 4.16 inv2_wn 1.73 inv2_wp 3.46 inv3_wn 6.00 inv3_wp 30.01 tg_wn 0.87 tg_wp 4.33 inv4_wp 12.00 cross_wn 3.00 cross_wp 6.00\}\n"]]
+} -body {
+    ::boxrip::params::read $d domino freeze
+} -cleanup { file delete -force $d } -returnCodes error -result {design/params/domino.tcl has no positive inv4_wn in freeze; type boxrip size domino}
 
 test params-2 {a code set without M fails} -setup {
     set d [::chartest::scratch [list design/params/domino.tcl "set domino \{wn 0.83 wp 0.83 wmin 0.42 l 0.15 lp 0.15\}\nset code \{vcm 0.4\}\n"]]

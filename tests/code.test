@@ -145,22 +145,51 @@ test count-3 {a replica that never reaches its stop cell freezes at CLK rising} 
         [::codetest::near [::boxrip::transfer::freeze_time 10e-9 100e-12 24.5e-9] 10.1e-9 1e-18]
 } -result {none 1 1}
 
-test freeze-1 {the leaf's FREEZE gates are counted from its netlist, comment lines with quotes skipped} -body {
-    set net "* a \"quoted\", comment\n.subckt c IN FREEZE VDD VSS\nXa FB FREEZE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15\n"
-    append net "Xb FB FREEZE VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15\nXc TB FREEZE X2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15\n"
-    append net "Xd FREEZE IN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15\n.ends\n"
-    ::boxrip::freeze::gates $net
-} -result {n 1 p 2}
+# a leaf netlist with one FREEZE gate (Xc) and two FREEZEB gates (Xa, Xb continued), drains on both nets
+proc ::codetest::leaf_net {} {
+    set net "* a \"quoted\", comment\n.subckt c IN FREEZE FREEZEB VDD VSS\nXa H FREEZEB X1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15\n"
+    append net "Xb FB FREEZEB VSS\n+ VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15\nXc H FREEZE X2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15\n"
+    append net "Xd FREEZE IN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15\nXe FREEZEB IN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15\n.ends\n"
+    return $net
+}
+
+test freeze-1 {each net's gates are counted apart, drains and comment lines with quotes skipped, continuations joined} -body {
+    ::boxrip::freeze::gates [::codetest::leaf_net]
+} -result {FREEZE {n 0 p 1} FREEZEB {n 2 p 0}}
 
 test freeze-2 {a leaf without a gate on FREEZE fails} -body {
-    ::boxrip::freeze::gates ".subckt c IN VDD VSS\nXa OUT IN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15\n.ends\n"
-} -returnCodes error -match glob -result {*no gate on FREEZE*}
+    ::boxrip::freeze::gates [string map {"Xc H FREEZE X2" "Xc H OUT X2"} [::codetest::leaf_net]]
+} -returnCodes error -match glob -result {*no gate on FREEZE}
 
-test freeze-3 {the drawn leaf has four FREEZE gates, the driver's load is three chains of 67 leaves} -body {
+test freeze-3 {a leaf without a gate on FREEZEB fails} -body {
+    ::boxrip::freeze::gates [string map {"H FREEZEB X1" "H OUT X1" "FB FREEZEB VSS" "FB OUT VSS"} [::codetest::leaf_net]]
+} -returnCodes error -match glob -result {*no gate on FREEZEB}
+
+test freeze-4 {a device line on a net that is cut short fails} -body {
+    ::boxrip::freeze::gates [string map {"X1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15" "X1"} [::codetest::leaf_net]]
+} -returnCodes error -match glob -result {*'Xa H FREEZEB X1' is cut short*}
+
+test freeze-5 {a gate on a net whose model is neither nfet nor pfet fails} -body {
+    ::boxrip::freeze::gates [string map {"X2 VDD sky130_fd_pr__pfet_01v8" "X2 VDD sky130_fd_pr__res_generic_po"} [::codetest::leaf_net]]
+} -returnCodes error -match glob -result {*FREEZE device 'Xc' is neither nfet nor pfet}
+
+test freeze-6 {the leaf has one gate on each net; the nets reach two chains of 67 leaves and a replica of M + 4} -body {
     set sizes [::boxrip::params::read $::codetest::root domino]
-    lassign [::boxrip::freeze::net [::boxrip::netlist::domino_cell $sizes] 6.245] gates wire
+    lassign [::boxrip::freeze::net [::boxrip::netlist::domino_cell $sizes] 6.245 18] gates wire
     list $gates [format %.2f $wire]
-} -result {{n 402 p 402} 1315.25}
+} -result {{FREEZE {n 0 p 156} FREEZEB {n 156 p 0}} 1034.22}
+
+test freeze-7 {a garbled stop cell fails} -body {
+    ::boxrip::freeze::net [::codetest::leaf_net] 6.245 18x
+} -returnCodes error -match glob -result {*stop cell M '18x'*}
+
+test freeze-8 {the final stages are mirrored and sized for the larger load} -body {
+    set tab [::boxrip::devices::load $::codetest::root sky130 tt]
+    set a [dict get [::boxrip::freeze::sizes $tab {FREEZE 150e-15 FREEZEB 140e-15}] sizes]
+    set b [dict get [::boxrip::freeze::sizes $tab {FREEZE 140e-15 FREEZEB 150e-15}] sizes]
+    list [expr {$a eq $b}] [expr {[dict get $a inv3 wp] > 2 * [dict get $a inv3 wn]}] \
+        [expr {[dict get $a inv4 wn] > [dict get $a inv3 wn] && [dict get $a inv4 wp] < [dict get $a inv3 wp]}]
+} -result {1 1 1}
 
 # a copy of design/params/domino.tcl with LINES added, in a temporary root
 proc ::codetest::params_root {lines} {

@@ -102,9 +102,45 @@ test cellsize-3 {a size that does not parse is refused} -body {
     domino_cell::draw wp 0.83u
 } -returnCodes error -result {domino_cell::draw: size wp = '0.83u' is not a positive number (um)}
 
-# the leaf's width at the committed sizes
+# the leaf at the committed sizes, and its width
+proc ::layouttest::leaf {} {
+    domino_cell::draw {*}[::boxrip::params::read $::layouttest::root domino]
+}
 proc ::layouttest::pitch {} {
-    dict get [domino_cell::draw {*}[::boxrip::params::read $::layouttest::root domino]] width
+    dict get [::layouttest::leaf] width
+}
+
+# words of every line of design/NAME.spice whose first word matches PATTERN, in order
+proc ::layouttest::netlist_lines {name pattern} {
+    set fh [open [file join $::layouttest::root design $name.spice]]
+    set out {}
+    foreach line [split [read $fh] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string match -nocase $pattern [lindex $words 0]]} { lappend out $words }
+    }
+    close $fh
+    return $out
+}
+
+# instance names of design/NAME.spice in the schematic's order, and leaf names of PLACES in order of x
+proc ::layouttest::instances {name} {
+    set out {}
+    foreach words [::layouttest::netlist_lines $name X*] { lappend out [lindex $words 0] }
+    return $out
+}
+proc ::layouttest::by_x {places} {
+    return [dict keys [lsort -stride 2 -index 1 -real $places]]
+}
+
+# met2 rectangles of NET in the leaf INFO that run from edge to edge
+proc ::layouttest::through {info net} {
+    set out {}
+    foreach shape [dict get $info shapes] {
+        lassign $shape snet layer x1 y1 x2 y2
+        if {$snet eq $net && $layer eq "m2" && [::layouttest::near $x1 0] &&
+            [::layouttest::near $x2 [dict get $info width]]} { lappend out [list $y1 $y2] }
+    }
+    return $out
 }
 
 test regions-1 {Mp's strip PB holds its contacted source on VDD and drain on OUT, as the sizer reads them} -body {
@@ -117,43 +153,117 @@ test regions-1 {Mp's strip PB holds its contacted source on VDD and drain on OUT
     set out
 } -result {VDD p 1 OUT p 1}
 
+test leaf-1 {every port of the schematic is labelled once, as a port, on metal} -body {
+    set ports [lrange [lindex [::layouttest::netlist_lines domino_cell .subckt] 0] 2 end]
+    set labelled {}
+    set off {}
+    dict for {name label} [dict get [::layouttest::leaf] labels] {
+        lassign $label layer - - - - isport
+        if {!$isport} { continue }
+        lappend labelled $name
+        if {$layer ni {m1 m2}} { lappend off $name $layer }
+    }
+    list [llength $ports] [expr {[lsort $labelled] eq [lsort $ports]}] $off
+} -result {11 1 {}}
+
+test leaf-2 {FREEZE and FREEZEB run through the leaf on their own met2 tracks, as PHI, PHIB, PRE and VIN} -body {
+    set info [::layouttest::leaf]
+    set tracks {}
+    foreach net {PHI PRE VIN FREEZEB PHIB FREEZE} {
+        set spans [::layouttest::through $info $net]
+        if {[llength $spans] != 1} { return "$net has [llength $spans] tracks" }
+        lappend tracks [lindex $spans 0]
+    }
+    # the tracks from the bottom, each met2 spacing or more above the one below
+    set apart {}
+    foreach a [lrange $tracks 0 end-1] b [lrange $tracks 1 end] {
+        lappend apart [expr {[lindex $b 0] - [lindex $a 1] >= $::rules::m2_s - 1e-9}]
+    }
+    set apart
+} -result {1 1 1 1 1}
+
+test leaf-3 {the tap's strips in the schematic's order, the clocked pair next to H} -body {
+    set out {}
+    foreach r [dict get [::layouttest::leaf] regions] {
+        lassign $r net type len w cuts strip
+        if {$strip in {NC PC}} { lappend out $strip $net $cuts }
+    }
+    set out
+} -result {PC TB 1 PC VDD 1 PC X2 0 PC H 1 NC TB 1 NC VSS 1 NC X1 0 NC H 1}
+
+test leaf-4 {FREEZEB's gate contact clears FREEZE's gate end by the poly spacing and H's li1 row by li1 spacing} -body {
+    set info [::layouttest::leaf]
+    set pad_top ""
+    set p_bottom ""
+    foreach shape [dict get $info shapes] {
+        lassign $shape net layer x1 y1 x2 y2
+        if {$net eq "FREEZEB" && $layer eq "poly" && ($pad_top eq "" || $y2 > $pad_top)} { set pad_top $y2 }
+        if {$net eq "FREEZEB" && $layer eq "li"} { set li_bottom $y1 }
+        if {$net eq "H" && $layer eq "li" && [::layouttest::near [expr {$y2 - $y1}] $::rules::li_w]} { set row_top $y2 }
+        # the tap's p strip is the highest-starting p diffusion
+        if {$layer eq "pdiff" && ($p_bottom eq "" || $y1 > $p_bottom)} { set p_bottom $y1 }
+    }
+    set gate_end [expr {$p_bottom - $::rules::poly_endcap}]
+    list [expr {$gate_end - $pad_top >= $::rules::poly_s - 1e-9}] [expr {$li_bottom - $row_top >= $::rules::li_s - 1e-9}]
+} -result {1 1}
+
 test chain63-1 {the gap before XD3 leaves met1 spacing between the last OUT and XD3's tie} -body {
     set pitch [::layouttest::pitch]
-    set places [chain63::places $pitch]
+    set places [chain::places 63 $pitch]
     set out_end [expr {[dict get $places X63] + $pitch}]
     set tie [expr {[dict get $places XD3] - $::rules::m1_w}]
     list [::layouttest::near [expr {$tie - $out_end}] $::rules::m1_s] \
-         [::layouttest::near [chain63::gap] [expr {$::rules::m1_s + $::rules::m1_w}]] \
-         [::layouttest::near [draw::snap [chain63::gap]] [chain63::gap]]
+         [::layouttest::near [chain::gap] [expr {$::rules::m1_s + $::rules::m1_w}]] \
+         [::layouttest::near [draw::snap [chain::gap]] [chain::gap]]
 } -result {1 1 1}
 
 test chain63-2 {67 leaves in the schematic's order, abutted at the leaf pitch but for the gap before XD3} -body {
     set pitch [::layouttest::pitch]
-    set places [chain63::places $pitch]
+    set places [chain::places 63 $pitch]
     set steps {}
     foreach a [lrange [dict keys $places] 0 end-1] b [lrange [dict keys $places] 1 end] {
         set step [expr {[dict get $places $b] - [dict get $places $a]}]
         if {![::layouttest::near $step $pitch]} { lappend steps $b [expr {$step - $pitch}] }
     }
-    list [llength [dict keys $places]] [lrange [dict keys $places] 0 2] [lrange [dict keys $places] end-2 end] \
-         [lindex $steps 0] [::layouttest::near [lindex $steps 1] [chain63::gap]] [llength $steps] \
+    list [llength [dict keys $places]] [expr {[::layouttest::by_x $places] eq [::layouttest::instances chain63]}] \
+         [lindex $steps 0] [::layouttest::near [lindex $steps 1] [chain::gap]] [llength $steps] \
          [::layouttest::near [dict get $places XD1] $::rules::m1_w]
-} -result {67 {XD1 XD2 X1} {X63 XD3 XD4} XD3 1 2 1}
+} -result {67 1 XD3 1 2 1}
 
 test chain63-3 {a stop cell without a successor in the chain is refused} -body {
     chain63::stop_cell 63
 } -returnCodes error -result {chain63: the stop cell M '63' is not a cell from 1 to 62}
 
-test freeze-1 {every inverter splits into fingers that merge within 1 % of design/params/domino.tcl} -body {
+test replica-1 {M signal cells and four dummies in the schematic's order, the last signal cell before the gap} -body {
+    set m [dict get [::boxrip::params::read $::layouttest::root domino code] m]
+    set pitch [::layouttest::pitch]
+    set places [chain::places $m $pitch]
+    set order [::layouttest::by_x $places]
+    set stop [lindex [::layouttest::netlist_lines replica X$m] 0 2]
+    list [expr {[llength $order] == $m + 4}] [expr {$order eq [::layouttest::instances replica]}] \
+         [lindex $order [lsearch $order X$m]+1] $stop
+} -result {1 1 XD3 STOP}
+
+test replica-2 {a stop cell beyond the chain is refused before anything is drawn} -body {
+    chain::tile 18 19 "" {}
+} -returnCodes error -result {chain: the stop cell M '19' is not a cell from 1 to 18}
+
+test freeze-1 {every stage splits into fingers that merge within 1 % of design/params/domino.tcl} -body {
     set widths [::boxrip::params::read $::layouttest::root domino freeze]
     set info [freeze::draw {*}[::boxrip::params::read $::layouttest::root domino]]
     set off {}
-    foreach k {1 2 3} {
-        lassign [dict get $info fingers inv$k] n wn wp
+    foreach {stage key} {inv1 inv1 inv2 inv2 inv3 inv3 inv4 inv4 crossf cross crossb cross} {
+        lassign [dict get $info fingers $stage] n wn wp
         foreach type {n p} w [list $wn $wp] {
-            set want [dict get $widths inv${k}_w$type]
-            if {abs($n * $w - $want) > 0.01 * $want} { lappend off inv${k}_w$type [expr {$n * $w}] }
+            set want [dict get $widths ${key}_w$type]
+            if {abs($n * $w - $want) > 0.01 * $want} { lappend off ${stage}_w$type [expr {$n * $w}] }
         }
+    }
+    # the transmission gate: one n finger, N p fingers
+    lassign [dict get $info fingers tg] n wn wp
+    foreach {type merged} [list n $wn p [expr {$n * $wp}]] {
+        set want [dict get $widths tg_w$type]
+        if {abs($merged - $want) > 0.01 * $want} { lappend off tg_w$type $merged }
     }
     set off
 } -result {}
@@ -166,6 +276,10 @@ test freeze-2 {fingers fit their rows and are whole multiples of two grid steps}
          [::layouttest::near [expr {round($wp / $step) * $step}] $wp]
 } -result {9 1 1 1}
 
+test freeze-2b {a split more than 1 % off takes more fingers; none below the least width} -body {
+    list [freeze::fingers 0.87 0.87 0.5 0.5] [catch {freeze::fingers 4.25 21.26 1.18 2.1 0.42}]
+} -result {{3 0.29 0.29} 1}
+
 test freeze-3 {an inverter's input contact keeps met1 spacing from its first drain's tap} -body {
     set plan [strip::plan 0.0 $::rules::poly_w [freeze::inverter_items VSS A Y 3]]
     set pad [expr {$::rules::mcon + 2 * $::rules::m1_enc_mcon_end}]
@@ -173,13 +287,28 @@ test freeze-3 {an inverter's input contact keeps met1 spacing from its first dra
     expr {$space >= $::rules::m1_s - 1e-9}
 } -result 1
 
-test freeze-4 {the pin rows leave room for a via1 pad each and clear both strips' contacts} -body {
-    lassign [freeze::rows] low high gap
+test freeze-4 {the three rows leave room for a via1 pad each and clear both strips' contacts} -body {
+    lassign [freeze::rows] low mid high gap
     set pad_h [freeze::pad_h]
-    list [expr {$high - $low >= $::rules::via1 + 2 * $::rules::via1_enc + $::rules::m1_s - 1e-9}] \
+    set via [expr {$::rules::via1 + 2 * $::rules::via1_enc + $::rules::m1_s - 1e-9}]
+    list [expr {$mid - $low >= $via}] [expr {$high - $mid >= $via}] \
          [expr {$low >= $::rules::pc_diff_s + $pad_h - 1e-9}] \
          [expr {$gap - $high >= $::rules::pc_pdiff_s + $pad_h - 1e-9}]
-} -result {1 1 1}
+} -result {1 1 1 1}
+
+test freeze-5 {STOP, FREEZE and FREEZEB leave on met1 at the right edge, FREEZE and FREEZEB side by side} -body {
+    set info [freeze::draw {*}[::boxrip::params::read $::layouttest::root domino]]
+    set width [dict get $info width]
+    set mid {}
+    foreach pin {STOP FREEZE FREEZEB} {
+        lassign [dict get $info labels $pin] layer x1 y1 x2 y2
+        if {$layer ne "m1" || ![::layouttest::near $x2 $width]} { lappend mid $pin }
+        dict set at $pin [expr {($y1 + $y2) / 2.0}]
+    }
+    lassign [freeze::rows] low middle high
+    list $mid [::layouttest::near [expr {[dict get $at FREEZEB] - [dict get $at FREEZE]}] [expr {$high - $middle}]] \
+        [expr {[dict get $at FREEZE] - [dict get $at STOP] >= $::rules::via1 + 2 * $::rules::via1_enc + $::rules::m1_s - 1e-9}]
+} -result {{} 1 1}
 
 test chains-1 {the row pitch is set by the spacing that binds, here the rails' met1} -body {
     set shapes {{VSS m1 0 0 1 0.48} {VDD m1 0 5.99 1 6.47} {{} nwell 0 3.7 1 6.555} {VSS psd 0 0.095 1 0.385}}
@@ -187,14 +316,46 @@ test chains-1 {the row pitch is set by the spacing that binds, here the rails' m
     chains::row_pitch $shapes $spacings
 } -result 6.61
 
-test chains-2 {the turns keep met2 spacing from the last column, the chains met1 spacing from the turns} -body {
-    lassign [chains::channel 9.08] columns x0 turn
+test chains-2 {the jogs keep met1 spacing from the driver, the turns met2 spacing from the last column} -body {
+    lassign [chains::channel 9.08] columns x0 turn jogs
     set h [chains::via_half_width]
     set e [chains::via_half_length]
-    list [::layouttest::near [expr {[dict get $columns FREEZE] - $e - 9.08}] $::rules::m1_s] \
+    set pitch [expr {2 * $h + $::rules::m2_s}]
+    list [::layouttest::near [expr {[dict get $jogs FREEZEB] - $e - 9.08}] $::rules::m1_s] \
+         [::layouttest::near [expr {[dict get $columns FREEZE] - [dict get $jogs FREEZE]}] $pitch] \
          [::layouttest::near [expr {$turn - $e - [dict get $columns START] - $h}] $::rules::m2_s] \
          [::layouttest::near [expr {$x0 - $turn - $e}] $::rules::m1_s]
+} -result {1 1 1 1}
+
+test chains-3 {P and N mirror each other about the axis, their VDD rails the same gap from the middle row's} -body {
+    set info [::layouttest::leaf]
+    set height [dict get $info height]
+    set vdd [dict get $info labels VDD]
+    set vss [dict get $info labels VSS]
+    set pitch [chains::row_pitch [dict get $info shapes] $chains::spacings]
+    set base [chains::bases $pitch $height [lindex $vdd 4]]
+    # every track's y in P and in N, mirrored, averages to the axis where the driver's outputs join
+    set axes {}
+    foreach net {PHI PRE VIN FREEZEB PHIB FREEZE} {
+        set y [expr {([lindex [dict get $info labels $net] 2] + [lindex [dict get $info labels $net] 4]) / 2.0}]
+        lappend axes [format %.4f [expr {([chains::at [dict get $base P] $height 0 $y] +
+                                          [chains::at [dict get $base N] $height 1 $y]) / 2.0}]]
+    }
+    lappend axes [format %.4f [chains::axis $base $height]]
+    set gap_p [expr {[chains::at [dict get $base R] $height 0 [lindex $vss 2]] -
+                     [chains::at [dict get $base P] $height 0 [lindex $vdd 4]]}]
+    set gap_n [expr {[chains::at [dict get $base N] $height 1 [lindex $vdd 4]] -
+                     [chains::at [dict get $base R] $height 0 [lindex $vdd 4]]}]
+    list [llength [lsort -unique $axes]] [::layouttest::near $gap_p $gap_n] [expr {$gap_p >= $::rules::m1_s - 1e-9}]
 } -result {1 1 1}
+
+test chains-4 {met1 wires of two nets in the channel closer than the met1 spacing are refused} -body {
+    set h [chains::via_half_width]
+    set y [expr {2 * $h + $::rules::m1_s}]
+    list [catch {chains::check_legs [list [list A 0 0 1 [expr {2 * $h}]] [list B 0.5 $y 2 [expr {$y + 2 * $h}]]]}] \
+         [catch {chains::check_legs [list [list A 0 0 1 [expr {2 * $h}]] [list B 0.5 [expr {$y - $::rules::grid}] 2 $y]]}] \
+         [catch {chains::check_legs [list [list A 0 0 1 [expr {2 * $h}]] [list A 0.5 0.1 2 0.3]]}]
+} -result {0 1 0}
 
 source [file join $::layouttest::root layout therm2bin.tcl]
 

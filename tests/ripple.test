@@ -16,6 +16,7 @@ proc ::rippletest::text {{sets {}}} {
         dict set fig stop_${tag}_ns 16.0
         dict set fig freeze_${tag}_ns 16.4
         dict set fig delta_${tag}_ps 400
+        dict set fig skew_${tag}_ps 2.0
         dict set fig vrep_$tag 0.66
         dict set fig np_$tag 0
         dict set fig nn_$tag 63
@@ -66,6 +67,64 @@ test report-5 {STOP's spread over full scale, the other end and mid-scale, in ps
     ::rippletest::figure $r stop_spread_ps
 } -result {250.00}
 
+test skew-1 {skew_ps is the largest skew either way: a late FREEZE at mid-scale beats an early one after full} -body {
+    set r [::ripple::report [::rippletest::text {skew_mid_ps 10.5 skew_after_full_ps -9.5}]]
+    ::rippletest::figure $r skew_ps
+} -result {10.50}
+
+test skew-2 {the same with the signs and conversions swapped: an early FREEZE of 10.5 ps counts as 10.5} -body {
+    set r [::ripple::report [::rippletest::text {skew_mid_ps 9.5 skew_after_full_ps -10.5}]]
+    ::rippletest::figure $r skew_ps
+} -result {10.50}
+
+test skew-3 {a skew that was not measured fails the run} -body {
+    ::ripple::report [::rippletest::text {skew_neg_ps {}}]
+} -returnCodes error -match glob -result {*no number for skew_neg_ps*}
+
+test vrep-1 {the replica's input against the common mode, in mV, one a measured conversion} -body {
+    set r [::ripple::report [::rippletest::text {vrep_mid 0.6605}] 0.652]
+    list [::rippletest::figure $r vrep_mid_mv] [::rippletest::figure $r vrep_neg_mv]
+} -result {8.50 8.00}
+
+test deck-3 {the freeze is FREEZEB's fall, and the counts are the taps high 1 ns after it} -body {
+    set d [::ripple::deck header.spice chains.spice 1.62 [::ripple::plan 0.652]]
+    list [regexp -line {^meas tran frz_mid when v\(freezeb\)=0.81 fall=1 } $d] \
+        [regexp -line {^let tset_mid = frz_mid \+ 1e-9$} $d] \
+        [regexp -line {^meas tran p5_mid find v\(tp5\) at=\$&tset_mid$} $d] \
+        [regexp -line {^let fired_mid_p5 = p5_mid gt 0.81$} $d] \
+        [regexp -line {^meas tran fs_after_full when v\(tn63\)=0.81 rise=1 } $d]
+} -result {1 1 1 1 1}
+
+# a run's OUT times of conversion mid: start at 1 us, P's cell K rising at 1 us + K x 0.1 ns, N's at K x STEP_N,
+# the freeze at 1 us + FREEZE
+proc ::rippletest::outs {freeze step_n {sets {}}} {
+    set fig [dict create start_mid 1e-6 freeze_at_mid [expr {1e-6 + $freeze}]]
+    for {set k 1} {$k <= 63} {incr k} {
+        dict set fig out_mid_p$k [expr {1e-6 + $k * 1e-10}]
+        dict set fig out_mid_n$k [expr {1e-6 + $k * $step_n}]
+    }
+    set lines {}
+    dict for {k v} [dict merge $fig $sets] { lappend lines "$k = $v" }
+    return [join $lines \n]
+}
+
+test frac-1 {the fractional count is the cells risen by the freeze plus the share of the next cell's delay} -body {
+    set t [::rippletest::outs 2.025e-9 1.1e-10]
+    list [format %.3f [::ripple::fractional $t mid p]] [format %.3f [::ripple::fractional $t mid n]]
+} -result {20.250 18.409}
+
+test frac-2 {a next cell that never rose leaves a whole count} -body {
+    format %.3f [::ripple::fractional [::rippletest::outs 2.025e-9 1.1e-10 {out_mid_p21 {}}] mid p]
+} -result {20.000}
+
+test frac-3 {cells out of order fail} -body {
+    ::ripple::fractional [::rippletest::outs 2.025e-9 1.1e-10 {out_mid_p5 1.0003e-6}] mid p
+} -returnCodes error -result {chain p at conversion mid: cell 5 rose before cell 4}
+
+test frac-4 {a conversion without its freeze time fails} -body {
+    ::ripple::fractional [::rippletest::outs 2.025e-9 1.1e-10 {freeze_at_mid {}}] mid n
+} -returnCodes error -result {conversion mid has no freeze or no start edge}
+
 test deck-1 {the chains start 0.9 ns after the replica's halves are shorted, on the supply node vsupply} -body {
     set d [::ripple::deck header.spice chains.spice 1.62 [::ripple::plan 0.652]]
     set inst [lsearch -inline -regexp [split $d \n] {^Xch }]
@@ -75,7 +134,7 @@ test deck-1 {the chains start 0.9 ns after the replica's halves are shorted, on 
     set t_start [lindex $st 2]
     set t_short [lindex $sh 2]
     list [lrange $inst end-2 end] [llength $inst] [format %.3g [expr {($t_start - 100e-9) * 1e9}]] [format %.3g [expr {($t_short - 0) * 1e9}]]
-} -result {{vsupply 0 chains} 140 25.5 24.6}
+} -result {{vsupply 0 chains} 141 25.5 24.6}
 
 test deck-2 {full scale holds VINN at the range's end and VINP as far above the common mode} -body {
     set d [::ripple::deck header.spice chains.spice 1.62 [::ripple::plan 0.652]]

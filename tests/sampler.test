@@ -81,6 +81,36 @@ proc ::samplertest::figure {report name} {
     return $v
 }
 
+# ---- the netlist ------------------------------------------------------------------
+
+# design/NAME.spice
+proc ::samplertest::netlist {name} {
+    variable root
+    set fh [open [file join $root design $name.spice]]
+    set text [read $fh]
+    close $fh
+    return $text
+}
+
+test netlist-1 {Cs_p and Cs_n on bootsw, the halves of Cs_r on bootsw_r, and one dummy of Mn's size on INRB for each of the replica's M + 4 leaves} -body {
+    set text [::samplertest::netlist sampler]
+    set leaf [::boxrip::params::read $::samplertest::root domino]
+    set m [dict get [::boxrip::params::read $::samplertest::root domino code] m]
+    set cells {}
+    foreach name {XSp XSra XSrb XSn} {
+        regexp -line "^$name\\s.*\\s(\\S+)\$" $text -> cell
+        lappend cells $cell
+    }
+    set dummies [regexp -all -line "^XMd\\d+\\s+VSS\\s+VSS\\s+INRB\\s+VSS\\s+sky130_fd_pr__nfet_01v8 W=[dict get $leaf wn] L=[dict get $leaf l]\$" $text]
+    list $cells [expr {$dummies == $m + 4}] [expr {[regexp -all -line {^XMd} $text] == $dummies}]
+} -result {{bootsw bootsw_r bootsw_r bootsw} 1 1}
+
+test netlist-2 {the bench reads every MOSFET of the schematic sampler, both switch cells opened in place} -body {
+    set text [join [lmap n {sampler bootsw bootsw_r} {::samplertest::netlist $n}] \n]
+    set fets [::boxrip::boot::fets $text sampler xs $::sampbench::nodes]
+    list [llength $fets] [lsearch -inline -index 0 $fets XSra.XMsw] [lsearch -inline -index 0 $fets XSp.XMsw]
+} -result {83 {XSra.XMsw n inra xs.xsra.g vinp 0} {XSp.XMsw n inp xs.xsp.g vinp 0}}
+
 # ---- the deck: clock and reads ---------------------------------------------------
 
 test deck-1 {SAMP is a 20 MS/s pulse of 50 % duty with 100 ps edges, SAMPB its complement, SHRT low} -body {

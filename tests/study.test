@@ -13,8 +13,8 @@ source [file join $::studytest::root benches dense.tcl]
 proc ::studytest::taps {tag fired_p fired_n {sets {}}} {
     set fig [dict create]
     for {set k 1} {$k <= 63} {incr k} {
-        dict set fig low_${tag}_p$k [expr {$k <= $fired_p}]
-        dict set fig low_${tag}_n$k [expr {$k <= $fired_n}]
+        dict set fig fired_${tag}_p$k [expr {$k <= $fired_p}]
+        dict set fig fired_${tag}_n$k [expr {$k <= $fired_n}]
     }
     set lines {}
     dict for {k v} [dict merge $fig $sets] { lappend lines "$k = $v" }
@@ -23,18 +23,18 @@ proc ::studytest::taps {tag fired_p fired_n {sets {}}} {
 
 # ---- frozen.tcl -----------------------------------------------------------------------
 
-test frozen-count-1 {the count is the run of low taps from tap 1} -body {
+test frozen-count-1 {the count is the run of high (fired) taps from tap 1} -body {
     set text [::studytest::taps vd0 21 20]
     list [::frozen::count $text vd0 p] [::frozen::count $text vd0 n]
 } -result {21 20}
 
-test frozen-count-2 {a low tap after a high one fails} -body {
-    ::frozen::count [::studytest::taps vd0 21 20 {low_vd0_p30 1}] vd0 p
-} -returnCodes error -result {chain p at conversion vd0: tap 30 is low after a high one}
+test frozen-count-2 {a high tap after a low one fails} -body {
+    ::frozen::count [::studytest::taps vd0 21 20 {fired_vd0_p30 1}] vd0 p
+} -returnCodes error -result {chain p at conversion vd0: tap 30 is high after a low one}
 
 test frozen-count-3 {a garbled tap fails} -body {
-    ::frozen::count [::studytest::taps vd0 21 20 {low_vd0_n4 0.5}] vd0 n
-} -returnCodes error -result {conversion vd0 printed low_vd0_n4 = '0.5'}
+    ::frozen::count [::studytest::taps vd0 21 20 {fired_vd0_n4 0.5}] vd0 n
+} -returnCodes error -result {conversion vd0 printed fired_vd0_n4 = '0.5'}
 
 foreach {name arguments message} {
     words    {tt 0.652}                 {give CORNER VCM VD,VD,...; type tclsh benches/frozen.tcl -h}
@@ -85,6 +85,12 @@ test dense-rows-4 {a conversion without a start edge fails} -body {
 test dense-rows-5 {a garbled arrival fails} -body {
     ::dense::rows [::studytest::outs vd0 1e-6 1e-10 {out_vd0_r5 1.0e-6x}] vd0 25e-9
 } -returnCodes error -result {the run printed out_vd0_r5 = '1.0e-6x', not a number}
+
+test dense-rows-6 {the replica's row runs to its stop cell M and is none beyond it, whose OUTs were never printed} -body {
+    set text [join [lsearch -all -inline -not -regexp [split [::studytest::outs vd0 1e-6 1e-10] \n] {^out_vd0_r(19|[2-6][0-9]) }] \n]
+    set row [dict get [dict get [::dense::rows $text vd0 25e-9 18] vd0] r]
+    list [lindex $row 17] [lindex $row 18]
+} -result {1.8e-9 none}
 
 # conversions of a chain whose speed (1 - V) / tau is linear in its input, so that rows at fewer inputs,
 # interpolated in speed, give the same transfer exactly; one conversion at each of VDS about VCM

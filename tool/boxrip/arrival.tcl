@@ -20,16 +20,18 @@ namespace eval ::boxrip::arrival {
     }
 
     # Clocks are those of tool/boxrip/conversion.tcl: reset and sampling for CLK's half period, PRE inside
-    # reset, and the start edge (EVAL) after reset ends and FREEZE falls, so that the tap latches are open and
-    # their taps high before the first cell fires. The sampling switch opens t_open before reset ends, and
+    # reset, and the start edge (EVAL) after reset ends and FREEZE falls, so that the taps are open and low
+    # before the first cell fires. The sampling switch opens t_open before reset ends, and
     # the halves of Cs_r are shorted t_short after that.
     variable t_edge  100e-12
     variable t_open  0.5e-9
     variable t_short 0.1e-9
 
     # halves of the replica's Cs_r (um): A square, B longer (the sampler proc says why)
+    # B's extra length was 2.2 um for a replica of 67 leaves; its VIN wiring and Mn sources are a leaf's
+    # each, so the replica of M + 4 = 22 leaves takes 2.2 x 22 / 67 = 0.72 um.
     variable cs_half   22.3
-    variable cs_half_b 24.5
+    variable cs_half_b 23.0
 }
 
 proc ::boxrip::arrival::usage {} {
@@ -104,8 +106,8 @@ proc ::boxrip::arrival::pwl_values {starts values edge} {
 
 # The sampler as the chain benches hold it until it is drawn: VINP and VINN (sources VP and VN) on Cs of CS um
 # through switches that SAMP opens, and the replica's halves of Cs_r on VINP and VINN, shorted by SHRT once
-# sampling ends. Half B is longer by the replica chain's own VIN capacitance (about 100 fF), which samples
-# VINP on half A's side; with equal halves the shorted node moves by 24 mV per volt of Vd at tt.
+# sampling ends. Half B is longer by the replica chain's own VIN capacitance (about 100 fF for 67 leaves),
+# which samples VINP on half A's side; with equal halves the shorted node moves by 24 mV per volt of Vd at tt.
 proc ::boxrip::arrival::sampler {vdd vp vn cs} {
     variable cs_half
     variable cs_half_b
@@ -127,8 +129,8 @@ proc ::boxrip::arrival::sampler {vdd vp vn cs} {
 }
 
 # One chain on its own sampling capacitor, one conversion a held input: INPUTS (V) in turn, each after a
-# reset, the first one twice (warm-up). Prints tstart_J and tap_J_K (fall of tap K through VDD/2) and
-# low_J_K (1 where tap K is below VDD/2 at tend_J, the end of conversion J); a tap that never falls prints
+# reset, the first one twice (warm-up). Prints tstart_J and tap_J_K (rise of tap K through VDD/2) and
+# fired_J_K (1 where tap K is above VDD/2 at tend_J, the end of conversion J); a tap that never rises prints
 # empty.
 proc ::boxrip::arrival::deck {header leaf chain vdd inputs window cs tstep} {
     variable t_edge
@@ -149,6 +151,7 @@ proc ::boxrip::arrival::deck {header leaf chain vdd inputs window cs tstep} {
         "Vphib phib  0 [pwl_pulses $n $period 0 $t_sample $t_edge 0 $vdd]" \
         "Vst   start 0 [pwl_pulses $n $period 0 [expr {$t_sample + $t_gap}] $t_edge 0 $vdd]" \
         "Vfrz  frz   0 [pwl_pulses $n $period 0 $t_sample $t_edge $vdd 0]" \
+        "Vfrzb frzb  0 [pwl_pulses $n $period 0 $t_sample $t_edge 0 $vdd]" \
         "Vpre  pre   0 [pwl_pulses $n $period $pa $pb $t_edge $vdd 0]" \
         "Vsamp samp  0 [pwl_pulses $n $period 0 [expr {$t_sample - $t_open}] $t_edge $vdd 0]" \
         ".model swsample sw vt=[expr {$vdd / 2.0}] vh=0.05 ron=100 roff=1e12" "" \
@@ -159,7 +162,7 @@ proc ::boxrip::arrival::deck {header leaf chain vdd inputs window cs tstep} {
         "* chain" ]
     set taps {}
     for {set k 1} {$k <= $cells} {incr k} { lappend taps t$k }
-    lappend lines "Xc start [join $taps] stop in phi phib pre frz vdd 0 chain63" ""
+    lappend lines "Xc start [join $taps] stop in phi phib pre frz frzb vdd 0 chain63" ""
     lappend lines ".control" {*}[::boxrip::ngspice::control] [::boxrip::ngspice::tran $tstep [expr {$n * $period}]]
     for {set j 1} {$j < $n} {incr j} {
         set t0 [expr {$j * $period + $t_sample - 2 * $t_edge}]
@@ -167,11 +170,11 @@ proc ::boxrip::arrival::deck {header leaf chain vdd inputs window cs tstep} {
         lappend lines "meas tran tstart_$j when v(start)=$half rise=1 td=[format %.6g $t0]" \
             "echo \"tstart_$j = \$&tstart_$j\"" "echo \"tend_$j = [format %.6g $tend]\""
         for {set k 1} {$k <= $cells} {incr k} {
-            lappend lines "meas tran tap_${j}_$k when v(t$k)=$half fall=1 td=[format %.6g $t0]" \
+            lappend lines "meas tran tap_${j}_$k when v(t$k)=$half rise=1 td=[format %.6g $t0]" \
                 "echo \"tap_${j}_$k = \$&tap_${j}_$k\"" \
                 "meas tran v_${j}_$k find v(t$k) at=[format %.6g $tend]" \
-                "let low_${j}_$k = v_${j}_$k lt $half" \
-                "echo \"low_${j}_$k = \$&low_${j}_$k\""
+                "let fired_${j}_$k = v_${j}_$k gt $half" \
+                "echo \"fired_${j}_$k = \$&fired_${j}_$k\""
         }
     }
     lappend lines "echo \"arrival_done = 1\"" ".endc" ".end"
@@ -200,14 +203,14 @@ proc ::boxrip::arrival::rows {text conversions} {
         set row {}
         for {set k 1} {$k <= $cells} {incr k} {
             set t [printed $text tap_${j}_$k]
-            set low [printed $text low_${j}_$k]
-            if {$low ni {0 1}} { ::boxrip::fail "the run printed low_${j}_$k = '$low'" }
-            # A tap that falls after its conversion's end, or at it within the printed digits, counts as never.
-            if {$t eq "" || $t > $tend || (!$low && $t >= $tend - $late)} {
-                if {$low && $t eq ""} { ::boxrip::fail "tap $k of conversion $j is low but never fell" }
+            set fired [printed $text fired_${j}_$k]
+            if {$fired ni {0 1}} { ::boxrip::fail "the run printed fired_${j}_$k = '$fired'" }
+            # A tap that rises after its conversion's end, or at it within the printed digits, counts as never.
+            if {$t eq "" || $t > $tend || (!$fired && $t >= $tend - $late)} {
+                if {$fired && $t eq ""} { ::boxrip::fail "tap $k of conversion $j is high but never rose" }
                 lappend row none
             } else {
-                if {!$low} { ::boxrip::fail "tap $k of conversion $j fell but is high at the end" }
+                if {!$fired} { ::boxrip::fail "tap $k of conversion $j rose but is low at the end" }
                 lappend row [format %.5g [expr {$t - $t0}]]
             }
         }
@@ -222,7 +225,7 @@ proc ::boxrip::arrival::write {path table command} {
     set rule "# [string repeat - 76]"
     set lines [list $rule "# [file tail $path]  chain63 arrival times of corner [dict get $table corner]" $rule \
         "# Generated by tool/boxrip/arrival.tcl ($command); do not edit." \
-        "# Arrival of each tap after the start edge (s), one row an input (V), none where it never fell." \
+        "# Arrival of each tap after the start edge (s), one row an input (V), none where it never rose." \
         "set arrival \{"]
     foreach key {corner process vdd temp res cap leaf sizes cs window tstep options} {
         lappend lines [format "    %-7s %s" $key [list [dict get $table $key]]]
@@ -249,7 +252,7 @@ proc ::boxrip::arrival::extract_leaf {root dir} {
     set fh [open $config w]
     puts $fh [join [list "include = \"signoff/adc6.limits.toml\"" "name = \"leaf\"" "\[library\]" \
         "cells = \[\"domino_cell\"\]" "layout = \"build/gds/{cell}.gds\"" "schematic = \"design/{cell}.spice\"" \
-        "\[\[cell\]\]" "name = \"domino_cell\"" "ports = \"IN OUT TB VIN PHI PHIB PRE FREEZE VDD VSS\"" \
+        "\[\[cell\]\]" "name = \"domino_cell\"" "ports = \"IN OUT TB VIN PHI PHIB PRE FREEZE FREEZEB VDD VSS\"" \
         "parasitics = \"c\""] \n]
     close $fh
     # The leaf is extracted into DIR, not the shared build/extracted, so that no other extraction meets it.

@@ -19,6 +19,9 @@ namespace eval ::boxrip::boot {
     variable cs_side    31.5
     variable wiring     56e-15
 
+    # side of each half of the replica's Cs_r (um), which a switch of its own samples
+    variable replica_side 22.3
+
     # held error allowed, as a share of the LSB
     variable lsb_share  0.25
 
@@ -28,8 +31,9 @@ namespace eval ::boxrip::boot {
 
     # Wiring of the drawn bootsw on its boosted nodes (F), from its extraction with c parasitics inside the
     # sampler: G to every node but T, and T to every node but G and C_b's own bottom plate. Both are taken
-    # as to VSS, where most of each goes.
-    variable drawn {G 3.4e-15 T 1.8e-15}
+    # as to VSS, where most of each goes. drawn_replica holds the same for the replica's bootsw_r.
+    variable drawn         {G 3.4e-15 T 1.8e-15}
+    variable drawn_replica {G 3.1e-15 T 1.7e-15}
 
     # Margins of the sizing: C_b must hold the settling's need plus vgs_margin (V, for the tables' error)
     # with C_par raised by cpar_allowance, for the n-well of Mtop, Mslow and Mon and the tables' error.
@@ -119,9 +123,11 @@ proc ::boxrip::boot::n_level {tab} {
 # tracking: vin a channel that forms at the input (none, then VIN), diffusion a source or drain at the
 # input (VIN, VIN), plate the bottom plate (VSS, then VIN), x Mon's gate (VDD, then the bottom plate at
 # VIN), vdd and vss fixed nodes, released Mtop's channel (at VDD in hold, gone while tracking), and charged
-# N, which G charges to LEVEL. WIRING 0 leaves the drawn wiring out, as the schematic has none.
+# N, which G charges to LEVEL. WIRING 0 leaves the drawn wiring out, as the schematic has none; 1 takes
+# bootsw's drawn wiring, and a dict of G and T another cell's.
 proc ::boxrip::boot::parts {tab sizes {wiring 1}} {
     variable drawn
+    if {$wiring eq "1"} { set wiring $drawn }
     set wsw [dict get $sizes wsw]
     set wmin [dict get $sizes wmin]
     set scale [expr {$wsw / [::boxrip::devices::get $tab n w]}]
@@ -147,8 +153,8 @@ proc ::boxrip::boot::parts {tab sizes {wiring 1}} {
         [list {Mcas overlap}      $ov(nmin)                                 G vdd      0] \
         [list {Mcas junction}     [junction $tab nmin $wmin]                G vss      0] \
         [list {N through Mcas}    $cn                                       G charged  [n_level $tab]] \
-        {*}[expr {$wiring ? [list [list {G wiring, drawn} [dict get $drawn G] G vss 0] \
-                                  [list {T wiring, drawn} [dict get $drawn T] T vss 0]] : {}}]]
+        {*}[expr {$wiring ne "0" ? [list [list {G wiring, drawn} [dict get $wiring G] G vss 0] \
+                                         [list {T wiring, drawn} [dict get $wiring T] T vss 0]] : {}}]]
 }
 
 # sum of the parts' capacitances (F)
@@ -357,6 +363,52 @@ proc ::boxrip::boot::choose {corners sizing kit vins step err t} {
     return [list $w $side $needs]
 }
 
+# ---- the replica's switch --------------------------------------------------------
+
+# a half of Cs_r against Cs, as the kit's MIM model widens each side
+proc ::boxrip::boot::replica_ratio {} {
+    variable cs_side
+    variable replica_side
+    variable mim_dw
+    return [expr {(($replica_side + $mim_dw) / ($cs_side + $mim_dw)) ** 2}]
+}
+
+# The replica's switch on a half of Cs_r as {wsw W cb SIDE}: Msw of SIZES scaled by replica_ratio onto the
+# grid of widths tried, and the smallest C_b side on the grid at which G stands at least as high above VIN
+# as in the full switch at every corner of CORNERS (corner -> {tab vdd}) and input of VINS.
+# C_b does not scale with Msw: most of C_par is least-size devices and wiring, which stay, so a C_b scaled
+# by the ratio would boost G less, and the replica's switch would inject less than its share of charge.
+proc ::boxrip::boot::replica {corners kit sizes vins} {
+    variable w_step
+    variable mim_min
+    variable mim_max
+    variable mim_step
+    variable drawn_replica
+    set wmin [dict get $kit wmin]
+    set w [format %.2f [expr {$wmin + round(([dict get $sizes wsw] * [replica_ratio] - $wmin) / $w_step) * $w_step}]]
+    set full {}
+    dict for {corner c} $corners {
+        lassign $c tab vdd
+        set parts [parts $tab $sizes]
+        set cb [mim $tab [dict get $sizes cb]]
+        dict set full $corner [lmap vin $vins {vgs $parts $cb $vdd $vin}]
+    }
+    set steps [expr {int(round(($mim_max - $mim_min) / $mim_step))}]
+    for {set i 0} {$i <= $steps} {incr i} {
+        set side [format %.2f [expr {$mim_min + $i * $mim_step}]]
+        set high 1
+        dict for {corner c} $corners {
+            lassign $c tab vdd
+            set parts [parts $tab [dict replace $sizes wsw $w cb $side] $drawn_replica]
+            foreach vin $vins level [dict get $full $corner] {
+                if {[vgs $parts [mim $tab $side] $vdd $vin] < $level} { set high 0 }
+            }
+        }
+        if {$high} { return [dict create wsw $w cb $side] }
+    }
+    ::boxrip::fail "size: no C_b up to $mim_max um boosts the replica's switch of $w um as high as the full one"
+}
+
 # ---- parameters -----------------------------------------------------------------
 
 # the sizes of design/params/boot.tcl, each of keys a positive number
@@ -368,6 +420,20 @@ proc ::boxrip::boot::read_params {root} {
         if {![dict exists $sizes $key] || ![string is double -strict [dict get $sizes $key]] || [dict get $sizes $key] <= 0} {
             ::boxrip::refuse "design/params/boot.tcl has no positive $key; type boxrip size boot"
         }
+    }
+    return $sizes
+}
+
+# the sizes of the replica's switch bootsw_r: those of design/params/boot.tcl with its set replica's Msw and C_b
+proc ::boxrip::boot::read_replica {root} {
+    set sizes [read_params $root]
+    set path [::boxrip::params::path $root boot]
+    set replica [::boxrip::data_file $path replica "no sizes for boot (design/params/boot.tcl); type boxrip size boot" "the sizes of boot"]
+    foreach key {wsw cb} {
+        if {![dict exists $replica $key] || ![string is double -strict [dict get $replica $key]] || [dict get $replica $key] <= 0} {
+            ::boxrip::refuse "design/params/boot.tcl has no positive $key in replica; type boxrip size boot"
+        }
+        dict set sizes $key [dict get $replica $key]
     }
     return $sizes
 }
@@ -411,7 +477,8 @@ proc ::boxrip::boot::usage {} {
         "datasheet and writes design/params/boot.tcl. The held value must settle to [format %g $lsb_share] LSB from a" \
         "full-range step within the tracking time, with Vgs [format %g $vgs_margin] V above the need and C_par raised by" \
         "[format %g [expr {$cpar_allowance * 100}]] %. The switch width is the one that needs the smallest C_b at -corner; C_b is then" \
-        "the smallest that serves every corner at that width."]]
+        "the smallest that serves every corner at that width. The replica's bootsw_r, on a half of Cs_r, takes" \
+        "Msw scaled by the capacitance ratio and the smallest C_b that boosts its gate as high as bootsw's."]]
 }
 
 # the options of ARGV, checked; {help 1} where -h is asked for
@@ -477,14 +544,16 @@ proc ::boxrip::boot::main {root argv} {
     }
     lassign $best w side needs
     set sizes [sizes $kit $w $side]
+    set replica [replica $corners $kit $sizes $vins]
     set command "boxrip size boot -vin_pp $pp -fs [dict get $opts fs] -vdd [dict get $opts vdd] -corner $corner -lsb [dict get $opts lsb] -kit $kitname"
-    ::boxrip::params::write $root boot $sizes $command
+    ::boxrip::params::write $root boot $sizes $command [dict create replica $replica]
     set figures [dict create]
     dict for {each c} $corners {
         lassign $c tab vdd
         dict set figures $each [figures $tab $sizes $vdd $vins $step $t]
     }
     puts [datasheet $opts $sizes $figures $needs $vins $lsb $lsb_corner $err $step $t $vcm]
+    puts [replica_sheet $corners $sizes $replica $vins]
     return 0
 }
 
@@ -546,6 +615,30 @@ proc ::boxrip::boot::datasheet {opts sizes figures needs vins lsb lsb_corner err
         "Predicted by tool/boxrip/boot.tcl from models/[dict get $opts kit]/CORNER.tcl. R_on is the table nfet's chord to Vds 0.1 V scaled by width;\
  the tables hold Vsb up to [dict get $figures [lindex $corners 0] vsb_top] V only, so the body effect above it is extrapolated." \
         "C_par takes the drawn wiring of G and T from the extracted bootsw, as to VSS, and leaves out the n-well of Mtop, Mslow and Mon, which the 50 % allowance stands for."
+    return [join $lines \n]
+}
+
+# The replica's switch: its sizes against the full switch's and the predicted Vgs of both at every corner
+proc ::boxrip::boot::replica_sheet {corners sizes replica vins} {
+    variable replica_side
+    variable cs_side
+    variable drawn_replica
+    set own [dict replace $sizes {*}$replica]
+    set lines [list [format "The replica's switch bootsw_r samples a half of Cs_r (%g um MIM), %.4f of Cs (%g um):" \
+        $replica_side [replica_ratio] $cs_side] "" \
+        "| part | bootsw | bootsw_r | rule |" "|---|---|---|---|" \
+        "| Msw W (um) | [dict get $sizes wsw] | [dict get $replica wsw] | scaled by the capacitance ratio, on the grid of widths tried |" \
+        "| Cb side (um) | [dict get $sizes cb] | [dict get $replica cb] | the smallest side at which G stands as high above VIN as in bootsw |" "" \
+        "The predicted Vgs of bootsw and bootsw_r while tracking are:" "" \
+        "| corner | cell | [join [lmap v $vins {string cat "Vin " $v " V"}] { | }] |" "|---|---|[string repeat {---|} [llength $vins]]"]
+    dict for {corner c} $corners {
+        lassign $c tab vdd
+        foreach cell {bootsw bootsw_r} s [list $sizes $own] wiring [list 1 $drawn_replica] {
+            set parts [parts $tab $s $wiring]
+            set cb [mim $tab [dict get $s cb]]
+            lappend lines "| $corner | $cell | [join [lmap v $vins {format %.3f [vgs $parts $cb $vdd $v]}] { | }] |"
+        }
+    }
     return [join $lines \n]
 }
 

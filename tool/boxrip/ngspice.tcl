@@ -52,6 +52,17 @@ proc ::boxrip::ngspice::signoff_env {name bench {how fail}} {
     return $::env($name)
 }
 
+# The leaf deck benches/BENCH.spice of the project ROOT run by the sign-off command: the kit's header and the
+# extracted netlist that it sets included, the transient step-controlled. Returns ngspice's log.
+proc ::boxrip::ngspice::leaf_bench {root bench} {
+    set file benches/$bench.spice
+    set body [::boxrip::text_of [file join $root $file] "the $bench deck"]
+    set deck [join [list "* $bench bench at [signoff_env SIGNOFF_CORNER $bench] (benches/$bench.tcl)" \
+        ".include [signoff_env SIGNOFF_HEADER $bench]" ".include [signoff_env SIGNOFF_NETLIST $bench]" \
+        [stepped $body $file]] \n]
+    return [run [signoff_env SIGNOFF_DIR $bench] $bench $deck]
+}
+
 # figures NAMES from lines 'name = number' of ngspice's output TEXT, each there once
 proc ::boxrip::ngspice::figures {text names} {
     set out [dict create]

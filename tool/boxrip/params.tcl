@@ -5,7 +5,7 @@ namespace eval ::boxrip::params {
     variable keys {
         domino {wn wp wmin l lp}
         code   {m vcm}
-        freeze {nor_wn nor_wp inv1_wn inv1_wp inv2_wn inv2_wp inv3_wn inv3_wp}
+        freeze {nor_wn nor_wp inv1_wn inv1_wp inv2_wn inv2_wp inv3_wn inv3_wp tg_wn tg_wp inv4_wn inv4_wp cross_wn cross_wp}
         delta  {}
     }
 }

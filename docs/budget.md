@@ -120,6 +120,29 @@ into the 25 ns evaluation. The first conversion of a transient gives the same co
 to 83 ps later (0.35 to 0.5 %), so a run of one input needs no warm-up for its counts. Of the time points 26 to
 30 % were rejected, and each took 3.6 to 3.7 iterations, as in the plan's measurement.
 
+### 4.1 The 12-device leaf
+
+The same runs were made at tt on the chains of the 12-device leaf and the replica of M + 4 leaves (runs CN1 to
+CN3, on core 7 beside three to five other runs). The extracted `chains` cell holds 1890 devices against 3688,
+0.51 of the former count. The settings are those of section 5 without `bypass`, as before, and the freeze driver
+is its first drawing, whose final stages were re-sized afterwards (`docs/study.md` section 17.3). The table below gives
+ngspice's own account of each run and the run's whole CPU from `/usr/bin/time`.
+
+| corner | conversions | setup | transient | whole run | time points | rejected | iterations | STOP / freeze | Np / Nn | run |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1, full | 10.4 | 73.4 | 91.3 | 1641 | 492 | 5864 | 6.825 / 7.454 ns | 20 / 20 | CN1 |
+| tt | 3, full | 7.9 | 194.1 | 208.7 | 5033 | 1510 | 18088 | 6.836 / 7.466 ns | 20 / 20 | CN2 |
+| tt | 3, last cut at 9 ns | 6.2 | 155.8 | 167.8 | 4298 | 1251 | 15297 | 6.836 / 7.466 ns | 20 / 20 | CN3 |
+
+Every run held 1.59 GB (maximum resident set size), against 3.01 GB. Split as in section 4, the transient costs
+38.6 ms a time point against 74.0 ms, a full period 1696 time points and 65.5 CPU-s against 141, and a conversion
+ending 1 ns after the freeze 961 time points and 37.1 CPU-s against 71. The number of time points a conversion
+stayed, and the CPU a time point fell with the device count (0.52 for 0.51). The plan priced the cut conversion at
+about 24 CPU-s with `bypass=1` and 28 without, from a probe's 55.7 CPU-s of a conversion cut 9 ns after CLK fell
+(section 7 of the plan); measured on this path the same conversion costs 37.1 CPU-s without `bypass`, 31 % over
+the plan's figure without it. The setup is 6 to 10 CPU-s against the plan's 8. `bypass` and the step control are
+set in the next step, on these chains.
+
 ## 5. Levers
 
 Each lever of the plan was measured or tried on the chains. The table below gives each one, the lines it can reach
@@ -181,7 +204,7 @@ fault on its own bench, and about 305 with `bypass=1` taken as well, which cuts 
 The arrival tables, their mismatch runs, the attempts of the code-formation study and the second simulation are
 not part of CI. Each ran N ngspice processes at a time (one thread each) on the 8-core machine, so its CPU is the
 loaded figure, up to twice a lone run's (section 1). The table below gives them, and the runs are those of
-`docs/study.md` section 17.
+`docs/study.md` section 18.
 
 | what | runs of ngspice | jobs | CPU | wall | run |
 |---|---|---|---|---|---|

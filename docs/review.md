@@ -3,8 +3,8 @@
 ## 1. Scope
 
 This table holds every finding of the design review of the plan (A1–A6, B1–B5, C1–C5, the second round D1–D5
-and the third round E1–E5) and the three cases of the second review (cases 1–3), each with the test or run that shows it in this
-repository or the step that owns it. Runs are named as in `docs/study.md` section 17 and `docs/budget.md`
+the third round E1–E5 and the fourth round F1–F7) and the three cases of the second review (cases 1–3), each with the test or run that shows it in this
+repository or the step that owns it. Runs are named as in `docs/study.md` section 18 and `docs/budget.md`
 section 6. A row says "not yet" until its test or run exists here. Nothing below was shown by reading alone
 unless it says so.
 
@@ -40,6 +40,13 @@ The table below lists each finding with the test or run that shows it and its st
 | E3 | mc and the Mn fault at 67.5 CPU-min each | a dense run of one sample (run DN1, `docs/study.md` section 15.6): 13 conversions keep the least DNL within 0.008 LSB and 3 put it 0.24 LSB low; one conversion's fractional counts give the offset within about 0.1 LSB. With the two mismatch rows on separate benches, which needs a new lock, the Mn fault re-runs 30 conversions in place of 390 (`docs/budget.md` sections 5 and 6) | shown; the benches are step 6c |
 | E4 | current booked as cut conversions | the current line is priced as eight full periods in one transient, 19.0 CPU-min for the chains alone before the sampler, clock and encoders (`docs/budget.md` section 6, runs CO1–CO3) | shown for the chains |
 | E5 | no slack, and runs at a time bounded by cores only | `docs/budget.md` section 6 holds each line against the plan's per-line targets, which sum to 100 CPU-min with 20 of slack; the measured lines sum to about 375 CPU-min at best, so the table does not close. `.ci/jobs` bounds the sign-off run's simulations at a time by cores and by memory at 3.8 GB a three-chain run, and `.ci/run` passes it on (`make test SIGNOFF_JOBS=N`); tests `jobs-*` in `tests/ci_jobs.test` | shown; `case:ci_budget` open |
+| F1 | a falling tap is held by FREEZEB's turn-off of the clocked nfet pair, not by FREEZE's rise | the leaf's tap is a clocked inverter onto H whose nfet pair is gated by FREEZEB (`design/domino_cell.spice`, test `netlist-5` in `tests/char.test`). The ripple bench takes the freeze instant, δ and the frozen counts at FREEZEB's fall and prints the FREEZE-to-FREEZEB skew, `skew_TAG_ps` and the largest as `skew_ps` (tests `deck-3`, `skew-1` to `skew-3` in `tests/ripple.test`); the driver makes both from matched final stages with a cross-coupled pair (`design/freeze.spice`, sized by `tool/boxrip/freeze.tcl`). The skew on the drawn chains at four corners is in `docs/study.md` section 17.3 (runs RN1–RN4) | shown; the margin to REG is step 6a |
+| F2 | TB's load outside the chains differs between bench and block | the leaf buffers its tap: the clocked inverter drives the inner node H and an inverter drives TB, so no bench figure reads a node whose load differs in the block (test `netlist-5`; the drawn leaf, `docs/study.md` section 17.1). `capture` is step 6b (`build:bench:capture`) | shown for the leaf; capture open |
+| F3 | REG has no time after a late STOP at ss_1v62_85c | REG self-timed from FREEZEB and the margin printed by ripple belong to treg and clkgen (`build:cell:treg`, `build:cell:clkgen` in `signoff/pending`) | step 6a, not yet |
+| F4 | mc's three inputs cannot place the code edges of cells toward cut-off | the per-cell fit t_k(V) = (1 + e_k)·t_base(V + s_k) on dense mismatch runs | step 4c-2, not yet |
+| F5 | the budget priced whole-block and full-period runs as cut chain conversions | the cost of a conversion of the new chains at tt on the sign-off path (runs CN1–CN3, `docs/budget.md` section 4.1); the re-sum of section 7's table is step 4c-2 | partly; `case:ci_budget` open |
+| F6 | tap_hold held a tap with its neighbours idle | project row `tap_hold` (`benches/tap_hold.spice`): a fired and an unfired H held from FREEZEB's fall to the end of the evaluation, at least 21 ns, while cells 4 to 7 fire beside them; 3.9 to 4.9 % of VDD at the four corners on the extracted leaf (run TH2) against 10 %; tests `move-*`, `report-*`, `deck-1` in `tests/tap_hold.test`. The clocked pair is drawn next to H (`layout/domino_cell.tcl`) | shown; row met |
+| F7 | a replica switch the size of a signal switch injects twice the step onto its half of Cs_r | the replica's switches are `bootsw_r`, Msw 2.12 µm against 4.22 µm, scaled by the capacitance ratio 0.503 (tests `replica-1` to `replica-4` in `tests/boot.test`, `netlist-1` in `tests/sampler.test`); the replica's input against Vcm at four corners on the chains bench and on the transistor sampler is in `docs/study.md` section 17.4 | shown; `miss:sampler_short_lift` and `miss:sampler_turn_off` open |
 | case 1 | Np + Nn moves with the input common mode, so an ideal source tuned to the best common mode can pass `dnl` and `dnl_mc` while a real driver a few millivolts off gets missing codes | held, and worse than the case's estimate for this cell. Run S1 (extracted cell, tt): with the replica at the fast end (VREF 0.2 V), N(Vin) = 63 t(0.2 V) / t(Vin) gives 98 counts/V between 0.2 and 0.5 V and 71 counts/V between 0.5 and 0.8 V per chain, so Np + Nn moves 140 to 200 counts per volt of common mode, half a count for 2.5 to 3.6 mV. No chain exists yet, so no DNL was simulated | open, `case:cm_tolerance` in `signoff/pending`; rule in `docs/study.md` section 7 |
 | case 2 | `ripple_fs` as planned times CLK↓ to the freeze, so it passes when the replica stops early while the signal chain stalls short of full scale, and reads about 25 ns when CLK↑ forces the freeze | the ripple bench (`benches/ripple.tcl`) holds CLK low for 40 ns in the measured conversions and prints `t_fs_ns`, the later of STOP and the signal chain's cell 63, from CLK↓, the worse of after idle and after full; a missing arrival fails the run (tests `report-1` to `report-4` in `tests/ripple.test`). 16.60 ns at ss_1v62_85c (run RQ4) | shown; row `ripple_fs` met |
 | case 3 | the bench budgets of the plan add up to more than the 120 CPU-minutes CI allows, and the mc figure is for two chains where three run | held. Re-summed in `docs/budget.md` section 6 on conversions of the three extracted chains measured on the sign-off path (runs CO1–CO12): about 790 CPU-min with mc at the 13 conversions a sample needs, about 375 at best; the CI run with the benches built so far took 19.8 CPU-min (run C9). A bench on the extracted cell with `rc` parasitics ran 4.4 times longer than with `c` (run X1 against X2) | open, `case:ci_budget`, until the benches exist and a measured CI run stays under 120 CPU-minutes |

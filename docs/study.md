@@ -8,16 +8,19 @@ Mp then charges OUT, which starts the next cell. Reset pulls OUT low (Mrst, PHI)
 diode-connected Mdio presets G from below after PRE has discharged it (Mpre). The thermometer tap TB is OUT
 inverted through a static latch, transparent while FREEZE is low and holding while it is high, so the chain ripples
 on after the freeze while the taps keep the frozen count. The sizes below are those of `design/params/domino.tcl`.
+Section 17 describes the present leaf, whose tap is a clocked inverter onto an inner node H on the global FREEZE
+and FREEZEB, and an inverter from H to TB, so that TB is high once fired.
 
 | device | W (µm) | L (µm) |
 |---|---|---|
 | Mn, Mp | 0.83 | 0.15 |
 | Mrst, Mpr, Mdio, Mpre | 0.42 | 0.15 |
-| tap latch: FREEZE inverter (Mfbn, Mfbp), clocked inverter OUT to TB (Mc1n, Mc2n, Mc1p, Mc2p), keeper inverter TB to TK (Mkn, Mkp), clocked feedback TK to TB (Mh1n, Mh2n, Mh1p, Mh2p) | 0.42 | 0.15 |
+| tap: clocked inverter OUT to H (Mc1n, Mc2n on FREEZEB, Mc1p, Mc2p on FREEZE), inverter H to TB (Mtn, Mtp) | 0.42 | 0.15 |
 
 The first leaf had a freeze pfet (Mfrz) in series with Mp's source and a plain inverter as the tap. Sections 2 to
 6 were measured on that leaf and name it so. The code-formation study (section 10) showed that Mfrz closed the
-common-mode window, and the latched leaf replaced it. Section 9 gives the latched leaf's figures.
+common-mode window, and the latched leaf replaced it. Section 9 gives the latched leaf's figures, and sections 10 to
+17 were measured on it. Section 17 gives the 12-device leaf's.
 
 "Extracted" means the netlist that `signoff` extracts from the layout with `parasitics = "rc"` (devices with their
 junction areas, wiring capacitance and resistance), or with `"c"` where a figure says so. "Schematic" means
@@ -1111,7 +1114,7 @@ old switch (run SM4). The bench also reads every MOSFET of the netlist it is giv
 gate-oxide voltage over the run (`oxide_v`) and the pair that holds it, as section 16.1 defines. It runs at the
 four corners, for row sampler_oxide.
 
-## 17. Runs
+## 18. Runs
 
 The runs named above are listed in the table below, each with its command from the repository root.
 
