@@ -31,6 +31,7 @@ The table below gives the CPU and wall time of whole sign-off and CI runs on 2 c
 | `.ci/run`, commit 0af071d, the sampler bench at four corners and the guard-ring fault, on 2 cores beside a sign-off run of the faults on two other cores | 38.2 CPU-min | 23.6 min | `503 passed, 0 failed` | C11 |
 | `.ci/run`, commit ac55397, on 2 cores of a quiet machine (spec 1000 s, faults 194 s of the sign-off run's wall time) | 37.5 CPU-min | 22.9 min | `503 passed, 0 failed` | C12 |
 | `.ci/run`, commit 65e244c, one netlist reader for the oxide pairs, on 2 cores of a quiet machine (faults 243 s) | 43.0 CPU-min | 25.8 min | `505 passed, 0 failed` | C13 |
+| `.ci/run`, commit d4800c8, the 12-device leaf, the replica of M + 4 leaves and bench tap_hold, on 2 cores of a quiet machine (spec 497 s, faults 128 s) | 20.9 CPU-min | 13.0 min | `554 passed, 0 failed` | C14 |
 
 In run C12 each bench run's wall time, from its deck's creation to its log's last write, was 32 to 46 s for delay,
 25 to 34 s for encoder, 243 and 251 s for preset, 786 s for ripple and 70 to 72 s for sampler at each of four
@@ -272,6 +273,8 @@ The runs named above are listed in the table below.
 | U4 | `time taskset -c 0,1 tclsh tests/all.tcl` (491 tests) | 2026-12-23 |
 | SM4 | the run SM4 of `docs/study.md` | 2026-12-23 |
 | C13 | as C1 | 65e244c |
+| C14 | as C1 | d4800c8 |
+| CN1–CN3 | `taskset -c 7 /usr/bin/time signoff sim --out F --corner tt -D "ripple_args=-conversions N [-cut 9]" signoff/adc6.toml ripple` for N = 1, 3, and 3 cut at 9 ns, one after another | d4800c8's tree before commit |
 | C12 | as C1 | ac55397 |
 | C11 | as C1, while `taskset -c 4,5 signoff run signoff/adc6.toml --only faults -j 2` ran on two other cores | 0af071d |
 | SM7 | `taskset -c N /usr/bin/time signoff sim -j 1 --out F --corner C signoff/adc6.toml sampler`, tt and ss_1v62_85c side by side on two cores | 0af071d |

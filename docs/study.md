@@ -1074,7 +1074,7 @@ the shorted node by about +9 mV there and +13 mV at tt, a common-mode shift of t
 (`miss:sampler_short_lift`). The benches of the chains still sample on ideal switches with half B at 24.5 µm; the
 sampler joins them with the whole block.
 
-`bootsw` is 10.41 × 6.04 µm (62.9 µm²) and `sampler` 117.04 × 66.10 µm (7736 µm²). Both cells are clean in drc, lvs
+This paragraph describes the sampler of the 67-leaf replica. Section 17.4 gives the present one, with the scaled replica switches, 22 dummies and a comb matched to the replica's own VIN wiring. `bootsw` is 10.41 × 6.04 µm (62.9 µm²) and `sampler` 117.04 × 66.10 µm (7736 µm²). Both cells are clean in drc, lvs
 (pins and device sizes) and pex with `parasitics = "c"` under `signoff run` (run C11). `make check-guard` runs
 `tool/check/guard.py` on the sampler, which passes with 8 capacitors in one closed ring, and
 `tests/sampler_layout.test` applies `tests/faults/guard_ring_removed.patch` to a copy, whose sampler the check
@@ -1113,6 +1113,235 @@ the schematic THD agreed within 0.01 dB. A run at one corner took 33.5 CPU-s wit
 old switch (run SM4). The bench also reads every MOSFET of the netlist it is given and prints the largest
 gate-oxide voltage over the run (`oxide_v`) and the pair that holds it, as section 16.1 defines. It runs at the
 four corners, for row sampler_oxide.
+
+## 17. The 12-device leaf
+
+### 17.1 The leaf
+
+The leaf keeps the delay path of section 9 device for device (Mn, Mp, Mrst, Mpr, Mdio, Mpre) and replaces the
+tap latch by a clocked inverter and a buffer. The clocked inverter drives the inner node H from OUT while FREEZE is
+low, its pfet pair gated by FREEZE and its nfet pair by FREEZEB, the clocked devices next to H. The inverter Mtn,
+Mtp drives the port TB from H, so that no load outside the chains reaches the node that holds the tap. OUT drives
+the gates of Mc1n and Mc1p, as it drove the latch's input pair before. The leaf has no FREEZE inverter and no
+keeper, so it has 12 devices against 18.
+
+A fired cell's H falls through the nfet pair, whose gate is FREEZEB. The freeze instant of a falling tap is
+therefore FREEZEB's fall, and the benches take it there. TB is high once fired, the inverse of the latched
+leaf's tap. `therm2bin` keeps its inputs low once fired, so the tap register `treg` of step 6a inverts
+(`build:cell:treg` in `signoff/pending`). During reset FREEZE is high, so H keeps the frozen tap until CLK falls,
+and H is restored from OUT before the start edge.
+
+The leaf is drawn 4.965 × 6.555 µm (32.55 µm², 32.70 µm² as `signoff` measures it), against 6.245 × 6.555 µm
+(40.94 µm²), with the rows and height of the latched leaf. FREEZEB runs on its own met2 track in the gap between
+the n and p rows, as high as the rules allow. A first track 0.76 µm lower coupled 578 aF to VIN, and the track as
+drawn couples 213 aF to VIN, 90 aF to H and 36 aF to G. The leaf, `domino_row3`, `chain63`, `replica` and
+`chains` are clean in drc, lvs and pex (run LY1).
+
+The table below gives the delay bench on the extracted leaf (run LB1) beside the latched leaf's figures with the
+same settings (run S5, section 15.2).
+
+| figure | tt | ss | ff | ss_1v62_85c | bound |
+|---|---|---|---|---|---|
+| `delay_model` err_pct, 12-device leaf | 15.52 % | 14.20 % | 17.39 % | 14.02 % | 30 % |
+| `delay_model` err_pct, latched leaf | 15.49 % | 14.14 % | 16.97 % | 14.25 % | 30 % |
+| delay at 0.2 / 0.5 / 0.8 V, 12-device leaf | 95.9 / 198.5 / 695.1 ps | 115.6 / 255.3 / 1082.6 ps | 81.6 / 158.2 / 465.4 ps | 146.9 / 370.2 / 2937.8 ps | |
+| `freeze` frz_fired | 0 | 0 | 0 | 0 | 1 |
+
+The delay path moved by less than 1 % (695.1 against 702.8 ps at 0.8 V and tt, run LD1 of section 9), and every
+row holds. Row `freeze` now counts the taps of cells 4 to 8 of chain fz that are high at the end, with FREEZE
+raised and FREEZEB lowered by cell 3's OUT.
+
+### 17.2 The replica and the chains
+
+`replica` holds the M = 18 signal cells with two dummies at each end, the same leaf in the same orientation, and
+STOP is the OUT of its last signal cell. `chain63` and `replica` share one tiling proc (`chain::tile` in
+`layout/chain63.tcl`). `chains` stacks P, then the replica with the freeze driver at its start end, then N
+mirrored, so that both signal chains turn their VDD side to the middle row across the same rail gap and see the
+same neighbours. In the extracted netlist TPk and TNk carry identical capacitance for every k, and the largest
+difference between any two matching internal nets of XP and XN is 1.1 aF. FREEZE and FREEZEB leave the driver on
+short jogs and meet their columns on the P/N axis, so each runs as far to P as to N. The replica's runs are
+shorter, and its track is 223 µm shorter than P's. The table below gives the cells (run LY1).
+
+| cell | drawn size | area | devices | former |
+|---|---|---|---|---|
+| domino_cell | 4.965 × 6.555 µm | 32.70 µm² | 12 | 6.245 × 6.555 µm, 18 devices |
+| chain63 | 333.075 × 6.555 µm | 2193 µm² | 804 | 418.8 × 6.6 µm, 2758 µm², 1206 |
+| replica | 109.650 × 6.555 µm | 722 µm² | 264 | a chain63 |
+| freeze | 19.715 × 6.555 µm | 129.8 µm² | 18 | 17.7 × 6.6 µm, 10 devices |
+| chains | 354.84 × 19.69 µm | 7008 µm² | 1890 | 439.9 × 19.8 µm, 8713 µm², 3688 |
+
+The next table gives the ripple bench on the extracted chains at the chosen point (M 18, Vcm 0.652 V, run RN5)
+beside the latched leaf's chains (run S5 and section 15.2). Times are from CLK's fall. The freeze is FREEZEB's
+fall, and δ runs from STOP to it. The fractional count is the number of cells whose OUT rose by the freeze plus
+the part of the next cell's delay gone by.
+
+| figure | tt | ss | ff | ss_1v62_85c |
+|---|---|---|---|---|
+| `t_fs_ns` (ns; row `ripple_fs` at ss_1v62_85c, at most 25 ns) | 7.49 | 10.15 | 5.71 | 16.74 (latched: 17.46) |
+| STOP at mid-scale (ns) | 6.86 | 9.31 | 5.23 | 15.66 |
+| δ, STOP to the freeze, new / recorded | 636–637 / 633 ps | 871–876 / 881 ps | 486–488 / 485 ps | 1214–1223 / 1244 ps |
+| FREEZE's rise against FREEZEB's fall, `skew_ps` (at most 10 ps) | 3.7 to 6.6 ps | 3.2 to 6.9 ps | 5.9 to 8.6 ps | 0.8 to 4.7 ps |
+| counts at mid-scale Np / Nn, new / latched leaf | 20 / 20, 21 / 21 | 20 / 20, 21 / 21 | 20 / 20, 21 / 21 | 19 / 19, 20 / 20 |
+| fractional counts at mid-scale, P / N | 20.90 / 20.88 | 20.91 / 20.88 | 20.97 / 20.98 | 19.97 / 20.12 |
+| replica's input at the start edge − Vcm | +1.9 to +3.2 mV | +1.1 to +1.5 mV | +3.3 to +6.2 mV | +0.3 to +0.7 mV |
+| counts at full scale and the other end | 0 / 63, 63 / 0 | 0 / 63, 63 / 0 | 0 / 63, 63 / 0 | 0 / 63, 63 / 0 |
+
+Row `ripple_fs` reads 16.74 ns against 17.46 ns. The replica now stops 3 to 6 % after the tables' STOP at the
+chosen point, against 10 % on the latched chains, and its input sits within 6.2 mV of Vcm at the start edge,
+against +8 to +9 mV. The mid-scale counts are one lower than on the latched chains, as a replica that lags less
+makes them. At identical inputs P and N count alike at every corner, and their fractional counts differ by at
+most 0.16 of a count at the chosen point (ss_1v62_85c).
+
+The table below gives the mid-scale counts at the window's edges of section 15.4 (runs WE1 at 0.575 V and WE2 at
+0.705 V, with the driver's FREEZEB stage at 0.8 and 1.0 of its share, section 17.3).
+
+| Vcm | figure | tt | ss | ff | ss_1v62_85c |
+|---|---|---|---|---|---|
+| 0.575 V | Np / Nn | 21 / 21 | 21 / 21 | 21 / 21 | 20 / 20 |
+| 0.575 V | fractional P / N | 21.63 / 21.56 | 21.65 / 21.56 | 21.68 / 21.65 | 20.87 / 20.92 |
+| 0.705 V | Np / Nn | 20 / 20 | 20 / 20 | 20 / 20 | 19 / 19 |
+| 0.705 V | fractional P / N | 20.44 / 20.47 | 20.41 / 20.44 | 20.53 / 20.58 | 19.26 / 19.49 |
+
+The largest difference of the fractional counts is 0.24 of a count (ss_1v62_85c, 0.705 V), against one whole
+cell near both edges on the latched chains. The edges themselves moved. At ff and 0.575 V the full-scale chain's
+taps read 61 at the freeze in run WE1, and its fractional count reads 63.00, because the taps were then read at
+FREEZEB's fall, before two cells' H had reached TB through the buffer, so the bench failed on the missing
+full-scale tap. The bench now reads the taps 1 ns after the freeze (`t_settle` in `benches/ripple.tcl`). At
+ss_1v62_85c and 0.705 V the freeze comes 23.5 to 24.3 ns after CLK's fall, before CLK rises, where the latched
+chains froze after it. Both edges are measured again in the next step (`case:cm_tolerance`).
+
+### 17.3 The freeze driver
+
+The driver makes FREEZE and FREEZEB from STOP or CLK, whichever rises first: a NOR, a first inverter onto F1,
+then FREEZE's branch of an inverter and a final stage whose pfet is the widest device, and FREEZEB's branch of an
+open transmission gate and a final stage whose nfet is the widest. A cross-coupled pair of inverters on FREEZE and
+FREEZEB pulls the later edge toward the earlier one. `tool/boxrip/freeze.tcl` sizes it for the new load, 156
+leaves (2 × 67 + M + 4) with one least-size gate a leaf on each net, 146 fF on FREEZE and 134 fF on FREEZEB at tt
+against 479 fF on the former single net. The stage shares were set on the drawn driver with schematic chains
+(runs g1 to g5 and x_v1 to x_v7 of the driver), then the FREEZEB stage's nfet on the extracted chains. The table
+below gives the skew on the extracted chains for that share.
+
+| inv4's nfet share | tt | ss | ff | ss_1v62_85c | run |
+|---|---|---|---|---|---|
+| 0.8 | −6.0 to −3.2 ps | −10.1 to −4.3 ps | −2.7 to −0.2 ps | −14.0 to −9.6 ps | RN3 |
+| 1.0 | +5.5 to +8.3 ps | +3.6 to +8.2 ps | +7.8 to +10.2 ps | −5.3 to +6.0 ps | RN4 |
+| 0.95 (as built) | +3.7 to +6.6 ps | +3.2 to +6.9 ps | +5.9 to +8.6 ps | +0.8 to +4.7 ps | RN5 |
+
+The skew depends on how many cells have fired, because the clocked pair's gate capacitance follows the state of
+OUT. On schematic chains with every cell fired it reached +17.0 ps and with none −14.2 ps at ss_1v62_85c (run
+x_v7), states that the ripple bench's conversions do not hold. With the skew within 10 ps the ripple bench's
+freeze instant, FREEZEB's fall, and FREEZE's rise lie within 8.6 ps. The driver's run race_tt showed that a freeze
+on CLK's rise comes about 400 ps after reset, with PHI equal to CLK, has pulled OUT low, so every fired H rises
+again. Reset must follow the freeze (clkgen, step 6a, `build:cell:clkgen`).
+
+### 17.4 The replica's switches and its input
+
+The replica's halves of Cs_r (22.3 µm squares) now sample through `bootsw_r`, a switch scaled to its half: Msw
+2.12 µm against 4.22 µm, by the capacitance ratio 0.503 of the halves to Cs_p (31.5 µm), so that each replica
+switch injects its charge onto its half as a signal switch does onto Cs_p. C_b does not scale with Msw, because
+only about 2 of the 10 fF on G scale with Msw and the rest are least-size devices and wiring. `boxrip size boot`
+sets it at 4.95 µm, the smallest side at which G is boosted at least as high as in `bootsw` at every corner and
+input (ratio 0.503 would give 3.95 µm, which boosts G 28 to 34 mV less at ss_1v62_85c). The other devices keep
+their sizes. `bootsw_r` is 60.19 µm² and the sampler 117.04 × 61.91 µm (7246 µm²), clean in drc, lvs and pex, and
+`make check-guard` passes (runs C3 and B4 of the sampler).
+
+The table below gives the boosted gate's overdrive G − VIN at ss_1v62_85c at three inputs.
+
+| case | bootsw | bootsw_r | run |
+|---|---|---|---|
+| schematic, C_b 4.95 µm | 1.512 / 1.480 / 1.454 V | 1.524 / 1.499 / 1.480 V | V1 |
+| schematic, C_b 3.95 µm | 1.512 / 1.480 / 1.454 V | 1.484 / 1.449 / 1.420 V | V3 |
+| extracted sampler, XSp against XSra | 1.475 / 1.417 / 1.360 V | 1.482 / 1.428 / 1.378 V | V2 |
+
+The inputs are 0.05, 0.652 and 1.254 V. INRB's stand-in for the replica chain's own VIN load is now 22 dummy nfets
+of Mn's width (M + 4) and a met2 comb that extracts 16.78 fF more on INRB than on INRA, against the replica's VIN
+wiring of 16.77 fF (extracted). The chain benches' sampler lengthens half B from 22.3 to 23.0 µm, against 24.5 µm
+for a replica of 67 leaves (`tool/boxrip/arrival.tcl`), the extra length scaled by the leaves.
+
+The sampler bench holds every figure of run SM6 (run SM8). The table below gives them.
+
+| figure | tt | ss | ff | ss_1v62_85c |
+|---|---|---|---|---|
+| `thd_db`, SM8 / SM6 | −56.05 / −56.05 | −49.98 / −49.97 | −60.59 / −60.60 | −41.79 / −41.79 |
+| `settle_lsb` | 0.0000 / 0.0000 | 0.0000 / 0.0000 | 0.0000 / 0.0000 | 0.0000 / 0.0000 |
+| `oxide_v` (V) | 1.9719 / 1.972 | 1.9990 / 1.999 | 1.9484 / 1.948 | 1.8256 / 1.825 |
+| `pedestal_mv` | 2.278 / 2.278 | 1.990 / 1.990 | 2.598 / 2.599 | 1.663 / 1.664 |
+
+The replica's input at the start edge against Vcm, as the ripple bench prints it on the chain benches' sampler of
+ideal switches (`vrep_TAG_mv`), is given with the chains in section 17.2. On the transistor sampler two effects
+add to it. With the short 5 ns after SAMP falls, when every switch has opened, the shorted node sits +10.99,
++9.39, +12.99 and +7.71 mV above the input's common mode at Vd 0 at tt, ss, ff and ss_1v62_85c on the schematic
+(run L2; +9.20, +7.84, +10.94 and +6.34 mV with replica switches the size of the signal switches), and +10.30 mV
+at tt on the extracted sampler (run L4). The short switch's gate sets most of it (`miss:sampler_short_lift`). The
+scaled switch now injects as a signal switch does, and since its injection is negative, the net offset against
+the chains' held common mode grows by 1.5 to 2 mV.
+
+The runs also found the switches slow to open at a high input. After CK falls, G reaches VIN + 0.1 V at VIN
+1.254 V after 1.24, 2.42, 0.75 and 5.97 ns at tt, ss, ff and ss_1v62_85c (`bootsw_r` 0.91 to 5.13 ns, run V1),
+while the chain benches short the halves 0.1 ns and start the chains 1.0 ns after SAMP falls. With that timing the
+transistor sampler's shorted node lifts by up to +54 mV at tt and +156 mV at ss_1v62_85c at Vd ±0.8 V (run L1).
+This is the price of the slow bottom plate of section 16.1. EVAL must wait for the switches (clkgen, step 6a),
+and at ss_1v62_85c the wait of about 6 ns then counts against `ripple_fs` (16.67 ns of 25 ns, section 17.2). The
+item is listed as `miss:sampler_turn_off`.
+
+### 17.5 The held tap
+
+A fired tap is held on H, low, and an unfired one high, each on its own capacitance from FREEZEB's fall until the
+tap register closes. `benches/tap_hold.spice` runs an 8-cell chain on a held 0.5 V input whose FREEZE and FREEZEB
+follow cell 4's OUT. Cell 3's H is held fired while its neighbour fires. Cells 5 to 8 fire during the hold, and
+cell 6's H is held unfired while it and both its neighbours fire. The hold runs from FREEZEB's fall to the end of
+the evaluation half, 23.4 to 24.2 ns. It must be at least 21 ns, the evaluation half less 4 ns, below the
+earliest freeze of any corner (4.7 ns from CLK's fall at ff, section 17.2), or the bench fails. Project row
+`tap_hold` bounds the larger move of either node from its value at FREEZEB's fall at 10 % of VDD. The next table
+gives the bench on the extracted leaf (run TH2) and at the crossings of section 13.2 (run LX1).
+
+| corner | fired H, move | unfired H, move | `dv_pct` | hold |
+|---|---|---|---|---|
+| tt | 3.607 % | 4.394 % | 4.394 % | 24.02 ns |
+| ss | 3.514 % | 3.948 % | 3.948 % | 23.83 ns |
+| ff | 3.703 % | 4.887 % | 4.887 % | 24.16 ns |
+| ss_1v62_85c | 3.409 % | 4.312 % | 4.312 % | 23.43 ns |
+| ff_1v62_85c | 3.575 % | | 4.928 % | 23.95 ns |
+| ss_m40c, ss_rclow, ff_rchigh | | | 3.362 to 4.9 % | 23.6 to 24.2 ns |
+
+The fired node reaches its extreme within 0.9 ns of FREEZEB's fall, as its neighbour fires. The unfired node dips
+while its neighbours fire and then drifts up, to its largest value 15 to 24 ns into the hold. The causes were not
+separated. A first form of the bench held 21 ns from FREEZEB's fall on a 0.8 V input,
+so that at ss_1v62_85c the window ran 8 ns into the next reset. It read 9.615 % there (run LB1), set by PRE's
+rise at 101 ns, after the tap register would have closed. The bench was changed to the form above after that run.
+
+### 17.6 Preset without history on the 12-device leaf
+
+Row `preset_history` holds on the extracted leaf at 1.873 % at tt and 1.575 % at ss_1v62_85c (run LB1), against
+1.228 and 1.025 % on the latched leaf (run S5). On the schematic it is 1.220 and 0.858 % (run PS1), so the rise
+comes from the drawn leaf's coupling, most likely from G to the tap nodes, whose states differ after a firing and
+after an idle conversion. It was not isolated. At the crossings the figure is 1.144 % at ff_1v62_85c, 1.997 % at
+ss_m40c, 1.940 % at ff_rchigh and 2.051 % at ss_rclow (run LX1), over the row's 2 % at the last, listed as
+`miss:preset_history_rclow`.
+
+### 17.7 The landed rows on the new cells
+
+The table below gives every landed row on the new cells beside its former figure (runs C14, LB1, RN5, SM8 and
+TH2 against runs S5, C13 and SM6). Run C14 gave the same figures as the separate runs for every row they share.
+
+| row | corners | new | former | bound |
+|---|---|---|---|---|
+| `delay_model` | four | 14.02 to 17.39 % | 14.14 to 16.97 % | 30 % |
+| `preset_history` | tt, ss_1v62_85c | 1.873 / 1.575 % | 1.228 / 1.025 % | 2 % |
+| `freeze` | four | 0 | 0 | 1 |
+| `tap_hold` | four | 3.948 to 4.887 % | not built | 10 % |
+| `ripple_fs` | ss_1v62_85c | 16.74 ns | 17.46 ns | 25 ns |
+| `encoder` | four | 0 | 0 | 0 |
+| `sampler_settle` | tt, ss_1v62_85c | 0.0000 LSB | 0.0000 LSB | 0.25 LSB |
+| the swapped-capacitance fault | four | caught, 33939 to 61209 % | caught | caught by `delay_model` |
+
+### 17.8 The cost of a conversion
+
+A conversion of the new chains cut 1 ns after the freeze costs 37.1 CPU-s of transient at tt against 71 CPU-s,
+and a full period 65.5 against 141 CPU-s, with the same number of time points (`docs/budget.md` section 4.1, runs
+CN1 to CN3). The chains netlist holds 1890 devices against 3688, and a run holds 1.6 GB against 3.0 GB. The ripple
+bench's eight conversions took 308 to 328 CPU-s of transient at the four corners (run RN5) against 786 s of wall
+time in CI before.
 
 ## 18. Runs
 
@@ -1195,3 +1424,14 @@ The runs named above are listed in the table below, each with its command from t
 | SX6 | as SX1–SX4 with the switch as built | extracted, c | 2026-12-23 |
 | SX1–SX4 | `signoff sim --corner ff_1v62_85c,ss_m40c,ss_rclow,ff_rchigh build/crossings/x.toml sampler`, a configuration that includes `signoff/adc6.toml` and adds the four corners | extracted, c | 2026-12-23 |
 | C9 | `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` in a clean clone of commit 1626a87 | extracted | 2026-12-23 |
+| LY1 | `signoff run -j 2 --only drc,lvs,pex --out F signoff/adc6.toml`: the 12-device leaf, `domino_row3`, `chain63`, `replica`, `chains` (runs A to F of the layout, F the last) and, after the driver's last sizing, `freeze` and `chains` again (runs ly3, ly4) | extracted | 2026-12-23 |
+| LB1 | `signoff sim -j 3 --out F signoff/adc6.toml B` for B = delay, tap_hold (its first form), preset, at the specification's corners | extracted, rc | 2026-12-23 |
+| TH2 | `signoff sim -j 4 --out F signoff/adc6.toml tap_hold`, the bench as built | extracted, rc | 2026-12-23 |
+| LX1 | `signoff sim -j 4 --corner ff_1v62_85c,ss_m40c,ss_rclow,ff_rchigh build/crossings/x.toml B` for B = tap_hold, preset; the delay bench stops there for want of device tables of those corners | extracted, rc | 2026-12-23 |
+| PS1 | `signoff sim --schematic -j 2 signoff/adc6.toml preset` | schematic | 2026-12-23 |
+| RN3–RN5 | `signoff sim -j 4 --corner tt,ss,ff,ss_1v62_85c -D "ripple_args=-fractional 1" signoff/adc6.toml ripple` with the FREEZEB stage's nfet at 0.8 (RN3), 1.0 (RN4) and 0.95 (RN5) of its share | extracted chains, c | 2026-12-23 |
+| WE1, WE2 | as RN3 with `-vcm 0.575` (WE1, share 0.8) and `-vcm 0.705` (WE2, share 1.0) | extracted chains, c | 2026-12-23 |
+| CN1–CN3 | `taskset -c 7 signoff sim --corner tt -D "ripple_args=-conversions N [-cut 9]" signoff/adc6.toml ripple` for N = 1, 3, and 3 cut at 9 ns | extracted chains, c | 2026-12-23 |
+| g1–g5, x_v1–x_v7, race_tt | the freeze driver's own decks in a scratch folder: the driver, schematic or drawn and extracted, on schematic chains with an RC ladder a leaf for each track, at the four corners after STOP and after CLK, with none, some and all cells fired | schematic chains | 2026-12-23 |
+| V1–V3, L1–L4, B3, B4, SM8 | the sampler's decks in a scratch folder: G − VIN of both switches (V), the shorted node against the input's common mode with the benches' timing (L1, L3) and with the short 5 ns later (L2, L4), `boxrip size boot` (B3, B4), and `signoff sim -j 2 signoff/adc6.toml sampler` (SM8) | schematic, extracted | 2026-12-23 |
+| C14 | `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` in a clean clone of commit d4800c8 | extracted | 2026-12-23 |
