@@ -65,6 +65,8 @@ The table below gives the measured CPU of each bench, one run at a time on one c
 | bench `sampler` (a step, the pedestal, 64 held values of a sine), with `signoff`'s extraction | tt | extracted, c | 33.5 s | SM4 |
 | `tclsh tests/all.tcl` (491 tests, with the guard-ring cases and the sampler's layout copies) | | | 92.5 s | U4 |
 | bench `sampler` with the switch of Mslow and the buffer and the gate-oxide pairs, with `signoff`'s extraction | tt / ss_1v62_85c | extracted, c | 70.7 / 68.9 s | SM7 |
+| bench `tap_hold` (an 8-cell chain, two conversions), with `signoff`'s extraction of the leaf | tt / ss_1v62_85c | extracted, rc | 8.0 / 9.0 s | TC1 |
+| bench `ripple` on the 12-device chains, eight conversions (ngspice's transient alone) | tt / ss / ff / ss_1v62_85c | extracted, c | 321 / 328 / 311 / 308 s | RN5 |
 
 The sum of the M1 extracted runs is 19.8 CPU-min. Run S1 adds lock, drc, lvs and pex and runs two simulations at
 a time. The SC4 and EC1 rows are plain `ngspice -b` runs (SC4) and `signoff sim` (EC1) on one core beside other
@@ -274,6 +276,8 @@ The runs named above are listed in the table below.
 | SM4 | the run SM4 of `docs/study.md` | 2026-12-23 |
 | C13 | as C1 | 65e244c |
 | C14 | as C1 | d4800c8 |
+| TC1 | `/usr/bin/time taskset -c 6 signoff sim -j 1 --corner C signoff/adc6.toml tap_hold` for C = tt, ss_1v62_85c | d4800c8 |
+| RN5 | `signoff sim -j 4 --corner tt,ss,ff,ss_1v62_85c -D "ripple_args=-fractional 1" signoff/adc6.toml ripple`, four runs together | d4800c8 |
 | CN1–CN3 | `taskset -c 7 /usr/bin/time signoff sim --out F --corner tt -D "ripple_args=-conversions N [-cut 9]" signoff/adc6.toml ripple` for N = 1, 3, and 3 cut at 9 ns, one after another | d4800c8's tree before commit |
 | C12 | as C1 | ac55397 |
 | C11 | as C1, while `taskset -c 4,5 signoff run signoff/adc6.toml --only faults -j 2` ran on two other cores | 0af071d |

@@ -40,7 +40,7 @@ The table below lists each finding with the test or run that shows it and its st
 | E3 | mc and the Mn fault at 67.5 CPU-min each | a dense run of one sample (run DN1, `docs/study.md` section 15.6): 13 conversions keep the least DNL within 0.008 LSB and 3 put it 0.24 LSB low; one conversion's fractional counts give the offset within about 0.1 LSB. With the two mismatch rows on separate benches, which needs a new lock, the Mn fault re-runs 30 conversions in place of 390 (`docs/budget.md` sections 5 and 6) | shown; the benches are step 6c |
 | E4 | current booked as cut conversions | the current line is priced as eight full periods in one transient, 19.0 CPU-min for the chains alone before the sampler, clock and encoders (`docs/budget.md` section 6, runs CO1–CO3) | shown for the chains |
 | E5 | no slack, and runs at a time bounded by cores only | `docs/budget.md` section 6 holds each line against the plan's per-line targets, which sum to 100 CPU-min with 20 of slack; the measured lines sum to about 375 CPU-min at best, so the table does not close. `.ci/jobs` bounds the sign-off run's simulations at a time by cores and by memory at 3.8 GB a three-chain run, and `.ci/run` passes it on (`make test SIGNOFF_JOBS=N`); tests `jobs-*` in `tests/ci_jobs.test` | shown; `case:ci_budget` open |
-| F1 | a falling tap is held by FREEZEB's turn-off of the clocked nfet pair, not by FREEZE's rise | the leaf's tap is a clocked inverter onto H whose nfet pair is gated by FREEZEB (`design/domino_cell.spice`, test `netlist-5` in `tests/char.test`). The ripple bench takes the freeze instant, δ and the frozen counts at FREEZEB's fall and prints the FREEZE-to-FREEZEB skew, `skew_TAG_ps` and the largest as `skew_ps` (tests `deck-3`, `skew-1` to `skew-3` in `tests/ripple.test`); the driver makes both from matched final stages with a cross-coupled pair (`design/freeze.spice`, sized by `tool/boxrip/freeze.tcl`). The skew on the drawn chains at four corners is in `docs/study.md` section 17.3 (runs RN1–RN4) | shown; the margin to REG is step 6a |
+| F1 | a falling tap is held by FREEZEB's turn-off of the clocked nfet pair, not by FREEZE's rise | the leaf's tap is a clocked inverter onto H whose nfet pair is gated by FREEZEB (`design/domino_cell.spice`, test `netlist-5` in `tests/char.test`). The ripple bench takes the freeze instant, δ and the frozen counts at FREEZEB's fall and prints the FREEZE-to-FREEZEB skew, `skew_TAG_ps` and the largest as `skew_ps` (tests `deck-3`, `skew-1` to `skew-3` in `tests/ripple.test`); the driver makes both from matched final stages with a cross-coupled pair (`design/freeze.spice`, sized by `tool/boxrip/freeze.tcl`). The skew on the drawn chains at four corners is in `docs/study.md` section 17.3 (run RN5; runs RN3 and RN4 before the last sizing) | shown; the margin to REG is step 6a |
 | F2 | TB's load outside the chains differs between bench and block | the leaf buffers its tap: the clocked inverter drives the inner node H and an inverter drives TB, so no bench figure reads a node whose load differs in the block (test `netlist-5`; the drawn leaf, `docs/study.md` section 17.1). `capture` is step 6b (`build:bench:capture`) | shown for the leaf; capture open |
 | F3 | REG has no time after a late STOP at ss_1v62_85c | REG self-timed from FREEZEB and the margin printed by ripple belong to treg and clkgen (`build:cell:treg`, `build:cell:clkgen` in `signoff/pending`) | step 6a, not yet |
 | F4 | mc's three inputs cannot place the code edges of cells toward cut-off | the per-cell fit t_k(V) = (1 + e_k)·t_base(V + s_k) on dense mismatch runs | step 4c-2, not yet |
