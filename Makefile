@@ -31,7 +31,8 @@ build/gds/replica.gds:     layout/domino_cell.tcl layout/chain63.tcl
 build/gds/freeze.gds:      layout/domino_cell.tcl
 build/gds/chains.gds:      layout/domino_cell.tcl layout/chain63.tcl layout/replica.tcl layout/freeze.tcl
 build/gds/therm2bin.gds:   layout/domino_cell.tcl layout/freeze.tcl design/therm2bin.spice
-build/gds/bootsw.gds:      design/params/boot.tcl tool/boxrip/boot.tcl
+build/gds/bootsw.gds:      layout/freeze.tcl design/params/boot.tcl tool/boxrip/boot.tcl
+build/gds/bootsw_r.gds:    layout/bootsw.tcl layout/freeze.tcl design/params/boot.tcl tool/boxrip/boot.tcl
 build/gds/sampler.gds:     layout/domino_cell.tcl layout/freeze.tcl layout/bootsw.tcl design/params/boot.tcl tool/boxrip/boot.tcl
 
 build/gds/%.gds: layout/%.tcl $(LAYOUT_LIB)
@@ -39,14 +40,6 @@ build/gds/%.gds: layout/%.tcl $(LAYOUT_LIB)
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl $* < /dev/null > build/gds/$*.magic.log 2>&1 \
 	  || { tail -n 20 build/gds/$*.magic.log; exit 1; }
 	@test -s $@ || { echo "make: $@ was not written; see build/gds/$*.magic.log"; exit 1; }
-
-# The sampler's build draws bootsw_r, the replica's switch, with layout/bootsw.tcl, and Magic writes its GDS
-# from the sampler's folder.
-build/gds/bootsw_r.gds: build/gds/sampler.gds
-	cd build/mag/sampler && printf 'load bootsw_r\ngds write ../../gds/bootsw_r.gds\nquit -noprompt\n' \
-	  | $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) > ../../gds/bootsw_r.magic.log 2>&1 \
-	  || { tail -n 20 build/gds/bootsw_r.magic.log; exit 1; }
-	@test -s $@ -a $@ -nt $< || { echo "make: $@ was not written; see build/gds/bootsw_r.magic.log"; exit 1; }
 
 # sizes and device tables, both committed
 # boxrip size domino writes design/params/domino.tcl from the tables in about a minute, keeping the

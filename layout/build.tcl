@@ -12,12 +12,15 @@ if {![file exists [file join $here $cell.tcl]]} {
 foreach f {rules.tcl draw.tcl strip.tcl} { source [file join $here $f] }
 set draw::paint 1
 
-# sizes from design/params/domino.tcl, or from design/params/boot.tcl for the sampling switch's cells
+# sizes from design/params/domino.tcl, or from design/params/boot.tcl for the sampling switch's cells (its
+# set replica for bootsw_r)
 set top [file dirname $here]
 foreach f {errors params boot} { source [file join $top tool boxrip $f.tcl] }
 if {[catch {
     if {$cell in {bootsw sampler}} {
         set sizes [::boxrip::boot::read_params $top]
+    } elseif {$cell eq "bootsw_r"} {
+        set sizes [::boxrip::boot::read_replica $top]
     } else {
         set sizes [::boxrip::params::read $top domino]
     }
