@@ -82,6 +82,26 @@ test batch-5 {a run that ends with an error status and no known error line fails
     file delete -force $bin $dir
 } -returnCodes error -match glob -result {ngspice stopped in 1 of 1 runs: the run in *batch_status ended with status 1 (see *deck.log)}
 
+test batch-6 {the models' warnings on standard error never split a printed figure, and an error line there still stops the run} -setup {
+    set bin [::ngspicetest::stand_in split {printf 'load gmn 3 -3.34753E-1'; echo 'Warning: Eta0 = -0.0286127 is negative.' >&2; echo 6; echo 'Error on line 9 : model' >&2}]
+    set dir [file join [::tcltest::temporaryDirectory] batch_split]
+} -body {
+    list [catch {::boxrip::ngspice::run $dir deck {* one}} out] $out [string trim [read [set fh [open [file join $dir deck.log]]]][close $fh]]
+} -cleanup {
+    ::ngspicetest::restore
+    file delete -force $bin $dir
+} -match glob -result {1 {ngspice stopped in 1 of 1 runs: Error on line 9 : model (see *batch_split/deck.err)} {load gmn 3 -3.34753E-16}}
+
+test batch-7 {a run whose standard error holds only warnings gives its whole figures} -setup {
+    set bin [::ngspicetest::stand_in warned {printf 'load gmn 3 -3.34753E-1'; echo 'Warning: Eta0 = -0.0286127 is negative.' >&2; echo 6}]
+    set dir [file join [::tcltest::temporaryDirectory] batch_warned]
+} -body {
+    string trim [::boxrip::ngspice::run $dir deck {* one}]
+} -cleanup {
+    ::ngspicetest::restore
+    file delete -force $bin $dir
+} -result {load gmn 3 -3.34753E-16}
+
 # ---- the sign-off command's compatibility mode and the step control, in one place ------------------
 
 test spiceinit-1 {every run starts in the sign-off command's compatibility mode, from its own folder} -setup {

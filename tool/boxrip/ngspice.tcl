@@ -115,8 +115,9 @@ proc ::boxrip::ngspice::batch {runs jobs {progress {}}} {
             lassign $job k dir name
             set log [file join $dir $name.log]
             # The shell stays between Tcl and ngspice, so that the pipe ends only when ngspice has ended, and
-            # it prints ngspice's exit status, which is 128 plus the signal where ngspice was killed.
-            set chan [open "|sh -c [list "cd '$dir' && ngspice -b '$name.sp' < /dev/null > '$name.log' 2>&1; echo \"ended \$?\""]" r]
+            # it prints ngspice's exit status, which is 128 plus the signal where ngspice was killed. Standard
+            # error goes to its own file: written into the log, the models' warnings split printed figures.
+            set chan [open "|sh -c [list "cd '$dir' && ngspice -b '$name.sp' < /dev/null > '$name.log' 2> '$name.err'; echo \"ended \$?\""]" r]
             fconfigure $chan -blocking 0
             fileevent $chan readable [list ::boxrip::ngspice::ended $chan $k]
             dict set logs $k $log
@@ -144,8 +145,18 @@ proc ::boxrip::ngspice::batch {runs jobs {progress {}}} {
         set fh [open $log]
         set text [read $fh]
         close $fh
-        if {[regexp -line {^.*(could not find a valid modelname|Error on line|[Ii]ncomplete or empty netlist|Simulation interrupted).*$} $text line]} {
+        set err [file rootname $log].err
+        set said ""
+        if {[file readable $err]} {
+            set fh [open $err]
+            set said [read $fh]
+            close $fh
+        }
+        set stop {^.*(could not find a valid modelname|Error on line|[Ii]ncomplete or empty netlist|Simulation interrupted).*$}
+        if {[regexp -line $stop $text line]} {
             lappend stopped "[string trim $line] (see $log)"
+        } elseif {[regexp -line $stop $said line]} {
+            lappend stopped "[string trim $line] (see $err)"
         } elseif {$code != 0} {
             lappend stopped "the run in [file dirname $log] ended with status $code (see $log)"
         }
