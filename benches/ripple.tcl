@@ -68,13 +68,14 @@ proc ::ripple::out_node {chain k m} {
 # after the freeze (np_TAG, nn_TAG, and each tap as fired_TAG_pK, fired_TAG_nK), and the full-scale cell's arrival
 # where VINN is the lowest input of the plan. With stop cell M given, it also
 # prints the start edge (start_TAG) and the first rise of every cell's OUT after it (out_TAG_CHAINK), as
-# absolute times, empty where none came; the replica's cells run to M.
-proc ::ripple::deck {header netlist vdd plan {m ""}} {
+# absolute times, empty where none came; the replica's cells run to M. With GAP given, the start edge comes
+# GAP s after CLK falls, not the conversion's own gap.
+proc ::ripple::deck {header netlist vdd plan {m ""} {gap ""}} {
     variable cs
     variable t_settle
     namespace upvar ::boxrip::arrival t_edge edge t_open t_open
     set t_sample [::boxrip::conversion::half_period]
-    set gap $::boxrip::conversion::eval_gap
+    if {$gap eq ""} { set gap $::boxrip::conversion::eval_gap }
     set t_short [::boxrip::arrival::short_time]
     set cells [::boxrip::conversion::cells]
     lassign $::boxrip::conversion::pre pa pb
@@ -269,7 +270,8 @@ proc ::ripple::usage_of {text} {
 
 # The bench. ARGV may hold, for study runs, -vcm V (a common mode other than design/params/domino.tcl's),
 # -conversions N with -cut NS (N conversions at mid-scale, the last ending NS after CLK falls) for the
-# cost of a conversion, and -fractional 1 for the fractional counts of P and N, from every cell's OUT.
+# cost of a conversion, and -fractional 1 for the fractional counts of P and N, from every cell's OUT. -gap NS
+# moves the start edge to NS after CLK falls, as where EVAL waits for the sampling switches to open.
 proc ::ripple::run {root argv} {
     set vdd [env_of SIGNOFF_VDD]
     set opts [::boxrip::options::parse "ripple bench" {
@@ -277,14 +279,23 @@ proc ::ripple::run {root argv} {
         conversions {} count    {conversions of a cost run}
         cut         {} positive {evaluation of the cost run's last conversion (ns)}
         fractional  0  bit      {1: the fractional counts of P and N from every cell's OUT}
+        gap         {} positive {start edge after CLK falls (ns); default the conversion's}
     } $argv]
+    set gap [dict get $opts gap]
+    if {$gap ne ""} {
+        set gap [expr {$gap * 1e-9}]
+        if {$gap >= [::boxrip::conversion::half_period]} {
+            ::boxrip::fail "ripple bench: -gap [dict get $opts gap] ns leaves no evaluation before CLK rises"
+        }
+        puts "gap_ns = [dict get $opts gap]"
+    }
     set vcm [dict get $opts vcm]
     if {$vcm eq ""} { set vcm [dict get [::boxrip::params::read $root domino code] vcm] }
     puts "vcm = $vcm"
     set n [dict get $opts conversions]
     if {$n eq ""} {
         set m [expr {[dict get $opts fractional] ? [dict get [::boxrip::params::read $root domino code] m] : ""}]
-        set deck [deck [env_of SIGNOFF_HEADER] [env_of SIGNOFF_NETLIST] $vdd [plan $vcm] $m]
+        set deck [deck [env_of SIGNOFF_HEADER] [env_of SIGNOFF_NETLIST] $vdd [plan $vcm] $m $gap]
         set text [::boxrip::ngspice::run [env_of SIGNOFF_DIR] ripple $deck]
         puts [report $text $vcm]
         if {$m ne ""} { puts [fractional_report $text] }
@@ -293,7 +304,7 @@ proc ::ripple::run {root argv} {
     }
     set cut [dict get $opts cut]
     set plan [cost_plan $vcm $n [expr {$cut eq "" ? "" : $cut * 1e-9}]]
-    set text [::boxrip::ngspice::run [env_of SIGNOFF_DIR] ripple [deck [env_of SIGNOFF_HEADER] [env_of SIGNOFF_NETLIST] $vdd $plan]]
+    set text [::boxrip::ngspice::run [env_of SIGNOFF_DIR] ripple [deck [env_of SIGNOFF_HEADER] [env_of SIGNOFF_NETLIST] $vdd $plan "" $gap]]
     foreach name {stop_last_ns freeze_last_ns np_last nn_last} {
         set v [::boxrip::arrival::printed $text $name]
         if {$v eq ""} { ::boxrip::fail "the cost run printed no $name" }

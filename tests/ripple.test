@@ -136,6 +136,23 @@ test deck-1 {the chains start 0.9 ns after the replica's halves are shorted, on 
     list [lrange $inst end-2 end] [llength $inst] [format %.3g [expr {($t_start - 100e-9) * 1e9}]] [format %.3g [expr {($t_short - 0) * 1e9}]]
 } -result {{vsupply 0 chains} 141 25.5 24.6}
 
+test deck-4 {with a gap the start edge comes that long after CLK falls, 4.0 ns, and the short stays where it was} -body {
+    set d [::ripple::deck header.spice chains.spice 1.62 [::ripple::plan 0.652] "" 4.0e-9]
+    regexp {Vst +start +0 +pwl\(([^)]*)\)} $d -> st
+    regexp {Vshrt +shrt +0 +pwl\(([^)]*)\)} $d -> sh
+    list [format %.3g [expr {([lindex $st 2] - 100e-9) * 1e9}]] [format %.3g [expr {[lindex $sh 2] * 1e9}]]
+} -result {29 24.6}
+
+test deck-5 {a gap of 3.9 ns starts the chains 0.1 ns before one of 4.0 ns} -body {
+    set plan [::ripple::plan 0.652]
+    set t {}
+    foreach g {3.9e-9 4.0e-9} {
+        regexp {Vst +start +0 +pwl\(([^)]*)\)} [::ripple::deck header.spice chains.spice 1.62 $plan "" $g] -> st
+        lappend t [lindex $st 2]
+    }
+    format %.3g [expr {([lindex $t 1] - [lindex $t 0]) * 1e9}]
+} -result 0.1
+
 test deck-2 {full scale holds VINN at the range's end and VINP as far above the common mode} -body {
     set d [::ripple::deck header.spice chains.spice 1.62 [::ripple::plan 0.652]]
     regexp {Vp +sp +0 +pwl\(([^)]*)\)} $d -> vp
@@ -185,6 +202,9 @@ test cost-5 {a garbled account line fails} -body {
 foreach {name arguments message} {
     conversions {-conversions 0}  {-conversions '0' is not a whole number from 1}
     cut         {-cut 9x}         {-cut '9x' is not a positive number}
+    gap         {-gap 4ns}        {-gap '4ns' is not a positive number}
+    gap-past    {-gap 25}         {-gap 25 ns leaves no evaluation before CLK rises}
+    gap-missing {-gap}            {-gap needs a value}
 } {
     test cost-parse-$name "ripple.tcl $arguments is refused" -body {
         set ::env(SIGNOFF_VDD) 1.8

@@ -68,6 +68,7 @@ The table below gives the measured CPU of each bench, one run at a time on one c
 | bench `sampler` with the switch of Mslow and the buffer and the gate-oxide pairs, with `signoff`'s extraction | tt / ss_1v62_85c | extracted, c | 70.7 / 68.9 s | SM7 |
 | bench `tap_hold` (an 8-cell chain, two conversions), with `signoff`'s extraction of the leaf | tt / ss_1v62_85c | extracted, rc | 8.0 / 9.0 s | TC1 |
 | bench `ripple` on the 12-device chains, eight conversions (ngspice's transient alone) | tt / ss / ff / ss_1v62_85c | extracted, c | 321 / 328 / 311 / 308 s | RN5 |
+| bench `ripple_cold`, the ripple bench with the start edge 4.0 ns after CLK falls (ngspice's transient alone; 8641 time points, 2345 rejected), beside up to eight other runs | ss at 1.62 V | extracted, c | 336 s (349 s with `signoff`'s extraction) | RC1 |
 
 The sum of the M1 extracted runs is 19.8 CPU-min. Run S1 adds lock, drc, lvs and pex and runs two simulations at
 a time. The SC4 and EC1 rows are plain `ngspice -b` runs (SC4) and `signoff sim` (EC1) on one core beside other

@@ -3,7 +3,7 @@
 ## 1. Scope
 
 This table holds every finding of the design review of the plan (A1–A6, B1–B5, C1–C5, the second round D1–D5
-the third round E1–E5 and the fourth round F1–F7) and the three cases of the second review (cases 1–3), each with the test or run that shows it in this
+the third round E1–E5 and the fourth round F1–F7), the three cases of the second review (cases 1–3) and the slow crossing found after them (crossing 1), each with the test or run that shows it in this
 repository or the step that owns it. Runs are named as in `docs/study.md` section 18 and `docs/budget.md`
 section 6. A row says "not yet" until its test or run exists here. Nothing below was shown by reading alone
 unless it says so.
@@ -50,3 +50,4 @@ The table below lists each finding with the test or run that shows it and its st
 | case 1 | Np + Nn moves with the input common mode, so an ideal source tuned to the best common mode can pass `dnl` and `dnl_mc` while a real driver a few millivolts off gets missing codes | held, and worse than the case's estimate for this cell. Run S1 (extracted cell, tt): with the replica at the fast end (VREF 0.2 V), N(Vin) = 63 t(0.2 V) / t(Vin) gives 98 counts/V between 0.2 and 0.5 V and 71 counts/V between 0.5 and 0.8 V per chain, so Np + Nn moves 140 to 200 counts per volt of common mode, half a count for 2.5 to 3.6 mV. No chain exists yet, so no DNL was simulated | open, `case:cm_tolerance` in `signoff/pending`; rule in `docs/study.md` section 7 |
 | case 2 | `ripple_fs` as planned times CLK↓ to the freeze, so it passes when the replica stops early while the signal chain stalls short of full scale, and reads about 25 ns when CLK↑ forces the freeze | the ripple bench (`benches/ripple.tcl`) holds CLK low for 40 ns in the measured conversions and prints `t_fs_ns`, the later of STOP and the signal chain's cell 63, from CLK↓, the worse of after idle and after full; a missing arrival fails the run (tests `report-1` to `report-4` in `tests/ripple.test`). 16.60 ns at ss_1v62_85c (run RQ4) | shown; row `ripple_fs` met |
 | case 3 | the bench budgets of the plan add up to more than the 120 CPU-minutes CI allows, and the mc figure is for two chains where three run | held. Re-summed in `docs/budget.md` section 6 on conversions of the three extracted chains measured on the sign-off path (runs CO1–CO12): about 790 CPU-min with mc at the 13 conversions a sample needs, about 375 at best; the CI run with the benches built so far took 19.8 CPU-min (run C9). A bench on the extracted cell with `rc` parasitics ran 4.4 times longer than with `c` (run X1 against X2) | open, `case:ci_budget`, until the benches exist and a measured CI run stays under 120 CPU-minutes |
+| crossing 1 | ripple at ss, 1.62 V, 27 °C with the start edge after the switches open | row `ripple_fs_cold`: 29.81 ns against 25 ns (run RC1); faster leaves met it but raised INL (`docs/study.md` section 13.2) | open, listed |

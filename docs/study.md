@@ -640,8 +640,16 @@ the table is the bench's printed figure, which is timed from CLK↓, less 0.5 ns
 | counts at mid-scale, Np / Nn | 20 / 20 | 21 / 20 | 21 / 21 | 21 / 21 |
 | counts at full scale and the other end | 0 / 63, 63 / 0 | 0 / 63, 63 / 0 | 0 / 63, 63 / 0 | 0 / 63, 63 / 0 |
 
-The chains work and `ripple_fs` holds at every crossing, so no row of the project's own was added. Two figures are
-concerns for the ramp and mc benches. The replica's input follows the differential input with the sign of the
+The chains work and `ripple_fs` holds at these four crossings (runs XC1 to XC4). The bench was run at one more
+crossing, ss at 1.62 V and 27 °C (res and cap high), and there it fails. At the low supply the leaf is slower cold than hot, so
+this is the slowest crossing that the specification's ranges allow. The project's row `ripple_fs_cold` runs the
+bench there with the start edge 4.0 ns after CLK falls, when the sampling switches have opened at a high input. On
+the drawn chains at M 18 and Vcm 0.652 V it reads 29.81 ns against 25 ns (run RC1). STOP comes 24.2 ns after the
+start edge and FREEZEB 1.6 ns after STOP, so even a start edge at CLK's fall would leave the freeze at 25.8 ns.
+Leaves with a wider Mp meet the row, but each one tried raised the code model's INL at tt by 30 to 69 %, and the row
+stays listed in `signoff/pending` with its three attempts.
+
+Two figures are concerns for the ramp and mc benches. The replica's input follows the differential input with the sign of the
 capacitor corner. Half B's extra MIM stands in for the replica chain's junction and wiring capacitance, so it is
 short when MIM runs low (ss_rclow, +11.1 mV, STOP 3.5 % apart between the ends) and long when MIM runs high
 (ff_rchigh, −6.4 mV). A compensation built of the same kind of capacitance as the chain's VIN load would track it.
@@ -1435,3 +1443,6 @@ The runs named above are listed in the table below, each with its command from t
 | g1–g5, x_v1–x_v7, race_tt | the freeze driver's own decks in a scratch folder: the driver, schematic or drawn and extracted, on schematic chains with an RC ladder a leaf for each track, at the four corners after STOP and after CLK, with none, some and all cells fired | schematic chains | 2026-12-23 |
 | V1–V3, L1–L4, B3, B4, SM8 | the sampler's decks in a scratch folder: G − VIN of both switches (V), the shorted node against the input's common mode with the benches' timing (L1, L3) and with the short 5 ns later (L2, L4), `boxrip size boot` (B3, B4), and `signoff sim -j 2 signoff/adc6.toml sampler` (SM8) | schematic, extracted | 2026-12-23 |
 | C14 | `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` in a clean clone of commit d4800c8 | extracted | 2026-12-23 |
+| RC1 | `signoff sim --corner ss --at vdd=1.62 signoff/adc6.toml ripple_cold` (the ripple bench with `-gap 4.0`) | extracted chains, c | 2026-12-24 |
+| RC2–RC5 | as RC1 in copies with the leaf's Mn / Mp at 0.83 / 1.68 µm (RC2), 0.83 / 1.26 µm (RC3), 1.26 / 1.68 µm (RC4) and 1.68 / 1.68 µm (RC5), M 18 and Vcm 0.652 V | extracted chains, c | 2026-12-24 |
+| AR5–AR8 | `boxrip char` and `boxrip arrival -jobs 7` at the four corners with Mn / Mp 0.83 / 1.68 µm (AR5, then `boxrip size domino`), and `boxrip char -corner tt` with `boxrip arrival -corner tt -jobs 3` in the copies of RC4 and RC5 and in one of the leaf as built (AR6 to AR8), each read by `boxrip code -corner tt -m 18 -vcm 0.652` | extracted leaf, c | 2026-12-24 |
