@@ -33,7 +33,7 @@ The table below lists each finding with the test or run that shows it and its st
 | D1 | the replica ran on one half of Cs_r before the short settled | the benches short the halves 0.1 ns after both sampling switches open and start the chains 0.9 ns later, on one edge. A second cause was found: the replica chain's own VIN capacitance (about 100 fF) sits on half A and samples VINP, so STOP still moved by ±7 % at Vd ±0.8 V (runs FR1, FR2, R1). Half B lengthened by that capacitance cancels it (runs R2, R3); with it STOP moves by ±0.6 % over Vd −0.8 to +0.8 V at tt (run FR3, `docs/study.md` section 12). On the drawn chains the ripple bench prints STOP at full scale, the other end and mid-scale: a spread of 68, 250, 24 and 520 ps at tt, ss, ff and ss_1v62_85c, which mixes the input with the conversions' history (250 ps of it at ss_1v62_85c between after idle and after full at the same input); the replica's input moves by 1.8–6.2 mV between the ends (runs RQ1–RQ4, section 13.1) | shown; the 520 ps at ss_1v62_85c is a concern for the ramp's end codes |
 | D2 | budget lines booked below measured cost | `docs/budget.md` sections 4 to 6: the cost of a conversion of the three extracted chains on the sign-off path at four corners (58 to 75 CPU-s ending 1 ns after FREEZE, 66 to 141 CPU-s a full period, runs CO1–CO12) and every line of the plan's CI budget against it | shown; `case:ci_budget` open |
 | D3 | a missing end code hides behind the excluded end widths | the code model's code set is 0…63, fixed: a code never reached counts as DNL −1 and is printed as missing (tests `dnl-3`, `dnl-4`, `dnl-5` in `tests/code.test`). `ramp` and `mc` are steps 6b and 6c | shown in the model |
-| D4 | a top-end sum near 64 widens code 62 | the code model reports scheme H's two ends separately at every corner, Np where Nn reaches 63 and Nn where Np reaches 63 (`boxrip code`, `boxrip size domino`; tests `scheme-2`, `scheme-3`), and the delay model is held against the chain near each cut-off (tests `cutoff-*`) | shown in the model |
+| D4 | a top-end sum near 64 widens code 62 | the code model reports scheme H's two ends separately at every corner, Np where Nn reaches 63 and Nn where Np reaches 63 (`boxrip code`, `boxrip size domino`; tests `scheme-2`, `scheme-3`), and the delay model is held against the chain near each cut-off (tests `cutoff-*`) | shown in the model; fails on the drawn sampler and chains at ss (`signoff/pending`, dnl) |
 | D5 | FREEZE reaches the chains a delay after STOP | the code model freezes the chains δ after STOP (test `count-1`: δ adds δ/t to a count). δ's estimate from the freeze driver's load (tests `freeze-1` to `freeze-3`) was 159 ps at tt; the second simulation gave 389–391 ps (run FR3) and the drawn chains 641, 887–892, 493–495 and 1250–1258 ps at tt, ss, ff and ss_1v62_85c (runs RQ1–RQ4), read between STOP and FREEZE's port. `boxrip size domino -delta` put the drawn figures in place of the estimate, which moved M from 20 to 18 (run Z10; tests `delta-1` to `delta-3`, `size-delta-*`). The ripple bench takes the counts at FREEZE's crossing | shown |
 | E1 | one target of 20 CPU-s a conversion does not close the table | `docs/budget.md` section 6 holds every line against its own target in conversions and CPU-s a conversion, with the measured cost of a conversion of the three extracted chains at four corners, a full period and one ending 1 ns after FREEZE (section 4, runs CO1–CO12); mc's line binds at 534 CPU-min with the 13 conversions a sample needs (run DN1) | shown; `case:ci_budget` open |
 | E2 | stopping the ripple after capture only helps full-period conversions | `docs/budget.md` section 5 books each lever only on the lines it can reach, with its measured effect: the cut saves 70, 46, 58 and 8 CPU-s of a run's last conversion (runs CO1–CO12), the leaf without its keeper 30 % of the transient with its window not measured, the 6-device core 64 % with the first leaf's 5 mV window, `bypass=1` (runs BP1–BP4, CO13) and `trtol=15`, rejected for moving δ by −21 % (runs LV1–LV4); section 6 states the factor the chain lines need, about a tenth | shown |

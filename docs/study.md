@@ -976,6 +976,7 @@ A mismatch sample therefore needs about 13 conversions for its least DNL and one
 The sampler holds each conversion's inputs for the chains. Four bootstrapped switches `bootsw` sample VINP onto
 Cs_p and half A of Cs_r, and VINN onto Cs_n and half B, and an nfet joins the halves of Cs_r after sampling. All
 eight MIM capacitors (the four sampling capacitors and the four switches' C_b) lie in one p-tap guard ring on VSS.
+The first conversion after the supply comes up is not valid, because C_b is charged only in hold.
 The table below gives the sampler on its extracted layout at the four corners (run SM6, bench `sampler`) with the
 switch that `boxrip size boot -vin_pp 0.6 -fs 20e6` chose (run B2). The former figures, of the switch before
 Mslow and the buffer (runs SM1 and SM2), follow each value in parentheses.
