@@ -102,6 +102,16 @@ test batch-7 {a run whose standard error holds only warnings gives its whole fig
     file delete -force $bin $dir
 } -result {load gmn 3 -3.34753E-16}
 
+test batch-8 {a run whose standard error file is gone fails, not read as empty} -setup {
+    set bin [::ngspicetest::stand_in noerr {rm -f deck.err; echo "x = 1"}]
+    set dir [file join [::tcltest::temporaryDirectory] batch_noerr]
+} -body {
+    ::boxrip::ngspice::run $dir deck {* one}
+} -cleanup {
+    ::ngspicetest::restore
+    file delete -force $bin $dir
+} -returnCodes error -match glob -result {ngspice stopped in 1 of 1 runs: the run in *batch_noerr wrote no deck.err}
+
 # ---- the sign-off command's compatibility mode and the step control, in one place ------------------
 
 test spiceinit-1 {every run starts in the sign-off command's compatibility mode, from its own folder} -setup {

@@ -146,12 +146,14 @@ proc ::boxrip::ngspice::batch {runs jobs {progress {}}} {
         set text [read $fh]
         close $fh
         set err [file rootname $log].err
-        set said ""
-        if {[file readable $err]} {
-            set fh [open $err]
-            set said [read $fh]
-            close $fh
+        if {![file readable $err]} {
+            lappend stopped "the run in [file dirname $log] wrote no [file tail $err]"
+            lappend out ""
+            continue
         }
+        set fh [open $err]
+        set said [read $fh]
+        close $fh
         set stop {^.*(could not find a valid modelname|Error on line|[Ii]ncomplete or empty netlist|Simulation interrupted).*$}
         if {[regexp -line $stop $text line]} {
             lappend stopped "[string trim $line] (see $log)"
