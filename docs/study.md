@@ -1102,8 +1102,10 @@ SX1 to SX4's THD in parentheses.
 | pedestal | 2.340 mV | 1.954 mV | 2.384 mV | 2.160 mV |
 | largest gate-oxide voltage | 1.772 V | 2.010 V | 1.999 V | 1.948 V |
 
-THD stays under −50 dB at every crossing, and the held value settles at all. The gate oxide exceeds 1.98 V at the
-slow process corners at 1.8 V (ss_m40c and ss_rclow), by the same edge as at ss (section 16.1).
+THD stays under −50 dB at these four crossings, and the held value settles at all. The gate oxide exceeds 1.98 V
+at the slow process corners at 1.8 V (ss_m40c and ss_rclow), by the same edge as at ss (section 16.1). At ss, 1.62
+V and 27 °C (run LC1) THD is −42.42 dB, close to ss_1v62_85c's −41.79 dB, with HD2 at −43.14 dBc. There the held
+value settles to 0.0000 LSB, the pedestal is 1.624 mV and the largest gate oxide 1.837 V.
 
 ### 16.4 The bench
 
@@ -1312,6 +1314,7 @@ gives the bench on the extracted leaf (run TH2) and at the crossings of section 
 | ss_1v62_85c | 3.409 % | 4.312 % | 4.312 % | 23.43 ns |
 | ff_1v62_85c | 3.575 % | | 4.928 % | 23.95 ns |
 | ss_m40c, ss_rclow, ff_rchigh | | | 3.362 to 4.9 % | 23.6 to 24.2 ns |
+| ss at 1.62 V and 27 °C (run LC1) | 3.342 % | 3.604 % | 3.604 % | 23.08 ns |
 
 The fired node reaches its extreme within 0.9 ns of FREEZEB's fall, as its neighbour fires. The unfired node dips
 while its neighbours fire and then drifts up, to its largest value 15 to 24 ns into the hold. The causes were not
@@ -1326,7 +1329,9 @@ Row `preset_history` holds on the extracted leaf at 1.873 % at tt and 1.575 % at
 comes from the drawn leaf's coupling, most likely from G to the tap nodes, whose states differ after a firing and
 after an idle conversion. It was not isolated. At the crossings the figure is 1.144 % at ff_1v62_85c, 1.997 % at
 ss_m40c, 1.940 % at ff_rchigh and 2.051 % at ss_rclow (run LX1), over the row's 2 % at the last, listed as
-`miss:preset_history_rclow`.
+`miss:preset_history_rclow`. At ss, 1.62 V and 27 °C the bench forms no figure (run LC1). Its chain
+at Vin 0.8 V gives no delay of cell 5 there, most likely because 0.8 V lies past Mn's pass limit at that
+temperature. The crossing is listed as `miss:preset_crossing_cold`.
 
 ### 17.7 The landed rows on the new cells
 
@@ -1447,3 +1452,4 @@ The runs named above are listed in the table below, each with its command from t
 | RC1 | `signoff sim --corner ss --at vdd=1.62 signoff/adc6.toml ripple_cold` (the ripple bench with `-gap 4.0`) | extracted chains, c | 2026-12-24 |
 | RC2–RC5 | as RC1 in copies with the leaf's Mn / Mp at 0.83 / 1.68 µm (RC2), 0.83 / 1.26 µm (RC3), 1.26 / 1.68 µm (RC4) and 1.68 / 1.68 µm (RC5), M 18 and Vcm 0.652 V | extracted chains, c | 2026-12-24 |
 | AR5–AR8 | `boxrip char` and `boxrip arrival -jobs 7` at the four corners with Mn / Mp 0.83 / 1.68 µm (AR5, then `boxrip size domino`), and `boxrip char -corner tt` with `boxrip arrival -corner tt -jobs 3` in the copies of RC4 and RC5 and in one of the leaf as built (AR6 to AR8), each read by `boxrip code -corner tt -m 18 -vcm 0.652` | extracted leaf, c | 2026-12-24 |
+| LC1 | `signoff sim -j 3 --corner ss_1v62_27c build/crossings/x.toml B` for B = preset, tap_hold, sampler, with ss at 1.62 V and 27 °C (res and cap high) added to the crossings' configuration in `build/` | extracted | 2026-12-24 |
