@@ -641,13 +641,13 @@ the table is the bench's printed figure, which is timed from CLK↓, less 0.5 ns
 | counts at full scale and the other end | 0 / 63, 63 / 0 | 0 / 63, 63 / 0 | 0 / 63, 63 / 0 | 0 / 63, 63 / 0 |
 
 The chains work and `ripple_fs` holds at these four crossings (runs XC1 to XC4). The bench was run at one more
-crossing, ss at 1.62 V and 27 °C (res and cap high), and there it fails. At the low supply the leaf is slower cold than hot, so
-this is the slowest crossing that the specification's ranges allow. The project's row `ripple_fs_cold` runs the
-bench there with the start edge 4.0 ns after CLK falls, when the sampling switches have opened at a high input. On
-the drawn chains at M 18 and Vcm 0.652 V it reads 29.81 ns against 25 ns (run RC1). STOP comes 24.2 ns after the
-start edge and FREEZEB 1.6 ns after STOP, so even a start edge at CLK's fall would leave the freeze at 25.8 ns.
-Leaves with a wider Mp meet the row, but each one tried raised the code model's INL at tt by 30 to 69 %, and the row
-stays listed in `signoff/pending` with its three attempts.
+crossing, ss at 1.62 V and 27 °C (res and cap high), and there it fails. At the low supply the leaf is slower cold
+than hot, so this is the slowest crossing that the specification's ranges allow. The project's row `ripple_fs_cold`
+runs the bench there with the start edge 4.0 ns after CLK falls, because EVAL must wait for the sampling switches
+to open (`miss:sampler_turn_off`). On the drawn chains at M 18 and Vcm 0.652 V it reads 29.81 ns against 25 ns (run
+RC1). STOP comes 24.2 ns after the start edge and FREEZEB 1.6 ns after STOP, so even a start edge at CLK's fall
+would leave the freeze at 25.8 ns. Leaves with a wider Mp meet the row, but each one tried raised the code model's
+INL at tt by 30 to 69 %, and the row stays listed in `signoff/pending` with its three attempts.
 
 Two figures are concerns for the ramp and mc benches. The replica's input follows the differential input with the sign of the
 capacitor corner. Half B's extra MIM stands in for the replica chain's junction and wiring capacitance, so it is
