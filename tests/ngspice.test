@@ -112,6 +112,16 @@ test batch-8 {a run whose standard error file is gone fails, not read as empty} 
     file delete -force $bin $dir
 } -returnCodes error -match glob -result {ngspice stopped in 1 of 1 runs: the run in *batch_noerr wrote no deck.err}
 
+test batch-9 {a run whose log is gone fails, naming the log} -setup {
+    set bin [::ngspicetest::stand_in nolog {rm -f deck.log; echo "x = 1"}]
+    set dir [file join [::tcltest::temporaryDirectory] batch_nolog]
+} -body {
+    ::boxrip::ngspice::run $dir deck {* one}
+} -cleanup {
+    ::ngspicetest::restore
+    file delete -force $bin $dir
+} -returnCodes error -match glob -result {ngspice stopped in 1 of 1 runs: the run in *batch_nolog wrote no deck.log}
+
 # ---- the sign-off command's compatibility mode and the step control, in one place ------------------
 
 test spiceinit-1 {every run starts in the sign-off command's compatibility mode, from its own folder} -setup {

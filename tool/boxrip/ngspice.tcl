@@ -137,23 +137,14 @@ proc ::boxrip::ngspice::batch {runs jobs {progress {}}} {
             lappend out ""
             continue
         }
-        if {![file readable $log]} {
-            lappend stopped "the run in [file dirname $log] wrote no log"
-            lappend out ""
-            continue
-        }
-        set fh [open $log]
-        set text [read $fh]
-        close $fh
         set err [file rootname $log].err
-        if {![file readable $err]} {
-            lappend stopped "the run in [file dirname $log] wrote no [file tail $err]"
+        set missing [lmap f [list $log $err] {expr {[file readable $f] ? [continue] : [file tail $f]}}]
+        if {[llength $missing]} {
+            lappend stopped "the run in [file dirname $log] wrote no [lindex $missing 0]"
             lappend out ""
             continue
         }
-        set fh [open $err]
-        set said [read $fh]
-        close $fh
+        lassign [lmap f [list $log $err] {set fh [open $f]; set t [read $fh]; close $fh; set t}] text said
         set stop {^.*(could not find a valid modelname|Error on line|[Ii]ncomplete or empty netlist|Simulation interrupted).*$}
         if {[regexp -line $stop $text line]} {
             lappend stopped "[string trim $line] (see $log)"
