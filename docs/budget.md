@@ -34,6 +34,7 @@ The table below gives the CPU and wall time of whole sign-off and CI runs on 2 c
 | `.ci/run`, commit d4800c8, the 12-device leaf, the replica of M + 4 leaves and bench tap_hold, on 2 cores of a quiet machine (spec 497 s, faults 128 s) | 20.9 CPU-min | 13.0 min | `554 passed, 0 failed` | C14 |
 | `.ci/run`, commit 32f9a40, bootsw_r by its own generator (faults 140 s) | 22.6 CPU-min | 14.3 min | `554 passed, 0 failed` | C15 |
 | `.ci/run`, commit ab1b7e6, with bench `ripple_cold` and row `ripple_fs_cold`, on 2 cores beside small runs (spec 581 s, faults 97 s) | 23.6 CPU-min | 13.8 min | `562 passed, 0 failed` | C16 |
+| `.ci/run`, commit 3e7601c, the runner's log and standard error read through one path, on 2 cores of a quiet machine (spec 589 s, faults 81 s) | 23.3 CPU-min | 13.6 min | `563 passed, 0 failed` | C17 |
 
 In run C12 each bench run's wall time, from its deck's creation to its log's last write, was 32 to 46 s for delay,
 25 to 34 s for encoder, 243 and 251 s for preset, 786 s for ripple and 70 to 72 s for sampler at each of four
@@ -281,6 +282,7 @@ The runs named above are listed in the table below.
 | C14 | as C1 | d4800c8 |
 | C15 | as C1 | 32f9a40 |
 | C16 | as C1 | ab1b7e6 |
+| C17 | as C1 | 3e7601c |
 | RC1 | `/usr/bin/time signoff sim --corner ss --at vdd=1.62 signoff/adc6.toml ripple_cold` | ddebde4's tree with the bench's `-gap` |
 | TC1 | `/usr/bin/time taskset -c 6 signoff sim -j 1 --corner C signoff/adc6.toml tap_hold` for C = tt, ss_1v62_85c | d4800c8 |
 | RN5 | `signoff sim -j 4 --corner tt,ss,ff,ss_1v62_85c -D "ripple_args=-fractional 1" signoff/adc6.toml ripple`, four runs together | d4800c8 |
